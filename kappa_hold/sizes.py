@@ -1,0 +1,37 @@
+"""Allowed device sizes. Every device of every cell, and every fault patch, takes its size from here."""
+
+from dataclasses import dataclass
+
+MODELS = {
+    "pfet": "sky130_fd_pr__pfet_01v8_hvt",
+    "nfet": "sky130_fd_pr__nfet_01v8",
+}
+
+
+@dataclass(frozen=True)
+class Size:
+    kind: str
+    w: float
+    l: float
+
+    @property
+    def model(self):
+        return MODELS[self.kind]
+
+
+# channel lengths above 0.15 um wait for the leakage sweep
+TABLE = tuple(
+    [Size("pfet", w, 0.15) for w in (0.42, 0.55, 0.64, 0.75, 0.84, 1.0)]
+    + [Size("nfet", w, 0.15) for w in (0.42, 0.52, 0.65)]
+)
+
+
+class SizeError(ValueError):
+    pass
+
+
+def size(kind, w, l=0.15):
+    for entry in TABLE:
+        if entry.kind == kind and abs(entry.w - w) < 1e-9 and abs(entry.l - l) < 1e-9:
+            return entry
+    raise SizeError(f"{kind} w={w} l={l} is not in the size table")
