@@ -1,0 +1,1 @@
+"""Abstract and model views of the kh_lp cells."""
