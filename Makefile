@@ -1,0 +1,42 @@
+PYTHON ?= python3.11
+VENV = .venv
+NPROC ?= $(shell nproc)
+export NPROC
+
+CONFIG = signoff/kh_lp.toml
+
+# stages run in the order listed, also under make -j
+.NOTPARALLEL:
+
+.PHONY: all venv cells views signoff test clean
+
+all: venv cells signoff
+
+venv: $(VENV)/stamp
+
+$(VENV)/stamp: requirements.txt
+	rm -rf $(VENV)
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --no-cache-dir --disable-pip-version-check -r requirements.txt
+	touch $@
+
+cells: $(VENV)/stamp
+	$(VENV)/bin/python -m kappa_hold.build cells
+
+views: cells
+	cp build/lef/*.lef lef/
+	cp build/spice/*.spice spice/
+	cp build/verilog/*.v verilog/
+
+# the pending list is printed whatever the verdict, and the verdict is the exit status
+signoff:
+	status=0; signoff run $(CONFIG) || status=$$?; \
+	echo "signoff/pending:"; cat signoff/pending; \
+	exit $$status
+
+test: $(VENV)/stamp
+	$(VENV)/bin/python -m pytest -q tests
+	$(MAKE) all
+
+clean:
+	rm -rf build
