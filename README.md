@@ -1,0 +1,40 @@
+# kh_lp
+
+kh_lp is a library of static, positive-edge D flip-flops for SKY130 with low leakage. The cells drop into rows of sky130_fd_sc_hd (2.72 um high on the 0.46 um unithd site, met1 rails, signal pins on li1) and rely on the row's sky130_fd_sc_hd__tapvpwrvgnd_1 tap cells. All PMOS are sky130_fd_pr__pfet_01v8_hvt and all NMOS are sky130_fd_pr__nfet_01v8. Leakage is kept low by the high-threshold PMOS and by the narrowest legal devices in every storage loop.
+
+Both clock phases are made inside each cell. CLK drives an inverter to `clkb`, and `clkb` drives a second inverter to `clkp`. The transmission-gate flip-flop is a master latch, transparent while CLK is low, followed by a slave latch, transparent while CLK is high. The master holds its value in `master` and `master_b`, the slave in `slave` and `slave_b`, and an output inverter drives Q from `slave_b`. These internal net names are the same in every cell.
+
+| Cell | Circuit | State |
+|---|---|---|
+| kh_lp__dfxtp_tg_1 | transmission-gate master-slave, x1 | drawn |
+| kh_lp__dfxtp_c2mos_1, kh_lp__dfxtp_c2mos_2 | C2MOS master-slave | not drawn yet |
+| kh_lp__dfrtp_tg_1, kh_lp__dfrtp_tg_2 | transmission gate with asynchronous clear | not drawn yet |
+| kh_lp__dfxtp_tg_2, kh_lp__dfxtp_tg_4 | transmission-gate master-slave | not drawn yet |
+| kh_lp__dfstp_tg_1 | transmission gate with asynchronous preset | not drawn yet |
+| kh_lp__dfbtp_tg_1 | transmission gate with clear and preset | not drawn yet |
+
+| Port | Direction | Function |
+|---|---|---|
+| CLK | input | clock, captured on the rising edge |
+| D | input | data |
+| Q | output | stored value |
+| VPWR, VGND | supply | met1 rails |
+| VPB, VNB | body | n-well and p-substrate, tied by the row's tap cells |
+
+The Python package `kappa_hold` is the generator. Its catalogue is the one list of cells and marks which are drawn. Each cell starts as an Hdl21 netlist whose device sizes come from one table of allowed sizes. Hdl21 7.0.0 and sky130-hdl21 7.0.0 install from the package index into the project's virtual environment and are used as they are. The netlist is written as a SPICE subcircuit, laid out from a stick diagram, and abstracted into LEF and a Verilog model. Every stage writes into build/. The committed views in lef/, spice/ and verilog/ are copies that signoff holds equal to the ones just built.
+
+## Set-up and run
+
+The machine must provide Python 3.11, make, ngspice, Magic, Netgen, KLayout and OpenROAD on PATH, the sky130A PDK under `$PDK_ROOT`, and the `signoff` tool on PATH.
+
+```
+make
+```
+
+creates the virtual environment, builds every drawn cell into build/ and runs `signoff run signoff/kh_lp.toml`, then prints signoff/pending. A run is signed off only when the last line that signoff prints is SIGNOFF PASS. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which holds the items not built or not met yet with their reasons.
+
+```
+make test
+```
+
+runs the unit tests and then all of `make`. This is what CI runs.
