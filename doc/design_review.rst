@@ -1,0 +1,107 @@
+Design review
+=============
+
+Each finding of a design review is kept here with its failing case, its severity, the fix and the test or run that covers it. A part that does not exist yet is marked open, not built.
+
+Architecture
+------------
+
+Findings DR1 to DR12 come from Design review of the architecture.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - With a forward NAND in both latches, clear forces Q high through the master and low through the slave. Releasing RESET_B while CLK is high then moves Q without a clock edge, and a slave NAND on SET_B drives Q low.
+     - high
+     - Each forcing gate drives the node that must go high. Clear uses the master feedback gate and the slave forward gate, preset the mirror, and set-plus-reset uses three-input gates with preset winning.
+     - open, not built (signoff logic and the recovery and removal arcs once the reset and set cells are drawn)
+   * - DR2
+     - At the default gmin of 1e-12 S each reverse-biased junction shunts about 1.8 pA, which is more than the cell leaks.
+     - high
+     - gmin 1e-15 and one ngspice thread for every simulation, set in the locked limits file.
+     - signoff lock (the committed limits copy holds both settings). The unit test that leakage moves by less than 2% at gmin 1e-16 is open, not built.
+   * - DR3
+     - A pfet_01v8_hvt of W = 0.42 um and L from 0.45 to 0.6 um stops ngspice at ss in BSIM4 parameter checking, which voids every deck at that corner.
+     - high
+     - One table of allowed sizes for every device and every fault patch.
+     - tests/test_sizes.py loads every size of the table at tt, ss and ff with a one-device operating point, and shows that W = 0.42 um, L = 0.5 um stops ss and is caught. Fault patches are open, not built.
+   * - DR4
+     - One model load per deck and one candidate per instance puts characterisation far over its time budget.
+     - high
+     - One ngspice process runs a table as a loop of ``alterparam``, ``reset`` and ``tran``, within 150 transients and 8 model loads per cell and corner.
+     - open, not built
+   * - DR5
+     - Single-threaded simulations spread over a pool take about 87 minutes on two cores.
+     - high
+     - The CI budget is kept in CPU-minutes and CI is timed with two workers (``make NPROC=2``).
+     - open, not built
+   * - DR6
+     - The race margin depends on CLK slew, and a fixed capacitor list can step past the failing point.
+     - medium
+     - The race bench drives CLK with a 0.15 ns slew, bisects the added capacitance over a fixed number of passes, prints the CLK-to-``clkb`` delay and runs the kit's dfxtp_1 in the same bench.
+     - open, not built (spec rows race_kept and race_lag_margin_ps are in the signoff configuration and pending)
+   * - DR7
+     - A plain operating point leaves the held latch metastable, and leakage read soon after the last edge is high.
+     - medium
+     - Each state is clocked in by a short transient, then read as a DC operating point with ``.nodeset`` on the storage nodes, which must land within 10% of a rail.
+     - open, not built
+   * - DR8
+     - Building views in place makes the rebuilt check compare each file with itself.
+     - medium
+     - Every stage writes into build/, signoff judges build/, and ``make views`` refreshes the committed copies.
+     - signoff rebuilt for lef/, spice/ and verilog/. lib/ is open, not built.
+   * - DR9
+     - A block RTL naming all nine cells stops Yosys while only the central cells exist.
+     - medium
+     - The catalogue marks the drawn cells, and the signoff cell list, the views and the block RTL are made from it.
+     - tests/test_catalogue.py (the signoff cell list equals the drawn cells) and tests/test_netlist.py (an undrawn cell has no module). The block RTL is open, not built.
+   * - DR10
+     - Staged signoff runs cost a third of a run and one more block beyond the budget.
+     - medium
+     - One whole signoff run, after a build in the order central cells, block, Liberty, other cells.
+     - ``make`` runs one whole signoff run. The block and Liberty stages are open, not built.
+   * - DR11
+     - A 1 ms retention hold in a deck that also resolves the clock edge needs about 100 million steps.
+     - medium
+     - The race and retention tests are separate decks, and the retention deck uses a 1 us maximum step with breakpoints at each edge.
+     - open, not built (the two benches are separate entries in the signoff configuration)
+   * - DR12
+     - With the clock stopped low the master is transparent, so holding every storage node to its old level fails every good cell.
+     - low
+     - In each clock state only Q and the nodes of the opaque latch are judged.
+     - open, not built
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR13
+     - The race test only tries the rising CLK edge. At the falling edge ``clkb`` rises while ``clkp`` is still high, both NMOS of the master and slave input gates conduct, and D can pass both latches half a cycle early.
+     - high
+     - At each added lag, on ``clkp`` as well as on ``clkb``, the race bench also applies a falling CLK edge with D opposite to Q, and reports the smallest margin.
+     - open, not built
+   * - DR14
+     - The locked limits file has no rows for the study figures, so the studies would gate nothing.
+     - medium
+     - The signoff configuration adds rows race_kept (at least 1), race_lag_margin_ps (at least 40) and retention_held (at least 1) at every corner. The bars relative to the kit need the kit benches.
+     - signoff spec, pending until the race and retention decks exist. The bars relative to the kit are open, not built.
+   * - DR15
+     - Pins placed at x = 0.17 + 0.34 k um do not move with the 0.46 um site, so a placed or flipped cell can leave a pin off its track.
+     - medium
+     - Pins are placed at x = 0.23 + 0.46 k um and y = 0.17 + 0.34 k um, which hold at every site and flip.
+     - open
