@@ -23,10 +23,11 @@ $(VENV)/stamp: requirements.txt
 cells: $(VENV)/stamp
 	$(VENV)/bin/python -m kappa_hold.build cells
 
+# a cell whose layout the generator cannot finish has no LEF to copy
 views: cells
-	cp build/lef/*.lef lef/
 	cp build/spice/*.spice spice/
 	cp build/verilog/*.v verilog/
+	for f in build/lef/*.lef; do if [ -e "$$f" ]; then cp "$$f" lef/; fi; done
 
 # the pending list is printed whatever the verdict, and the verdict is the exit status
 signoff:

@@ -14,8 +14,8 @@ DEVICES = {
 # device widths in um by drive; storage loops stay at the narrowest legal width
 TG_WIDTHS = {
     1: {
-        "clkb": (0.64, 0.42),
-        "clkp": (0.64, 0.42),
+        "clkb": (0.42, 0.42),
+        "clkp": (0.42, 0.42),
         "data_b": (0.42, 0.42),
         "master_pass": (0.42, 0.42),
         "master_hold": (0.42, 0.42),
@@ -25,7 +25,7 @@ TG_WIDTHS = {
         "slave_hold": (0.42, 0.42),
         "slave_b": (0.42, 0.42),
         "slave_fb": (0.42, 0.42),
-        "q": (1.0, 0.65),
+        "q": (0.84, 0.65),
     },
 }
 

@@ -1,0 +1,44 @@
+"""Command line: python -m kappa_hold.build cells"""
+
+import sys
+from pathlib import Path
+
+from . import catalogue, layout, netlist
+from .views import lef, verilog
+
+BUILD = Path("build")
+
+
+def cells():
+    """Views of every drawn cell. A layout that the generator cannot finish is reported and left
+    out, so that signoff judges the other views and fails the drawn checks on the missing GDS."""
+    missing = []
+    for cell in catalogue.drawn():
+        netlist.write(cell.name, BUILD / "spice")
+        verilog.write(cell, BUILD / "verilog" / f"{cell.name}.v")
+        for stale in (BUILD / "gds" / f"{cell.name}.gds", BUILD / "lef" / f"{cell.name}.lef"):
+            stale.unlink(missing_ok=True)
+        try:
+            drawn, gds = layout.write(cell.name, BUILD / "gds")
+        except layout.LayoutError as error:
+            missing.append(cell.name)
+            print(f"{cell.name}: NO LAYOUT: {error}")
+            continue
+        lef.write(drawn, BUILD / "lef" / f"{cell.name}.lef")
+        sites = round(drawn.width / 0.46)
+        print(f"{cell.name}: {sites} sites ({drawn.width:.2f} um), {drawn.devices} devices, {gds}")
+    if missing:
+        print(f"layout missing for {len(missing)} drawn cell(s): {' '.join(missing)}; see signoff/pending")
+
+
+def main(argv):
+    stages = {"cells": cells}
+    if len(argv) != 1 or argv[0] not in stages:
+        print(f"usage: python -m kappa_hold.build {{{'|'.join(stages)}}}", file=sys.stderr)
+        return 2
+    stages[argv[0]]()
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
