@@ -2,26 +2,14 @@ import dataclasses
 import os
 import shutil
 import subprocess
-from dataclasses import dataclass, field
 from pathlib import Path
 
 import pytest
 
+from kappa_hold.layout import CellLayout
 from kappa_hold.views import lef
 
 CASES = Path(__file__).parent / "cases"
-
-
-@dataclass
-class CellLayout:
-    name: str
-    width: float
-    height: float
-    shapes: dict
-    pins: dict
-    directions: dict
-    uses: dict
-    antenna: dict = field(default_factory=dict)
 
 
 def small_cell(width=7.82):
