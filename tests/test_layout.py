@@ -35,7 +35,7 @@ def test_strip_whose_neighbours_share_no_net_fails():
 
 def test_unknown_family_has_no_stick():
     with pytest.raises(sticks.StickError):
-        sticks.stick("nokit_family")
+        sticks.stick("no_such_family")
 
 
 def test_undrawn_cell_is_refused():
