@@ -115,10 +115,10 @@ def test_long_hvt_pfet_stops_ss(logs):
 
 
 @pytest.mark.parametrize("case, message", [
-    ("op_nan.log", "is nan"),
-    ("op_missing.log", "no drain current printed for device 1"),
-    ("op_garbled.log", "could not convert"),
-    ("op_error.log", "ngspice reported"),
+    ("op_nan.txt", "is nan"),
+    ("op_missing.txt", "no drain current printed for device 1"),
+    ("op_garbled.txt", "could not convert"),
+    ("op_error.txt", "ngspice reported"),
 ])
 def test_bad_logs_fail(case, message):
     log = (CASES / "sizes" / case).read_text()
@@ -127,7 +127,7 @@ def test_bad_logs_fail(case, message):
 
 
 def test_good_log_reads():
-    log = (CASES / "sizes" / "op_good.log").read_text()
+    log = (CASES / "sizes" / "op_good.txt").read_text()
     assert currents(log, 2) == [9.963491e-05, 3.055032e-05]
 
 
