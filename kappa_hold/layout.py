@@ -296,10 +296,12 @@ class Router:
                 targets.setdefault((option.node, "li1"), option)
         if not targets:
             return None, None
-        dist = {s: 0 for s in tree}
+        # sorted, so that ties break the same way in every process whatever its hash seed
+        start = sorted(tree)
+        dist = {s: 0 for s in start}
         prev = {}
         counter = itertools.count()
-        heap = [(0, next(counter), s) for s in tree]
+        heap = [(0, next(counter), s) for s in start]
         heapq.heapify(heap)
         while heap:
             cost, _, state = heapq.heappop(heap)
