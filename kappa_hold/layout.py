@@ -115,14 +115,6 @@ class Column:
     index: int = -1
 
 
-@dataclass
-class Placed:
-    device: netlist.Device
-    x: int
-    left: str
-    right: str
-
-
 def _orient(devices, strip_names, side):
     """Order the source and drain of each device so that neighbours share a contact."""
     chain = [devices[name] for name in strip_names]
@@ -190,7 +182,7 @@ def place(cell, stick, devices):
 
 @dataclass
 class Option:
-    node: tuple                 # (column index, row index)
+    node: tuple                 # (x, y) of the grid node where routing attaches
     shapes: list                # (layer, rect) drawn when the option is taken
     poly: list = field(default_factory=list)
 
@@ -231,6 +223,8 @@ class Router:
         for a, b in zip(ROWS, ROWS[1:]):
             ys.add((a + b) // 2)
         self.ys = sorted(ys)
+        self.next_x = self._adjacent(self.xs)
+        self.next_y = self._adjacent(self.ys)
         self.board = board
         self.wires = []
         self.history = history if history is not None else {}
@@ -326,18 +320,16 @@ class Router:
                 heapq.heappush(heap, (new, next(counter), nxt))
         return None, None
 
-    def _neighbours(self, values, v):
-        i = values.index(v) if v in values else None
-        if i is None:
-            return []
-        return [values[j] for j in (i - 1, i + 1) if 0 <= j < len(values)]
+    @staticmethod
+    def _adjacent(values):
+        return {v: [values[j] for j in (i - 1, i + 1) if 0 <= j < len(values)] for i, v in enumerate(values)}
 
     def _moves(self, state):
         (x, y), layer = state
         factor = 1.0 if layer == "li1" else self.met1_weight
-        for nx in self._neighbours(self.xs, x):
+        for nx in self.next_x.get(x, ()):
             yield ((nx, y), layer), _route_shapes((x, y), (nx, y), layer), factor * abs(nx - x) / 240
-        for ny in self._neighbours(self.ys, y):
+        for ny in self.next_y.get(y, ()):
             yield ((x, ny), layer), _route_shapes((x, y), (x, ny), layer), factor * abs(ny - y) / 240
         if y in ROWS:
             other = "met1" if layer == "li1" else "li1"
@@ -399,7 +391,7 @@ def _poly_contact(x, y, wide):
     return box(x, y, half_w, half_h)
 
 
-def _gate_options(ci, x, rows, p_width, n_width):
+def _gate_options(x, rows, p_width, n_width):
     low, high = _gate_window(p_width, n_width)
     options = []
     for ri in rows:
@@ -450,7 +442,6 @@ def build(name):
     by_strip = {}
     for s, i, g, x, pl, pr, nl, nr in gates:
         by_strip.setdefault(s, []).append((i, g, x + offset, pl, pr, nl, nr))
-    col_index = {column.x: k for k, column in enumerate(columns)}
     poly_rects = []
     for s, items in by_strip.items():
         strip = stick.strips[s]
@@ -489,7 +480,6 @@ def build(name):
         for i, g, x, pl, pr, nl, nr in items:
             p_dev, n_dev = devices[g.p], devices[g.n]
             wp, wn = round(p_dev.w * 1000), round(n_dev.w * 1000)
-            ci = col_index[x]
             jog_left = i in strip.jogs
             jog_right = i - 1 in strip.jogs
             if not g.split:
@@ -497,7 +487,7 @@ def build(name):
                     raise LayoutError(f"{g.p} and {g.n} share a gate column but not a gate net")
                 poly_rects.append(((x - 75, N_BOTTOM - rule("poly.8"), x + 75, P_TOP + rule("poly.8")), p_dev.g))
                 terminals.setdefault(p_dev.g, []).append(
-                    Terminal(p_dev.g, _gate_options(ci, x, (1, 2, 3), wp, wn)))
+                    Terminal(p_dev.g, _gate_options(x, (1, 2, 3), wp, wn)))
                 continue
             # split gate: PMOS half from above, NMOS half from below
             p_bottom = MID - 75 if jog_left else HIGH - 85 - rule("licon.8")
@@ -510,19 +500,19 @@ def build(name):
                 if right_n.g != p_dev.g:
                     raise LayoutError(f"jog from {g.p} to {right_n.name} joins two nets")
                 poly_rects.append(((x - 75, MID - 75, right_x + 75, MID + 75), p_dev.g))
-                jog = [o for o in _gate_options(ci, x, (3,), wp, wn) + _gate_options(ci, right_x, (1,), wp, wn)
+                jog = [o for o in _gate_options(x, (3,), wp, wn) + _gate_options(right_x, (1,), wp, wn)
                        if o.poly[0][2] - o.poly[0][0] == 330]
                 terminals.setdefault(p_dev.g, []).append(Terminal(p_dev.g, jog))
             else:
                 if not jog_right:
-                    terminals.setdefault(p_dev.g, []).append(Terminal(p_dev.g, _gate_options(ci, x, (3,), wp, 0)))
+                    terminals.setdefault(p_dev.g, []).append(Terminal(p_dev.g, _gate_options(x, (3,), wp, 0)))
             if jog_right:
                 terminals.setdefault(p_dev.g, []).append(Terminal(p_dev.g, [
-                    o for o in _gate_options(ci, x, (3,), wp, wn) if o.poly[0][2] - o.poly[0][0] == 330]))
+                    o for o in _gate_options(x, (3,), wp, wn) if o.poly[0][2] - o.poly[0][0] == 330]))
                 terminals.setdefault(n_dev.g, [])
             else:
                 terminals.setdefault(n_dev.g, []).append(Terminal(n_dev.g, [
-                    o for o in _gate_options(ci, x, (1,), 0, wn) if o.poly[0][2] - o.poly[0][0] == 330]))
+                    o for o in _gate_options(x, (1,), 0, wn) if o.poly[0][2] - o.poly[0][0] == 330]))
     for rect, net in poly_rects:
         board.add("poly", rect, ("poly", net))
 
@@ -554,18 +544,6 @@ def build(name):
     if router is None:
         raise LayoutError(f"{name}: routing failed after {ATTEMPTS} orders; last: {failed}")
     return _finish(cell, stick, devices, columns, width, drawn, router, poly_rects, gates)
-
-
-def _orders(nets):
-    yield list(nets)
-    for i in range(len(nets)):
-        for j in range(len(nets)):
-            if i != j:
-                order = list(nets)
-                order.insert(0, order.pop(j))
-                if i:
-                    order.insert(1, order.pop(i))
-                yield order
 
 
 PINS = {"CLK": ("INPUT", "CLOCK"), "D": ("INPUT", "SIGNAL"), "RESET_B": ("INPUT", "SIGNAL"),
