@@ -1,12 +1,11 @@
 """Layout from the netlist and the stick: placement, li1 and met1 routing, and the row template.
 
-Coordinates are integers in nm. The routing grid has a column at every diffusion contact and
-every gate, and five rows: the NMOS contact row, three channel rows and the PMOS contact row.
-Each step of the router is checked against the spacing rules on the drawn shapes themselves.
+Coordinates are integers in nm. Each diffusion contact and each gate is a column, and the
+channel between the diffusions has five met1 rows: the NMOS contact row, three channel rows and
+the PMOS contact row. Every routing choice is tested against the spacing rules on the drawn
+shapes themselves.
 """
 
-import heapq
-import random
 import itertools
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -16,20 +15,19 @@ import gdstk
 from . import catalogue, circuits, netlist, sticks
 from .rules import AREA_SCALE, rule
 
-ATTEMPTS = 60
-SEED = 0
-MET1_WEIGHT = 2.0
-VIA_WEIGHT = 4.0
+CHANNEL_TRIALS = 200000
 HEIGHT = 2720
 SITE = 460
 GATE_PITCH = 480
 BREAK = 680            # contact to contact across a diffusion break
-PAIR_PITCH = 540        # jogged gate pairs, so that both poly pads fit in one row
+SIGNAL_HALF = 340       # li1 at a signal contact clears a poly contact pad of the gate
+JOG_HALF = 400          # gate to contact inside a jogged pair
+JOG_HIGH, JOG_LOW = 1355, 1315
 N_BOTTOM = 235          # keeps the poly endcap 105 nm inside the cell
 P_TOP = 2485
 N_ROW = 510             # mcon over NMOS contacts
 P_ROW = 2210            # mcon under PMOS contacts
-LOW, MID, HIGH = 930, 1360, 1790
+LOW, MID, HIGH = 930, 1320, 1745
 ROWS = (N_ROW, LOW, MID, HIGH, P_ROW)
 ACCESS_X = (230, 460)   # router tracks: x = 230 + 460 k, y = 170 + 340 k
 ACCESS_Y = (170, 340)
@@ -86,23 +84,35 @@ SPACING = {"li1": rule("li.3"), "met1": rule("m1.2"), "mcon": rule("ct.2"), "pol
 
 
 class Board:
-    """Drawn shapes by layer and net, with the spacing test that the router asks before each step."""
+    """Drawn shapes by layer and net, with the spacing test that the router asks before each step.
+    Routed shapes can be taken up again; fixed ones (rails, contacts, gates) cannot."""
 
     def __init__(self):
         self.shapes = {layer: [] for layer in SPACING}
 
-    def fits(self, layer, rect, net):
+    def blockers(self, layer, rect, net):
+        """Nets of routed shapes too close to rect, or None where a fixed shape is too close."""
         space = SPACING[layer]
-        for other, other_net in self.shapes[layer]:
+        found = set()
+        for other, other_net, routed in self.shapes[layer]:
             # a net's own shapes are joined by the path that reaches them
             if other_net == net and net is not None:
                 continue
             if gap(rect, other) < space:
-                return False
-        return True
+                if not routed:
+                    return None
+                found.add(other_net)
+        return found
 
-    def add(self, layer, rect, net):
-        self.shapes[layer].append((rect, net))
+    def fits(self, layer, rect, net):
+        return self.blockers(layer, rect, net) == set()
+
+    def add(self, layer, rect, net, routed=False):
+        self.shapes[layer].append((rect, net, routed))
+
+    def remove(self, net):
+        for layer in self.shapes:
+            self.shapes[layer] = [e for e in self.shapes[layer] if not (e[2] and e[1] == net)]
 
 
 # placement
@@ -139,11 +149,15 @@ def _orient(devices, strip_names, side):
     return nets
 
 
-def _halves(strip, i):
-    """Distance from gate i to the contacts on its left and right."""
-    left = PAIR_PITCH - GATE_PITCH // 2 if i - 1 in strip.jogs else GATE_PITCH // 2
-    right = PAIR_PITCH - GATE_PITCH // 2 if i in strip.jogs else GATE_PITCH // 2
-    return left, right
+def _halves(strip, i, left, right):
+    """Distance from gate i to the contacts on its left and right, given the (PMOS, NMOS) nets
+    of those contacts. A signal contact keeps room for the li1 that joins its two diffusions beside
+    the gate's poly contact; a supply contact needs only the contact pitch."""
+    def half(nets, inside_pair):
+        if inside_pair:
+            return JOG_HALF
+        return GATE_PITCH // 2 if set(nets) <= set(SUPPLIES.values()) else SIGNAL_HALF
+    return half(left, i - 1 in strip.jogs), half(right, i in strip.jogs)
 
 
 def place(cell, stick, devices):
@@ -165,7 +179,7 @@ def place(cell, stick, devices):
         n_nets = _orient(devices, [g.n for g in strip.gates], "NMOS")
         columns.append(Column(x, "contact", s, 0))
         for i, g in enumerate(strip.gates):
-            left, right = _halves(strip, i)
+            left, right = _halves(strip, i, (p_nets[i], n_nets[i]), (p_nets[i + 1], n_nets[i + 1]))
             x += left
             columns.append(Column(x, "gate", s, i))
             gates.append((s, i, g, x, p_nets[i], p_nets[i + 1], n_nets[i], n_nets[i + 1]))
@@ -197,143 +211,165 @@ def _li_node(x, y):
     return box(x, y, 85, 85)
 
 
-def _route_shapes(a, b, layer):
-    x1, x2 = sorted((a[0], b[0]))
-    y1, y2 = sorted((a[1], b[1]))
-    half = 85 if layer == "li1" else 70
-    return [(layer, (x1 - half, y1 - half, x2 + half, y2 + half))]
-
-
 def _via_shapes(x, y):
-    return [("li1", _li_node(x, y)), ("mcon", box(x, y, 85, 85)), ("met1", box(x, y, 145, 115))]
+    """The two ways to enclose an mcon in met1: wide and low, or narrow and tall."""
+    base = [("li1", _li_node(x, y)), ("mcon", box(x, y, 85, 85))]
+    return [base + [("met1", box(x, y, 145, 115))], base + [("met1", box(x, y, 115, 145))]]
 
 
-class Router:
-    """Cheapest-path routing on li1 and met1 over a grid finer than the columns, so that wires can
-    step around the gate contacts."""
+class Channel:
+    """Two-layer channel routing: li1 runs up and down the columns, met1 trunks run along the
+    rows. Every contact column of a net is joined on li1 from its NMOS to its PMOS contact; each
+    gate contact reaches its net's trunk by a li1 stub in its own column. Trunk rows, gate contact
+    rows and pin landings are chosen by a search that tests every choice on the drawn shapes."""
 
-    def __init__(self, columns, board, width, history=None):
-        xs = set()
-        for a, b in zip(columns, columns[1:]):
-            for k in range(3):
-                xs.add(a.x + (b.x - a.x) * k // 3)
-        xs.add(columns[-1].x)
-        self.xs = sorted(x for x in xs if 85 <= x <= width - 85)
-        ys = set(ROWS)
-        for a, b in zip(ROWS, ROWS[1:]):
-            ys.add((a + b) // 2)
-        self.ys = sorted(ys)
-        self.next_x = self._adjacent(self.xs)
-        self.next_y = self._adjacent(self.ys)
+    def __init__(self, board, width):
         self.board = board
+        self.width = width
         self.wires = []
-        self.history = history if history is not None else {}
-        self.used = []
-        self.met1_weight = MET1_WEIGHT
-        self.via_weight = VIA_WEIGHT
+        self.access = {}
+        self.joins = []
+        self.tried = 0
 
     def _fits(self, shapes, net):
-        return all(self.board.fits(layer, rect, net) for layer, rect in shapes if layer in SPACING)
+        for layer, rect in shapes:
+            layer = layer[5:] if layer.startswith("keep_") else layer
+            if layer not in SPACING:
+                continue
+            if not self.board.fits(layer, rect, ("poly", net) if layer == "poly" else net):
+                return False
+        return True
 
     def _commit(self, shapes, net):
         for layer, rect in shapes:
+            key = ("poly", net) if layer == "poly" else net
+            if layer.startswith("keep_"):
+                # room for the block router's via onto a pin; held free, never drawn
+                self.board.add(layer[5:], rect, key, routed=True)
+                continue
             if layer in SPACING:
-                self.board.add(layer, rect, net)
+                self.board.add(layer, rect, key, routed=True)
             self.wires.append((layer, rect, net))
 
-    def route(self, net, terminals):
-        """Connect terminals one by one to the growing tree."""
-        first = None
-        for option in terminals[0].options:
-            if self._fits(option.shapes, net) and self._fits_poly(option, net):
-                first = option
-                break
-        if first is None:
-            self._blame(net, terminals[0])
-            raise LayoutError(f"{net}: no legal contact for its first terminal")
-        self._take(first, net)
-        tree = {(first.node, "li1")}
-        for terminal in terminals[1:]:
-            path, option = self._search(net, tree, terminal)
-            if path is None:
-                self._blame(net, terminal)
-                raise LayoutError(f"{net}: no route to its terminal at {terminal.options[0].node}")
-            self._take(option, net)
-            for step, state in path:
-                self._commit(step, net)
-                tree.add(state)
-                self.used.append((state[0], net))
-            tree.add((option.node, "li1"))
+    def _uncommit(self, net):
+        self.board.remove(net)
+        self.board.remove(("poly", net))
+        self.wires = [w for w in self.wires if w[2] != net]
+        self.access.pop(net, None)
 
-    def _blame(self, net, terminal):
-        """Make the grid around a blocked terminal dearer for the nets that crowd it."""
-        spots = [o.node for o in terminal.options]
-        for (x, y), other in self.used:
-            if other == net:
+    def route(self, terminals, pins):
+        nets = []
+        for net, items in terminals.items():
+            columns = sorted({o.node[0] for t in items for o in t.options if not o.shapes})
+            gates = [t for t in items if t.options and t.options[0].shapes and not _is_access(t)]
+            if not columns and not gates:
                 continue
-            if any(abs(x - sx) <= 600 and abs(y - sy) <= 600 for sx, sy in spots):
-                self.history[(x, y)] = self.history.get((x, y), 0) + 1.0
+            for x in columns:
+                join = ("li1", (x - 85, N_ROW - 85, x + 85, P_ROW + 85))
+                if not self._fits([join], net):
+                    raise LayoutError(f"{net}: li1 join of the contact column at {x} does not fit")
+                self.board.add("li1", join[1], net)
+                self.joins.append(("li1", join[1], net))
+            nets.append((net, columns, gates))
+        # pins first, so that the trunks leave room for their landings
+        nets.sort(key=lambda item: (item[0] not in pins, -(len(item[1]) + len(item[2])), item[0]))
+        if not self._place(nets, 0, pins):
+            raise LayoutError(f"no channel assignment found after {self.tried} trials")
+        self.wires += self.joins
 
-    def _fits_poly(self, option, net):
-        return all(self.board.fits("poly", rect, ("poly", net)) for rect in option.poly)
-
-    def _take(self, option, net):
-        self._commit(option.shapes, net)
-        for rect in option.poly:
-            self.board.add("poly", rect, ("poly", net))
-            self.wires.append(("poly", rect, net))
-
-    def _search(self, net, tree, terminal):
-        targets = {}
-        for option in terminal.options:
-            if self._fits(option.shapes, net) and self._fits_poly(option, net):
-                targets.setdefault((option.node, "li1"), option)
-        if not targets:
-            return None, None
-        # sorted, so that ties break the same way in every process whatever its hash seed
-        start = sorted(tree)
-        dist = {s: 0 for s in start}
-        prev = {}
-        counter = itertools.count()
-        heap = [(0, next(counter), s) for s in start]
-        heapq.heapify(heap)
-        while heap:
-            cost, _, state = heapq.heappop(heap)
-            if cost > dist.get(state, 1e18):
+    def _place(self, nets, k, pins):
+        if k == len(nets):
+            return True
+        net, columns, gates = nets[k]
+        for shapes, point in self._options(net, columns, gates, net in pins):
+            self.tried += 1
+            if self.tried > CHANNEL_TRIALS:
+                raise LayoutError(f"channel search gave up after {CHANNEL_TRIALS} trials at net {net}")
+            if not self._fits(shapes, net):
                 continue
-            if state in targets and state not in tree:
-                option = targets[state]
-                path = []
-                while state in prev:
-                    before, step = prev[state]
-                    path.append((step, state))
-                    state = before
-                return path[::-1], option
-            for nxt, step, weight in self._moves(state):
-                new = cost + weight + self.history.get(nxt[0], 0)
-                if new >= dist.get(nxt, 1e18):
-                    continue
-                if not self._fits(step, net):
-                    continue
-                dist[nxt] = new
-                prev[nxt] = (state, step)
-                heapq.heappush(heap, (new, next(counter), nxt))
-        return None, None
+            self._commit(shapes, net)
+            if point:
+                self.access[net] = point
+            if self._place(nets, k + 1, pins):
+                return True
+            self._uncommit(net)
+        return False
 
-    @staticmethod
-    def _adjacent(values):
-        return {v: [values[j] for j in (i - 1, i + 1) if 0 <= j < len(values)] for i, v in enumerate(values)}
+    def _options(self, net, columns, gates, pin):
+        """Candidate wirings of a net, cheapest first. Each trunk row is a met1 run from the net's
+        contact column to the gates that use that row; each gate reaches its row by a li1 stub."""
+        pads = [[o for o in t.options if o.shapes[0][1][2] - o.shapes[0][1][0] == 170] for t in gates]
+        row_sets = [(r,) for r in ROWS] + [(a, b) for a, b in itertools.combinations(ROWS, 2)]
+        if len(columns) + len(gates) <= 1:
+            row_sets = [()]
+        choices = []
+        for rows in row_sets:
+            for assign in itertools.product(rows or (None,), repeat=len(gates)):
+                if rows and set(assign) != set(rows) and gates:
+                    continue
+                per_gate = []
+                for options, row in zip(pads, assign):
+                    if row is None:
+                        per_gate.append(options)
+                        continue
+                    best = min(abs(o.node[1] - row) for o in options)
+                    per_gate.append([o for o in options if abs(o.node[1] - row) == best])
+                for combo in itertools.product(*per_gate):
+                    choices += self._wiring(net, columns, list(zip(combo, assign)), rows, pin)
+        choices.sort(key=lambda c: (c[0], c[1]))
+        for cost, _, shapes, point in choices:
+            yield shapes, point
 
-    def _moves(self, state):
-        (x, y), layer = state
-        factor = 1.0 if layer == "li1" else self.met1_weight
-        for nx in self.next_x.get(x, ()):
-            yield ((nx, y), layer), _route_shapes((x, y), (nx, y), layer), factor * abs(nx - x) / 240
-        for ny in self.next_y.get(y, ()):
-            yield ((x, ny), layer), _route_shapes((x, y), (x, ny), layer), factor * abs(ny - y) / 240
-        if y in ROWS:
-            other = "met1" if layer == "li1" else "li1"
-            yield ((x, y), other), _via_shapes(x, y), self.via_weight
+    def _wiring(self, net, columns, gates, rows, pin):
+        shapes = []
+        cost = 0
+        for option, row in gates:
+            shapes += option.shapes + [("poly", rect) for rect in option.poly]
+        for row in rows:
+            xs = [x for x in columns] + [o.node[0] for o, r in gates if r == row]
+            x0, x1 = min(xs), max(xs)
+            shapes.append(("met1", (x0 - 70, row - 70, x1 + 70, row + 70)))
+            cost += (x1 - x0) / 2400
+            for x in columns:
+                shapes += _via_shapes(x, row)[0]
+                cost += 3
+        for option, row in gates:
+            if row is None:
+                continue
+            x, y = option.node
+            shapes += _via_shapes(x, row)[0]
+            cost += 3 + abs(y - row) / 240
+            if y != row:
+                shapes.append(("li1", (x - 85, min(y, row) - 85, x + 85, max(y, row) + 85)))
+        if not pin:
+            return [(cost, id(shapes), shapes, None)]
+        points = [(x, None) for x in columns] + [(o.node[0], o) for o, _ in gates]
+        trunk = [(row, 0, self.width) for row in rows]
+        return [(cost + extra[0], id(extra), shapes + extra[1], point)
+                for point, extra in self._landings(net, points, trunk, shapes)]
+
+    def _landings(self, net, points, trunk, shapes):
+        """Router track crossings that the pin reaches by li1, along its column and then across."""
+        found = []
+        for x, option in points:
+            for ax in range(ACCESS_X[0], self.width, ACCESS_X[1]):
+                if abs(ax - x) > 700:
+                    continue
+                for j in range(1, HEIGHT // ACCESS_Y[1] - 1):
+                    ay = ACCESS_Y[0] + j * ACCESS_Y[1]
+                    extra = [("li1", (min(x, ax) - 85, ay - 85, max(x, ax) + 85, ay + 85)),
+                             ("keep_met1", box(ax, ay, 145, 145)), ("keep_mcon", box(ax, ay, 85, 85))]
+                    climb = 0
+                    if option is not None:
+                        y = option.node[1]
+                        extra.append(("li1", (x - 85, min(y, ay) - 85, x + 85, max(y, ay) + 85)))
+                        climb = abs(y - ay)
+                    found.append(((ax, ay), ((abs(ax - x) + climb) / 240, extra)))
+        return found
+
+
+def _is_access(terminal):
+    return any(layer.startswith("keep_") for layer, _ in terminal.options[0].shapes)
 
 
 # geometry of devices and contacts
@@ -342,9 +378,8 @@ def _licons_n(width):
     top_diff = N_BOTTOM + width
     bottom = 345
     result = []
-    while bottom + 170 + rule("licon.5a") <= top_diff:
+    if bottom + 170 + rule("licon.5a") <= top_diff:
         result.append(bottom)
-        bottom += 340
     return result
 
 
@@ -352,9 +387,8 @@ def _licons_p(width):
     bottom_diff = P_TOP - width
     top = 2375
     result = []
-    while top - 170 - rule("licon.5a") >= bottom_diff:
+    if top - 170 - rule("licon.5a") >= bottom_diff:
         result.append(top - 170)
-        top -= 340
     return result
 
 
@@ -381,7 +415,7 @@ def _contact_shapes(x, width, side, supply):
 def _gate_window(p_width, n_width):
     """Lowest and highest centre of a poly licon between the two diffusions of a column."""
     low = N_BOTTOM + n_width + rule("licon.14") + 85
-    high = P_TOP - p_width - rule("licon.14") - 85
+    high = P_TOP - p_width - rule("licon.9+psdm.5a") - 85
     return low, high
 
 
@@ -394,6 +428,8 @@ def _poly_contact(x, y, wide):
 def _gate_options(x, rows, p_width, n_width):
     low, high = _gate_window(p_width, n_width)
     options = []
+    if not any(low <= ROWS[ri] <= high for ri in rows):
+        raise LayoutError(f"no contact row for the gate at x = {x} between its diffusions")
     for ri in rows:
         y = ROWS[ri]
         if not (low <= y <= high):
@@ -418,7 +454,7 @@ def build(name):
 
     margin = rule("difftap.3") // 2 + rule("licon.5c") + 85
     offset = margin
-    span = columns[-1].x + margin
+    span = columns[-1].x + 2 * margin
     width = -(-span // SITE) * SITE
     offset += (width - span) // 2
     for column in columns:
@@ -449,7 +485,7 @@ def build(name):
             for i, g, x, pl, pr, nl, nr in items:
                 dev = devices[g.p if top else g.n]
                 w = round(dev.w * 1000)
-                half_left, half_right = _halves(strip, i)
+                half_left, half_right = _halves(strip, i, (pl, nl), (pr, nr))
                 left = x - half_left
                 right = x + half_right
                 y0, y1 = (P_TOP - w, P_TOP) if top else (N_BOTTOM, N_BOTTOM + w)
@@ -490,8 +526,8 @@ def build(name):
                     Terminal(p_dev.g, _gate_options(x, (1, 2, 3), wp, wn)))
                 continue
             # split gate: PMOS half from above, NMOS half from below
-            p_bottom = MID - 75 if jog_left else HIGH - 85 - rule("licon.8")
-            n_top = MID + 75 if jog_right else LOW + 85 + rule("licon.8")
+            p_bottom = JOG_HIGH - 75 if jog_left else HIGH - 85 - rule("licon.8")
+            n_top = JOG_LOW + 75 if jog_right else LOW + 85 + rule("licon.8")
             poly_rects.append(((x - 75, p_bottom, x + 75, P_TOP + rule("poly.8")), p_dev.g))
             poly_rects.append(((x - 75, N_BOTTOM - rule("poly.8"), x + 75, n_top), n_dev.g))
             if jog_left:
@@ -499,9 +535,20 @@ def build(name):
                 right_n = devices[items[i + 1][1].n]
                 if right_n.g != p_dev.g:
                     raise LayoutError(f"jog from {g.p} to {right_n.name} joins two nets")
-                poly_rects.append(((x - 75, MID - 75, right_x + 75, MID + 75), p_dev.g))
+                # the jog steps down halfway, so that it clears the NMOS poly contact on its left
+                # and the PMOS poly contact on its right
+                middle = (x + right_x) // 2
+                poly_rects.append(((x - 75, JOG_HIGH - 75, middle + 75, JOG_HIGH + 75), p_dev.g))
+                poly_rects.append(((middle - 75, JOG_LOW - 75, right_x + 75, JOG_LOW + 75), p_dev.g))
                 jog = [o for o in _gate_options(x, (3,), wp, wn) + _gate_options(right_x, (1,), wp, wn)
                        if o.poly[0][2] - o.poly[0][0] == 330]
+                # poly under the jog's own contact is filled down to the jog, leaving no notch
+                for o in jog:
+                    pad = o.poly[0]
+                    if o.node[0] == x:
+                        o.poly.append((pad[0], JOG_HIGH - 75, pad[2], pad[1]))
+                    else:
+                        o.poly.append((pad[0], pad[3], pad[2], JOG_LOW + 75))
                 terminals.setdefault(p_dev.g, []).append(Terminal(p_dev.g, jog))
             else:
                 if not jog_right:
@@ -516,70 +563,15 @@ def build(name):
     for rect, net in poly_rects:
         board.add("poly", rect, ("poly", net))
 
-    # route; a net that is blocked goes to the front of the order and the cell is routed again
-    order = sorted((n for n in terminals if terminals[n]), key=lambda n: (-len(terminals[n]), n))
-    if SEED:
-        random.Random(SEED).shuffle(order)
-    seen = set()
-    history = {}
-    router = None
-    last = None
-    for attempt in range(ATTEMPTS):
-        seen.add(tuple(order))
-        trial = Board()
-        for layer in board.shapes:
-            trial.shapes[layer] = list(board.shapes[layer])
-        router = Router(columns, trial, width, history)
-        try:
-            for net in order:
-                last = net
-                router.route(net, terminals[net])
-            break
-        except LayoutError as error:
-            failed = str(error)
-            router = None
-            order = [last] + [n for n in order if n != last]
-            if tuple(order) in seen:
-                order = order[1:] + order[:1]
-    if router is None:
-        raise LayoutError(f"{name}: routing failed after {ATTEMPTS} orders; last: {failed}")
+    # route
+    pins = {net for net in catalogue.ports(cell) if net in PINS}
+    router = Channel(board, width)
+    router.route(terminals, pins)
     return _finish(cell, stick, devices, columns, width, drawn, router, poly_rects, gates)
 
 
 PINS = {"CLK": ("INPUT", "CLOCK"), "D": ("INPUT", "SIGNAL"), "RESET_B": ("INPUT", "SIGNAL"),
         "SET_B": ("INPUT", "SIGNAL"), "Q": ("OUTPUT", "SIGNAL")}
-
-
-def _access(net, board, width):
-    """A router track crossing on the pin's li1 that a via can reach, extending the li1 if needed."""
-    own = [rect for rect, n in board.shapes["li1"] if n == net]
-    candidates = []
-    for k in range(width // SITE):
-        x = ACCESS_X[0] + k * ACCESS_X[1]
-        for j in range(1, HEIGHT // ACCESS_Y[1] - 1):
-            y = ACCESS_Y[0] + j * ACCESS_Y[1]
-            landing = box(x, y, 85, 85)
-            pad = box(x, y, 145, 145)
-            if not board.fits("met1", pad, None) or not board.fits("mcon", landing, None):
-                continue
-            for rect in own:
-                inside = rect[0] <= landing[0] and landing[2] <= rect[2] and rect[1] <= landing[1] and landing[3] <= rect[3]
-                if inside:
-                    return (x, y), None
-                # a straight li1 run from the landing to the rectangle
-                if rect[1] <= y - 85 and y + 85 <= rect[3]:
-                    run = (min(landing[0], rect[0]), y - 85, max(landing[2], rect[2]), y + 85)
-                elif rect[0] <= x - 85 and x + 85 <= rect[2]:
-                    run = (x - 85, min(landing[1], rect[1]), x + 85, max(landing[3], rect[3]))
-                else:
-                    continue
-                length = (run[2] - run[0]) + (run[3] - run[1])
-                candidates.append((length, (x, y), run))
-    for _, point, run in sorted(candidates):
-        if board.fits("li1", run, net):
-            board.add("li1", run, net)
-            return point, run
-    raise LayoutError(f"pin {net} has no router track crossing that a via can reach")
 
 
 def _merge(rects):
@@ -592,7 +584,6 @@ def _area(polygon):
 
 
 def _finish(cell, stick, devices, columns, width, drawn, router, poly_rects, gates):
-    board = router.board
     shapes = {}
 
     def put(layer, rect, net=None):
@@ -611,13 +602,12 @@ def _finish(cell, stick, devices, columns, width, drawn, router, poly_rects, gat
     ports = catalogue.ports(cell)
     for net in ports:
         if net in PINS:
-            point, run = _access(net, board, width)
-            if run:
-                put("li1", run, net)
-            labels.append(("li1_label", point, net))
+            labels.append(("li1_label", router.access[net], net))
     for net in ports:
         if net in PINS:
             pins[net] = [("li1", rect) for rect, n in shapes["li1"] if n == net]
+            if not pins[net]:
+                raise LayoutError(f"pin {net} has no li1")
     pins["VGND"] = [("met1", (0, -RAIL_M1, width, RAIL_M1))]
     pins["VPWR"] = [("met1", (0, HEIGHT - RAIL_M1, width, HEIGHT + RAIL_M1))]
     pins["VPB"] = [("nwell", (-190, NWELL[0], width + 190, NWELL[1]))]
@@ -648,13 +638,13 @@ def _write(cell, width, shapes, pins, labels, devices):
     lib = gdstk.Library(unit=1e-6, precision=1e-9)
     top = lib.new_cell(cell.name)
     poly_licons = [r for r, _ in shapes.get("polylicon", [])]
+    # one full-width npc band over every poly licon, as in the kit's cells, so that neighbours merge
     grow = rule("licon.npc")
-    npc = _merge([(r[0] - grow, r[1] - grow, r[2] + grow, r[3] + grow) for r in poly_licons])
-    half = rule("npc.2") // 2
-    npc = gdstk.offset(gdstk.offset(npc, half / 1000, join="miter"), -half / 1000, join="miter")
-    for polygon in npc:
-        polygon.layer, polygon.datatype = LAYERS["npc"]
-        top.add(polygon)
+    if poly_licons:
+        low = min(r[1] for r in poly_licons) - grow
+        high = max(r[3] for r in poly_licons) + grow
+        top.add(gdstk.rectangle((0, low / 1000), (width / 1000, high / 1000),
+                                layer=LAYERS["npc"][0], datatype=LAYERS["npc"][1]))
 
     for layer in ("nwell", "nsdm", "psdm", "hvtp", "areaid_sc", "boundary", "diff", "poly", "licon", "li1", "mcon", "met1"):
         rects = [r for r, _ in shapes.get(layer, [])]
@@ -664,11 +654,11 @@ def _write(cell, width, shapes, pins, labels, devices):
         if layer == "li1":
             small = [p for p in merged if _area(p) < rule("li.6") * AREA_SCALE // 1000]
             if small:
-                raise LayoutError(f"li1 piece of {_area(small[0])} nm2 is under li.6")
+                raise LayoutError(f"li1 piece of {_area(small[0])} nm2 at {small[0].bounding_box()} is under li.6")
         if layer == "met1":
             small = [p for p in merged if _area(p) < rule("m1.6") * AREA_SCALE // 1000]
             if small:
-                raise LayoutError(f"met1 piece of {_area(small[0])} nm2 is under m1.6")
+                raise LayoutError(f"met1 piece of {_area(small[0])} nm2 at {small[0].bounding_box()} is under m1.6")
         for polygon in merged:
             polygon.layer, polygon.datatype = LAYERS[layer]
             top.add(polygon)

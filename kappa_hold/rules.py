@@ -25,6 +25,7 @@ RULES = {
     "licon.8a": 80,      # poly enclosure of licon in one direction
     "licon.11": 55,      # diff licon to gate
     "licon.14": 190,     # poly licon to diff
+    "licon.9+psdm.5a": 235,  # poly licon to p+ diff, as Magic checks it
     "licon.npc": 100,    # npc enclosure of poly licon, as Magic grows it
     "npc.1": 270,
     "npc.2": 270,

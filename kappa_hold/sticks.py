@@ -36,30 +36,23 @@ def _g(name, split=False):
     return Gate(f"{name}_p", f"{name}_n", split)
 
 
-# The clock inverters sit between the latches, so that each phase reaches the latch whose jog
-# it does not cross from the side where its own contact is.
+# CLK and D come in at the left and Q leaves at the right, so that no trunk passes over a pin.
 TG = Stick(
     strips=(
+        Strip((_g("clkb"), _g("clkp"))),
         Strip(
             (
                 _g("data_b"),
                 _g("master_pass", split=True),
                 _g("master_hold", split=True),
                 _g("master_fb"),
-                _g("clkp"),
-            ),
-            jogs=(1,),
-        ),
-        Strip(
-            (
-                _g("clkb"),
                 _g("master_b"),
                 _g("slave_pass", split=True),
                 _g("slave_hold", split=True),
                 _g("slave_fb"),
                 _g("slave_b"),
             ),
-            jogs=(2,),
+            jogs=(1, 5),
         ),
         Strip((_g("q"),)),
     ),

@@ -26,9 +26,9 @@ def test_stick_leaving_out_a_device_fails():
 def test_strip_whose_neighbours_share_no_net_fails():
     cell = catalogue.get("kh_lp__dfxtp_tg_1")
     strips = list(sticks.TG.strips)
-    first = strips[0]
-    swapped = (first.gates[0], first.gates[3]) + first.gates[1:3] + first.gates[4:]
-    strips[0] = dataclasses.replace(first, gates=swapped)
+    data = strips[1]
+    swapped = (data.gates[0], data.gates[3]) + data.gates[1:3] + data.gates[4:]
+    strips[1] = dataclasses.replace(data, gates=swapped)
     with pytest.raises(layout.LayoutError):
         layout.place(cell, sticks.Stick(strips=tuple(strips)), devices())
 
