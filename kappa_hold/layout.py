@@ -315,7 +315,9 @@ class Channel:
                     best = min(abs(o.node[1] - row) for o in options)
                     per_gate.append([o for o in options if abs(o.node[1] - row) == best])
                 for combo in itertools.product(*per_gate):
-                    choices += self._wiring(net, columns, list(zip(combo, assign)), rows, pin)
+                    for cost, shapes, point in self._wiring(net, columns, list(zip(combo, assign)), rows, pin):
+                        # ties keep the order of generation, so that every run draws the same cell
+                        choices.append((cost, len(choices), shapes, point))
         choices.sort(key=lambda c: (c[0], c[1]))
         for cost, _, shapes, point in choices:
             yield shapes, point
@@ -342,10 +344,10 @@ class Channel:
             if y != row:
                 shapes.append(("li1", (x - 85, min(y, row) - 85, x + 85, max(y, row) + 85)))
         if not pin:
-            return [(cost, id(shapes), shapes, None)]
+            return [(cost, shapes, None)]
         points = [(x, None) for x in columns] + [(o.node[0], o) for o, _ in gates]
         trunk = [(row, 0, self.width) for row in rows]
-        return [(cost + extra[0], id(extra), shapes + extra[1], point)
+        return [(cost + extra[0], shapes + extra[1], point)
                 for point, extra in self._landings(net, points, trunk, shapes)]
 
     def _landings(self, net, points, trunk, shapes):
