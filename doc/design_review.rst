@@ -94,7 +94,7 @@ Second review
      - The race test only tries the rising CLK edge. At the falling edge ``clkb`` rises while ``clkp`` is still high, both NMOS of the master and slave input gates conduct, and D can pass both latches half a cycle early.
      - high
      - At each added lag, on ``clkp`` as well as on ``clkb``, the race bench also applies a falling CLK edge with D opposite to Q, and reports the smallest margin.
-     - open, not built
+     - The race bench is open, not built. The case holds for the plan. The probe decks tests/cases/race/falling_edge_tt.sp and falling_edge_ss.sp were run on the extracted kh_lp__dfxtp_tg_1 with a capacitor added on ``clkp``. Q stayed low through the falling edge with no added load at both corners. It rose at the falling edge with 160 fF added at tt and with 40 fF added at ss (20 fF held).
    * - DR14
      - The locked limits file has no rows for the study figures, so the studies would gate nothing.
      - medium
@@ -104,4 +104,4 @@ Second review
      - Pins placed at x = 0.17 + 0.34 k um do not move with the 0.46 um site, so a placed or flipped cell can leave a pin off its track.
      - medium
      - Pins are placed at x = 0.23 + 0.46 k um and y = 0.17 + 0.34 k um, which hold at every site and flip.
-     - open
+     - tests/test_layout.py (each pin of kh_lp__dfxtp_tg_1 is labelled on such a crossing, with no met1 of the cell within a via pad and its spacing of it). The routed block that would show the access in use is open, not built.

@@ -6,7 +6,7 @@ Both clock phases are made inside each cell. CLK drives an inverter to `clkb`, a
 
 | Cell | Circuit | State |
 |---|---|---|
-| kh_lp__dfxtp_tg_1 | transmission-gate master-slave, x1 | netlist and Verilog model built; the layout router does not finish it yet |
+| kh_lp__dfxtp_tg_1 | transmission-gate master-slave, x1 | drawn, 20 sites (first bar 17) |
 | kh_lp__dfxtp_c2mos_1, kh_lp__dfxtp_c2mos_2 | C2MOS master-slave | not drawn yet |
 | kh_lp__dfrtp_tg_1, kh_lp__dfrtp_tg_2 | transmission gate with asynchronous clear | not drawn yet |
 | kh_lp__dfxtp_tg_2, kh_lp__dfxtp_tg_4 | transmission-gate master-slave | not drawn yet |
@@ -21,7 +21,7 @@ Both clock phases are made inside each cell. CLK drives an inverter to `clkb`, a
 | VPWR, VGND | supply | met1 rails |
 | VPB, VNB | body | n-well and p-substrate, tied by the row's tap cells |
 
-The Python package `kappa_hold` is the generator. Its catalogue is the one list of cells and marks which are drawn. Each cell starts as an Hdl21 netlist whose device sizes come from one table of allowed sizes. Hdl21 7.0.0 and sky130-hdl21 7.0.0 install from the package index into the project's virtual environment and are used as they are. The netlist is written as a SPICE subcircuit, laid out from a stick diagram, and abstracted into LEF and a Verilog model. The stick gives the order of the devices, the diffusion breaks and the poly jogs of the transmission-gate pairs. The layout stage places the devices, then connects each net on li1 and met1 by a cheapest-path search on a grid, checking every step against the spacing rules of the kit. For kh_lp__dfxtp_tg_1 this search connects at most 11 of the 12 signal nets, so no GDS or LEF is written yet and the drawn checks are listed in signoff/pending. Every stage writes into build/. The committed views in lef/, spice/ and verilog/ are copies that signoff holds equal to the ones just built.
+The Python package `kappa_hold` is the generator. Its catalogue is the one list of cells and marks which are drawn. Each cell starts as an Hdl21 netlist whose device sizes come from one table of allowed sizes. Hdl21 7.0.0 and sky130-hdl21 7.0.0 install from the package index into the project's virtual environment and are used as they are. The netlist is written as a SPICE subcircuit, laid out from a stick diagram, and abstracted into LEF and a Verilog model. The stick gives the order of the devices, the diffusion breaks and the poly jogs of the transmission-gate pairs. The layout stage places the devices and joins the NMOS and PMOS contacts of each signal net on li1 in its own column. Each net then gets met1 trunks along the channel rows, which the gate contacts reach by li1 stubs in their own columns. The trunk rows, the gate contact rows and the pin landings are chosen by a search that tests every choice against the spacing rules of the kit. Pins land on the router's track crossings (x = 0.23 + 0.46 k um, y = 0.17 + 0.34 k um). Every stage writes into build/. The committed views in lef/, spice/ and verilog/ are copies that signoff holds equal to the ones just built.
 
 ## Set-up and run
 
