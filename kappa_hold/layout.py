@@ -495,16 +495,21 @@ def build(name):
                 last = i == len(items) - 1
                 x0 = left - 85 - rule("licon.5c") if first else left
                 x1 = right + 85 + rule("licon.5c") if last else right
+                # a device wider than its neighbour keeps its own diffusion past the gate
+                x0 = min(x0, x - 75 - rule("poly.7"))
+                x1 = max(x1, x + 75 + rule("poly.7"))
                 drawn.append(("diff", (x0, y0, x1, y1), None))
                 # contacts on both sides, the right one only at the end of the strip
                 for cx, net in ((left, pl if top else nl),) + (((right, pr if top else nr),) if last else ()):
                     supply = net == SUPPLIES[dev.kind]
-                    # a contact between two devices takes the narrower diffusion
-                    if not first and cx == left:
+                    # neighbours of unequal width may share only a supply contact, where the
+                    # diffusion steps at the contact, clear of both gates, with the licon inside
+                    # the narrower one
+                    if not first and cx == left and not supply:
                         other = items[i - 1][1]
                         w_other = round(devices[other.p if top else other.n].w * 1000)
                         if w_other != w:
-                            raise LayoutError(f"{dev.name} and its neighbour differ in width; break the strip")
+                            raise LayoutError(f"{dev.name} and its neighbour differ in width at a signal contact")
                     for layer, rect in _contact_shapes(cx, w, side, supply):
                         drawn.append((layer, rect, net))
                         if layer == "li1":

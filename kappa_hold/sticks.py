@@ -36,12 +36,14 @@ def _g(name, split=False):
     return Gate(f"{name}_p", f"{name}_n", split)
 
 
-# CLK and D come in at the left and Q leaves at the right, so that no trunk passes over a pin.
+# The clkb inverter shares its supply contact with the data inverter, and the clkp inverter with
+# the output inverter, so that the cell has a single diffusion break. CLK and D come in at the
+# left, Q leaves at the right, and no trunk passes over a pin.
 TG = Stick(
     strips=(
-        Strip((_g("clkb"), _g("clkp"))),
         Strip(
             (
+                _g("clkb"),
                 _g("data_b"),
                 _g("master_pass", split=True),
                 _g("master_hold", split=True),
@@ -52,9 +54,9 @@ TG = Stick(
                 _g("slave_fb"),
                 _g("slave_b"),
             ),
-            jogs=(1, 5),
+            jogs=(2, 6),
         ),
-        Strip((_g("q"),)),
+        Strip((_g("clkp"), _g("q"))),
     ),
 )
 

@@ -18,7 +18,7 @@ def test_stick_naming_a_missing_device_fails():
 
 def test_stick_leaving_out_a_device_fails():
     cell = catalogue.get("kh_lp__dfxtp_tg_1")
-    short = sticks.Stick(strips=sticks.TG.strips[:2])
+    short = sticks.Stick(strips=sticks.TG.strips[:1])
     with pytest.raises(layout.LayoutError, match="leaves out"):
         layout.place(cell, short, devices())
 
@@ -26,9 +26,9 @@ def test_stick_leaving_out_a_device_fails():
 def test_strip_whose_neighbours_share_no_net_fails():
     cell = catalogue.get("kh_lp__dfxtp_tg_1")
     strips = list(sticks.TG.strips)
-    data = strips[1]
-    swapped = (data.gates[0], data.gates[3]) + data.gates[1:3] + data.gates[4:]
-    strips[1] = dataclasses.replace(data, gates=swapped)
+    data = strips[0]
+    swapped = (data.gates[0], data.gates[4]) + data.gates[1:4] + data.gates[5:]
+    strips[0] = dataclasses.replace(data, gates=swapped)
     with pytest.raises(layout.LayoutError):
         layout.place(cell, sticks.Stick(strips=tuple(strips)), devices())
 
@@ -99,10 +99,10 @@ def test_gate_between_wide_diffusions_has_no_contact_row():
 
 
 def test_signal_contacts_keep_room_for_their_join():
-    strip = sticks.TG.strips[1]
-    assert layout._halves(strip, 0, ("VPWR", "VGND"), ("data_b", "data_b")) == (240, 340)
-    assert layout._halves(strip, 1, ("data_b", "data_b"), ("master", "master")) == (340, 360)
-    assert layout._halves(strip, 2, ("master", "master"), ("master_fb", "master_fb")) == (360, 340)
+    strip = sticks.TG.strips[0]
+    assert layout._halves(strip, 1, ("VPWR", "VGND"), ("data_b", "data_b")) == (240, 340)
+    assert layout._halves(strip, 2, ("data_b", "data_b"), ("master", "master")) == (340, 360)
+    assert layout._halves(strip, 3, ("master", "master"), ("master_fb", "master_fb")) == (360, 340)
 
 
 def test_layout_does_not_depend_on_the_hash_seed():

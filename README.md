@@ -6,7 +6,7 @@ Both clock phases are made inside each cell. CLK drives an inverter to `clkb`, a
 
 | Cell | Circuit | State |
 |---|---|---|
-| kh_lp__dfxtp_tg_1 | transmission-gate master-slave, x1 | drawn, 20 sites (first bar 17) |
+| kh_lp__dfxtp_tg_1 | transmission-gate master-slave, x1 | drawn, 19 sites (first bar 17) |
 | kh_lp__dfxtp_c2mos_1, kh_lp__dfxtp_c2mos_2 | C2MOS master-slave | not drawn yet |
 | kh_lp__dfrtp_tg_1, kh_lp__dfrtp_tg_2 | transmission gate with asynchronous clear | not drawn yet |
 | kh_lp__dfxtp_tg_2, kh_lp__dfxtp_tg_4 | transmission-gate master-slave | not drawn yet |
