@@ -56,7 +56,7 @@ Findings DR1 to DR12 come from Design review of the architecture.
      - Building views in place makes the rebuilt check compare each file with itself.
      - medium
      - Every stage writes into build/, signoff judges build/, and ``make views`` refreshes the committed copies.
-     - signoff rebuilt for spice/ and verilog/. lef/ is open until the first LEF is committed, and lib/ is open, not built.
+     - signoff rebuilt for lef/, spice/ and verilog/. lib/ is open, not built.
    * - DR9
      - A block RTL naming all nine cells stops Yosys while only the central cells exist.
      - medium

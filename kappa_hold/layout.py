@@ -574,7 +574,7 @@ def build(name):
     pins = {net for net in catalogue.ports(cell) if net in PINS}
     router = Channel(board, width)
     router.route(terminals, pins)
-    return _finish(cell, stick, devices, columns, width, drawn, router, poly_rects, gates)
+    return _finish(cell, devices, width, drawn, router, poly_rects)
 
 
 PINS = {"CLK": ("INPUT", "CLOCK"), "D": ("INPUT", "SIGNAL"), "RESET_B": ("INPUT", "SIGNAL"),
@@ -590,7 +590,7 @@ def _area(polygon):
     return round(polygon.area() * 1e6)
 
 
-def _finish(cell, stick, devices, columns, width, drawn, router, poly_rects, gates):
+def _finish(cell, devices, width, drawn, router, poly_rects):
     shapes = {}
 
     def put(layer, rect, net=None):
