@@ -11,23 +11,39 @@ DEVICES = {
     "nfet": sky130.primitives.NMOS_1p8V_STD,
 }
 
-# device widths in um by drive; storage loops stay at the narrowest legal width
-TG_WIDTHS = {
-    1: {
-        "clkb": (0.42, 0.42),
-        "clkp": (0.42, 0.42),
-        "data_b": (0.42, 0.42),
-        "master_pass": (0.42, 0.42),
-        "master_hold": (0.42, 0.42),
-        "master_b": (0.42, 0.42),
-        "master_fb": (0.42, 0.42),
-        "slave_pass": (0.42, 0.42),
-        "slave_hold": (0.42, 0.42),
-        "slave_b": (0.42, 0.42),
-        "slave_fb": (0.42, 0.42),
-        "q": (0.84, 0.65),
+# device widths in um by family and drive, (PMOS, NMOS); storage loops stay at the narrowest legal width
+WIDTHS = {
+    "tg": {
+        1: {
+            "clkb": (0.42, 0.42),
+            "clkp": (0.42, 0.42),
+            "data_b": (0.42, 0.42),
+            "master_pass": (0.42, 0.42),
+            "master_hold": (0.42, 0.42),
+            "master_b": (0.42, 0.42),
+            "master_fb": (0.42, 0.42),
+            "slave_pass": (0.42, 0.42),
+            "slave_hold": (0.42, 0.42),
+            "slave_b": (0.42, 0.42),
+            "slave_fb": (0.42, 0.42),
+            "q": (0.84, 0.65),
+        },
+    },
+    "c2mos": {
+        1: {
+            "clkb": (0.42, 0.42),
+            "clkp": (0.42, 0.42),
+            "master_pass": (0.42, 0.42),
+            "master_hold": (0.42, 0.42),
+            "master_b": (0.42, 0.42),
+            "slave_pass": (0.42, 0.42),
+            "slave_hold": (0.42, 0.42),
+            "slave_b": (0.42, 0.42),
+            "q": (0.84, 0.65),
+        },
     },
 }
+WIDTHS["tg_reset"] = {1: dict(WIDTHS["tg"][1])}
 
 
 def _device(kind, w, d, g, s, b):
@@ -56,15 +72,43 @@ def _gate(m, name, widths, a, b, ngate, pgate):
     m.add(_device("nfet", wn, a, ngate, b, m.VNB), name=f"{name}_n")
 
 
-def tg_flop(cell):
-    widths = TG_WIDTHS[cell.drive]
+def _clocked_inverter(m, name, widths, a, y, ngate, pgate):
+    """Inverter from a to y that drives while ngate is high and pgate is low. The clock devices sit
+    at the output, so that the stack nodes are charged only from the supplies."""
+    wp, wn = widths[name]
+    p_mid = m.add(h.Signal(name=f"{name}_pm"))
+    n_mid = m.add(h.Signal(name=f"{name}_nm"))
+    m.add(_device("pfet", wp, p_mid, a, m.VPWR, m.VPB), name=f"{name}_in_p")
+    m.add(_device("pfet", wp, y, pgate, p_mid, m.VPB), name=f"{name}_clk_p")
+    m.add(_device("nfet", wn, y, ngate, n_mid, m.VNB), name=f"{name}_clk_n")
+    m.add(_device("nfet", wn, n_mid, a, m.VGND, m.VNB), name=f"{name}_in_n")
+
+
+def _nand(m, name, widths, a, b, y):
+    """NAND2 with input a next to the output in the NMOS stack."""
+    wp, wn = widths[name]
+    mid = m.add(h.Signal(name=f"{name}_nm"))
+    m.add(_device("pfet", wp, y, a, m.VPWR, m.VPB), name=f"{name}_a_p")
+    m.add(_device("pfet", wp, y, b, m.VPWR, m.VPB), name=f"{name}_b_p")
+    m.add(_device("nfet", wn, y, a, mid, m.VNB), name=f"{name}_a_n")
+    m.add(_device("nfet", wn, mid, b, m.VGND, m.VNB), name=f"{name}_b_n")
+
+
+def _ports(cell, nets):
     m = h.Module(name=cell.name)
-    m.add(h.Input(name="CLK"))
-    m.add(h.Input(name="D"))
+    for pin in cell.pins:
+        m.add(h.Input(name=pin))
     _supplies(m)
     m.add(h.Output(name="Q"))
-    for net in ("clkb", "clkp", "data_b", "master", "master_b", "master_fb", "slave", "slave_b", "slave_fb"):
+    for net in nets:
         m.add(h.Signal(name=net))
+    return m
+
+
+def tg_flop(cell):
+    widths = WIDTHS[cell.family][cell.drive]
+    m = _ports(cell, ("clkb", "clkp", "data_b", "master", "master_b", "master_fb", "slave", "slave_b", "slave_fb"))
+    reset = cell.family == "tg_reset"
 
     # clock phases
     _inverter(m, "clkb", widths, m.CLK, m.clkb)
@@ -74,12 +118,20 @@ def tg_flop(cell):
     _inverter(m, "data_b", widths, m.D, m.data_b)
     _gate(m, "master_pass", widths, m.data_b, m.master, ngate=m.clkb, pgate=m.clkp)
     _inverter(m, "master_b", widths, m.master, m.master_b)
-    _inverter(m, "master_fb", widths, m.master_b, m.master_fb)
+    # clear forces master high through the master feedback gate
+    if reset:
+        _nand(m, "master_fb", widths, m.master_b, m.RESET_B, m.master_fb)
+    else:
+        _inverter(m, "master_fb", widths, m.master_b, m.master_fb)
     _gate(m, "master_hold", widths, m.master_fb, m.master, ngate=m.clkp, pgate=m.clkb)
 
     # slave, transparent while CLK is high
     _gate(m, "slave_pass", widths, m.master_b, m.slave, ngate=m.clkp, pgate=m.clkb)
-    _inverter(m, "slave_b", widths, m.slave, m.slave_b)
+    # and slave_b high through the slave forward gate
+    if reset:
+        _nand(m, "slave_b", widths, m.slave, m.RESET_B, m.slave_b)
+    else:
+        _inverter(m, "slave_b", widths, m.slave, m.slave_b)
     _inverter(m, "slave_fb", widths, m.slave_b, m.slave_fb)
     _gate(m, "slave_hold", widths, m.slave_fb, m.slave, ngate=m.clkb, pgate=m.clkp)
 
@@ -87,7 +139,29 @@ def tg_flop(cell):
     return m
 
 
-BUILDERS = {"tg": tg_flop}
+def c2mos_flop(cell):
+    widths = WIDTHS[cell.family][cell.drive]
+    m = _ports(cell, ("clkb", "clkp", "master", "master_b", "slave", "slave_b"))
+
+    # clock phases
+    _inverter(m, "clkb", widths, m.CLK, m.clkb)
+    _inverter(m, "clkp", widths, m.clkb, m.clkp)
+
+    # master, transparent while CLK is low
+    _clocked_inverter(m, "master_pass", widths, m.D, m.master, ngate=m.clkb, pgate=m.clkp)
+    _inverter(m, "master_b", widths, m.master, m.master_b)
+    _clocked_inverter(m, "master_hold", widths, m.master_b, m.master, ngate=m.clkp, pgate=m.clkb)
+
+    # slave, transparent while CLK is high
+    _clocked_inverter(m, "slave_pass", widths, m.master, m.slave, ngate=m.clkp, pgate=m.clkb)
+    _inverter(m, "slave_b", widths, m.slave, m.slave_b)
+    _clocked_inverter(m, "slave_hold", widths, m.slave_b, m.slave, ngate=m.clkb, pgate=m.clkp)
+
+    _inverter(m, "q", widths, m.slave_b, m.Q)
+    return m
+
+
+BUILDERS = {"tg": tg_flop, "tg_reset": tg_flop, "c2mos": c2mos_flop}
 
 
 class NotBuilt(LookupError):
@@ -96,6 +170,6 @@ class NotBuilt(LookupError):
 
 def module(name):
     cell = catalogue.get(name)
-    if cell.family not in BUILDERS or cell.drive not in TG_WIDTHS:
+    if cell.family not in BUILDERS or cell.drive not in WIDTHS.get(cell.family, {}):
         raise NotBuilt(f"{name} has no circuit yet")
     return BUILDERS[cell.family](cell)

@@ -22,6 +22,7 @@ GATE_PITCH = 480
 BREAK = 560            # contact to contact across a diffusion break
 SIGNAL_HALF = 340       # li1 at a signal contact clears a poly contact pad of the gate
 JOG_HALF = 360          # gate to contact inside a jogged pair
+STACK_HALF = 270        # gate to gate in a series stack: poly.2 between the poly contacts of the two gates
 JOG_HIGH, JOG_LOW = 1355, 1315
 N_BOTTOM = 235          # keeps the poly endcap 105 nm inside the cell
 P_TOP = 2485
@@ -85,34 +86,48 @@ SPACING = {"li1": rule("li.3"), "met1": rule("m1.2"), "mcon": rule("ct.2"), "pol
 
 class Board:
     """Drawn shapes by layer and net, with the spacing test that the router asks before each step.
-    Routed shapes can be taken up again; fixed ones (rails, contacts, gates) cannot."""
+    Routed shapes can be taken up again; fixed ones (rails, contacts, gates) cannot. Shapes are
+    also filed in vertical slices of the cell, so that a test reads only the slices it touches."""
+
+    SLICE = 1000
 
     def __init__(self):
         self.shapes = {layer: [] for layer in SPACING}
+        self.slices = {layer: {} for layer in SPACING}
+
+    def _span(self, rect, space):
+        return range((rect[0] - space) // self.SLICE, (rect[2] + space) // self.SLICE + 1)
 
     def blockers(self, layer, rect, net):
         """Nets of routed shapes too close to rect, or None where a fixed shape is too close."""
         space = SPACING[layer]
         found = set()
-        for other, other_net, routed in self.shapes[layer]:
-            # a net's own shapes are joined by the path that reaches them
-            if other_net == net and net is not None:
-                continue
-            if gap(rect, other) < space:
-                if not routed:
-                    return None
-                found.add(other_net)
+        slices = self.slices[layer]
+        for k in self._span(rect, space):
+            for other, other_net, routed in slices.get(k, ()):
+                # a net's own shapes are joined by the path that reaches them
+                if other_net == net and net is not None:
+                    continue
+                if gap(rect, other) < space:
+                    if not routed:
+                        return None
+                    found.add(other_net)
         return found
 
     def fits(self, layer, rect, net):
         return self.blockers(layer, rect, net) == set()
 
     def add(self, layer, rect, net, routed=False):
-        self.shapes[layer].append((rect, net, routed))
+        entry = (rect, net, routed)
+        self.shapes[layer].append(entry)
+        for k in self._span(rect, 0):
+            self.slices[layer].setdefault(k, []).append(entry)
 
     def remove(self, net):
         for layer in self.shapes:
             self.shapes[layer] = [e for e in self.shapes[layer] if not (e[2] and e[1] == net)]
+            for k, entries in self.slices[layer].items():
+                entries[:] = [e for e in entries if not (e[2] and e[1] == net)]
 
 
 # placement
@@ -125,38 +140,60 @@ class Column:
     index: int = -1
 
 
-def _orient(devices, strip_names, side):
-    """Order the source and drain of each device so that neighbours share a contact."""
-    chain = [devices[name] for name in strip_names]
-    terms = [{d.d, d.s} for d in chain]
-    nets = []
-    for i, t in enumerate(terms):
-        if len(terms) == 1:
-            a, b = sorted(t, key=lambda net: net not in SUPPLIES.values())
-            nets = [a, b]
-            break
-        if i == 0:
-            shared = t & terms[1]
-            if not shared:
-                raise LayoutError(f"{side} strip breaks between {chain[0].name} and {chain[1].name}")
-            right = sorted(shared)[0]
-            nets = [(t - {right}).pop() if len(t) > 1 else right, right]
+def _chains(devices, names, side):
+    """Every way to run a strip's devices so that neighbours share a contact, as the list of the
+    contact nets from left to right. Only the first device can turn either way."""
+    chain = [devices[name] for name in names]
+    starts = sorted({chain[0].d, chain[0].s}, key=lambda net: (net not in SUPPLIES.values(), net))
+    found = []
+    for start in starts:
+        nets = [start]
+        for dev in chain:
+            if nets[-1] not in (dev.d, dev.s):
+                break
+            nets.append(dev.s if nets[-1] == dev.d else dev.d)
         else:
-            if nets[-1] not in t:
-                raise LayoutError(f"{chain[i].name} shares no net with {chain[i - 1].name}")
-            rest = t - {nets[-1]}
-            nets.append(rest.pop() if rest else nets[-1])
-    return nets
+            found.append(nets)
+    if not found:
+        raise LayoutError(f"{side} strip of {' '.join(names)} shares no net between neighbours")
+    return found
+
+
+def _stack_nets(cell, devices):
+    """Nets that join two devices in series and nothing else. They take no contact."""
+    count = {}
+    gates = {d.g for d in devices.values()}
+    for d in devices.values():
+        for net in (d.d, d.s):
+            count[net] = count.get(net, 0) + 1
+    outside = gates | set(catalogue.ports(cell)) | set(SUPPLIES.values())
+    return {net for net, n in count.items() if n == 2 and net not in outside}
+
+
+def _orient(devices, strip, stacks):
+    """PMOS and NMOS contact nets of a strip, the pair whose columns agree most often. A stack
+    node, which takes no contact, is None."""
+    def agree(pair):
+        p, n = pair
+        return sum(a == b or {a, b} <= set(SUPPLIES.values()) for a, b in zip(p, n))
+    p_chains = _chains(devices, [g.p for g in strip.gates], "PMOS")
+    n_chains = _chains(devices, [g.n for g in strip.gates], "NMOS")
+    best = max(itertools.product(p_chains, n_chains), key=agree)
+    return tuple([None if net in stacks else net for net in nets] for nets in best)
 
 
 def _halves(strip, i, left, right):
     """Distance from gate i to the contacts on its left and right, given the (PMOS, NMOS) nets
     of those contacts. A signal contact keeps room for the li1 that joins its two diffusions beside
-    the gate's poly contact; a supply contact needs only the contact pitch."""
+    the gate's poly contact; a supply contact needs only the contact pitch, and a stack node with
+    no contact only the room for the poly contacts of the two gates."""
     def half(nets, inside_pair):
         if inside_pair:
             return JOG_HALF
-        return GATE_PITCH // 2 if set(nets) <= set(SUPPLIES.values()) else SIGNAL_HALF
+        drawn = {net for net in nets if net is not None}
+        if not drawn:
+            return STACK_HALF
+        return GATE_PITCH // 2 if drawn <= set(SUPPLIES.values()) else SIGNAL_HALF
     return half(left, i - 1 in strip.jogs), half(right, i in strip.jogs)
 
 
@@ -164,6 +201,7 @@ def place(cell, stick, devices):
     columns = []
     gates = []
     x = 0
+    stacks = _stack_nets(cell, devices)
     for s, strip in enumerate(stick.strips):
         for g in strip.gates:
             for name in (g.p, g.n):
@@ -175,8 +213,7 @@ def place(cell, stick, devices):
             for k in range(1, spaces + 1):
                 columns.append(Column(x + BREAK * k // (spaces + 1), "space"))
             x += BREAK
-        p_nets = _orient(devices, [g.p for g in strip.gates], "PMOS")
-        n_nets = _orient(devices, [g.n for g in strip.gates], "NMOS")
+        p_nets, n_nets = _orient(devices, strip, stacks)
         columns.append(Column(x, "contact", s, 0))
         for i, g in enumerate(strip.gates):
             left, right = _halves(strip, i, (p_nets[i], n_nets[i]), (p_nets[i + 1], n_nets[i + 1]))
@@ -199,6 +236,7 @@ class Option:
     node: tuple                 # (x, y) of the grid node where routing attaches
     shapes: list                # (layer, rect) drawn when the option is taken
     poly: list = field(default_factory=list)
+    group: str = ""             # the piece of poly that the contact lands on
 
 
 @dataclass
@@ -217,6 +255,69 @@ def _via_shapes(x, y):
     return [base + [("met1", box(x, y, 145, 115))], base + [("met1", box(x, y, 115, 145))]]
 
 
+def _spaced(shapes):
+    """The shapes of a wiring that the spacing rules see, by layer, each layer with its bounds."""
+    layers = {}
+    for layer, rect in shapes:
+        layer = layer.split("@")[0]
+        layer = layer[5:] if layer.startswith("keep_") else layer
+        if layer in SPACING:
+            layers.setdefault(layer, []).append(rect)
+    return {layer: ((min(r[0] for r in rects), min(r[1] for r in rects),
+                     max(r[2] for r in rects), max(r[3] for r in rects)), rects)
+            for layer, rects in layers.items()}
+
+
+def _clash(a, b):
+    """Whether two wirings of different nets come closer than a spacing rule."""
+    for layer, (bounds, rects) in a.items():
+        if layer not in b:
+            continue
+        space = SPACING[layer]
+        other_bounds, others = b[layer]
+        if gap(bounds, other_bounds) >= space:
+            continue
+        for r in rects:
+            for o in others:
+                if gap(r, o) < space:
+                    return True
+    return False
+
+
+def _key(layer, net):
+    """Whom a shape belongs to in the spacing test. Poly is owned by its piece, not its net,
+    because two gates of one net are joined only through li1."""
+    if layer.startswith("poly@"):
+        return ("poly", layer[5:])
+    return net
+
+
+def _notched(shapes):
+    """Whether the poly contacts of one wiring on two pieces of poly come too close."""
+    poly = [(layer, rect) for layer, rect in shapes if layer.startswith("poly@")]
+    for (a, ra), (b, rb) in itertools.combinations(poly, 2):
+        if a != b and gap(ra, rb) < SPACING["poly"]:
+            return True
+    return False
+
+
+def _consistent(remaining):
+    """Drops every wiring of a net that clashes with all the wirings left to some other net,
+    until none is dropped. A net left with none makes the channel unroutable."""
+    domains = [list(options) for _, options in remaining]
+    changed = True
+    while changed:
+        changed = False
+        for i, j in itertools.permutations(range(len(domains)), 2):
+            kept = [o for o in domains[i] if any(not _clash(o[2], other[2]) for other in domains[j])]
+            if len(kept) < len(domains[i]):
+                domains[i] = kept
+                changed = True
+            if not kept:
+                return [(net, []) for net, _ in remaining]
+    return [(net, domain) for (net, _), domain in zip(remaining, domains)]
+
+
 class Channel:
     """Two-layer channel routing: li1 runs up and down the columns, met1 trunks run along the
     rows. Every contact column of a net is joined on li1 from its NMOS to its PMOS contact; each
@@ -229,20 +330,25 @@ class Channel:
         self.wires = []
         self.access = {}
         self.joins = []
+        self.owned = {}
         self.tried = 0
 
     def _fits(self, shapes, net):
         for layer, rect in shapes:
+            key = _key(layer, net)
+            layer = layer.split("@")[0]
             layer = layer[5:] if layer.startswith("keep_") else layer
             if layer not in SPACING:
                 continue
-            if not self.board.fits(layer, rect, ("poly", net) if layer == "poly" else net):
+            if not self.board.fits(layer, rect, key):
                 return False
         return True
 
     def _commit(self, shapes, net):
         for layer, rect in shapes:
-            key = ("poly", net) if layer == "poly" else net
+            key = _key(layer, net)
+            self.owned.setdefault(net, set()).add(key)
+            layer = layer.split("@")[0]
             if layer.startswith("keep_"):
                 # room for the block router's via onto a pin; held free, never drawn
                 self.board.add(layer[5:], rect, key, routed=True)
@@ -252,16 +358,24 @@ class Channel:
             self.wires.append((layer, rect, net))
 
     def _uncommit(self, net):
-        self.board.remove(net)
-        self.board.remove(("poly", net))
+        for key in self.owned.pop(net, ()):
+            self.board.remove(key)
         self.wires = [w for w in self.wires if w[2] != net]
         self.access.pop(net, None)
 
     def route(self, terminals, pins):
         nets = []
         for net, items in terminals.items():
-            columns = sorted({o.node[0] for t in items for o in t.options if not o.shapes})
-            gates = [t for t in items if t.options and t.options[0].shapes and not _is_access(t)]
+            contacts = {}
+            for t in items:
+                for o in t.options:
+                    if not o.shapes:
+                        contacts.setdefault(o.node[0], []).append(o)
+            # a contact column of the net on both sides is joined on li1; a contact on one side
+            # only reaches its trunk by a li1 stub, as a gate contact does
+            columns = sorted(x for x, found in contacts.items() if len({o.node[1] for o in found}) == 2)
+            gates = [Terminal(net, found) for x, found in sorted(contacts.items()) if x not in columns]
+            gates += [t for t in items if t.options and t.options[0].shapes and not _is_access(t)]
             if not columns and not gates:
                 continue
             for x in columns:
@@ -273,33 +387,55 @@ class Channel:
             nets.append((net, columns, gates))
         # pins first, so that the trunks leave room for their landings
         nets.sort(key=lambda item: (item[0] not in pins, -(len(item[1]) + len(item[2])), item[0]))
-        if not self._place(nets, 0, pins):
+        # every wiring is tested once against the fixed shapes, then only against the wirings chosen
+        remaining = []
+        for net, columns, gates in nets:
+            options = [(shapes, point, _spaced(shapes)) for shapes, point in self._options(net, columns, gates, net in pins)
+                       if self._fits(shapes, net)]
+            options = [o for o in options if not _notched(o[0])]
+            remaining.append((net, options))
+        remaining = _consistent(remaining)
+        if not self._place(remaining):
             raise LayoutError(f"no channel assignment found after {self.tried} trials")
         self.wires += self.joins
 
-    def _place(self, nets, k, pins):
-        if k == len(nets):
+    def _place(self, remaining):
+        """Depth-first search over the nets, the one with the fewest wirings left first. Each choice
+        strikes the wirings of the other nets that it clashes with, and is dropped at once when a net
+        is left with none."""
+        if not remaining:
             return True
-        net, columns, gates = nets[k]
-        for shapes, point in self._options(net, columns, gates, net in pins):
+        k = min(range(len(remaining)), key=lambda i: (len(remaining[i][1]), i))
+        net, options = remaining[k]
+        rest = remaining[:k] + remaining[k + 1:]
+        for shapes, point, spaced in options:
             self.tried += 1
             if self.tried > CHANNEL_TRIALS:
                 raise LayoutError(f"channel search gave up after {CHANNEL_TRIALS} trials at net {net}")
-            if not self._fits(shapes, net):
-                continue
-            self._commit(shapes, net)
-            if point:
-                self.access[net] = point
-            if self._place(nets, k + 1, pins):
-                return True
-            self._uncommit(net)
+            narrowed = []
+            for other, other_options in rest:
+                kept = [o for o in other_options if not _clash(spaced, o[2])]
+                if not kept:
+                    break
+                narrowed.append((other, kept))
+            else:
+                self._commit(shapes, net)
+                if point:
+                    self.access[net] = point
+                if self._place(narrowed):
+                    return True
+                self._uncommit(net)
         return False
 
     def _options(self, net, columns, gates, pin):
         """Candidate wirings of a net, cheapest first. Each trunk row is a met1 run from the net's
         contact column to the gates that use that row; each gate reaches its row by a li1 stub."""
-        pads = [[o for o in t.options if o.shapes[0][1][2] - o.shapes[0][1][0] == 170] for t in gates]
-        row_sets = [(r,) for r in ROWS] + [(a, b) for a, b in itertools.combinations(ROWS, 2)]
+        pads = [[o for o in t.options if not o.shapes or o.shapes[0][1][2] - o.shapes[0][1][0] == 170]
+                for t in gates]
+        row_sets = [(r,) for r in ROWS]
+        # two trunks are joined only through a contact column
+        if columns:
+            row_sets += [(a, b) for a, b in itertools.combinations(ROWS, 2)]
         if len(columns) + len(gates) <= 1:
             row_sets = [()]
         choices = []
@@ -326,7 +462,7 @@ class Channel:
         shapes = []
         cost = 0
         for option, row in gates:
-            shapes += option.shapes + [("poly", rect) for rect in option.poly]
+            shapes += option.shapes + [(f"poly@{option.group}", rect) for rect in option.poly]
         for row in rows:
             xs = [x for x in columns] + [o.node[0] for o, r in gates if r == row]
             x0, x1 = min(xs), max(xs)
@@ -427,7 +563,7 @@ def _poly_contact(x, y, wide):
     return box(x, y, half_w, half_h)
 
 
-def _gate_options(x, rows, p_width, n_width):
+def _gate_options(x, rows, p_width, n_width, group):
     low, high = _gate_window(p_width, n_width)
     options = []
     if not any(low <= ROWS[ri] <= high for ri in rows):
@@ -440,7 +576,7 @@ def _gate_options(x, rows, p_width, n_width):
             for wide_li in (True, False):
                 li = box(x, y, 85 + rule("li.5"), 85) if wide_li else box(x, y, 85, 85 + rule("li.5"))
                 poly = _poly_contact(x, y, wide_poly)
-                options.append(Option((x, y), [("li1", li), ("polylicon", box(x, y, 85, 85))], [poly]))
+                options.append(Option((x, y), [("li1", li), ("polylicon", box(x, y, 85, 85))], [poly], group))
     return options
 
 
@@ -510,6 +646,8 @@ def build(name):
                         w_other = round(devices[other.p if top else other.n].w * 1000)
                         if w_other != w:
                             raise LayoutError(f"{dev.name} and its neighbour differ in width at a signal contact")
+                    if net is None:
+                        continue
                     for layer, rect in _contact_shapes(cx, w, side, supply):
                         drawn.append((layer, rect, net))
                         if layer == "li1":
@@ -519,7 +657,7 @@ def build(name):
                         terminals.setdefault(net, []).append(
                             Terminal(net, [Option((cx, ROWS[row]), [])]))
 
-        # gates
+        # gates, each piece of poly under its own name
         for i, g, x, pl, pr, nl, nr in items:
             p_dev, n_dev = devices[g.p], devices[g.n]
             wp, wn = round(p_dev.w * 1000), round(n_dev.w * 1000)
@@ -528,15 +666,16 @@ def build(name):
             if not g.split:
                 if p_dev.g != n_dev.g:
                     raise LayoutError(f"{g.p} and {g.n} share a gate column but not a gate net")
-                poly_rects.append(((x - 75, N_BOTTOM - rule("poly.8"), x + 75, P_TOP + rule("poly.8")), p_dev.g))
+                poly_rects.append(((x - 75, N_BOTTOM - rule("poly.8"), x + 75, P_TOP + rule("poly.8")), p_dev.g, f"{x}"))
                 terminals.setdefault(p_dev.g, []).append(
-                    Terminal(p_dev.g, _gate_options(x, (1, 2, 3), wp, wn)))
+                    Terminal(p_dev.g, _gate_options(x, (1, 2, 3), wp, wn, f"{x}")))
                 continue
             # split gate: PMOS half from above, NMOS half from below
             p_bottom = JOG_HIGH - 75 if jog_left else HIGH - 85 - rule("licon.8")
             n_top = JOG_LOW + 75 if jog_right else LOW + 85 + rule("licon.8")
-            poly_rects.append(((x - 75, p_bottom, x + 75, P_TOP + rule("poly.8")), p_dev.g))
-            poly_rects.append(((x - 75, N_BOTTOM - rule("poly.8"), x + 75, n_top), n_dev.g))
+            n_group = f"{items[i - 1][2]}p" if jog_right else f"{x}n"
+            poly_rects.append(((x - 75, p_bottom, x + 75, P_TOP + rule("poly.8")), p_dev.g, f"{x}p"))
+            poly_rects.append(((x - 75, N_BOTTOM - rule("poly.8"), x + 75, n_top), n_dev.g, n_group))
             if jog_left:
                 right_x = items[i + 1][2]
                 right_n = devices[items[i + 1][1].n]
@@ -545,9 +684,9 @@ def build(name):
                 # the jog steps down halfway, so that it clears the NMOS poly contact on its left
                 # and the PMOS poly contact on its right
                 middle = (x + right_x) // 2
-                poly_rects.append(((x - 75, JOG_HIGH - 75, middle + 75, JOG_HIGH + 75), p_dev.g))
-                poly_rects.append(((middle - 75, JOG_LOW - 75, right_x + 75, JOG_LOW + 75), p_dev.g))
-                jog = [o for o in _gate_options(x, (3,), wp, wn) + _gate_options(right_x, (1,), wp, wn)
+                poly_rects.append(((x - 75, JOG_HIGH - 75, middle + 75, JOG_HIGH + 75), p_dev.g, f"{x}p"))
+                poly_rects.append(((middle - 75, JOG_LOW - 75, right_x + 75, JOG_LOW + 75), p_dev.g, f"{x}p"))
+                jog = [o for o in _gate_options(x, (3,), wp, wn, f"{x}p") + _gate_options(right_x, (1,), wp, wn, f"{x}p")
                        if o.poly[0][2] - o.poly[0][0] == 330]
                 # poly under the jog's own contact is filled down to the jog, leaving no notch
                 for o in jog:
@@ -559,16 +698,16 @@ def build(name):
                 terminals.setdefault(p_dev.g, []).append(Terminal(p_dev.g, jog))
             else:
                 if not jog_right:
-                    terminals.setdefault(p_dev.g, []).append(Terminal(p_dev.g, _gate_options(x, (3,), wp, 0)))
+                    terminals.setdefault(p_dev.g, []).append(Terminal(p_dev.g, _gate_options(x, (3,), wp, 0, f"{x}p")))
             if jog_right:
                 terminals.setdefault(p_dev.g, []).append(Terminal(p_dev.g, [
-                    o for o in _gate_options(x, (3,), wp, wn) if o.poly[0][2] - o.poly[0][0] == 330]))
+                    o for o in _gate_options(x, (3,), wp, wn, f"{x}p") if o.poly[0][2] - o.poly[0][0] == 330]))
                 terminals.setdefault(n_dev.g, [])
             else:
                 terminals.setdefault(n_dev.g, []).append(Terminal(n_dev.g, [
-                    o for o in _gate_options(x, (1,), 0, wn) if o.poly[0][2] - o.poly[0][0] == 330]))
-    for rect, net in poly_rects:
-        board.add("poly", rect, ("poly", net))
+                    o for o in _gate_options(x, (1,), 0, wn, f"{x}n") if o.poly[0][2] - o.poly[0][0] == 330]))
+    for rect, net, group in poly_rects:
+        board.add("poly", rect, ("poly", group))
 
     # route
     pins = {net for net in catalogue.ports(cell) if net in PINS}
@@ -600,7 +739,7 @@ def _finish(cell, devices, width, drawn, router, poly_rects):
         put(layer, rect, net)
     for layer, rect, net in router.wires:
         put(layer, rect, net)
-    for rect, net in poly_rects:
+    for rect, net, _ in poly_rects:
         put("poly", rect, net)
 
     # pins and their router access

@@ -60,7 +60,63 @@ TG = Stick(
     ),
 )
 
-STICKS = {"tg": TG}
+
+def _clocked(name):
+    """The two gate columns of a clocked inverter: its input, then its clock pair at the output."""
+    return Gate(f"{name}_in_p", f"{name}_in_n"), Gate(f"{name}_clk_p", f"{name}_clk_n", split=True)
+
+
+# Each latch is its forward and feedback clocked inverters back to back on one output contact,
+# with the clock pairs jogged as in the TG pairs. The two clock inverters share a strip at the
+# left end, so that the pins CLK and D, which block trunks under their landings, sit where only
+# the clock trunks pass. The slave strip ends in the output inverter.
+C2MOS = Stick(
+    strips=(
+        Strip((_g("clkb"), _g("clkp"))),
+        Strip(
+            _clocked("master_pass") + _clocked("master_hold")[::-1] + (_g("master_b"),),
+            jogs=(1,),
+        ),
+        Strip(
+            (_g("slave_b"),) + _clocked("slave_pass") + _clocked("slave_hold")[::-1] + (_g("q"),),
+            jogs=(2,),
+        ),
+    ),
+)
+
+
+def _nand(name):
+    return Gate(f"{name}_a_p", f"{name}_a_n"), Gate(f"{name}_b_p", f"{name}_b_n")
+
+
+# The TG order with the two clear NANDs in the places of the master feedback inverter and the
+# slave forward inverter. A NAND ends on its output in one diffusion and on a supply in the
+# other, so each NAND ends a strip.
+TG_RESET = Stick(
+    strips=(
+        Strip(
+            (
+                _g("clkb"),
+                _g("data_b"),
+                _g("master_pass", split=True),
+                _g("master_hold", split=True),
+            ) + _nand("master_fb"),
+            jogs=(2,),
+        ),
+        Strip(
+            (
+                _g("master_b"),
+                _g("slave_pass", split=True),
+                _g("slave_hold", split=True),
+                _g("slave_fb"),
+            ) + _nand("slave_b")[::-1],
+            jogs=(1,),
+        ),
+        Strip((_g("clkp"), _g("q"))),
+    ),
+)
+
+STICKS = {"tg": TG, "c2mos": C2MOS, "tg_reset": TG_RESET}
 
 
 def stick(family):

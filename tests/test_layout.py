@@ -40,7 +40,7 @@ def test_unknown_family_has_no_stick():
 
 def test_undrawn_cell_is_refused():
     with pytest.raises(layout.LayoutError, match="not drawn"):
-        layout.build("kh_lp__dfxtp_c2mos_1")
+        layout.build("kh_lp__dfxtp_tg_2")
 
 
 def test_gap_is_euclidean_and_signed():
@@ -56,19 +56,23 @@ def test_board_spacing_just_past_the_rule():
     assert not board.fits("li1", (335, 0, 505, 170), "b")
 
 
-@pytest.fixture(scope="module")
-def tg():
-    return layout.build("kh_lp__dfxtp_tg_1")
+DRAWN = [cell.name for cell in catalogue.drawn()]
+DEVICES = {"kh_lp__dfxtp_tg_1": 24, "kh_lp__dfxtp_c2mos_1": 26}
+
+
+@pytest.fixture(scope="module", params=DRAWN)
+def tg(request):
+    return layout.build(request.param)
 
 
 def test_cell_is_whole_sites_on_the_row_height(tg):
     assert round(tg.width * 1000) % layout.SITE == 0
     assert tg.height == 2.72
-    assert tg.devices == 24
+    assert tg.devices == DEVICES[tg.name]
 
 
 def test_pins_land_on_router_track_crossings(tg):
-    for net in ("CLK", "D", "Q"):
+    for net in catalogue.get(tg.name).pins + ("Q",):
         x, y = [label for label in tg.library.cells[0].labels if label.text == net][0].origin
         kx = (round(x * 1000) - layout.ACCESS_X[0]) / layout.ACCESS_X[1]
         ky = (round(y * 1000) - layout.ACCESS_Y[0]) / layout.ACCESS_Y[1]
@@ -94,8 +98,8 @@ def test_search_that_runs_out_of_trials_fails(monkeypatch):
 def test_gate_between_wide_diffusions_has_no_contact_row():
     # a 1.0 um PMOS over a 0.65 um NMOS leaves no room for a poly contact at any row
     with pytest.raises(layout.LayoutError, match="no contact row"):
-        layout._gate_options(1000, (1, 2, 3), 1000, 650)
-    assert layout._gate_options(1000, (2,), 840, 650)
+        layout._gate_options(1000, (1, 2, 3), 1000, 650, "")
+    assert layout._gate_options(1000, (2,), 840, 650, "")
 
 
 def test_signal_contacts_keep_room_for_their_join():
@@ -119,3 +123,102 @@ def test_layout_does_not_depend_on_the_hash_seed():
         assert run.returncode == 0, run.stderr
         texts.append(run.stdout)
     assert texts[0] == texts[1]
+
+
+def c2mos_devices():
+    return {d.name: d for d in netlist.devices(circuits.module("kh_lp__dfxtp_c2mos_1"))}
+
+
+def test_stack_nodes_take_no_contact():
+    cell = catalogue.get("kh_lp__dfxtp_c2mos_1")
+    stacks = layout._stack_nets(cell, c2mos_devices())
+    expected = {f"{latch}_{kind}_{side}" for latch in ("master", "slave") for kind in ("pass", "hold")
+                for side in ("pm", "nm")}
+    assert stacks == expected
+
+
+def test_a_third_terminal_makes_a_node_a_contact():
+    cell = catalogue.get("kh_lp__dfxtp_c2mos_1")
+    devices = c2mos_devices()
+    extra = dataclasses.replace(devices["q_n"], name="extra_n", d="master_pass_nm")
+    devices["extra_n"] = extra
+    assert "master_pass_nm" not in layout._stack_nets(cell, devices)
+    assert "master_pass_pm" in layout._stack_nets(cell, devices)
+
+
+def test_stack_gates_keep_room_for_two_poly_contacts():
+    strip = sticks.C2MOS.strips[1]
+    assert layout._halves(strip, 0, ("VPWR", "VGND"), (None, None)) == (240, layout.STACK_HALF)
+    assert layout._halves(strip, 4, ("VPWR", None), ("master_b", "master_b")) == (240, 340)
+    # two wide poly contacts side by side on neighbouring gates keep poly.2
+    assert 2 * layout.STACK_HALF - 2 * 165 >= layout.rule("poly.2")
+
+
+def test_single_device_strip_turns_either_way():
+    chains = layout._chains(c2mos_devices(), ["q_p"], "PMOS")
+    assert chains == [["VPWR", "Q"], ["Q", "VPWR"]]
+
+
+def test_nand_strip_ends_on_its_output_in_one_diffusion_only():
+    cell = catalogue.get("kh_lp__dfrtp_tg_1")
+    devices = {d.name: d for d in netlist.devices(circuits.module(cell.name))}
+    strip = sticks.TG_RESET.strips[0]
+    p_nets, n_nets = layout._orient(devices, strip, layout._stack_nets(cell, devices))
+    assert p_nets[-3:] == ["master_fb", "VPWR", "master_fb"]
+    assert n_nets[-3:] == ["master_fb", None, "VGND"]
+
+
+def clashing(offset):
+    a = layout._spaced([("met1", (0, 0, 1000, 140))])
+    b = layout._spaced([("met1", (0, 140 + offset, 1000, 280 + offset))])
+    return a, b
+
+
+def test_wirings_clash_just_inside_the_spacing_rule_in_either_order():
+    a, b = clashing(139)
+    assert layout._clash(a, b) and layout._clash(b, a)
+    a, b = clashing(140)
+    assert not layout._clash(a, b) and not layout._clash(b, a)
+
+
+def test_poly_contacts_on_two_pieces_need_poly_spacing():
+    near = [("poly@1", (0, 0, 330, 270)), ("poly@2", (535, 0, 865, 270))]
+    apart = [("poly@1", (0, 0, 330, 270)), ("poly@2", (540, 0, 870, 270))]
+    joined = [("poly@1", (0, 0, 330, 270)), ("poly@1", (535, 0, 865, 270))]
+    assert layout._notched(near) and layout._notched(near[::-1])
+    assert not layout._notched(apart)
+    assert not layout._notched(joined)
+
+
+def test_consistency_drops_wirings_with_no_partner_in_either_order():
+    a, b = clashing(0)
+    far = layout._spaced([("met1", (0, 2000, 1000, 2140))])
+    first = [("x", [("s", None, a)]), ("y", [("s", None, b), ("t", None, far)])]
+    kept = layout._consistent(first)
+    assert [len(options) for _, options in kept] == [1, 1]
+    assert kept[1][1][0][0] == "t"
+    kept = layout._consistent(first[::-1])
+    assert [len(options) for _, options in kept] == [1, 1]
+    assert kept[0][1][0][0] == "t"
+    # a net that clashes with every wiring of another leaves the channel empty
+    both = [("x", [("s", None, a)]), ("y", [("s", None, b)])]
+    assert all(not options for _, options in layout._consistent(both))
+
+
+def two_nets(rows, monkeypatch):
+    monkeypatch.setattr(layout, "ROWS", rows)
+    terminals = {
+        "a": [layout.Terminal("a", [layout.Option((1000, layout.N_ROW), [])]),
+              layout.Terminal("a", [layout.Option((3000, layout.N_ROW), [])])],
+        "b": [layout.Terminal("b", [layout.Option((2000, layout.N_ROW), [])]),
+              layout.Terminal("b", [layout.Option((4000, layout.N_ROW), [])])],
+    }
+    router = layout.Channel(layout.Board(), 5000)
+    router.route(terminals, set())
+    return router
+
+
+def test_channel_with_one_row_too_few_fails(monkeypatch):
+    assert two_nets((layout.N_ROW, layout.LOW), monkeypatch).wires
+    with pytest.raises(layout.LayoutError, match="no channel assignment"):
+        two_nets((layout.N_ROW,), monkeypatch)

@@ -50,8 +50,10 @@ def test_written_file(tmp_path):
     assert netlist.spice(CELL) in text
 
 
-@pytest.mark.parametrize("name", [cell.name for cell in catalogue.CELLS if not cell.drawn])
-def test_undrawn_cell(name):
+# the cells of later issues have no circuit yet
+@pytest.mark.parametrize("name", ["kh_lp__dfxtp_tg_2", "kh_lp__dfxtp_tg_4", "kh_lp__dfxtp_c2mos_2",
+                                  "kh_lp__dfrtp_tg_2", "kh_lp__dfstp_tg_1", "kh_lp__dfbtp_tg_1"])
+def test_cell_without_circuit(name):
     with pytest.raises(circuits.NotBuilt):
         circuits.module(name)
 
@@ -62,8 +64,44 @@ def test_unknown_cell():
 
 
 def test_size_off_table(monkeypatch):
-    widths = {drive: dict(table) for drive, table in circuits.TG_WIDTHS.items()}
-    widths[1]["slave_fb"] = (0.41, 0.42)
-    monkeypatch.setattr(circuits, "TG_WIDTHS", widths)
+    widths = {family: {drive: dict(table) for drive, table in drives.items()}
+              for family, drives in circuits.WIDTHS.items()}
+    widths["tg"][1]["slave_fb"] = (0.41, 0.42)
+    monkeypatch.setattr(circuits, "WIDTHS", widths)
     with pytest.raises(sizes.SizeError):
         netlist.spice(CELL)
+
+
+def device_table(name):
+    return {d.name: d for d in netlist.devices(circuits.module(name))}
+
+
+def test_c2mos_clocked_inverters():
+    devices = device_table("kh_lp__dfxtp_c2mos_1")
+    assert len(devices) == 26
+    # transparent while CLK is low: NMOS clock on clkb, PMOS clock on clkp; the hold gates the reverse
+    phases = {"master_pass": ("clkb", "clkp"), "master_hold": ("clkp", "clkb"),
+              "slave_pass": ("clkp", "clkb"), "slave_hold": ("clkb", "clkp")}
+    outputs = {"master_pass": "master", "master_hold": "master", "slave_pass": "slave", "slave_hold": "slave"}
+    inputs = {"master_pass": "D", "master_hold": "master_b", "slave_pass": "master", "slave_hold": "slave_b"}
+    for name, (n_clock, p_clock) in phases.items():
+        assert devices[f"{name}_clk_n"].g == n_clock
+        assert devices[f"{name}_clk_p"].g == p_clock
+        # the clock devices sit at the output, the input devices at the supplies
+        assert outputs[name] in (devices[f"{name}_clk_n"].d, devices[f"{name}_clk_n"].s)
+        assert outputs[name] in (devices[f"{name}_clk_p"].d, devices[f"{name}_clk_p"].s)
+        assert "VGND" in (devices[f"{name}_in_n"].d, devices[f"{name}_in_n"].s)
+        assert "VPWR" in (devices[f"{name}_in_p"].d, devices[f"{name}_in_p"].s)
+        assert devices[f"{name}_in_n"].g == devices[f"{name}_in_p"].g == inputs[name]
+
+
+def test_clear_gates_drive_the_nodes_that_go_high():
+    devices = device_table("kh_lp__dfrtp_tg_1")
+    assert len(devices) == 28
+    # clear forces master high through the master feedback NAND and slave_b high through the
+    # slave forward NAND, so that both latches agree on Q low
+    for output, inputs in (("master_fb", {"master_b", "RESET_B"}), ("slave_b", {"slave", "RESET_B"})):
+        pull_up = [d for d in devices.values() if d.kind == "pfet" and output in (d.d, d.s)
+                   and "VPWR" in (d.d, d.s)]
+        assert {d.g for d in pull_up} == inputs
+    assert "master_b_p" in devices and "slave_fb_p" in devices
