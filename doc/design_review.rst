@@ -21,7 +21,7 @@ Findings DR1 to DR12 come from Design review of the architecture.
      - With a forward NAND in both latches, clear forces Q high through the master and low through the slave. Releasing RESET_B while CLK is high then moves Q without a clock edge, and a slave NAND on SET_B drives Q low.
      - high
      - Each forcing gate drives the node that must go high. Clear uses the master feedback gate and the slave forward gate, preset the mirror, and set-plus-reset uses three-input gates with preset winning.
-     - open, not built (signoff logic and the recovery and removal arcs once the reset and set cells are drawn)
+     - Open. tests/test_netlist.py checks that the pull-up devices of the two clear NANDs of kh_lp__dfrtp_tg_1 drive ``master_fb`` and ``slave_b``. signoff logic and the recovery and removal arcs are open until the cell is drawn and characterised.
    * - DR2
      - At the default gmin of 1e-12 S each reverse-biased junction shunts about 1.8 pA, which is more than the cell leaks.
      - high
@@ -104,4 +104,4 @@ Second review
      - Pins placed at x = 0.17 + 0.34 k um do not move with the 0.46 um site, so a placed or flipped cell can leave a pin off its track.
      - medium
      - Pins are placed at x = 0.23 + 0.46 k um and y = 0.17 + 0.34 k um, which hold at every site and flip.
-     - tests/test_layout.py (each pin of kh_lp__dfxtp_tg_1 is labelled on such a crossing, with no met1 of the cell within a via pad and its spacing of it). The routed block that would show the access in use is open, not built.
+     - tests/test_layout.py (each pin of every drawn cell is labelled on such a crossing, with no met1 of the cell within a via pad and its spacing of it). The routed block that would show the access in use is open, not built.

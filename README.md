@@ -2,13 +2,15 @@
 
 kh_lp is a library of static, positive-edge D flip-flops for SKY130 with low leakage. The cells drop into rows of sky130_fd_sc_hd (2.72 um high on the 0.46 um unithd site, met1 rails, signal pins on li1) and rely on the row's sky130_fd_sc_hd__tapvpwrvgnd_1 tap cells. All PMOS are sky130_fd_pr__pfet_01v8_hvt and all NMOS are sky130_fd_pr__nfet_01v8. Leakage is kept low by the high-threshold PMOS and by the narrowest legal devices in every storage loop.
 
-Both clock phases are made inside each cell. CLK drives an inverter to `clkb`, and `clkb` drives a second inverter to `clkp`. The transmission-gate flip-flop is a master latch, transparent while CLK is low, followed by a slave latch, transparent while CLK is high. The master holds its value in `master` and `master_b`, the slave in `slave` and `slave_b`, and an output inverter drives Q from `slave_b`. These internal net names are the same in every cell.
+Both clock phases are made inside each cell. CLK drives an inverter to `clkb`, and `clkb` drives a second inverter to `clkp`. Each cell is a master latch, transparent while CLK is low, followed by a slave latch, transparent while CLK is high. The master holds its value in `master` and `master_b`, the slave in `slave` and `slave_b`, and an output inverter drives Q from `slave_b`. These internal net names are the same in every cell. In the transmission-gate cells each latch is a transmission gate and an inverter loop closed by a second transmission gate. In the C2MOS cells each latch is two clocked inverters on one output node, one forward and one feedback, with the clock devices next to the output. The clear cell replaces the master feedback inverter and the slave forward inverter with NAND2 gates on RESET_B, so that both latches are forced towards Q low.
 
 | Cell | Circuit | State |
 |---|---|---|
 | kh_lp__dfxtp_tg_1 | transmission-gate master-slave, x1 | drawn, 19 sites (first bar 17) |
-| kh_lp__dfxtp_c2mos_1, kh_lp__dfxtp_c2mos_2 | C2MOS master-slave | not drawn yet |
-| kh_lp__dfrtp_tg_1, kh_lp__dfrtp_tg_2 | transmission gate with asynchronous clear | not drawn yet |
+| kh_lp__dfxtp_c2mos_1 | C2MOS master-slave, x1 | drawn, 20 sites (first bar 17) |
+| kh_lp__dfrtp_tg_1 | transmission gate with asynchronous clear, x1 | netlist and stick only; the channel router finds no wiring yet |
+| kh_lp__dfxtp_c2mos_2 | C2MOS master-slave, x2 | not drawn yet |
+| kh_lp__dfrtp_tg_2 | transmission gate with asynchronous clear, x2 | not drawn yet |
 | kh_lp__dfxtp_tg_2, kh_lp__dfxtp_tg_4 | transmission-gate master-slave | not drawn yet |
 | kh_lp__dfstp_tg_1 | transmission gate with asynchronous preset | not drawn yet |
 | kh_lp__dfbtp_tg_1 | transmission gate with clear and preset | not drawn yet |
@@ -17,11 +19,12 @@ Both clock phases are made inside each cell. CLK drives an inverter to `clkb`, a
 |---|---|---|
 | CLK | input | clock, captured on the rising edge |
 | D | input | data |
+| RESET_B | input | asynchronous clear, active low (kh_lp__dfrtp cells) |
 | Q | output | stored value |
 | VPWR, VGND | supply | met1 rails |
 | VPB, VNB | body | n-well and p-substrate, tied by the row's tap cells |
 
-The Python package `kappa_hold` is the generator. Its catalogue is the one list of cells and marks which are drawn. Each cell starts as an Hdl21 netlist whose device sizes come from one table of allowed sizes. Hdl21 7.0.0 and sky130-hdl21 7.0.0 install from the package index into the project's virtual environment and are used as they are. The netlist is written as a SPICE subcircuit, laid out from a stick diagram, and abstracted into LEF and a Verilog model. The stick gives the order of the devices, the diffusion breaks and the poly jogs of the transmission-gate pairs. The layout stage places the devices and joins the NMOS and PMOS contacts of each signal net on li1 in its own column. Each net then gets met1 trunks along the channel rows, which the gate contacts reach by li1 stubs in their own columns. The trunk rows, the gate contact rows and the pin landings are chosen by a search that tests every choice against the spacing rules of the kit. Pins land on the router's track crossings (x = 0.23 + 0.46 k um, y = 0.17 + 0.34 k um). Every stage writes into build/. The committed views in lef/, spice/ and verilog/ are copies that signoff holds equal to the ones just built.
+The Python package `kappa_hold` is the generator. Its catalogue is the one list of cells and marks which are drawn. Each cell starts as an Hdl21 netlist whose device sizes come from one table of allowed sizes. Hdl21 7.0.0 and sky130-hdl21 7.0.0 install from the package index into the project's virtual environment and are used as they are. The netlist is written as a SPICE subcircuit, laid out from a stick diagram, and abstracted into LEF and a Verilog model. The stick gives the order of the devices, the diffusion breaks and the poly jogs of the clock pairs. The layout stage places the devices, leaves the node between two series devices without a contact, and joins the NMOS and PMOS contacts of a signal net on li1 where both sit in one column. Each net then gets met1 trunks along the channel rows, which the gate contacts, and a contact on one side only, reach by li1 stubs in their own columns. The trunk rows, the gate contact rows and the pin landings are chosen by a search that tests every wiring against the spacing rules of the kit, takes next the net with the fewest wirings left, and strikes every wiring that clashes with all those left to another net. A stick that has no wiring stops the build of its cell with the count of wirings tried. Pins land on the router's track crossings (x = 0.23 + 0.46 k um, y = 0.17 + 0.34 k um). Every stage writes into build/. The committed views in lef/, spice/ and verilog/ are copies that signoff holds equal to the ones just built.
 
 ## Set-up and run
 
