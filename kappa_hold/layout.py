@@ -301,6 +301,24 @@ def _notched(shapes):
     return False
 
 
+def _peak(nets):
+    """The column crossed by the most nets, and those nets. A net must cross every x between the
+    rightmost of its terminals' leftmost contact choices and the leftmost of their rightmost ones,
+    because li1 runs only up and down and poly only inside a gate pair."""
+    spans = []
+    for net, columns, gates in nets:
+        lefts = list(columns) + [min(o.node[0] for o in t.options) for t in gates]
+        rights = list(columns) + [max(o.node[0] for o in t.options) for t in gates]
+        if lefts:
+            spans.append((net, min(rights), max(lefts)))
+    best = (0, [])
+    for x in sorted({a for _, a, _ in spans} | {b for _, _, b in spans}):
+        crossing = [net for net, a, b in spans if a <= x <= b and a < b]
+        if len(crossing) > len(best[1]):
+            best = (x, crossing)
+    return best
+
+
 def _consistent(remaining):
     """Drops every wiring of a net that clashes with all the wirings left to some other net,
     until none is dropped. A net left with none makes the channel unroutable."""
@@ -385,6 +403,10 @@ class Channel:
                 self.board.add("li1", join[1], net)
                 self.joins.append(("li1", join[1], net))
             nets.append((net, columns, gates))
+        x, crossing = _peak(nets)
+        if len(crossing) > len(ROWS):
+            raise LayoutError(f"{len(crossing)} nets must cross x = {x} on met1 ({' '.join(crossing)}), "
+                              f"and the channel has {len(ROWS)} rows")
         # pins first, so that the trunks leave room for their landings
         nets.sort(key=lambda item: (item[0] not in pins, -(len(item[1]) + len(item[2])), item[0]))
         # every wiring is tested once against the fixed shapes, then only against the wirings chosen

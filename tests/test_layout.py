@@ -206,12 +206,14 @@ def test_consistency_drops_wirings_with_no_partner_in_either_order():
 
 
 def two_nets(rows, monkeypatch):
+    # the nets never cross the same column, but their contacts at 2000 and 2100 are too close
+    # for both to reach one row
     monkeypatch.setattr(layout, "ROWS", rows)
     terminals = {
         "a": [layout.Terminal("a", [layout.Option((1000, layout.N_ROW), [])]),
-              layout.Terminal("a", [layout.Option((3000, layout.N_ROW), [])])],
-        "b": [layout.Terminal("b", [layout.Option((2000, layout.N_ROW), [])]),
-              layout.Terminal("b", [layout.Option((4000, layout.N_ROW), [])])],
+              layout.Terminal("a", [layout.Option((2000, layout.N_ROW), [])])],
+        "b": [layout.Terminal("b", [layout.Option((2100, layout.P_ROW), [])]),
+              layout.Terminal("b", [layout.Option((3000, layout.P_ROW), [])])],
     }
     router = layout.Channel(layout.Board(), 5000)
     router.route(terminals, set())
@@ -219,6 +221,32 @@ def two_nets(rows, monkeypatch):
 
 
 def test_channel_with_one_row_too_few_fails(monkeypatch):
-    assert two_nets((layout.N_ROW, layout.LOW), monkeypatch).wires
+    assert two_nets((layout.N_ROW, layout.P_ROW), monkeypatch).wires
     with pytest.raises(layout.LayoutError, match="no channel assignment"):
         two_nets((layout.N_ROW,), monkeypatch)
+
+
+def contact(net, x):
+    return layout.Terminal(net, [layout.Option((x, layout.N_ROW), [])])
+
+
+def test_peak_counts_the_nets_that_must_cross_a_column():
+    pair = layout.Terminal("c", [layout.Option((1000, layout.N_ROW), []), layout.Option((3000, layout.N_ROW), [])])
+    nets = [("a", [], [contact("a", 1000), contact("a", 3000)]),
+            ("b", [], [contact("b", 2000), contact("b", 4000)]),
+            # a terminal with a choice on either side of x need not cross it
+            ("c", [], [pair, contact("c", 2500)])]
+    assert layout._peak(nets) == (2000, ["a", "b"])
+    assert layout._peak(nets[::-1]) == (2000, ["b", "a"])
+    assert layout._peak(nets[2:]) == (0, [])
+
+
+def test_channel_with_more_crossing_nets_than_rows_fails_at_once(monkeypatch):
+    monkeypatch.setattr(layout, "ROWS", (layout.N_ROW, layout.LOW))
+    terminals = {net: [contact(net, x), contact(net, x + 2000)] for net, x in (("a", 1000), ("b", 1500))}
+    layout.Channel(layout.Board(), 5000).route(terminals, set())
+    terminals["c"] = [contact("c", 1200), contact("c", 3200)]
+    router = layout.Channel(layout.Board(), 5000)
+    with pytest.raises(layout.LayoutError, match="3 nets must cross"):
+        router.route(terminals, set())
+    assert router.tried == 0
