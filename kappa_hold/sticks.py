@@ -1,7 +1,8 @@
 """Stick diagrams: the order of the devices, the diffusion breaks and the gate contacts of each family.
 
 A strip is one run of shared diffusion. Each gate column names its PMOS and its NMOS device; the
-sizes and the nets come from the netlist. A split gate has separate PMOS and NMOS gates. A pair
+sizes and the nets come from the netlist. A node that only joins two devices in series takes no
+contact. A split gate has separate PMOS and NMOS gates. A pair
 of split gates may be joined by a poly jog from the PMOS half of the left gate to the NMOS half
 of the right gate, which lets the other clock phase cross over it on li1.
 """
@@ -36,26 +37,16 @@ def _g(name, split=False):
     return Gate(f"{name}_p", f"{name}_n", split)
 
 
+# the master input and the slave, as the TG and the clear cell share them
+TG_MASTER = (_g("clkb"), _g("data_b"), _g("master_pass", split=True), _g("master_hold", split=True))
+TG_SLAVE = (_g("slave_pass", split=True), _g("slave_hold", split=True), _g("slave_fb"))
+
 # The clkb inverter shares its supply contact with the data inverter, and the clkp inverter with
 # the output inverter, so that the cell has a single diffusion break. CLK and D come in at the
 # left, Q leaves at the right, and no trunk passes over a pin.
 TG = Stick(
     strips=(
-        Strip(
-            (
-                _g("clkb"),
-                _g("data_b"),
-                _g("master_pass", split=True),
-                _g("master_hold", split=True),
-                _g("master_fb"),
-                _g("master_b"),
-                _g("slave_pass", split=True),
-                _g("slave_hold", split=True),
-                _g("slave_fb"),
-                _g("slave_b"),
-            ),
-            jogs=(2, 6),
-        ),
+        Strip(TG_MASTER + (_g("master_fb"), _g("master_b")) + TG_SLAVE + (_g("slave_b"),), jogs=(2, 6)),
         Strip((_g("clkp"), _g("q"))),
     ),
 )
@@ -94,24 +85,8 @@ def _nand(name):
 # other, so each NAND ends a strip.
 TG_RESET = Stick(
     strips=(
-        Strip(
-            (
-                _g("clkb"),
-                _g("data_b"),
-                _g("master_pass", split=True),
-                _g("master_hold", split=True),
-            ) + _nand("master_fb"),
-            jogs=(2,),
-        ),
-        Strip(
-            (
-                _g("master_b"),
-                _g("slave_pass", split=True),
-                _g("slave_hold", split=True),
-                _g("slave_fb"),
-            ) + _nand("slave_b")[::-1],
-            jogs=(1,),
-        ),
+        Strip(TG_MASTER + _nand("master_fb"), jogs=(2,)),
+        Strip((_g("master_b"),) + TG_SLAVE + _nand("slave_b")[::-1], jogs=(1,)),
         Strip((_g("clkp"), _g("q"))),
     ),
 )
