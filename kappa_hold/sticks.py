@@ -2,9 +2,9 @@
 
 A strip is one run of shared diffusion. Each gate column names its PMOS and its NMOS device; the
 sizes and the nets come from the netlist. A node that only joins two devices in series takes no
-contact. A split gate has separate PMOS and NMOS gates. A pair
-of split gates may be joined by a poly jog from the PMOS half of the left gate to the NMOS half
-of the right gate, which lets the other clock phase cross over it on li1.
+contact. A split gate has separate PMOS and NMOS gates. A pair of split gates may be joined by a
+poly jog from the PMOS half of the left gate to the NMOS half of the right gate, which lets the
+other clock phase cross over it on li1.
 """
 
 from dataclasses import dataclass, field
