@@ -293,10 +293,17 @@ def _key(layer, net):
 
 
 def _notched(shapes):
-    """Whether the poly contacts of one wiring on two pieces of poly come too close."""
+    """Whether one wiring breaks a spacing rule within itself: poly contacts on two pieces of poly
+    too close, or its own met1 in the room kept for the block router's via onto its pin, which
+    the LEF shows as an obstruction."""
     poly = [(layer, rect) for layer, rect in shapes if layer.startswith("poly@")]
     for (a, ra), (b, rb) in itertools.combinations(poly, 2):
         if a != b and gap(ra, rb) < SPACING["poly"]:
+            return True
+    for layer in ("met1", "mcon"):
+        kept = [rect for name, rect in shapes if name == f"keep_{layer}"]
+        drawn = [rect for name, rect in shapes if name == layer]
+        if any(gap(k, d) < SPACING[layer] for k in kept for d in drawn):
             return True
     return False
 
@@ -682,7 +689,10 @@ def build(name):
         # gates, each piece of poly under its own name
         for i, g, x, pl, pr, nl, nr in items:
             p_dev, n_dev = devices[g.p], devices[g.n]
-            wp, wn = round(p_dev.w * 1000), round(n_dev.w * 1000)
+            # a wider neighbour keeps its diffusion past its gate, within reach of this poly contact
+            near = [items[k][1] for k in (i - 1, i, i + 1) if 0 <= k < len(items)]
+            wp = max(round(devices[n.p].w * 1000) for n in near)
+            wn = max(round(devices[n.n].w * 1000) for n in near)
             jog_left = i in strip.jogs
             jog_right = i - 1 in strip.jogs
             if not g.split:

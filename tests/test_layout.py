@@ -57,7 +57,7 @@ def test_board_spacing_just_past_the_rule():
 
 
 DRAWN = [cell.name for cell in catalogue.drawn()]
-DEVICES = {"kh_lp__dfxtp_tg_1": 24, "kh_lp__dfxtp_c2mos_1": 26}
+DEVICES = {"kh_lp__dfxtp_tg_1": 24, "kh_lp__dfxtp_c2mos_1": 26, "kh_lp__dfrtp_tg_1": 28}
 
 
 @pytest.fixture(scope="module", params=DRAWN)
@@ -188,6 +188,13 @@ def test_poly_contacts_on_two_pieces_need_poly_spacing():
     assert layout._notched(near) and layout._notched(near[::-1])
     assert not layout._notched(apart)
     assert not layout._notched(joined)
+
+
+def test_own_met1_keeps_out_of_the_room_for_the_pin_via():
+    keep = ("keep_met1", (0, 0, 290, 290))
+    assert layout._notched([keep, ("met1", (429, 0, 1000, 140))])
+    assert layout._notched([("met1", (429, 0, 1000, 140)), keep])
+    assert not layout._notched([keep, ("met1", (430, 0, 1000, 140))])
 
 
 def test_consistency_drops_wirings_with_no_partner_in_either_order():
