@@ -21,7 +21,7 @@ Findings DR1 to DR12 come from Design review of the architecture.
      - With a forward NAND in both latches, clear forces Q high through the master and low through the slave. Releasing RESET_B while CLK is high then moves Q without a clock edge, and a slave NAND on SET_B drives Q low.
      - high
      - Each forcing gate drives the node that must go high. Clear uses the master feedback gate and the slave forward gate, preset the mirror, and set-plus-reset uses three-input gates with preset winning.
-     - Open. tests/test_netlist.py checks that the pull-up devices of the two clear NANDs of kh_lp__dfrtp_tg_1 drive ``master_fb`` and ``slave_b``. signoff logic and the recovery and removal arcs are open until the cell is drawn and characterised.
+     - Open for signoff logic and the recovery and removal arcs, which wait for the Liberty of kh_lp__dfrtp_tg_1. tests/test_netlist.py checks that the pull-up devices of the two clear NANDs drive ``master_fb`` and ``slave_b``. The probe deck tests/cases/probe/dfrtp_clear_release_ss.sp was run once on the cell extracted by signoff extract, at ss: Q stayed low after RESET_B was released with CLK low and with CLK high, and rose at the next rising edge with D high.
    * - DR2
      - At the default gmin of 1e-12 S each reverse-biased junction shunts about 1.8 pA, which is more than the cell leaks.
      - high

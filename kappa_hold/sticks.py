@@ -80,14 +80,18 @@ def _nand(name):
     return Gate(f"{name}_a_p", f"{name}_a_n"), Gate(f"{name}_b_p", f"{name}_b_n")
 
 
-# The TG order with the two clear NANDs in the places of the master feedback inverter and the
-# slave forward inverter. A NAND ends on its output in one diffusion and on a supply in the
-# other, so each NAND ends a strip.
+# The clear cell has the TG latches with the two clear NANDs in the places of the master feedback
+# inverter and the slave forward inverter. A NAND ends on its output in one diffusion and on a
+# supply in the other, so each NAND ends a strip. The master_b inverter shares a supply contact
+# with the data inverter, and the clkp inverter stands alone between the latches, so that no
+# column is crossed by more nets than the channel has rows.
 TG_RESET = Stick(
     strips=(
-        Strip(TG_MASTER + _nand("master_fb"), jogs=(2,)),
-        Strip((_g("master_b"),) + TG_SLAVE + _nand("slave_b")[::-1], jogs=(1,)),
-        Strip((_g("clkp"), _g("q"))),
+        Strip((_g("master_b"), _g("data_b"), _g("master_pass", split=True), _g("master_hold", split=True))
+              + _nand("master_fb"), jogs=(2,)),
+        Strip((_g("clkp"),)),
+        Strip(TG_SLAVE + _nand("slave_b")[::-1], jogs=(0,)),
+        Strip((_g("q"), _g("clkb"))),
     ),
 )
 

@@ -17,7 +17,7 @@ def test_garbled_name():
 
 
 def test_drawn_cells():
-    assert [cell.name for cell in catalogue.drawn()] == ["kh_lp__dfxtp_tg_1", "kh_lp__dfxtp_c2mos_1"]
+    assert [cell.name for cell in catalogue.drawn()] == ["kh_lp__dfxtp_tg_1", "kh_lp__dfxtp_c2mos_1", "kh_lp__dfrtp_tg_1"]
 
 
 def test_names_unique():

@@ -8,7 +8,7 @@ Both clock phases are made inside each cell. CLK drives an inverter to `clkb`, a
 |---|---|---|
 | kh_lp__dfxtp_tg_1 | transmission-gate master-slave, x1 | drawn, 19 sites (first bar 17) |
 | kh_lp__dfxtp_c2mos_1 | C2MOS master-slave, x1 | drawn, 20 sites (first bar 17) |
-| kh_lp__dfrtp_tg_1 | transmission gate with asynchronous clear, x1 | netlist and stick only; six nets must cross the master clear gate and the channel has five rows |
+| kh_lp__dfrtp_tg_1 | transmission gate with asynchronous clear, x1 | drawn, 24 sites (first bar 21) |
 | kh_lp__dfxtp_c2mos_2 | C2MOS master-slave, x2 | not drawn yet |
 | kh_lp__dfrtp_tg_2 | transmission gate with asynchronous clear, x2 | not drawn yet |
 | kh_lp__dfxtp_tg_2, kh_lp__dfxtp_tg_4 | transmission-gate master-slave | not drawn yet |
