@@ -85,49 +85,32 @@ SPACING = {"li1": rule("li.3"), "met1": rule("m1.2"), "mcon": rule("ct.2"), "pol
 
 
 class Board:
-    """Drawn shapes by layer and net, with the spacing test that the router asks before each step.
-    Routed shapes can be taken up again; fixed ones (rails, contacts, gates) cannot. Shapes are
-    also filed in vertical slices of the cell, so that a test reads only the slices it touches."""
+    """The fixed shapes by layer and owner (rails, contacts, gates and the li1 joins of contact
+    columns), with the spacing test that every wiring passes before the search. Shapes are filed
+    in vertical slices of the cell, so that a test reads only the slices it touches."""
 
     SLICE = 1000
 
     def __init__(self):
-        self.shapes = {layer: [] for layer in SPACING}
         self.slices = {layer: {} for layer in SPACING}
 
     def _span(self, rect, space):
         return range((rect[0] - space) // self.SLICE, (rect[2] + space) // self.SLICE + 1)
 
-    def blockers(self, layer, rect, net):
-        """Nets of routed shapes too close to rect, or None where a fixed shape is too close."""
+    def fits(self, layer, rect, net):
         space = SPACING[layer]
-        found = set()
-        slices = self.slices[layer]
         for k in self._span(rect, space):
-            for other, other_net, routed in slices.get(k, ()):
+            for other, other_net in self.slices[layer].get(k, ()):
                 # a net's own shapes are joined by the path that reaches them
                 if other_net == net and net is not None:
                     continue
                 if gap(rect, other) < space:
-                    if not routed:
-                        return None
-                    found.add(other_net)
-        return found
+                    return False
+        return True
 
-    def fits(self, layer, rect, net):
-        return self.blockers(layer, rect, net) == set()
-
-    def add(self, layer, rect, net, routed=False):
-        entry = (rect, net, routed)
-        self.shapes[layer].append(entry)
+    def add(self, layer, rect, net):
         for k in self._span(rect, 0):
-            self.slices[layer].setdefault(k, []).append(entry)
-
-    def remove(self, net):
-        for layer in self.shapes:
-            self.shapes[layer] = [e for e in self.shapes[layer] if not (e[2] and e[1] == net)]
-            for k, entries in self.slices[layer].items():
-                entries[:] = [e for e in entries if not (e[2] and e[1] == net)]
+            self.slices[layer].setdefault(k, []).append((rect, net))
 
 
 # placement
@@ -345,9 +328,10 @@ def _consistent(remaining):
 
 class Channel:
     """Two-layer channel routing: li1 runs up and down the columns, met1 trunks run along the
-    rows. Every contact column of a net is joined on li1 from its NMOS to its PMOS contact; each
-    gate contact reaches its net's trunk by a li1 stub in its own column. Trunk rows, gate contact
-    rows and pin landings are chosen by a search that tests every choice on the drawn shapes."""
+    rows. A contact column that holds a net in both diffusions is joined on li1 from its NMOS to
+    its PMOS contact; each gate contact, and each contact in one diffusion only, reaches its net's
+    trunk by a li1 stub in its own column. Trunk rows, gate contact rows and pin landings are
+    chosen by a search that tests every choice on the drawn shapes."""
 
     def __init__(self, board, width):
         self.board = board
@@ -355,7 +339,6 @@ class Channel:
         self.wires = []
         self.access = {}
         self.joins = []
-        self.owned = {}
         self.tried = 0
 
     def _fits(self, shapes, net):
@@ -370,21 +353,15 @@ class Channel:
         return True
 
     def _commit(self, shapes, net):
+        """Draws a chosen wiring. The search has already spaced it from the other nets' wirings,
+        so the board keeps only the fixed shapes."""
         for layer, rect in shapes:
-            key = _key(layer, net)
-            self.owned.setdefault(net, set()).add(key)
             layer = layer.split("@")[0]
-            if layer.startswith("keep_"):
-                # room for the block router's via onto a pin; held free, never drawn
-                self.board.add(layer[5:], rect, key, routed=True)
-                continue
-            if layer in SPACING:
-                self.board.add(layer, rect, key, routed=True)
-            self.wires.append((layer, rect, net))
+            # room for the block router's via onto a pin is held free, never drawn
+            if not layer.startswith("keep_"):
+                self.wires.append((layer, rect, net))
 
     def _uncommit(self, net):
-        for key in self.owned.pop(net, ()):
-            self.board.remove(key)
         self.wires = [w for w in self.wires if w[2] != net]
         self.access.pop(net, None)
 
