@@ -73,8 +73,8 @@ def _gate(m, name, widths, a, b, ngate, pgate):
 
 
 def _clocked_inverter(m, name, widths, a, y, ngate, pgate):
-    """Inverter from a to y that drives while ngate is high and pgate is low. The clock devices sit
-    at the output, so that the stack nodes are charged only from the supplies."""
+    """Inverter from a to y that drives while ngate is high and pgate is low, with the clock devices
+    next to the output."""
     wp, wn = widths[name]
     p_mid = m.add(h.Signal(name=f"{name}_pm"))
     n_mid = m.add(h.Signal(name=f"{name}_nm"))

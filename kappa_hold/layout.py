@@ -238,12 +238,18 @@ def _via_shapes(x, y):
     return [base + [("met1", box(x, y, 145, 115))], base + [("met1", box(x, y, 115, 145))]]
 
 
+def _spacing_layer(name):
+    """The layer whose spacing rule a wiring shape meets: a poly contact's piece and the room kept
+    for a pin via are named in front of and behind the layer."""
+    layer = name.split("@")[0]
+    return layer[5:] if layer.startswith("keep_") else layer
+
+
 def _spaced(shapes):
     """The shapes of a wiring that the spacing rules see, by layer, each layer with its bounds."""
     layers = {}
-    for layer, rect in shapes:
-        layer = layer.split("@")[0]
-        layer = layer[5:] if layer.startswith("keep_") else layer
+    for name, rect in shapes:
+        layer = _spacing_layer(name)
         if layer in SPACING:
             layers.setdefault(layer, []).append(rect)
     return {layer: ((min(r[0] for r in rects), min(r[1] for r in rects),
@@ -342,13 +348,11 @@ class Channel:
         self.tried = 0
 
     def _fits(self, shapes, net):
-        for layer, rect in shapes:
-            key = _key(layer, net)
-            layer = layer.split("@")[0]
-            layer = layer[5:] if layer.startswith("keep_") else layer
+        for name, rect in shapes:
+            layer = _spacing_layer(name)
             if layer not in SPACING:
                 continue
-            if not self.board.fits(layer, rect, key):
+            if not self.board.fits(layer, rect, _key(name, net)):
                 return False
         return True
 
@@ -391,7 +395,8 @@ class Channel:
         if len(crossing) > len(ROWS):
             raise LayoutError(f"{len(crossing)} nets must cross x = {x} on met1 ({' '.join(crossing)}), "
                               f"and the channel has {len(ROWS)} rows")
-        # pins first, so that the trunks leave room for their landings
+        # the search takes the net with the fewest wirings first; among equals, pins go first,
+        # so that the trunks leave room for their landings
         nets.sort(key=lambda item: (item[0] not in pins, -(len(item[1]) + len(item[2])), item[0]))
         # every wiring is tested once against the fixed shapes, then only against the wirings chosen
         remaining = []
