@@ -21,12 +21,12 @@ Findings DR1 to DR12 come from Design review of the architecture.
      - With a forward NAND in both latches, clear forces Q high through the master and low through the slave. Releasing RESET_B while CLK is high then moves Q without a clock edge, and a slave NAND on SET_B drives Q low.
      - high
      - Each forcing gate drives the node that must go high. Clear uses the master feedback gate and the slave forward gate, preset the mirror, and set-plus-reset uses three-input gates with preset winning.
-     - Open for signoff logic and the recovery and removal arcs, which wait for the Liberty of kh_lp__dfrtp_tg_1. tests/test_netlist.py checks that the pull-up devices of the two clear NANDs drive ``master_fb`` and ``slave_b``. The probe deck tests/cases/probe/dfrtp_clear_release_ss.sp was run once on the cell extracted by signoff extract, at ss: Q stayed low after RESET_B was released with CLK low and with CLK high, and rose at the next rising edge with D high.
+     - signoff logic at tt and ss on the extracted kh_lp__dfrtp_tg_1, through every vector and state, and signoff arcs at the recovery and removal points, in the whole signoff run of ``make`` (see Characterisation for the run). tests/test_netlist.py checks that the pull-up devices of the two clear NANDs drive ``master_fb`` and ``slave_b``. The probe deck tests/cases/probe/dfrtp_clear_release_ss.sp was run once on the cell extracted by signoff extract, at ss: Q stayed low after RESET_B was released with CLK low and with CLK high, and rose at the next rising edge with D high.
    * - DR2
      - At the default gmin of 1e-12 S each reverse-biased junction shunts about 1.8 pA, which is more than the cell leaks.
      - high
      - gmin 1e-15 and one ngspice thread for every simulation, set in the locked limits file.
-     - signoff lock (the committed limits copy holds both settings). The unit test that leakage moves by less than 2% at gmin 1e-16 is open, not built.
+     - signoff lock (the committed limits copy holds both settings), and tests/test_characterise_runs.py: every leakage state of kh_lp__dfxtp_tg_1 at tt moves by less than 2% when gmin drops to 1e-16.
    * - DR3
      - A pfet_01v8_hvt of W = 0.42 um and L from 0.45 to 0.6 um stops ngspice at ss in BSIM4 parameter checking, which voids every deck at that corner.
      - high
@@ -36,12 +36,12 @@ Findings DR1 to DR12 come from Design review of the architecture.
      - One model load per deck and one candidate per instance puts characterisation far over its time budget.
      - high
      - One ngspice process runs a table as a loop of ``alterparam``, ``reset`` and ``tran``, within 150 transients and 8 model loads per cell and corner.
-     - open, not built
+     - tests/test_characterise.py holds the planned counts of every drawn cell to the budget, and each characterisation run prints its counts and fails over the budget. The counts and times of the run are in Characterisation.
    * - DR5
      - Single-threaded simulations spread over a pool take about 87 minutes on two cores.
      - high
      - The CI budget is kept in CPU-minutes and CI is timed with two workers (``make NPROC=2``).
-     - open, not built
+     - The CPU time of characterisation and the wall time of CI on all cores and on two are given in Characterisation, with the runs that made them.
    * - DR6
      - The race margin depends on CLK slew, and a fixed capacitor list can step past the failing point.
      - medium
@@ -51,12 +51,12 @@ Findings DR1 to DR12 come from Design review of the architecture.
      - A plain operating point leaves the held latch metastable, and leakage read soon after the last edge is high.
      - medium
      - Each state is clocked in by a short transient, then read as a DC operating point with ``.nodeset`` on the storage nodes, which must land within 10% of a rail.
-     - open, not built
+     - ``kappa_hold.characterise.table_leakage`` fails a run whose opaque latch nodes leave a rail, and tests/test_characterise_runs.py compares the operating point of one state of kh_lp__dfxtp_tg_1 at tt with a 40 us hold at a 1 ns maximum step, within 10%.
    * - DR8
      - Building views in place makes the rebuilt check compare each file with itself.
      - medium
      - Every stage writes into build/, signoff judges build/, and ``make views`` refreshes the committed copies.
-     - signoff rebuilt for lef/, spice/ and verilog/. lib/ is open, not built.
+     - signoff rebuilt for lef/, lib/, spice/ and verilog/.
    * - DR9
      - A block RTL naming all nine cells stops Yosys while only the central cells exist.
      - medium
@@ -66,7 +66,7 @@ Findings DR1 to DR12 come from Design review of the architecture.
      - Staged signoff runs cost a third of a run and one more block beyond the budget.
      - medium
      - One whole signoff run, after a build in the order central cells, block, Liberty, other cells.
-     - ``make`` runs one whole signoff run. The block and Liberty stages are open, not built.
+     - ``make`` runs one whole signoff run, after the cells and the Liberty stage. The block stage is open, not built.
    * - DR11
      - A 1 ms retention hold in a deck that also resolves the clock edge needs about 100 million steps.
      - medium

@@ -1,21 +1,22 @@
-"""Command line: python -m kappa_hold.build cells"""
+"""Command line: python -m kappa_hold.build cells|drawn"""
 
 import sys
 from pathlib import Path
 
 from . import catalogue, layout, netlist
-from .views import lef, verilog
+from .views import lef
 
 BUILD = Path("build")
 
 
 def cells():
-    """Views of every drawn cell. A layout that the generator cannot finish is reported and left
-    out, so that signoff judges the other views and fails the drawn checks on the missing GDS."""
+    """Schematic, layout and LEF of every drawn cell. The Verilog model waits for the typical
+    Liberty, whose delays its specify block takes (kappa_hold.characterise). A layout that the
+    generator cannot finish is reported and left out, so that signoff judges the other views
+    and fails the drawn checks on the missing GDS."""
     missing = []
     for cell in catalogue.drawn():
         netlist.write(cell.name, BUILD / "spice")
-        verilog.write(cell, BUILD / "verilog" / f"{cell.name}.v")
         for stale in (BUILD / "gds" / f"{cell.name}.gds", BUILD / "lef" / f"{cell.name}.lef"):
             stale.unlink(missing_ok=True)
         try:
@@ -31,8 +32,13 @@ def cells():
         print(f"layout missing for {len(missing)} drawn cell(s): {' '.join(missing)}; see signoff/pending")
 
 
+def drawn():
+    """The names of the drawn cells, for the Makefile's extraction."""
+    print(" ".join(cell.name for cell in catalogue.drawn()))
+
+
 def main(argv):
-    stages = {"cells": cells}
+    stages = {"cells": cells, "drawn": drawn}
     if len(argv) != 1 or argv[0] not in stages:
         print(f"usage: python -m kappa_hold.build {{{'|'.join(stages)}}}", file=sys.stderr)
         return 2

@@ -1,0 +1,213 @@
+Characterisation
+================
+
+``kappa_hold.characterise`` (``make liberty``) writes build/lib/kh_lp__tt_025C_1v80.lib and build/lib/kh_lp__ss_100C_1v60.lib for every drawn cell, and the Verilog models whose ``specify`` block takes its figures from the tt file. ``make views`` copies them into lib/ and verilog/, and signoff's rebuilt check holds the copies equal to the built files.
+
+Netlists and simulator
+----------------------
+
+Every figure is simulated on the netlist that ``signoff extract signoff/kh_lp.toml CELL`` writes to build/extracted/CELL.spice, with the kit's models from ``$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`` at the corner's process. The options and init lines (``gmin=1e-15``, ``set num_threads=1``) and the corners (tt at 1.80 V and 25 C, ss at 1.60 V and 100 C) are read from the locked limits file, the one that signoff uses for its own runs.
+
+Each task, one table of one cell at one corner, is one ngspice process in pipe mode in its own folder, build/characterise/runs/CORNER/CELL/TABLE. It loads the deck, and with it the models, once, and then runs its table as a loop of ``alter`` (each source's piecewise-linear wave and each load capacitor) and ``tran``; the leakage task adds ``alterparam``, ``reset`` and ``op``. The deck holds several copies of the cell, each with its own sources, its own VPWR source and its own load on Q, so that one transient measures a whole row of a table or a whole pass of a search. Each transient's waveforms come back through ``wrdata``, and the measurements (threshold crossings, slews, charges) are made in ``kappa_hold.measure``. A crossing that is not found, a level that has not settled before the next input moves, an ngspice error line or a quit stops the run with an error that names the cell, corner, table and point. Tasks run in a pool of ``NPROC`` workers, by default the number of cores.
+
+Stimulus and thresholds
+-----------------------
+
+Every input edge is a straight ramp whose 20% to 80% time is the table's slew, so the full swing takes the slew divided by 0.6, as in the driver waveform of sky130_fd_sc_hd; signoff drives the same ramp. Delays are read from 50% to 50%, slews from 20% to 80%. Edges that only set a state before the measured one have a 0.05 ns slew. Every corner of a wave lies on a 0.1 ps grid.
+
+The simulator's step is bounded by 5 ps where the output slews of the four lightest loads are read (the first four columns of the CLK to Q and clear tables, and the input power rows below 0.1 ns), and by 40 ps elsewhere; ngspice shortens the step further at every edge by its own error control.
+
+Tables
+------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Liberty group
+     - Method
+   * - CLK to Q: ``cell_rise``, ``cell_fall``, ``rise_transition``, ``fall_transition``
+     - 7 by 7, CLK slew 0.01 to 1.5 ns by load 0.5 fF to 162 fF, the index of sky130_fd_sc_hd__dfxtp_1. Each copy is clocked with D low, then high, then low; Q must have settled at its rail before each measured edge and after it. One transient per slew for the four light loads and one for the three heavy ones: 14 transients.
+   * - ``internal_power`` of Q, related to CLK
+     - From the same transients: the energy drawn from VPWR from the start of the CLK ramp until D next moves, less half of C V squared of the load, and less the cell's mean leakage over the window. Rise and fall are split as in sky130_fd_sc_hd, so that their sum is the supply energy less C V squared of the load, and the fall entry turns negative at heavy loads.
+   * - ``setup_rising`` of D, rise and fall
+     - 3 by 3, CLK slew by D slew (0.01, 0.5, 1.5 ns), load 3.4 fF. Setup is the least D-to-CLK time (50% to 50%) at which CLK to Q has grown by no more than 10% over its value with D early (its ramp ending 1 ns before the clock's begins). Two passes of six candidates; the second spans the bracket that the first found, and the result is read on the line between the bracket's ends where CLK to Q crosses 110% of the reference. Because CLK to Q grows ever faster as D comes later, that line lies above the curve, and the result lies on the working side of the true point.
+   * - ``hold_rising`` of D, rise and fall
+     - 3 by 3 as for setup. Q is clocked to the value opposite the late D change; hold is the earliest change after the CLK edge (50% to 50%, negative before it) that leaves Q at the value clocked in, with no crossing of 50% back. Three passes of five candidates; the result is the least candidate that worked with every later one working too.
+   * - ``min_pulse_width`` of CLK
+     - By CLK slew (0.01, 0.5, 1.5 ns). The narrowest high pulse, and the narrowest low pulse, after which Q holds the value of D, with D rising to 1 and falling to 0 before it and the worse taken. A pulse narrower than its own ramp does not reach the rail, so the search starts at the full ramp, and a cell that works there takes that value, as sky130_fd_sc_hd writes it.
+   * - ``recovery_rising`` and ``removal_rising`` of RESET_B
+     - 3 by 3, CLK slew by RESET_B slew. Recovery: the least time from the release of RESET_B to the CLK edge at which CLK to Q (D high) grows by no more than 10% over its value with RESET_B released early, as for setup. Removal: the earliest release after the edge that leaves Q low with no crossing of 50%. Two passes of six candidates.
+   * - ``clear`` arc, RESET_B to Q: ``cell_fall``, ``fall_transition``, and Q's ``internal_power`` related to RESET_B
+     - 7 by 7, RESET_B slew by load, the slower of CLK low and CLK high at each point, since a delay must be that of the slowest side state that its ``when`` allows.
+   * - ``min_pulse_width`` of RESET_B
+     - By RESET_B slew: the narrowest low pulse after which Q stays low, with CLK low and with CLK high, the worse taken.
+   * - ``internal_power`` of CLK, D and RESET_B
+     - By the pin's own slew, with Q steady: the energy from VPWR over each edge and 1 ns after it, less the mean leakage over the window. CLK is read with D and Q both low and both high, and the mean is written. D has one group ``when : "!CLK"`` and one ``when : "CLK"``.
+   * - ``capacitance``, ``rise_capacitance``, ``fall_capacitance``
+     - Charge through the pin's source over each edge at the 0.0531 ns slew, over the swing; ``capacitance`` is the mean of rise and fall.
+   * - ``leakage_power``, ``cell_leakage_power``
+     - Eight states of CLK, D and Q, and for kh_lp__dfrtp_tg_1 four more with RESET_B low and Q low, with ``when`` as sky130_fd_sc_hd writes them (for example ``CLK&D&!Q``). One copy per state: a short transient clocks each state in and ends at the state's levels, which are also the levels of the sources at time 0. The storage nodes ``master``, ``master_b``, ``slave`` and ``slave_b`` at the transient's end become ``.nodeset`` parameters (``alterparam``, ``reset``), and the leakage is the VPWR current of the DC operating point, which also feeds VPB. The run fails unless every node of each opaque latch (the slave with CLK low, the master with CLK high, both under clear) lands within 10% of a rail, in the transient and in the operating point, and Q is the state's. ``cell_leakage_power`` is the mean of the states.
+   * - ``area``
+     - The width of the built LEF times the 2.72 um row height.
+
+Searches
+--------
+
+Each point of a 3 by 3 table is a search of a fixed number of passes over a fixed number of candidates (``kappa_hold.measure.Search``). The first pass spans 0.3 ns about the value that the finished points foretell: along a row the last two points carried on in a line, in later rows the row above shifted by the step that this row has taken from it so far; the first point of a table spans 0.6 ns about a fixed start. A pass where every candidate worked, or every one failed, is followed by one a whole span lower, or higher, and a search whose passes found no bracket stops the run.
+
+Budget and counts
+-----------------
+
+The budget is 150 transients and 8 model loads per cell and corner, and 60 more transients for each asynchronous pin. ``kappa_hold.characterise.planned`` counts the transients that the fixed passes take, and tests/test_characterise.py holds every drawn cell to the budget, with a count just past each limit failing. Each run prints its own counts per cell and corner and fails when they exceed the budget. Pulse searches that start at the full ramp and find it working stop early, so a run takes at most the planned count.
+
+Second simulations
+------------------
+
+Each kind of figure that signoff does not re-simulate to the project's own definition is compared at one point with a simulation made another way, by the tests marked ``built`` in tests/test_characterise_runs.py, which run after ``make all``:
+
+- leakage of kh_lp__dfxtp_tg_1 at tt, every state, moves by less than 2% when gmin drops from 1e-15 to 1e-16;
+- the operating-point leakage of the state ``!CLK&D&!Q`` against the VPWR current over the last microsecond of a 40 us transient hold at a 1 ns maximum step, within 10%;
+- setup of D rising at CLK and D slew 0.01 ns against the 10% point of a sweep of CLK to Q over D-to-CLK times 2 ps apart;
+- CLK rise and fall power at the 0.0531 ns slew against the supply charge of each half period of a plain ``ngspice -b`` transient whose ``.meas`` integrates it, within 8%;
+- a netlist with a device of a model that the kit lacks stops the run.
+
+tests/test_liberty.py compares each figure of each committed Verilog model's ``specify`` block with the entry of the committed tt Liberty that its comment names, found by the index values that the comment gives.
+
+Results
+-------
+
+The figures below come from one run of ``python -m kappa_hold.characterise`` on 2026-12-20 on the eight-core build machine, on the netlists that ``signoff extract`` wrote in the same working tree; its Liberty and Verilog are the ones committed in lib/ and verilog/. Delays are at the CLK slew 0.0531 ns and load 3.4 fF, constraints at CLK and D slew 0.01 ns; CLK energy is rise plus fall power at the 0.0531 ns slew.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 6 12 12 12 12 10 10 10
+
+   * - Cell
+     - Corner
+     - CLK to Q rise / fall (ps)
+     - setup rise / fall (ps)
+     - hold rise / fall (ps)
+     - CLK pulse high / low (ps)
+     - leakage mean (pW)
+     - CLK pin (fF)
+     - CLK energy (fJ)
+   * - kh_lp__dfxtp_tg_1
+     - tt
+     - 356 / 440
+     - 110 / 115
+     - -42 / -75
+     - 158 / 279
+     - 24.0
+     - 1.64
+     - 41.3
+   * - kh_lp__dfxtp_c2mos_1
+     - tt
+     - 368 / 478
+     - 79 / 209
+     - -54 / -167
+     - 167 / 404
+     - 13.9
+     - 1.68
+     - 42.1
+   * - kh_lp__dfrtp_tg_1
+     - tt
+     - 406 / 445
+     - 175 / 129
+     - -50 / -83
+     - 171 / 283
+     - 27.1
+     - 1.56
+     - 40.6
+   * - kh_lp__dfxtp_tg_1
+     - ss
+     - 605 / 755
+     - 196 / 224
+     - -83 / -142
+     - 283 / 488
+     - 31.1
+     - 1.59
+     - 32.9
+   * - kh_lp__dfxtp_c2mos_1
+     - ss
+     - 630 / 844
+     - 159 / 383
+     - -108 / -300
+     - 296 / 717
+     - 25.6
+     - 1.62
+     - 33.5
+   * - kh_lp__dfrtp_tg_1
+     - ss
+     - 701 / 757
+     - 301 / 258
+     - -100 / -150
+     - 312 / 504
+     - 34.3
+     - 1.51
+     - 32.2
+
+These are the kh_lp cells alone. Their comparison with the kit's counterparts, extracted and simulated in the same run, belongs to the studies (doc/comparison.rst, not written yet), and no kit figure is given here.
+
+Counts and times
+----------------
+
+The same run, on eight workers: 40 tasks, 306 s of wall time and 2129 CPU-seconds in ngspice (35.5 CPU-minutes), model loads included.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 14 14 12 12
+
+   * - Cell
+     - Corner
+     - transients
+     - on RESET_B
+     - model loads
+     - CPU (s)
+   * - kh_lp__dfxtp_tg_1
+     - tt
+     - 72
+     - 0
+     - 6
+     - 254
+   * - kh_lp__dfxtp_tg_1
+     - ss
+     - 72
+     - 0
+     - 6
+     - 261
+   * - kh_lp__dfxtp_c2mos_1
+     - tt
+     - 72
+     - 0
+     - 6
+     - 296
+   * - kh_lp__dfxtp_c2mos_1
+     - ss
+     - 74
+     - 0
+     - 6
+     - 302
+   * - kh_lp__dfrtp_tg_1
+     - tt
+     - 72
+     - 37
+     - 8
+     - 505
+   * - kh_lp__dfrtp_tg_1
+     - ss
+     - 72
+     - 37
+     - 8
+     - 510
+
+Every cell keeps to the transient and model-load budget. The CPU time does not: the CI budget of the architecture gives characterisation 40 CPU-minutes for nine cells at two corners, about 2.2 CPU-minutes per cell and corner, and these cells take 4.2 to 8.5. The miss stands in signoff/pending as ``budget:characterisation_cpu``.
+
+Figures that signoff checks
+---------------------------
+
+signoff's logic, liberty and arcs checks passed on these files in ``signoff run signoff/kh_lp.toml --only logic,liberty,arcs`` in the same working tree (41, 13 and 127 items). A first run had failed one arc: the low CLK pulse of kh_lp__dfxtp_c2mos_1 at tt, searched then with D rising only, was 270.8 ps, and signoff found the cell still failing at 284.4 ps when D falls. The pulse searches now take the worse of D rising and falling.
+
+The transient hold that stands beside the leakage operating point ran first for 40 us, as the architecture names: the state ``!CLK&D&!Q`` of kh_lp__dfxtp_tg_1 at tt still drew 19.7 pA there against 17.4 pA at the operating point, and 18.8, 18.2, 17.9 and 17.7 pA after 80, 120, 160 and 199 us. The test holds for 120 us.
+
+The setup search first ran with a 40 ps step bound, and its setup of D rising at tt (105.8 ps) lay 4 ps on the failing side of the fine sweep's 10% point (109.8 to 111.8 ps); the graded searches now run at a 20 ps bound.

@@ -1,0 +1,173 @@
+"""ngspice -p on one deck, in its own run folder."""
+
+import os
+import re
+import subprocess
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+LIMITS = Path("signoff/kh_lp.limits.toml")
+KIT = "sky130A"
+
+# lines of ngspice's output that void a run
+FAILURE = re.compile(r"^\s*(Error|error:|Fatal|.*simulation\(s\) aborted|.*Timestep too small|.*singular matrix)",
+                     re.IGNORECASE | re.MULTILINE)
+
+PRINTED = re.compile(r"^(\S+) = (\S+)\s*$", re.MULTILINE)
+
+
+class NgspiceError(RuntimeError):
+    pass
+
+
+def models():
+    """The kit's combined model library under PDK_ROOT."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise NgspiceError("PDK_ROOT is not set, so the kit's models cannot be found")
+    path = Path(root) / KIT / "libs.tech" / "combined" / "sky130.lib.spice"
+    if not path.is_file():
+        raise NgspiceError(f"no model library at {path}")
+    return path
+
+
+def settings(limits=LIMITS):
+    """Options and init lines of the locked limits file, which signoff uses for its own runs,
+    and its corners by name."""
+    path = Path(limits)
+    if not path.is_file():
+        raise NgspiceError(f"no limits file at {path}")
+    data = tomllib.loads(path.read_text())
+    spice = data.get("spice", {})
+    options = spice.get("options")
+    init = spice.get("init")
+    if not options or not isinstance(init, list):
+        raise NgspiceError(f"{path}: [spice] needs options and init")
+    corners = {}
+    for corner in data.get("corner", []):
+        corners[corner["name"]] = corner
+    if not corners:
+        raise NgspiceError(f"{path}: no [[corner]]")
+    return options, init, corners
+
+
+class Ngspice:
+    """ngspice -p on one deck. Use as a context manager; the process quits on exit."""
+
+    def __init__(self, deck, folder, init=()):
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.deck = Path(deck)
+        self.transients = 0
+        self.operating_points = 0
+        self.points = 0
+        self.loads = 1
+        self._tag = 0
+        self._files = 0
+        self._log = open(self.folder / "ngspice.log", "w")
+        self._process = subprocess.Popen(
+            ["ngspice", "-p", "-n", str(self.deck.resolve())], cwd=self.folder,
+            stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+            text=True, bufsize=1)
+        loaded = self.command("echo loaded")
+        if FAILURE.search(loaded):
+            self.close()
+            raise NgspiceError(f"{self.deck}: ngspice could not load the deck:\n{_failures(loaded)}")
+        for line in init:
+            self.command(line)
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        self.close()
+
+    def close(self):
+        if self._process.poll() is None:
+            try:
+                self._process.stdin.write("quit\n")
+                self._process.stdin.flush()
+            except BrokenPipeError:
+                pass
+            self._process.wait()
+        self._log.close()
+
+    def command(self, text):
+        """Send one command and return what ngspice printed for it."""
+        self._tag += 1
+        marker = f"@@done{self._tag}"
+        try:
+            self._process.stdin.write(f"{text}\necho {marker}\n")
+            self._process.stdin.flush()
+        except BrokenPipeError:
+            raise NgspiceError(f"{self.deck}: ngspice has quit before '{text}'")
+        out = []
+        for line in self._process.stdout:
+            if line.strip() == marker:
+                break
+            out.append(line)
+        else:
+            raise NgspiceError(f"{self.deck}: ngspice quit during '{text}':\n{''.join(out[-20:])}")
+        output = "".join(out)
+        self._log.write(f"> {text}\n{output}")
+        return output
+
+    def checked(self, text):
+        output = self.command(text)
+        if FAILURE.search(output):
+            raise NgspiceError(f"{self.deck}: '{text[:80]}' failed:\n{_failures(output)}")
+        return output
+
+    def alter_pwl(self, source, points):
+        pairs = " ".join(f"{t:.12g} {v:.6g}" for t, v in points)
+        self.checked(f"alter @{source}[pwl] = [ {pairs} ]")
+
+    def alter(self, device, value):
+        self.checked(f"alter {device} = {value:.6g}")
+
+    def tran(self, step, stop, vectors):
+        """One transient; returns time and the named vectors as arrays."""
+        self.checked(f"tran {step:.6g} {stop:.12g}")
+        self.transients += 1
+        data = self._write(vectors)
+        self.points += len(data["time"])
+        return data
+
+    def op(self, vectors):
+        """One operating point; returns the named vectors as numbers."""
+        self.checked("op")
+        self.operating_points += 1
+        output = self.checked("print " + " ".join(vectors))
+        found = dict(PRINTED.findall(output))
+        values = {}
+        for name in vectors:
+            text = found.get(name.lower())
+            if text is None:
+                raise NgspiceError(f"{self.deck}: the operating point printed no {name}")
+            values[name] = float(text)
+        return values
+
+    def _write(self, vectors):
+        self._files += 1
+        name = f"wr{self._files}.txt"
+        self.checked("set wr_singlescale")
+        self.checked("set wr_vecnames")
+        self.checked(f"wrdata {name} " + " ".join(vectors))
+        path = self.folder / name
+        try:
+            table = np.loadtxt(path, skiprows=1, ndmin=2)
+        except (OSError, ValueError) as error:
+            raise NgspiceError(f"{path}: unreadable vectors: {error}")
+        path.unlink()
+        width = len(vectors) + 1
+        if table.shape[1] != width or not np.all(np.isfinite(table)):
+            raise NgspiceError(f"{path}: expected {width} finite columns, found {table.shape[1]}")
+        data = {name: table[:, i + 1] for i, name in enumerate(vectors)}
+        data["time"] = table[:, 0]
+        return data
+
+
+def _failures(output):
+    return "\n".join(m.group(0) for m in FAILURE.finditer(output)) or output[-2000:]

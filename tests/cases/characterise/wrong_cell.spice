@@ -1,0 +1,4 @@
+* A garbled extracted netlist for the characteriser's tests: the subcircuit has another name.
+.subckt kh_lp__dfxtp_tg_9 CLK D VGND VNB VPB VPWR Q
+X0 slave_b slave VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+.ends kh_lp__dfxtp_tg_9

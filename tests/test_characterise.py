@@ -1,0 +1,143 @@
+"""The characteriser's plan, budget, stimulus and inputs, without simulation."""
+
+import shutil
+from pathlib import Path
+
+import pytest
+
+from kappa_hold import catalogue, characterise
+from kappa_hold.characterise import (BUDGET_LOADS, BUDGET_PER_ASYNC, BUDGET_TRANSIENTS, CharacteriseError, Wave,
+                                     budget_errors, leakage_states, opaque, planned, ramp, when)
+from kappa_hold.ngspice import NgspiceError, settings
+
+CASES = Path(__file__).parent / "cases" / "characterise"
+
+
+@pytest.mark.parametrize("cell", catalogue.drawn(), ids=lambda c: c.name)
+def test_planned_counts_keep_to_the_budget(cell):
+    counts = planned(cell)
+    assert budget_errors(cell, counts) == []
+    assert counts["loads"] <= BUDGET_LOADS
+
+
+def test_a_count_just_past_each_limit_is_over_the_budget():
+    plain = catalogue.get("kh_lp__dfxtp_tg_1")
+    reset = catalogue.get("kh_lp__dfrtp_tg_1")
+    at = {"transients": BUDGET_TRANSIENTS, "async_transients": 0, "loads": BUDGET_LOADS}
+    assert budget_errors(plain, at) == []
+    assert budget_errors(plain, {**at, "transients": BUDGET_TRANSIENTS + 1})
+    assert budget_errors(plain, {**at, "loads": BUDGET_LOADS + 1})
+    # a cell with no asynchronous pin has no allowance for them
+    assert budget_errors(plain, {**at, "async_transients": 1})
+    at = {**at, "async_transients": BUDGET_PER_ASYNC}
+    assert budget_errors(reset, at) == []
+    assert budget_errors(reset, {**at, "async_transients": BUDGET_PER_ASYNC + 1})
+
+
+def test_the_ramp_of_a_table_slew_is_its_full_swing():
+    # 20% to 80% in 0.6 of the full ramp, as the kit's driver waveform has it (1.5 ns in 2.5 ns)
+    assert ramp(1.5) == pytest.approx(2.5e-9)
+
+
+def test_wave_edges_lie_on_the_grid_and_may_not_overlap():
+    wave = Wave(0.0).edge(1e-9 + 3e-17, 0.06, 1.0)
+    assert wave.points == [(0.0, 0.0), (pytest.approx(0.95e-9), 0.0), (pytest.approx(1.05e-9), 1.0)]
+    assert all(abs(t / 1e-13 - round(t / 1e-13)) < 1e-6 for t, _ in wave.points)
+    with pytest.raises(CharacteriseError, match="overlaps"):
+        wave.edge(1.0e-9, 0.06, 0.0)
+    with pytest.raises(CharacteriseError, match="already has"):
+        Wave(1.0).edge(1e-9, 0.06, 1.0)
+
+
+def test_a_pulse_as_wide_as_its_ramp_is_a_triangle():
+    wave = Wave(0.0).edge(1e-9, 0.6, 1.0).edge(2e-9, 0.6, 0.0)
+    assert [v for _, v in wave.points] == [0.0, 0.0, 1.0, 0.0]
+
+
+def test_leakage_states_are_those_the_kit_writes():
+    plain = leakage_states(catalogue.get("kh_lp__dfxtp_tg_1"))
+    assert len(plain) == 8
+    assert {when(s, ("CLK", "D")) for s in plain} == {
+        a + "CLK&" + b + "D&" + c + "Q" for a in ("", "!") for b in ("", "!") for c in ("", "!")}
+    reset = leakage_states(catalogue.get("kh_lp__dfrtp_tg_1"))
+    assert len(reset) == 12
+    cleared = [s for s in reset if s["RESET_B"] == 0.0]
+    assert len(cleared) == 4 and all(s["Q"] == 0.0 for s in cleared)
+    assert when(cleared[0], ("CLK", "D", "RESET_B")) == "!RESET_B&!CLK&!D&!Q"
+
+
+def test_the_opaque_latch_is_the_slave_with_the_clock_low_and_the_master_with_it_high():
+    assert opaque({"CLK": 0.0, "D": 1.0, "Q": 0.0}) == ("slave", "slave_b")
+    assert opaque({"CLK": 1.0, "D": 1.0, "Q": 0.0}) == ("master", "master_b")
+    assert set(opaque({"CLK": 1.0, "D": 1.0, "Q": 0.0, "RESET_B": 0.0})) == {"master", "master_b", "slave", "slave_b"}
+
+
+def test_the_state_waves_end_where_they_start():
+    cell = catalogue.get("kh_lp__dfrtp_tg_1")
+    for state in leakage_states(cell):
+        for pin, wave in characterise._state_waves(cell, state).items():
+            assert wave.points[0][1] == wave.level == state[pin]
+
+
+def test_settings_come_from_the_limits_file():
+    options, init, corners = settings()
+    assert "gmin=1e-15" in options
+    assert "set num_threads=1" in init
+    assert {"tt", "ss"} <= set(corners)
+
+
+def test_a_missing_limits_file_fails(tmp_path):
+    with pytest.raises(NgspiceError, match="no limits file"):
+        settings(tmp_path / "none.toml")
+
+
+def test_a_limits_file_without_simulation_options_fails(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text('[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 1.8\ntemp = 25\n')
+    with pytest.raises(NgspiceError, match="options and init"):
+        settings(path)
+
+
+@pytest.fixture
+def build(tmp_path, monkeypatch):
+    monkeypatch.setattr(characterise, "BUILD", tmp_path)
+    (tmp_path / "extracted").mkdir()
+    return tmp_path
+
+
+def test_a_missing_extracted_netlist_stops_the_run(build):
+    with pytest.raises(CharacteriseError, match="no extracted netlist"):
+        characterise.netlist("kh_lp__dfxtp_tg_1")
+
+
+@pytest.mark.parametrize("case, message", [
+    ("no_subckt.spice", "no .subckt"),
+    ("wrong_cell.spice", "not kh_lp__dfxtp_tg_1"),
+    ("wrong_ports.spice", "are not the cell's"),
+])
+def test_a_garbled_extracted_netlist_stops_the_run(build, case, message):
+    shutil.copy(CASES / case, build / "extracted" / "kh_lp__dfxtp_tg_1.spice")
+    path = characterise.netlist("kh_lp__dfxtp_tg_1")
+    with pytest.raises(CharacteriseError, match=message):
+        characterise.subckt_ports(path, "kh_lp__dfxtp_tg_1")
+
+
+def test_a_cell_with_no_load_index_is_refused():
+    cell = catalogue.get("kh_lp__dfxtp_tg_4")
+    with pytest.raises(CharacteriseError, match="no load index"):
+        characterise.characterise([cell.name], 1)
+
+
+def failed_task(args):
+    """Stands in for a task whose measurement found no crossing."""
+    cell_name, corner, table, _, _ = args
+    return {"cell": cell_name, "corner": corner.name, "table": table,
+            "error": f"{cell_name} CLK to Q: no rising crossing of 0.9 V"}
+
+
+def test_a_failed_measurement_in_any_task_stops_the_run(build, monkeypatch, capsys):
+    shutil.copy(CASES / "wrong_ports.spice", build / "extracted" / "kh_lp__dfxtp_tg_1.spice")
+    monkeypatch.setattr(characterise, "task", failed_task)
+    with pytest.raises(CharacteriseError, match="task\\(s\\) failed"):
+        characterise.characterise(["kh_lp__dfxtp_tg_1"], 1)
+    assert "no rising crossing" in capsys.readouterr().err

@@ -1,0 +1,169 @@
+"""Second simulations of the characteriser's figures, on the extracted netlists in build/.
+
+These run after `make all` (the `built` mark), because they need signoff's extracted netlists
+and compare with the Liberty just written. Each compares one kind of figure, at one point,
+with a simulation made another way, tightly enough to catch a factor of 2 or a swapped edge.
+"""
+
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+from liberty.parser import parse_liberty
+
+from kappa_hold import catalogue, characterise
+from kappa_hold.characterise import CONSTRAINT_LOAD, LOADS, NS, SLEWS, Copy, Run, Wave, corners, table_leakage
+from kappa_hold.measure import crossing
+from kappa_hold.ngspice import Ngspice, NgspiceError, models, settings
+
+pytestmark = pytest.mark.built
+
+ROOT = Path(__file__).parent.parent
+BUILD = ROOT / "build"
+CELL = catalogue.get("kh_lp__dfxtp_tg_1")
+
+
+def typical():
+    return next(c for c in corners() if c.name == "tt")
+
+
+def built_liberty():
+    path = BUILD / "lib" / "kh_lp__tt_025C_1v80.lib"
+    assert path.is_file(), f"no {path}; run make first"
+    library = parse_liberty(path.read_text())
+    return next(c for c in library.get_groups("cell") if c.args[0] == CELL.name)
+
+
+def pin(group, name):
+    return next(p for p in group.get_groups("pin") if p.args[0] == name)
+
+
+def test_leakage_moves_less_than_2_percent_from_gmin_1e_15_to_1e_16(tmp_path):
+    options, init, _ = settings()
+    assert "gmin=1e-15" in options
+    at_15, _ = table_leakage(CELL, typical(), options, init, tmp_path / "g15")
+    at_16, _ = table_leakage(CELL, typical(), options.replace("gmin=1e-15", "gmin=1e-16"), init, tmp_path / "g16")
+    for a, b in zip(at_15, at_16):
+        assert a["when"] == b["when"]
+        assert abs(a["current"] - b["current"]) < 0.02 * a["current"], (a, b)
+
+
+def test_leakage_operating_point_agrees_with_a_120_us_hold(tmp_path):
+    """One state, CLK low with D high and Q low, held for 120 us at a 1 ns maximum step; the
+    current over its last microsecond against the operating point's, within 10%. At 40 us the
+    current of this state was still 13.5% above the operating point's and falling (run of
+    2026-12-20 in doc/characterisation.rst), so the hold is three times the least that the
+    architecture names."""
+    options, init, _ = settings()
+    corner = typical()
+    state = {"CLK": 0.0, "D": 1.0, "Q": 0.0}
+    points, _ = table_leakage(CELL, corner, options, init, tmp_path / "op")
+    expected = next(p for p in points if p["when"] == "!CLK&D&!Q")["current"]
+
+    text, _ = characterise.leakage_deck(CELL, corner, [state], options)
+    (tmp_path / "hold").mkdir()
+    deck = tmp_path / "hold" / "deck.sp"
+    deck.write_text(text)
+    with Ngspice(deck, tmp_path / "hold", init) as sim:
+        sim.checked("tran 1n 120u 0 1n")
+        output = sim.checked("meas tran held avg i(vvpwr0) from=119u to=120u")
+        found = re.search(r"held\s*=\s*(\S+)", output)
+        assert found, output
+        held = -float(found.group(1))
+        q = sim.checked("meas tran q find v(q0) at=120u")
+        assert float(re.search(r"q\s*=\s*(\S+)", q).group(1)) < 0.18
+    assert abs(held - expected) < 0.10 * expected, (held, expected)
+
+
+def test_setup_is_the_10_percent_point_of_a_fine_sweep():
+    """D rising at CLK slew and D slew 0.01 ns: CLK to Q over D-to-CLK times 2 ps apart around
+    the Liberty's setup, and the 10% growth point read from the sweep."""
+    options, init, _ = settings()
+    corner = typical()
+    group = built_liberty()
+    timing = next(t for t in pin(group, "D").get_groups("timing") if t["timing_type"] == "setup_rising")
+    setup = float(timing.get_groups("rise_constraint")[0].get_array("values")[0][0]) * NS
+    sweep = [setup - 30e-12 + 2e-12 * k for k in range(31)]
+    early = 2.0 * NS
+    run = Run(CELL, corner, "test_setup_sweep", len(sweep) + 1, options, init)
+    try:
+        t_edge = 3.5 * NS
+        copies = []
+        for ts in [early] + sweep:
+            waves = {"CLK": Wave(0.0).edge(0.2 * NS, 0.05, 1.0).edge(0.8 * NS, 0.05, 0.0).edge(t_edge, 0.01, 1.0),
+                     "D": Wave(0.0).edge(t_edge - ts, 0.01, 1.0)}
+            copies.append(Copy(waves, LOADS[1][CONSTRAINT_LOAD]))
+        data = run.transient(copies, t_edge + 2.5 * NS, 5e-12)
+    finally:
+        run.close()
+    vdd = corner.vdd
+    delays = []
+    for k in range(len(copies)):
+        try:
+            delays.append(crossing(data["time"], data[f"v(q{k})"], 0.5 * vdd, True, t_edge - 0.1 * NS) - t_edge)
+        except Exception:
+            delays.append(np.inf)
+    reference = delays[0]
+    limit = 1.1 * reference
+    ok = [d <= limit for d in delays[1:]]
+    first = next(k for k in range(len(ok)) if all(ok[k:]))
+    assert first > 0, "the sweep does not reach below the setup point"
+    # the 10% point lies between the last failing and the first passing time of the sweep
+    assert sweep[first - 1] - 2e-12 <= setup <= sweep[first] + 6e-12, (setup, sweep[first - 1], sweep[first])
+
+
+def test_clock_power_agrees_with_the_charge_of_a_plain_transient(tmp_path):
+    """CLK toggling at a 0.0531 ns slew with D and Q steady, in a plain ngspice -b deck whose
+    .meas integrates the supply current of each half period; against the Liberty's CLK
+    rise_power and fall_power, which are the mean of D and Q low and high."""
+    corner = typical()
+    group = built_liberty()
+    power = pin(group, "CLK").get_groups("internal_power")[0]
+    column = SLEWS.index(0.0531329)
+    rise = float(power.get_groups("rise_power")[0].get_array("values")[0][column]) * 1e-12
+    fall = float(power.get_groups("fall_power")[0].get_array("values")[0][column]) * 1e-12
+
+    netlist = (BUILD / "extracted" / f"{CELL.name}.spice").resolve()
+    options, _, _ = settings()
+    r = 0.0531329e-9 / 0.6
+    lines = [f"plain clock energy of {CELL.name}", f".lib {models()} tt", f".include {netlist}",
+             f".option {options}", ".temp 25"]
+    for k, d in enumerate((0, 1.8)):
+        lines += [f"vp{k} p{k} 0 1.8", f"vd{k} d{k} 0 {d}",
+                  f"vc{k} c{k} 0 pulse(0 1.8 1n {r} {r} {5e-9 - r} 10n)",
+                  f"x{k} c{k} d{k} 0 0 p{k} p{k} q{k} {CELL.name}", f"cq{k} q{k} 0 3.4346f"]
+    lines += [".control", "set num_threads=1", "tran 5p 31n"]
+    for k in (0, 1):
+        # the third period: rising edge at 21 ns, falling at 26 ns
+        lines += [f"meas tran up{k} integ i(vp{k}) from={21e-9 - r / 2} to={26e-9 - r / 2}",
+                  f"meas tran down{k} integ i(vp{k}) from={26e-9 - r / 2} to={31e-9 - r / 2}"]
+    lines += ["quit", ".endc", ".end"]
+    (tmp_path / "plain.sp").write_text("\n".join(lines) + "\n")
+    run = subprocess.run(["ngspice", "-b", "plain.sp"], cwd=tmp_path, capture_output=True, text=True,
+                         stdin=subprocess.DEVNULL)
+    log = run.stdout + run.stderr
+    assert run.returncode == 0 and "failed" not in log.lower(), log[-2000:]
+    found = {m.group(1): -1.8 * float(m.group(2)) for m in re.finditer(r"^(up\d|down\d)\s*=\s*(\S+)", log, re.M)}
+    assert len(found) == 4, log[-2000:]
+    plain_rise = (found["up0"] + found["up1"]) / 2
+    plain_fall = (found["down0"] + found["down1"]) / 2
+    assert abs(rise - plain_rise) < 0.08 * plain_rise, (rise, plain_rise)
+    assert abs(fall - plain_fall) < 0.08 * plain_fall, (fall, plain_fall)
+
+
+def test_a_netlist_that_ngspice_cannot_load_stops_the_run(tmp_path, monkeypatch):
+    monkeypatch.setattr(characterise, "BUILD", tmp_path)
+    (tmp_path / "extracted").mkdir()
+    text = (BUILD / "extracted" / f"{CELL.name}.spice").read_text()
+    # a device of a model that the kit does not have
+    text = text.replace("sky130_fd_pr__nfet_01v8", "nokit_nfet", 1)
+    (tmp_path / "extracted" / f"{CELL.name}.spice").write_text(text)
+    options, init, _ = settings()
+    with pytest.raises(NgspiceError):
+        run = Run(CELL, typical(), "garbled", 1, options, init)
+        try:
+            run.transient([Copy({"CLK": Wave(0.0), "D": Wave(0.0)}, 0.001)], 1e-9, 2e-11)
+        finally:
+            run.close()

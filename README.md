@@ -24,20 +24,20 @@ Both clock phases are made inside each cell. CLK drives an inverter to `clkb`, a
 | VPWR, VGND | supply | met1 rails |
 | VPB, VNB | body | n-well and p-substrate, tied by the row's tap cells |
 
-The Python package `kappa_hold` is the generator. Its catalogue is the one list of cells and marks which are drawn. Each cell starts as an Hdl21 netlist whose device sizes come from one table of allowed sizes. Hdl21 7.0.0 and sky130-hdl21 7.0.0 install from the package index into the project's virtual environment and are used as they are. The netlist is written as a SPICE subcircuit, laid out from a stick diagram, and abstracted into LEF and a Verilog model. The stick gives the order of the devices, the diffusion breaks and the poly jogs of the clock pairs. The layout stage places the devices, leaves the node between two series devices without a contact, and joins the NMOS and PMOS contacts of a signal net on li1 where both sit in one column. Each net then gets met1 trunks along the channel rows, which the gate contacts, and a contact on one side only, reach by li1 stubs in their own columns. The trunk rows, the gate contact rows and the pin landings are chosen by a search that tests every wiring against the spacing rules of the kit, takes next the net with the fewest wirings left, and strikes every wiring that clashes with all those left to another net. Before the search, the stage finds the column that the most nets must cross on met1, and a stick that needs more trunks there than the channel has rows stops the build of its cell with those nets named. A stick that has no wiring otherwise stops it with the count of wirings tried. Pins land on the router's track crossings (x = 0.23 + 0.46 k um, y = 0.17 + 0.34 k um). Every stage writes into build/. The committed views in lef/, spice/ and verilog/ are copies that signoff holds equal to the ones just built.
+The Python package `kappa_hold` is the generator. Its catalogue is the one list of cells and marks which are drawn. Each cell starts as an Hdl21 netlist whose device sizes come from one table of allowed sizes. Hdl21 7.0.0 and sky130-hdl21 7.0.0 install from the package index into the project's virtual environment and are used as they are. The netlist is written as a SPICE subcircuit, laid out from a stick diagram, and abstracted into LEF and a Verilog model. The stick gives the order of the devices, the diffusion breaks and the poly jogs of the clock pairs. The layout stage places the devices, leaves the node between two series devices without a contact, and joins the NMOS and PMOS contacts of a signal net on li1 where both sit in one column. Each net then gets met1 trunks along the channel rows, which the gate contacts, and a contact on one side only, reach by li1 stubs in their own columns. The trunk rows, the gate contact rows and the pin landings are chosen by a search that tests every wiring against the spacing rules of the kit, takes next the net with the fewest wirings left, and strikes every wiring that clashes with all those left to another net. Before the search, the stage finds the column that the most nets must cross on met1, and a stick that needs more trunks there than the channel has rows stops the build of its cell with those nets named. A stick that has no wiring otherwise stops it with the count of wirings tried. Pins land on the router's track crossings (x = 0.23 + 0.46 k um, y = 0.17 + 0.34 k um). Every stage writes into build/. The committed views in lef/, lib/, spice/ and verilog/ are copies that signoff holds equal to the ones just built.
 
 ## Set-up and run
 
-The machine must provide Python 3.11, make, ngspice, Magic, Netgen, KLayout and OpenROAD on PATH, the sky130A PDK under `$PDK_ROOT`, and the `signoff` tool on PATH.
+The machine must provide Python 3.11, make, ngspice, Magic, Netgen, KLayout, OpenROAD and Icarus Verilog on PATH, the sky130A PDK under `$PDK_ROOT`, and the `signoff` tool on PATH.
 
 ```
 make
 ```
 
-creates the virtual environment, builds every drawn cell into build/ and runs `signoff run signoff/kh_lp.toml`, then prints signoff/pending. A run is signed off only when the last line that signoff prints is SIGNOFF PASS. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which holds the items not built or not met yet with their reasons.
+creates the virtual environment, builds every drawn cell into build/, has `signoff extract` write each drawn cell's netlist with parasitics, characterises those netlists into the Liberty files build/lib/kh_lp__tt_025C_1v80.lib and build/lib/kh_lp__ss_100C_1v60.lib and the Verilog models whose specify block takes its delays from the tt Liberty, and runs `signoff run signoff/kh_lp.toml`, then prints signoff/pending. The characteriser runs on as many workers as the machine has cores; `make NPROC=2` sets fewer. doc/characterisation.rst gives its method. A run is signed off only when the last line that signoff prints is SIGNOFF PASS. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which holds the items not built or not met yet with their reasons.
 
 ```
 make test
 ```
 
-runs the unit tests and then all of `make`. This is what CI runs.
+runs the unit tests, then all of `make`, then the tests marked `built`, which compare the characteriser's figures with second simulations on what `make` built. This is what CI runs. `make cells`, `make liberty`, `make views` and `make signoff` run one stage; `make views` copies the built views into lef/, lib/, spice/ and verilog/.
