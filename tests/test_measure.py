@@ -49,7 +49,7 @@ def test_garbled_waves_fail():
         crossing([0.0], [0.0], 0.5, True)
 
 
-def test_delay_and_slew_by_hand():
+def test_delay_and_slew_of_known_ramps():
     t, a = ramp(1e-10, 2e-10)
     _, b = ramp(4e-10, 6e-10, rising=False)
     # 50% of a at 150 ps, 50% of b at 500 ps
@@ -59,7 +59,7 @@ def test_delay_and_slew_by_hand():
     assert slew(t, a, VDD, True, 0.0) == pytest.approx(6e-11, abs=1e-15)
 
 
-def test_charge_of_a_square_pulse_by_hand():
+def test_charge_of_a_square_pulse():
     t = np.array([0.0, 1e-9, 1e-9 + 1e-15, 2e-9, 2e-9 + 1e-15, 3e-9])
     i = np.array([0.0, 0.0, 1e-3, 1e-3, 0.0, 0.0])
     # 1 mA for 1 ns is 1 pC; the ends are interpolated
