@@ -203,6 +203,28 @@ The same run, on eight workers: 40 tasks, 306 s of wall time and 2129 CPU-second
 
 Every cell keeps to the transient and model-load budget. The CPU time does not: the CI budget of the architecture gives characterisation 40 CPU-minutes for nine cells at two corners, about 2.2 CPU-minutes per cell and corner, and these cells take 4.2 to 8.5. The miss stands in signoff/pending as ``budget:characterisation_cpu``.
 
+CI on a clean clone
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Run of .ci/run on a clean clone, empty HOME
+     - wall
+     - CPU (user)
+     - characterisation wall and ngspice CPU
+   * - commit 8b0d876, eight cores, eight workers
+     - 9 min 33 s
+     - 40.6 min
+     - 297 s, 2099 s
+   * - commit f8ac613, pinned to two cores (``taskset -c 0,1``) with ``NPROC=2``
+     - 18 min 50 s
+     - 32.0 min
+     - 809 s, 1581 s
+
+Both ended with SIGNOFF OPEN, logic, liberty, arcs and rebuilt passing, and the tests marked ``built`` passing. The same ngspice work takes less CPU time on two busy cores than on eight.
+
 Figures that signoff checks
 ---------------------------
 
