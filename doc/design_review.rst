@@ -61,12 +61,12 @@ Findings DR1 to DR12 come from Design review of the architecture.
      - A block RTL naming all nine cells stops Yosys while only the central cells exist.
      - medium
      - The catalogue marks the drawn cells, and the signoff cell list, the views and the block RTL are made from it.
-     - tests/test_catalogue.py (the signoff cell list equals the drawn cells) and tests/test_netlist.py (an undrawn cell has no module). The block RTL is open, not built.
+     - tests/test_catalogue.py (the signoff cell list equals the drawn cells), tests/test_netlist.py (an undrawn cell has no module) and tests/test_block.py (the block RTL holds each drawn cell four times and no undrawn cell, and a drawn cell with no layout stops it).
    * - DR10
      - Staged signoff runs cost a third of a run and one more block beyond the budget.
      - medium
      - One whole signoff run, after a build in the order central cells, block, Liberty, other cells.
-     - ``make`` runs one whole signoff run, after the cells and the Liberty stage. The block stage is open, not built.
+     - ``make`` runs the cells, the Liberty, the block and then one whole signoff run. The stage times are printed in the CI log (see Characterisation and Routed block).
    * - DR11
      - A 1 ms retention hold in a deck that also resolves the clock edge needs about 100 million steps.
      - medium

@@ -1,0 +1,124 @@
+Routed block
+============
+
+The block ``flop_chain`` places and routes every drawn kh_lp cell beside sky130_fd_sc_hd logic, so that signoff's routed check can show the cells working in a real block. ``make block`` writes its RTL with ``kappa_hold.block``, runs OpenROAD-flow-scripts from ``$FLOW_HOME`` on the sky130hd platform through the ``finish`` target, and copies 6_final.odb and 6_final.gds into build/block/, where the ``[routed]`` table of signoff/kh_lp.toml points. The flow's own ``lvs`` target is not run, because it fails on this installation, and signoff's routed check runs DRC and LVS on the final GDS.
+
+Circuit
+-------
+
+The block is a linear-feedback shift register. Its stages take turns between kh_lp cells and sky130_fd_sc_hd__dfxtp_1, and each drawn kh_lp cell takes four stages, so the register grows by eight stages with each drawn cell. With the three central cells it has 24 stages and the taps 24, 23, 22 and 17 of a maximal-length register (tests/test_block.py runs the sequence for 8, 16 and 24 stages and finds 2^n - 1 states). Two sky130_fd_sc_hd__xor2_1 and one sky130_fd_sc_hd__xnor2_1 form the feedback. The feedback is an XNOR, so the all-zero state left by a clear runs on. RESET_B of each kh_lp__dfrtp_tg_1 is the block input ``rst_n``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Port
+     - Function
+   * - clk
+     - clock of every stage
+   * - rst_n
+     - clear, active low, of the kh_lp__dfrtp_tg_1 stages
+   * - q
+     - the last stage
+
+The RTL names only drawn cells, so a cell that is not drawn has no instance (DR9), and a drawn cell with no GDS stops ``make block``.
+
+Configuration
+-------------
+
+block/config.mk adds the built kh_lp LEF, GDS and tt Liberty to the platform with ``ADDITIONAL_LEFS``, ``ADDITIONAL_GDS`` and ``ADDITIONAL_LIBS``, at a core utilisation of 25%. The flow writes only into build/block/work (``WORK_HOME``), and nothing in the platform is copied or changed. block/constraint.sdc sets a 5 ns clock and gives its reason.
+
+After the flow, ``python -m kappa_hold.block orientations`` reads the final DEF and fails unless each drawn kh_lp cell has four instances at least, in rows of both orientations.
+
+Results
+-------
+
+The figures are from ``make block`` on 2026-12-20 in the working tree, on eight cores, with the Liberty in lib/ and the reports under build/block/work/reports/sky130hd/flop_chain/base.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Figure
+     - Value
+   * - die, core
+     - 50.24 by 50.24 um, core 1.38 to 49.22 by 2.72 to 48.96 um (2212 um2)
+   * - cell area before the clock tree, utilisation
+     - 582 um2, 26%
+   * - clock period
+     - 5 ns
+   * - worst setup slack at tt (report_worst_slack)
+     - 2.88 ns, u_stage_24 to the output q
+   * - worst register-to-register setup slack
+     - 4.05 ns, u_stage_17 to u_stage_1
+   * - worst hold slack
+     - 0.36 ns, u_stage_18 to u_stage_19
+   * - slew, capacitance and fanout violations
+     - 0
+
+.. list-table:: Instances in the final DEF
+   :header-rows: 1
+   :widths: 60 20 20
+
+   * - Cell
+     - count
+     - in N rows / FS rows
+   * - kh_lp__dfxtp_tg_1
+     - 4
+     - 3 / 1
+   * - kh_lp__dfxtp_c2mos_1
+     - 4
+     - 3 / 1
+   * - kh_lp__dfrtp_tg_1
+     - 4
+     - 1 / 3
+   * - sky130_fd_sc_hd__dfxtp_1
+     - 12
+     -
+   * - sky130_fd_sc_hd__xor2_1, xnor2_1
+     - 2, 1
+     -
+   * - sky130_fd_sc_hd__clkbuf_4 (clock tree)
+     - 3
+     -
+   * - sky130_fd_sc_hd__clkdlybuf4s50_1, bufinv_16 (buffers that the flow added)
+     - 2, 1
+     -
+   * - sky130_fd_sc_hd__tapvpwrvgnd_1
+     - 28
+     -
+   * - sky130_fd_sc_hd__fill_1, fill_2, fill_4, fill_8
+     - 33, 32, 30, 125
+     -
+
+Path against the Liberty
+------------------------
+
+The longest register-to-register path runs from u_stage_17 (kh_lp__dfrtp_tg_1) through u_tap_b and u_feedback into D of u_stage_1 (kh_lp__dfxtp_tg_1). OpenROAD reported it with slews and loads after routing, from 6_final.odb with its SPEF, and each stage was then read from the Liberty tables by bilinear interpolation between the neighbouring points.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 15 15
+
+   * - Arc
+     - input slew, load
+     - OpenROAD (ns)
+     - Liberty (ns)
+   * - kh_lp__dfrtp_tg_1 CLK to Q, rise
+     - 0.121 ns, 10.7 fF
+     - 0.4979
+     - 0.4977
+   * - sky130_fd_sc_hd__xor2_1 B to X, rise
+     - 0.156 ns, 5.4 fF
+     - 0.1917
+     - 0.1916
+   * - sky130_fd_sc_hd__xnor2_1 B to Y, rise
+     - 0.157 ns, 4.3 fF
+     - 0.1454
+     - 0.1452
+   * - kh_lp__dfxtp_tg_1 setup of D rising
+     - CLK 0.121 ns, D 0.145 ns
+     - 0.1178
+     - 0.1178
+
+The path's cell delays add to 0.8345 ns from the Liberty against 0.8358 ns in OpenROAD, which adds 0.8 ps of wire delay, so the two agree within 0.2%.

@@ -28,16 +28,16 @@ The Python package `kappa_hold` is the generator. Its catalogue is the one list 
 
 ## Set-up and run
 
-The machine must provide Python 3.11, make, ngspice, Magic, Netgen, KLayout, OpenROAD and Icarus Verilog on PATH, the sky130A PDK under `$PDK_ROOT`, and the `signoff` tool on PATH.
+The machine must provide Python 3.11, make, GNU time, ngspice, Magic, Netgen, KLayout, OpenROAD, Yosys and Icarus Verilog on PATH, OpenROAD-flow-scripts under `$FLOW_HOME`, the sky130A PDK under `$PDK_ROOT`, and the `signoff` tool on PATH.
 
 ```
 make
 ```
 
-creates the virtual environment, builds every drawn cell into build/, has `signoff extract` write each drawn cell's netlist with parasitics, characterises those netlists into the Liberty files build/lib/kh_lp__tt_025C_1v80.lib and build/lib/kh_lp__ss_100C_1v60.lib and the Verilog models whose specify block takes its delays from the tt Liberty, and runs `signoff run signoff/kh_lp.toml`, then prints signoff/pending. The characteriser runs on as many workers as the machine has cores; `make NPROC=2` sets fewer. doc/characterisation.rst gives its method. A run is signed off only when the last line that signoff prints is SIGNOFF PASS. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which holds the items not built or not met yet with their reasons.
+creates the virtual environment, builds every drawn cell into build/, has `signoff extract` write each drawn cell's netlist with parasitics, characterises those netlists into the Liberty files build/lib/kh_lp__tt_025C_1v80.lib and build/lib/kh_lp__ss_100C_1v60.lib and the Verilog models whose specify block takes its delays from the tt Liberty, places and routes the block flop_chain with OpenROAD-flow-scripts from `$FLOW_HOME` (doc/block.rst), and runs `signoff run signoff/kh_lp.toml`, then prints signoff/pending. The characteriser and the flow run on as many workers as the machine has cores; `make NPROC=2` sets fewer. Each stage prints its wall and CPU time. doc/characterisation.rst gives its method. A run is signed off only when the last line that signoff prints is SIGNOFF PASS. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which holds the items not built or not met yet with their reasons.
 
 ```
 make test
 ```
 
-runs the unit tests, then all of `make`, then the tests marked `built`, which compare the characteriser's figures with second simulations on what `make` built. This is what CI runs. `make cells`, `make liberty`, `make views` and `make signoff` run one stage; `make views` copies the built views into lef/, lib/, spice/ and verilog/.
+runs the unit tests, then all of `make`, then the tests marked `built`, which compare the characteriser's figures with second simulations on what `make` built. This is what CI runs. `make cells`, `make liberty`, `make block`, `make views` and `make signoff` run one stage; `make views` copies the built views into lef/, lib/, spice/ and verilog/.
