@@ -11,7 +11,7 @@ TIMED = /usr/bin/time -f "time of $@: %e s wall, %U s user, %S s system"
 # stages run in the order listed, also under make -j
 .NOTPARALLEL:
 
-.PHONY: all venv cells liberty block views signoff test clean
+.PHONY: all venv cells liberty block views signoff plots test clean
 
 all: venv cells liberty block signoff
 
@@ -26,10 +26,10 @@ $(VENV)/stamp: requirements.txt
 cells: $(VENV)/stamp
 	$(TIMED) $(VENV)/bin/python -m kappa_hold.build cells
 
-# extraction by signoff, then the characteriser on NPROC workers (make liberty NPROC=2),
+# extraction by signoff of the drawn cells and their kit counterparts, then the characteriser on NPROC workers (make liberty NPROC=2),
 # which writes build/lib and the Verilog models whose specify block takes the tt Liberty
 liberty: $(VENV)/stamp
-	$(TIMED) signoff extract $(CONFIG) $$($(VENV)/bin/python -m kappa_hold.build drawn)
+	$(TIMED) signoff extract $(CONFIG) $$($(VENV)/bin/python -m kappa_hold.build drawn counterparts)
 	$(TIMED) $(VENV)/bin/python -m kappa_hold.characterise
 
 # flop_chain through OpenROAD-flow-scripts on NPROC cores, in a fresh work folder; the flow's
@@ -56,6 +56,10 @@ signoff:
 	status=0; $(TIMED) signoff run $(CONFIG) || status=$$?; \
 	echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status
+
+# the setup sweeps of the last signoff run, drawn into build/doc
+plots: $(VENV)/stamp
+	$(VENV)/bin/python -m kappa_hold.plots
 
 # the tests marked built compare the characteriser with second simulations on what make built
 test: $(VENV)/stamp

@@ -1,4 +1,4 @@
-"""Command line: python -m kappa_hold.build cells|drawn"""
+"""Command line: python -m kappa_hold.build cells | drawn [counterparts]"""
 
 import sys
 from pathlib import Path
@@ -32,18 +32,24 @@ def cells():
         print(f"layout missing for {len(missing)} drawn cell(s): {' '.join(missing)}; see signoff/pending")
 
 
-def drawn():
-    """The names of the drawn cells, for the Makefile's extraction."""
-    print(" ".join(cell.name for cell in catalogue.drawn()))
+def names(which):
+    """The names of the drawn cells and, with counterparts, of their kit counterparts, for the
+    Makefile's extraction."""
+    found = [cell.name for cell in catalogue.drawn()] if "drawn" in which else []
+    if "counterparts" in which:
+        found += list(dict.fromkeys(cell.counterpart for cell in catalogue.drawn()))
+    print(" ".join(found))
 
 
 def main(argv):
-    stages = {"cells": cells, "drawn": drawn}
-    if len(argv) != 1 or argv[0] not in stages:
-        print(f"usage: python -m kappa_hold.build {{{'|'.join(stages)}}}", file=sys.stderr)
-        return 2
-    stages[argv[0]]()
-    return 0
+    if argv == ["cells"]:
+        cells()
+        return 0
+    if argv and set(argv) <= {"drawn", "counterparts"}:
+        names(argv)
+        return 0
+    print("usage: python -m kappa_hold.build cells | drawn [counterparts]", file=sys.stderr)
+    return 2
 
 
 if __name__ == "__main__":

@@ -164,63 +164,93 @@ def source(pin, k):
     return f"v{pin.lower()}{k}"
 
 
-def deck(cell, corner, count, options, nodesets=()):
-    """A deck of count copies of the cell, each with a source per input, its own supply and a
-    load on Q. nodesets: internal nets whose .nodeset is a parameter ns_K_NET."""
+@dataclass(frozen=True)
+class Part:
+    """A subcircuit that a deck instantiates: its input pins, netlist, port order, and the net
+    that plays each role of the fixed internal names (the same names in a kh_lp cell)."""
+
+    name: str
+    pins: tuple
+    netlist: Path
+    ports: tuple
+    roles: dict
+
+
+ROLES = ("clkb", "clkp", "master", "master_b", "slave", "slave_b")
+
+
+def part(cell):
     path = netlist(cell.name)
-    ports = subckt_ports(path, cell.name)
-    lines = [
-        f"* kh_lp characterisation of {cell.name} at {corner.name}: {count} copies",
-        f".lib {models()} {corner.process}",
-        f".include {path.resolve()}",
-        f".option {options}",
-        f".temp {corner.temp:g}",
-    ]
+    return Part(cell.name, tuple(cell.pins), path, tuple(subckt_ports(path, cell.name)), {r: r for r in ROLES})
+
+
+def preamble(corner, options):
+    """Models, options and temperature of the characteriser's own decks."""
+    return [f".lib {models()} {corner.process}", f".option {options}", f".temp {corner.temp:g}"]
+
+
+def deck_text(title, parts, vdd, head, nodesets=()):
+    """A deck of copies: parts lists the Part of each copy. Each copy has a source per input,
+    its own supply and a load on Q. nodesets: roles whose .nodeset is a parameter ns_K_ROLE."""
+    lines = [f"* {title}"] + list(head)
+    for path in dict.fromkeys(p.netlist for p in parts):
+        lines.append(f".include {Path(path).resolve()}")
     if nodesets:
-        params = [f"ns_{k}_{net}=0" for k in range(count) for net in nodesets]
+        params = [f"ns_{k}_{role}=0" for k in range(len(parts)) for role in nodesets]
         lines.append(".param " + " ".join(params))
-    for k in range(count):
-        lines.append(f"vvpwr{k} vpwr{k} 0 {corner.vdd:g}")
-        for pin in cell.pins:
+    for k, each in enumerate(parts):
+        lines.append(f"vvpwr{k} vpwr{k} 0 {vdd:g}")
+        for pin in each.pins:
             lines.append(f"{source(pin, k)} {node(pin, k)} 0 pwl(0 0 1 0)")
         nets = []
-        for port in ports:
+        for port in each.ports:
             if port in ("VGND", "VNB"):
                 nets.append("0")
             elif port in ("VPWR", "VPB"):
                 nets.append(f"vpwr{k}")
             else:
                 nets.append(node(port, k))
-        lines.append(f"x{k} {' '.join(nets)} {cell.name}")
+        lines.append(f"x{k} {' '.join(nets)} {each.name}")
         lines.append(f"cq{k} q{k} 0 1e-15")
         if nodesets:
-            lines.append(".nodeset " + " ".join(f"v(x{k}.{net})={{ns_{k}_{net}}}" for net in nodesets))
+            lines.append(".nodeset " + " ".join(f"v(x{k}.{each.roles[role]})={{ns_{k}_{role}}}" for role in nodesets))
     lines.append(".end")
     return "\n".join(lines) + "\n"
 
 
-class Run:
-    """One task's ngspice process with the copies of its deck."""
+def deck(cell, corner, count, options, nodesets=()):
+    return deck_text(f"kh_lp characterisation of {cell.name} at {corner.name}: {count} copies",
+                     [part(cell)] * count, corner.vdd, preamble(corner, options), nodesets)
 
-    def __init__(self, cell, corner, table, count, options, init, nodesets=(), deck_lines=None):
+
+class Run:
+    """One task's ngspice process with the copies of its deck. parts, when given, names the
+    Part of each copy, and folder the run folder."""
+
+    def __init__(self, cell, corner, table, count, options, init, nodesets=(), parts=None, head=None, folder=None):
         self.cell, self.corner, self.count = cell, corner, count
-        self.folder = BUILD / "characterise" / "runs" / corner.name / cell.name / table
+        self.parts = parts or [part(cell)] * count
+        self.count = len(self.parts)
+        self.folder = Path(folder) if folder else BUILD / "characterise" / "runs" / corner.name / cell.name / table
         self.folder.mkdir(parents=True, exist_ok=True)
         path = self.folder / "deck.sp"
-        path.write_text(deck_lines or deck(cell, corner, count, options, nodesets))
+        head = head if head is not None else preamble(corner, options)
+        path.write_text(deck_text(f"kh_lp {table} of {cell.name} at {corner.name}: {self.count} copies",
+                                  self.parts, corner.vdd, head, nodesets))
         self.sim = Ngspice(path, self.folder, init)
 
     def close(self):
         self.sim.close()
 
-    def transient(self, copies, stop, step):
+    def transient(self, copies, stop, step, probes=()):
+        """One transient; probes are (copy, role) pairs whose voltage is returned as well."""
         if len(copies) > self.count:
             raise CharacteriseError(f"{len(copies)} copies in a deck of {self.count}")
         vdd = self.corner.vdd
-        idle = Copy({pin: Wave(0.0) for pin in self.cell.pins}, 0.0005)
         for k in range(self.count):
-            copy = copies[k] if k < len(copies) else idle
-            for pin in self.cell.pins:
+            pins = self.parts[k].pins
+            copy = copies[k] if k < len(copies) else Copy({pin: Wave(0.0) for pin in pins}, 0.0005)
+            for pin in pins:
                 wave = copy.waves.get(pin)
                 if wave is None:
                     raise CharacteriseError(f"copy {k} has no wave on {pin}")
@@ -230,7 +260,8 @@ class Run:
             self.sim.alter(f"cq{k}", copy.load * PF)
         vectors = []
         for k in range(len(copies)):
-            vectors += [f"v(q{k})", f"i(vvpwr{k})"] + [f"i({source(pin, k)})" for pin in self.cell.pins]
+            vectors += [f"v(q{k})", f"i(vvpwr{k})"] + [f"i({source(pin, k)})" for pin in self.parts[k].pins]
+        vectors += [f"v(x{k}.{self.parts[k].roles[role]})" for k, role in probes]
         return self.sim.tran(step, stop, vectors)
 
 
@@ -788,13 +819,19 @@ def opaque(state):
 
 
 def leakage_deck(cell, corner, states, options):
-    """The leakage deck: one copy per state, whose waves clock the state in and end at the
-    state's levels, which are also their levels at time 0 and so at the operating point."""
-    text = deck(cell, corner, len(states), options, nodesets=STORAGE)
+    """The leakage deck of one cell: one copy per state."""
+    return leakage_deck_parts([(part(cell), state) for state in states], corner, preamble(corner, options),
+                              f"kh_lp leakage of {cell.name} at {corner.name}")
+
+
+def leakage_deck_parts(copies, corner, head, title):
+    """One copy per (part, state): its waves clock the state in and end at the state's levels,
+    which are also their levels at time 0 and so at the operating point."""
+    text = deck_text(title, [p for p, _ in copies], corner.vdd, head, nodesets=STORAGE)
     lines = text.splitlines()
     waves = []
-    for k, state in enumerate(states):
-        waves.append(_state_waves(cell, state))
+    for k, (each, state) in enumerate(copies):
+        waves.append(_state_waves(each, state))
         for pin, wave in waves[-1].items():
             pwl = " ".join(f"{t:.6g} {v * corner.vdd:.6g}" for t, v in wave.points)
             lines = [f"{source(pin, k)} {node(pin, k)} 0 pwl({pwl})" if line.startswith(f"{source(pin, k)} ") else line
@@ -827,50 +864,62 @@ LEAKAGE_STOP = 5.0 * NS
 
 
 def table_leakage(cell, corner, options, init, folder=None):
-    """Leakage power of every state: each clocked in by a short transient, then a DC operating
-    point with the storage nodes given by .nodeset from the transient's end. Fails unless every
-    node of each opaque latch lands within 10% of a rail and Q is the state's."""
-    states = leakage_states(cell)
-    text, _ = leakage_deck(cell, corner, states, options)
+    """Leakage power of every state of one cell (see leakage)."""
     folder = Path(folder) if folder else BUILD / "characterise" / "runs" / corner.name / cell.name / "leakage"
+    each = part(cell)
+    results, counts = leakage([each], corner, preamble(corner, options), init, folder)
+    return results[each.name], counts
+
+
+def leakage(parts, corner, head, init, folder):
+    """Leakage power of every state of each part: each state clocked in by a short transient,
+    then a DC operating point with the storage nodes given by .nodeset from the transient's
+    end. Fails unless every node of each opaque latch lands within 10% of a rail and Q is the
+    state's. Returns the states of each part by its name."""
+    copies = [(each, state) for each in parts for state in leakage_states(each)]
+    text, _ = leakage_deck_parts(copies, corner, head, f"kh_lp leakage at {corner.name}")
+    folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / "deck.sp"
     path.write_text(text)
     vdd = corner.vdd
+
+    def net(k, role):
+        return f"v(x{k}.{copies[k][0].roles[role]})"
+
     with Ngspice(path, folder, init) as sim:
-        vectors = [f"v(x{k}.{net})" for k in range(len(states)) for net in STORAGE]
-        vectors += [f"v(q{k})" for k in range(len(states))]
+        vectors = [net(k, role) for k in range(len(copies)) for role in STORAGE]
+        vectors += [f"v(q{k})" for k in range(len(copies))]
         data = sim.tran(COARSE_STEP, LEAKAGE_STOP, vectors)
-        for k, state in enumerate(states):
-            name = f"{cell.name} leakage state {when(state, cell.pins)} at {corner.name}"
-            for net in opaque(state):
-                value = data[f"v(x{k}.{net})"][-1]
+        for k, (each, state) in enumerate(copies):
+            name = f"{each.name} leakage state {when(state, each.pins)} at {corner.name}"
+            for role in opaque(state):
+                value = data[net(k, role)][-1]
                 if min(value, vdd - value) > RAIL_SHARE * vdd:
-                    raise MeasureError(f"{name}: the transient left {net} at {value:.3f} V")
+                    raise MeasureError(f"{name}: the transient left {role} at {value:.3f} V")
             qv = data[f"v(q{k})"][-1]
             if abs(qv - state["Q"] * vdd) > RAIL_SHARE * vdd:
                 raise MeasureError(f"{name}: the transient clocked Q to {qv:.3f} V")
-            for net in STORAGE:
-                value = data[f"v(x{k}.{net})"][-1]
-                sim.checked(f"alterparam ns_{k}_{net}={value:.6g}")
+            for role in STORAGE:
+                sim.checked(f"alterparam ns_{k}_{role}={data[net(k, role)][-1]:.6g}")
         sim.checked("reset")
-        vectors = [f"i(vvpwr{k})" for k in range(len(states))] + vectors
+        vectors = [f"i(vvpwr{k})" for k in range(len(copies))] + vectors
         point = sim.op(vectors)
-        result = []
-        for k, state in enumerate(states):
-            name = f"{cell.name} leakage state {when(state, cell.pins)} at {corner.name}"
-            for net in opaque(state):
-                value = point[f"v(x{k}.{net})"]
+        results = {each.name: [] for each in parts}
+        for k, (each, state) in enumerate(copies):
+            name = f"{each.name} leakage state {when(state, each.pins)} at {corner.name}"
+            for role in opaque(state):
+                value = point[net(k, role)]
                 if min(value, vdd - value) > RAIL_SHARE * vdd:
-                    raise MeasureError(f"{name}: the operating point left {net} at {value:.3f} V")
+                    raise MeasureError(f"{name}: the operating point left {role} at {value:.3f} V")
             qv = point[f"v(q{k})"]
             if abs(qv - state["Q"] * vdd) > RAIL_SHARE * vdd:
                 raise MeasureError(f"{name}: the operating point has Q at {qv:.3f} V")
             current = -point[f"i(vvpwr{k})"]
-            result.append({"when": when(state, cell.pins), "state": state, "current": current,
-                           "power": current * vdd})
+            results[each.name].append({"when": when(state, each.pins), "state": state, "current": current,
+                                       "power": current * vdd})
         counts = {"transients": sim.transients, "loads": sim.loads, "operating_points": sim.operating_points}
-    return result, counts
+    return results, counts
 
 
 # tasks and pool

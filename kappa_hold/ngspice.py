@@ -156,17 +156,23 @@ class Ngspice:
         self.checked("set wr_vecnames")
         self.checked(f"wrdata {name} " + " ".join(vectors))
         path = self.folder / name
-        try:
-            table = np.loadtxt(path, skiprows=1, ndmin=2)
-        except (OSError, ValueError) as error:
-            raise NgspiceError(f"{path}: unreadable vectors: {error}")
+        data = read_vectors(path, vectors)
         path.unlink()
-        width = len(vectors) + 1
-        if table.shape[1] != width or not np.all(np.isfinite(table)):
-            raise NgspiceError(f"{path}: expected {width} finite columns, found {table.shape[1]}")
-        data = {name: table[:, i + 1] for i, name in enumerate(vectors)}
-        data["time"] = table[:, 0]
         return data
+
+
+def read_vectors(path, vectors):
+    """A wrdata file with one scale: time and each named vector as arrays."""
+    try:
+        table = np.loadtxt(path, skiprows=1, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise NgspiceError(f"{path}: unreadable vectors: {error}")
+    width = len(vectors) + 1
+    if table.shape[0] < 2 or table.shape[1] != width or not np.all(np.isfinite(table)):
+        raise NgspiceError(f"{path}: expected {width} finite columns over two rows at least, found {table.shape}")
+    data = {name: table[:, i + 1] for i, name in enumerate(vectors)}
+    data["time"] = table[:, 0]
+    return data
 
 
 def _failures(output):
