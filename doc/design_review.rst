@@ -99,9 +99,49 @@ Second review
      - The locked limits file has no rows for the study figures, so the studies would gate nothing.
      - medium
      - The signoff configuration adds rows race_kept (at least 1), race_lag_margin_ps (at least 40) and retention_held (at least 1) at every corner. The bars relative to the kit need the kit benches.
-     - signoff spec, pending until the race and retention decks exist. The bars relative to the kit are open, not built.
+     - signoff spec, pending until the race and retention decks exist. The bars on CLK to Q, setup plus CLK to Q, clock energy and worst-state leakage relative to the kit are rows of the signoff configuration for each drawn central cell, run by the studies. The race margin bar relative to the kit is open, not built.
    * - DR15
      - Pins placed at x = 0.17 + 0.34 k um do not move with the 0.46 um site, so a placed or flipped cell can leave a pin off its track.
      - medium
      - Pins are placed at x = 0.23 + 0.46 k um and y = 0.17 + 0.34 k um, which hold at every site and flip.
-     - tests/test_layout.py (each pin of every drawn cell is labelled on such a crossing, with no met1 of the cell within a via pad and its spacing of it). The routed block that would show the access in use is open, not built.
+     - tests/test_layout.py (each pin of every drawn cell is labelled on such a crossing, with no met1 of the cell within a via pad and its spacing of it), and signoff routed on the block flop_chain, where every pin of the twelve kh_lp instances is reached by the router (doc/block.rst).
+
+Third review
+------------
+
+Findings DR16 to DR20 come from Design review of the architecture.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR16
+     - The kit's GDS labels only the ports, so the extracted counterpart names its inner nets by position, and a bench cannot load ``clkb`` or set ``.nodeset`` on the storage nodes by name.
+     - medium
+     - ``kappa_hold.study`` keeps a map from kit net to role for each counterpart, and the bench fails when a mapped net is missing or is not driven by devices whose gates are the expected nets. Counterparts are extracted by ``signoff extract`` in ``make``.
+     - tests/test_study.py: the map holds on a counterpart cut from the extracted sky130_fd_sc_hd__dfxtp_1, fails when the master pass gate is cut away, and fails for a net that the counterpart lacks. Each study run checks the map on the netlist it simulates.
+   * - DR17
+     - With the clock stopped high, the kit's dfxtp_1 at tt leaks 5.63 pA with Q = 1 and D = 0 and 10.05 pA with D = 1, so a ``when`` on CLK and Q alone has no single value.
+     - medium
+     - Eight states of CLK, D and Q in the Liberty and in the study; the bar takes the worst of the eight, and cell_leakage_power is their mean.
+     - The characteriser writes the eight states (twelve with RESET_B), and the study reads the same states with the same code (``kappa_hold.characterise.leakage``). In the studies' run of doc/comparison.rst the kit's dfxtp_1 at tt drew 10.13 pW (5.63 pA) and 18.09 pW (10.05 pA) in those two states.
+   * - DR18
+     - At ss the drain junctions leak as much as the channels, so a design led by the count of off devices aims at the smaller term.
+     - medium
+     - The first leakage figure of each state adds the junction leakage of every internal node, and the sweep uses drawn areas.
+     - Open, for the sizing issue that follows. The studies simulate the extracted netlists, whose devices carry their drawn diffusion areas.
+   * - DR19
+     - pfet_01v8_hvt at L = 0.15 um leaks 2.26 pA at 0.42 um wide and 1.43 pA at 0.55 um at tt, because the models are binned in width.
+     - medium
+     - Widths, like lengths, are chosen from the committed sweep at every corner.
+     - Open, for the sizing issue that follows.
+   * - DR20
+     - Clock energy from VPWR alone leaves out the charge through the CLK pin, so a cell with a clkb inverter twice the kit's passes a 1.15 bar while it costs 1.27 times the kit.
+     - medium
+     - The clock energy figure adds the charge that the CLK source gives on its rising edges, times the supply, for both cells.
+     - ``kappa_hold.study`` prints the figure with the pin's charge and from VPWR alone. In the run of doc/comparison.rst the kit's dfxtp_1 at tt took 41.09 fJ from VPWR and 47.70 fJ with its CLK pin, per cycle.
