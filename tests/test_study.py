@@ -1,3 +1,4 @@
+import dataclasses
 from pathlib import Path
 
 import pytest
@@ -78,14 +79,13 @@ def test_a_role_map_naming_a_missing_net_fails():
         study.check_roles("sky130_fd_sc_hd__dfxtp_1", (FIXTURES / "counterpart.spice").read_text(), roles)
 
 
-def test_a_missing_counterpart_fails(tmp_path, monkeypatch):
-    monkeypatch.setattr(study, "BUILD", tmp_path)
-    cell = catalogue.get("kh_lp__dfxtp_tg_1")
-    with pytest.raises(StudyError, match="no extracted netlist"):
-        study.counterpart_part(cell)
-    import dataclasses
+def test_a_counterpart_missing_from_build_extracted_fails(monkeypatch):
+    cell = dataclasses.replace(catalogue.get("kh_lp__dfxtp_tg_1"), counterpart="sky130_fd_sc_hd__nocell")
     with pytest.raises(StudyError, match="no role map for the counterpart sky130_fd_sc_hd__nocell"):
-        study.counterpart_part(dataclasses.replace(cell, counterpart="sky130_fd_sc_hd__nocell"))
+        study.counterpart_part(cell)
+    monkeypatch.setitem(ROLE_MAPS, "sky130_fd_sc_hd__nocell", ROLE_MAPS["sky130_fd_sc_hd__dfxtp_1"])
+    with pytest.raises(StudyError, match="no extracted netlist build/extracted/sky130_fd_sc_hd__nocell.spice"):
+        study.counterpart_part(cell)
 
 
 def test_a_leakage_table_with_fewer_states_fails(monkeypatch):
