@@ -36,12 +36,12 @@ def test_a_count_just_past_each_limit_is_over_the_budget():
 
 def test_the_ramp_of_a_table_slew_is_its_full_swing():
     # 20% to 80% in 0.6 of the full ramp, as the kit's driver waveform has it (1.5 ns in 2.5 ns)
-    assert ramp(1.5) == pytest.approx(2.5e-9)
+    assert ramp(1.5) == pytest.approx(2.5e-9, rel=1e-9, abs=0)
 
 
 def test_wave_edges_lie_on_the_grid_and_may_not_overlap():
     wave = Wave(0.0).edge(1e-9 + 3e-17, 0.06, 1.0)
-    assert wave.points == [(0.0, 0.0), (pytest.approx(0.95e-9), 0.0), (pytest.approx(1.05e-9), 1.0)]
+    assert wave.points == [(0.0, 0.0), (pytest.approx(0.95e-9, rel=1e-9, abs=0), 0.0), (pytest.approx(1.05e-9, rel=1e-9, abs=0), 1.0)]
     assert all(abs(t / 1e-13 - round(t / 1e-13)) < 1e-6 for t, _ in wave.points)
     with pytest.raises(CharacteriseError, match="overlaps"):
         wave.edge(1.0e-9, 0.06, 0.0)

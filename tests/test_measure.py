@@ -17,7 +17,7 @@ def test_crossing_interpolates_between_points():
     t = np.array([0.0, 1e-10, 2e-10])
     y = np.array([0.0, 0.6, 1.8])
     # 0.9 V lies a quarter of the way from 0.6 V to 1.8 V
-    assert crossing(t, y, 0.9, True) == pytest.approx(1.25e-10)
+    assert crossing(t, y, 0.9, True) == pytest.approx(1.25e-10, rel=1e-9, abs=0)
 
 
 def test_crossing_in_each_sense():
@@ -63,8 +63,8 @@ def test_charge_of_a_square_pulse():
     t = np.array([0.0, 1e-9, 1e-9 + 1e-15, 2e-9, 2e-9 + 1e-15, 3e-9])
     i = np.array([0.0, 0.0, 1e-3, 1e-3, 0.0, 0.0])
     # 1 mA for 1 ns is 1 pC; the ends are interpolated
-    assert charge(t, i, 0.0, 3e-9) == pytest.approx(1e-12, rel=1e-5)
-    assert charge(t, i, 1.5e-9, 3e-9) == pytest.approx(0.5e-12, rel=1e-5)
+    assert charge(t, i, 0.0, 3e-9) == pytest.approx(1e-12, rel=1e-5, abs=0)
+    assert charge(t, i, 1.5e-9, 3e-9) == pytest.approx(0.5e-12, rel=1e-5, abs=0)
 
 
 def test_charge_outside_the_run_fails():

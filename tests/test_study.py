@@ -18,7 +18,7 @@ def test_setup_is_read_between_the_points_around_10_percent():
     delays = [400 * PS, 402 * PS, 430 * PS, 470 * PS, None]
     setup, interpolated = read_setup(TS, delays)
     assert interpolated
-    assert setup == pytest.approx(175 * PS)
+    assert setup == pytest.approx(175 * PS, rel=1e-9, abs=0)
 
 
 def test_a_sweep_just_past_10_percent_reads_setup_and_one_just_short_fails():
