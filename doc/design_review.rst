@@ -134,12 +134,12 @@ Findings DR16 to DR20 come from Design review of the architecture.
      - At ss the drain junctions leak as much as the channels, so a design led by the count of off devices aims at the smaller term.
      - medium
      - The first leakage figure of each state adds the junction leakage of every internal node, and the sweep uses drawn areas.
-     - Open, for the sizing issue that follows. The studies simulate the extracted netlists, whose devices carry their drawn diffusion areas.
+     - The leakage sweep simulates each size bare and with its drawn drain at tt, ss and ff, and the first figure of each state adds the junction leakage of the extracted areas and perimeters (doc/leakage.rst, doc/leakage_sweep.rst; tests/test_first_figure.py and tests/test_sweep.py). The studies simulate the extracted netlists, whose devices carry their drawn diffusion areas. The resizing of the cells from these figures is open.
    * - DR19
      - pfet_01v8_hvt at L = 0.15 um leaks 2.26 pA at 0.42 um wide and 1.43 pA at 0.55 um at tt, because the models are binned in width.
      - medium
      - Widths, like lengths, are chosen from the committed sweep at every corner.
-     - Open, for the sizing issue that follows.
+     - The leakage sweep (doc/leakage_sweep.rst) gives pfet_01v8_hvt 0.42/0.15 um at 2.26 pA and 0.55/0.15 um at 1.43 pA at tt, and the longer sizes that gain at every corner have joined the size table. The choice of widths and lengths for the cells is open.
    * - DR20
      - Clock energy from VPWR alone leaves out the charge through the CLK pin, so a cell with a clkb inverter twice the kit's passes a 1.15 bar while it costs 1.27 times the kit.
      - medium

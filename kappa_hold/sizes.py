@@ -19,10 +19,16 @@ class Size:
         return MODELS[self.kind]
 
 
-# channel lengths above 0.15 um wait for the leakage sweep
+PFET_WIDTHS = (0.42, 0.55, 0.64, 0.75, 0.84, 1.0)
+NFET_WIDTHS = (0.42, 0.52, 0.65)
+
+# the longer channels are those of the leakage sweep that leak less than 0.42/0.15 um at every
+# corner (doc/leakage_sweep.rst), at the widths of the table
 TABLE = tuple(
-    [Size("pfet", w, 0.15) for w in (0.42, 0.55, 0.64, 0.75, 0.84, 1.0)]
-    + [Size("nfet", w, 0.15) for w in (0.42, 0.52, 0.65)]
+    [Size("pfet", w, 0.15) for w in PFET_WIDTHS]
+    + [Size("nfet", w, 0.15) for w in NFET_WIDTHS]
+    + [Size("pfet", w, l) for l in (0.18, 0.25, 0.35) for w in PFET_WIDTHS]
+    + [Size("nfet", 0.42, 0.18)]
 )
 
 
