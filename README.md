@@ -1,6 +1,6 @@
 # kh_lp
 
-kh_lp is a library of static, positive-edge D flip-flops for SKY130 with low leakage. The cells drop into rows of sky130_fd_sc_hd (2.72 um high on the 0.46 um unithd site, met1 rails, signal pins on li1) and rely on the row's sky130_fd_sc_hd__tapvpwrvgnd_1 tap cells. All PMOS are sky130_fd_pr__pfet_01v8_hvt and all NMOS are sky130_fd_pr__nfet_01v8. Leakage is kept low by the high-threshold PMOS and by the narrowest legal devices in every storage loop.
+kh_lp is a library of static, positive-edge D flip-flops for SKY130 whose aim is low sleep leakage. The cells drop into rows of sky130_fd_sc_hd (2.72 um high on the 0.46 um unithd site, met1 rails, signal pins on li1) and rely on the row's sky130_fd_sc_hd__tapvpwrvgnd_1 tap cells. All PMOS are sky130_fd_pr__pfet_01v8_hvt and all NMOS are sky130_fd_pr__nfet_01v8. The first three cells do not meet the aim yet: in the studies' last run only kh_lp__dfxtp_c2mos_1 leaks less than its sky130_fd_sc_hd counterpart in its worst state, and none reaches the bar of half the counterpart's (doc/comparison.rst, signoff/pending). doc/leakage.rst gives the sweep and the first figure that the sizing will use.
 
 Both clock phases are made inside each cell. CLK drives an inverter to `clkb`, and `clkb` drives a second inverter to `clkp`. Each cell is a master latch, transparent while CLK is low, followed by a slave latch, transparent while CLK is high. The master holds its value in `master` and `master_b`, the slave in `slave` and `slave_b`, and an output inverter drives Q from `slave_b`. These internal net names are the same in every cell. In the transmission-gate cells each latch is a transmission gate and an inverter loop closed by a second transmission gate. In the C2MOS cells each latch is two clocked inverters on one output node, one forward and one feedback, with the clock devices next to the output. The clear cell replaces the master feedback inverter and the slave forward inverter with NAND2 gates on RESET_B, so that both latches are forced towards Q low.
 
@@ -34,7 +34,7 @@ The machine must provide Python 3.11, make, GNU time, ngspice, Magic, Netgen, KL
 make
 ```
 
-creates the virtual environment, builds every drawn cell into build/, has `signoff extract` write each drawn cell's netlist with parasitics, characterises those netlists into the Liberty files build/lib/kh_lp__tt_025C_1v80.lib and build/lib/kh_lp__ss_100C_1v60.lib and the Verilog models whose specify block takes its delays from the tt Liberty, places and routes the block flop_chain with OpenROAD-flow-scripts from `$FLOW_HOME` (doc/block.rst), and runs `signoff run signoff/kh_lp.toml`, then prints signoff/pending. The signoff run includes the studies, which set each drawn central cell beside its extracted sky130_fd_sc_hd counterpart (doc/studies.rst); `python -m kappa_hold.comparison RUN > doc/comparison.rst` writes their figures into doc/comparison.rst, and `make plots` draws the setup sweeps into build/doc. The characteriser and the flow run on as many workers as the machine has cores; `make NPROC=2` sets fewer. Each stage prints its wall and CPU time. doc/characterisation.rst gives its method. A run is signed off only when the last line that signoff prints is SIGNOFF PASS. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which holds the items not built or not met yet with their reasons.
+creates the virtual environment, builds every drawn cell into build/, has `signoff extract` write each drawn cell's netlist with parasitics, characterises those netlists into the Liberty files build/lib/kh_lp__tt_025C_1v80.lib and build/lib/kh_lp__ss_100C_1v60.lib and the Verilog models whose specify block takes its delays from the tt Liberty, places and routes the block flop_chain with OpenROAD-flow-scripts from `$FLOW_HOME` (doc/block.rst), and runs `signoff run signoff/kh_lp.toml`, then prints signoff/pending. The signoff run includes the studies, which set each drawn central cell beside its extracted sky130_fd_sc_hd counterpart (doc/studies.rst); `python -m kappa_hold.comparison RUN > doc/comparison.rst` writes their figures into doc/comparison.rst, and `make plots` draws the setup sweeps into build/doc. `python -m kappa_hold.sweep run` and `python -m kappa_hold.first_figure report RUN SIMULATION > doc/leakage_sweep.rst` remake the leakage sweep and its report. The characteriser and the flow run on as many workers as the machine has cores; `make NPROC=2` sets fewer. Each stage prints its wall and CPU time. doc/characterisation.rst gives its method. A run is signed off only when the last line that signoff prints is SIGNOFF PASS. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which holds the items not built or not met yet with their reasons.
 
 ```
 make test
