@@ -1,0 +1,47 @@
+CI time
+=======
+
+.ci/run installs make, git and GNU time, and runs ``make test`` on a clean clone with an empty HOME. Each stage of the Makefile prints its wall and CPU time, and the table below takes them from two runs of .ci/run on clean clones: one on eight cores with eight workers, and one pinned to two cores (``taskset -c 0,1``) with ``NPROC=2``. The CPU column is user time, which includes the ngspice, Magic and OpenROAD processes that each stage starts. The environment set-up is the rest of the run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Stage
+     - eight cores, commit 78f35c4 (wall / CPU, s)
+     - two cores, commit f5b7f86 (wall / CPU, s)
+     - architecture's budget (CPU-minutes, nine cells)
+   * - unit tests
+     - 42 / 64
+     - 58 / 74
+     -
+   * - cells and views
+     - 8 / 9
+     - 11 / 10
+     - 2
+   * - extraction of the cells and the counterparts
+     - 2 / 6
+     - 4 / 5
+     - 2
+   * - characterisation
+     - 278 / 1916
+     - 852 / 1632
+     - 40
+   * - block
+     - 75 / 88
+     - 87 / 91
+     - 6
+   * - signoff run, with the studies
+     - 162 / 820
+     - 405 / 778
+     - 50
+   * - tests marked built
+     - 111 / 107
+     - 138 / 132
+     -
+   * - whole run
+     - 753 / 3080
+     - 1647 / 2804
+     - about 100
+
+Both runs ended with SIGNOFF OPEN and exit status 0. On two cores the whole run took 27 min 27 s. With three cells, characterisation already takes 27 to 32 CPU-minutes of the 40 that the budget gives nine cells, which stands in signoff/pending as ``budget:characterisation_cpu``.
