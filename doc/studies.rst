@@ -77,4 +77,4 @@ Leakage. The study and the characteriser run one leakage code. tests/test_charac
 Time
 ----
 
-``signoff run signoff/kh_lp.toml --only spec``, which runs the nine study commands at two corners and nothing else, took 146 s of wall time and 11.7 CPU-minutes on eight cores (commit 2a4ef65). The setup sweeps take most of it, about 90 s for each cell and corner.
+``signoff run signoff/kh_lp.toml --only spec``, which runs the nine study commands at two corners and nothing else, took 146 s of wall time and 11.7 CPU-minutes on eight cores (commit 2a4ef65). The setup sweeps take most of it, about 90 s for each cell and corner. In .ci/run the whole signoff run, studies included, took 162 s and 13.7 CPU-minutes on eight cores, and 405 s and 13.0 CPU-minutes on two (doc/ci.rst); before the studies it took about 21 s on eight cores.
