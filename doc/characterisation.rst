@@ -109,7 +109,7 @@ The figures below come from one run of ``python -m kappa_hold.characterise`` on 
      - 167 / 404
      - 13.9
      - 1.68
-     - 42.1
+     - 42.0
    * - kh_lp__dfrtp_tg_1
      - tt
      - 406 / 445
@@ -117,7 +117,7 @@ The figures below come from one run of ``python -m kappa_hold.characterise`` on 
      - -50 / -83
      - 171 / 283
      - 27.1
-     - 1.56
+     - 1.57
      - 40.6
    * - kh_lp__dfxtp_tg_1
      - ss
@@ -126,7 +126,7 @@ The figures below come from one run of ``python -m kappa_hold.characterise`` on 
      - -83 / -142
      - 283 / 488
      - 31.1
-     - 1.59
+     - 1.60
      - 32.9
    * - kh_lp__dfxtp_c2mos_1
      - ss
@@ -135,8 +135,8 @@ The figures below come from one run of ``python -m kappa_hold.characterise`` on 
      - -108 / -300
      - 296 / 717
      - 25.6
-     - 1.62
-     - 33.5
+     - 1.64
+     - 33.6
    * - kh_lp__dfrtp_tg_1
      - ss
      - 701 / 757
@@ -144,15 +144,15 @@ The figures below come from one run of ``python -m kappa_hold.characterise`` on 
      - -100 / -150
      - 312 / 504
      - 34.3
-     - 1.51
-     - 32.2
+     - 1.52
+     - 32.3
 
-These are the kh_lp cells alone. Their comparison with the kit's counterparts, extracted and simulated in the same run, belongs to the studies (doc/comparison.rst, not written yet), and no kit figure is given here.
+These are the kh_lp cells alone. Their comparison with the kit's counterparts, extracted and simulated in the same run, belongs to the studies (doc/studies.rst and doc/comparison.rst), and no kit figure is given here.
 
 Counts and times
 ----------------
 
-The same run, on eight workers: 40 tasks, 306 s of wall time and 2129 CPU-seconds in ngspice (35.5 CPU-minutes), model loads included.
+The same run, on eight workers: 40 tasks, 218 s of wall time and 1553 CPU-seconds in ngspice (25.9 CPU-minutes), model loads included.
 
 .. list-table::
    :header-rows: 1
@@ -169,39 +169,39 @@ The same run, on eight workers: 40 tasks, 306 s of wall time and 2129 CPU-second
      - 72
      - 0
      - 6
-     - 254
+     - 192
    * - kh_lp__dfxtp_tg_1
      - ss
      - 72
      - 0
      - 6
-     - 261
+     - 197
    * - kh_lp__dfxtp_c2mos_1
      - tt
      - 72
      - 0
      - 6
-     - 296
+     - 217
    * - kh_lp__dfxtp_c2mos_1
      - ss
      - 74
      - 0
      - 6
-     - 302
+     - 219
    * - kh_lp__dfrtp_tg_1
      - tt
      - 72
      - 37
      - 8
-     - 505
+     - 360
    * - kh_lp__dfrtp_tg_1
      - ss
      - 72
      - 37
      - 8
-     - 510
+     - 368
 
-Every cell keeps to the transient and model-load budget. The CPU time does not: the CI budget of the architecture gives characterisation 40 CPU-minutes for nine cells at two corners, about 2.2 CPU-minutes per cell and corner, and these cells take 4.2 to 8.5. The miss stands in signoff/pending as ``budget:characterisation_cpu``.
+Every cell keeps to the transient and model-load budget. The CPU time does not: the CI budget of the architecture gives characterisation 40 CPU-minutes for nine cells at two corners, about 2.2 CPU-minutes per cell and corner, and these cells take 3.2 to 6.1. The miss stands in signoff/pending as ``budget:characterisation_cpu``.
 
 CI on a clean clone
 -------------------
@@ -231,5 +231,7 @@ Figures that signoff checks
 signoff's logic, liberty and arcs checks passed on these files in ``signoff run signoff/kh_lp.toml --only logic,liberty,arcs`` in the same working tree (41, 13 and 127 items). A first run had failed one arc: the low CLK pulse of kh_lp__dfxtp_c2mos_1 at tt, searched then with D rising only, was 270.8 ps, and signoff found the cell still failing at 284.4 ps when D falls. The pulse searches now take the worse of D rising and falling.
 
 The transient hold that stands beside the leakage operating point ran first for 40 us, as the architecture names: the state ``!CLK&D&!Q`` of kh_lp__dfxtp_tg_1 at tt still drew 19.7 pA there against 17.4 pA at the operating point, and 18.8, 18.2, 17.9 and 17.7 pA after 80, 120, 160 and 199 us. The test holds for 120 us.
+
+The internal power of D with CLK high was first read 0.3 ns after a CLK edge, whose own current then fell in the window: the rising edge came to 1.04 fJ at tt against 0.27 fJ in a plain transient. Each input edge now comes 1 ns after the cell's last clock edge, and the test marked built holds both D groups to a plain transient.
 
 The setup search first ran with a 40 ps step bound, and its setup of D rising at tt (105.8 ps) lay 4 ps on the failing side of the fine sweep's 10% point (109.8 to 111.8 ps); the graded searches now run at a 20 ps bound.

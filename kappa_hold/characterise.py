@@ -732,17 +732,19 @@ def table_inputs(run):
         r = ramp(s)
         t_init = 0.2 * NS
         t_low = t_init + QUIET
-        t_up = t_low + QUIET + r / 2
+        # the cell settles from its last clock edge for 1 ns before the measured edge, so that
+        # the clock's own current stays out of the window
+        t_up = t_low + inner + r / 2
         t_down = t_up + r / 2 + inner + r / 2
         stop = t_down + r / 2 + inner
         copies = []
         for pin, side in roles:
             waves = _fixed(cell, D=side.get("D", 0.0))
-            clk = Wave(0.0).edge(t_init, SET_SLEW, 1.0).edge(t_low, SET_SLEW, 0.0)
+            clk = Wave(0.0).edge(t_init, SET_SLEW, 1.0)
+            if side.get("CLK") != 1.0:
+                clk.edge(t_low, SET_SLEW, 0.0)
             if pin == "CLK":
                 clk.edge(t_up, s, 1.0).edge(t_down, s, 0.0)
-            elif side.get("CLK") == 1.0:
-                clk.edge(t_low + QUIET / 2, SET_SLEW, 1.0)
             waves["CLK"] = clk
             if pin == "D":
                 waves["D"] = Wave(0.0).edge(t_up, s, 1.0).edge(t_down, s, 0.0)

@@ -153,6 +153,48 @@ def test_clock_power_agrees_with_the_charge_of_a_plain_transient(tmp_path):
     assert abs(fall - plain_fall) < 0.08 * plain_fall, (fall, plain_fall)
 
 
+def test_data_power_agrees_with_the_charge_of_a_plain_transient(tmp_path):
+    """D toggling at a 0.0531 ns slew with CLK held low and held high, in a plain ngspice -b
+    deck; against the Liberty's D internal_power under when "!CLK" and when "CLK"."""
+    group = built_liberty()
+    column = SLEWS.index(0.0531329)
+    liberty_power = {}
+    for power in pin(group, "D").get_groups("internal_power"):
+        liberty_power[power["when"]] = tuple(
+            float(power.get_groups(kind)[0].get_array("values")[0][column]) * 1e-12 for kind in ("rise_power", "fall_power"))
+    assert set(liberty_power) == {"!CLK", "CLK"}
+
+    netlist = (BUILD / "extracted" / f"{CELL.name}.spice").resolve()
+    options, _, _ = settings()
+    r = 0.0531329e-9 / 0.6
+    lines = [f"plain data energy of {CELL.name}", f".lib {models()} tt", f".include {netlist}",
+             f".option {options}", ".temp 25"]
+    for k, clk in enumerate((0, 1.8)):
+        lines += [f"vp{k} p{k} 0 1.8", f"vc{k} c{k} 0 {clk}",
+                  f"vd{k} d{k} 0 pulse(0 1.8 1n {r} {r} {5e-9 - r} 10n)",
+                  f"x{k} c{k} d{k} 0 0 p{k} p{k} q{k} {CELL.name}", f"cq{k} q{k} 0 3.4346f"]
+    lines += [".control", "set num_threads=1", "tran 5p 31n"]
+    for k in (0, 1):
+        lines += [f"meas tran up{k} integ i(vp{k}) from={21e-9 - r / 2} to={26e-9 - r / 2}",
+                  f"meas tran down{k} integ i(vp{k}) from={26e-9 - r / 2} to={31e-9 - r / 2}"]
+    lines += ["quit", ".endc", ".end"]
+    (tmp_path / "plain.sp").write_text("\n".join(lines) + "\n")
+    run = subprocess.run(["ngspice", "-b", "plain.sp"], cwd=tmp_path, capture_output=True, text=True,
+                         stdin=subprocess.DEVNULL)
+    log = run.stdout + run.stderr
+    assert run.returncode == 0 and "failed" not in log.lower(), log[-2000:]
+    found = {m.group(1): -1.8 * float(m.group(2)) for m in re.finditer(r"^(up\d|down\d)\s*=\s*(\S+)", log, re.M)}
+    assert len(found) == 4, log[-2000:]
+    for k, when in ((0, "!CLK"), (1, "CLK")):
+        rise, fall = liberty_power[when]
+        plain = found[f"up{k}"] + found[f"down{k}"]
+        assert abs(rise + fall - plain) < 0.08 * plain, (when, rise + fall, plain)
+        # with CLK high the rising edge only draws the data inverter's crossing current, some
+        # 0.3 fJ, so each edge is held within 8% or 0.2 fJ
+        assert abs(rise - found[f"up{k}"]) < max(0.08 * found[f"up{k}"], 0.2e-15), (when, rise, found[f"up{k}"])
+        assert abs(fall - found[f"down{k}"]) < max(0.08 * found[f"down{k}"], 0.2e-15), (when, fall, found[f"down{k}"])
+
+
 def test_a_netlist_that_ngspice_cannot_load_stops_the_run(tmp_path, monkeypatch):
     monkeypatch.setattr(characterise, "BUILD", tmp_path)
     (tmp_path / "extracted").mkdir()
