@@ -43,7 +43,7 @@ Tables
    * - ``min_pulse_width`` of RESET_B
      - By RESET_B slew: the narrowest low pulse after which Q stays low, with CLK low and with CLK high, the worse taken.
    * - ``internal_power`` of CLK, D and RESET_B
-     - By the pin's own slew, with Q steady: the energy from VPWR over each edge and 1 ns after it, less the mean leakage over the window. CLK is read with D and Q both low and both high, and the mean is written. D has one group ``when : "!CLK"`` and one ``when : "CLK"``.
+     - By the pin's own slew, with Q steady and the last clock edge 1 ns before: the energy from VPWR over each edge and 1 ns after it, less the mean leakage over the window. CLK is read with D and Q both low and both high, and the mean is written. D has one group ``when : "!CLK"`` and one ``when : "CLK"``.
    * - ``capacitance``, ``rise_capacitance``, ``fall_capacitance``
      - Charge through the pin's source over each edge at the 0.0531 ns slew, over the swing; ``capacitance`` is the mean of rise and fall.
    * - ``leakage_power``, ``cell_leakage_power``
@@ -70,6 +70,7 @@ Each kind of figure that signoff does not re-simulate to the project's own defin
 - the operating-point leakage of the state ``!CLK&D&!Q`` against the VPWR current over the last microsecond of a 40 us transient hold at a 1 ns maximum step, within 10%;
 - setup of D rising at CLK and D slew 0.01 ns against the 10% point of a sweep of CLK to Q over D-to-CLK times 2 ps apart;
 - CLK rise and fall power at the 0.0531 ns slew against the supply charge of each half period of a plain ``ngspice -b`` transient whose ``.meas`` integrates it, within 8%;
+- D rise and fall power at the same slew, under ``when`` ``!CLK`` and ``CLK``, against the same kind of plain transient with CLK held low and high: the sum of the two edges within 8%, and each edge within 8% or 0.2 fJ;
 - a netlist with a device of a model that the kit lacks stops the run.
 
 tests/test_liberty.py compares each figure of each committed Verilog model's ``specify`` block with the entry of the committed tt Liberty that its comment names, found by the index values that the comment gives.
