@@ -114,39 +114,46 @@ def test_setup_is_the_10_percent_point_of_a_fine_sweep():
     assert sweep[first - 1] - 2e-12 <= setup <= sweep[first] + 6e-12, (setup, sweep[first - 1], sweep[first])
 
 
+def plain_energy(folder, title, copies):
+    """Supply energy of each half period of the third 10 ns cycle, in a plain ngspice -b deck
+    whose .meas integrates it. copies: (CLK source, D source) of each copy of the cell; the
+    pulsed one rises at 21 ns and falls at 26 ns at a 0.0531 ns slew. Returns up0, down0, ..."""
+    netlist = (BUILD / "extracted" / f"{CELL.name}.spice").resolve()
+    options, _, _ = settings()
+    r = 0.0531329e-9 / 0.6
+    pulse = f"pulse(0 1.8 1n {r} {r} {5e-9 - r} 10n)"
+    lines = [f"plain {title} of {CELL.name}", f".lib {models()} tt", f".include {netlist}",
+             f".option {options}", ".temp 25"]
+    for k, (clk, d) in enumerate(copies):
+        lines += [f"vp{k} p{k} 0 1.8", f"vc{k} c{k} 0 {pulse if clk == 'pulse' else clk}",
+                  f"vd{k} d{k} 0 {pulse if d == 'pulse' else d}",
+                  f"x{k} c{k} d{k} 0 0 p{k} p{k} q{k} {CELL.name}", f"cq{k} q{k} 0 3.4346f"]
+    lines += [".control", "set num_threads=1", "tran 5p 31n"]
+    for k in range(len(copies)):
+        lines += [f"meas tran up{k} integ i(vp{k}) from={21e-9 - r / 2} to={26e-9 - r / 2}",
+                  f"meas tran down{k} integ i(vp{k}) from={26e-9 - r / 2} to={31e-9 - r / 2}"]
+    lines += ["quit", ".endc", ".end"]
+    (folder / "plain.sp").write_text("\n".join(lines) + "\n")
+    run = subprocess.run(["ngspice", "-b", "plain.sp"], cwd=folder, capture_output=True, text=True,
+                         stdin=subprocess.DEVNULL)
+    log = run.stdout + run.stderr
+    assert run.returncode == 0 and "failed" not in log.lower(), log[-2000:]
+    found = {m.group(1): -1.8 * float(m.group(2)) for m in re.finditer(r"^(up\d|down\d)\s*=\s*(\S+)", log, re.M)}
+    assert len(found) == 2 * len(copies), log[-2000:]
+    return found
+
+
 def test_clock_power_agrees_with_the_charge_of_a_plain_transient(tmp_path):
     """CLK toggling at a 0.0531 ns slew with D and Q steady, in a plain ngspice -b deck whose
     .meas integrates the supply current of each half period; against the Liberty's CLK
     rise_power and fall_power, which are the mean of D and Q low and high."""
-    corner = typical()
     group = built_liberty()
     power = pin(group, "CLK").get_groups("internal_power")[0]
     column = SLEWS.index(0.0531329)
     rise = float(power.get_groups("rise_power")[0].get_array("values")[0][column]) * 1e-12
     fall = float(power.get_groups("fall_power")[0].get_array("values")[0][column]) * 1e-12
 
-    netlist = (BUILD / "extracted" / f"{CELL.name}.spice").resolve()
-    options, _, _ = settings()
-    r = 0.0531329e-9 / 0.6
-    lines = [f"plain clock energy of {CELL.name}", f".lib {models()} tt", f".include {netlist}",
-             f".option {options}", ".temp 25"]
-    for k, d in enumerate((0, 1.8)):
-        lines += [f"vp{k} p{k} 0 1.8", f"vd{k} d{k} 0 {d}",
-                  f"vc{k} c{k} 0 pulse(0 1.8 1n {r} {r} {5e-9 - r} 10n)",
-                  f"x{k} c{k} d{k} 0 0 p{k} p{k} q{k} {CELL.name}", f"cq{k} q{k} 0 3.4346f"]
-    lines += [".control", "set num_threads=1", "tran 5p 31n"]
-    for k in (0, 1):
-        # the third period: rising edge at 21 ns, falling at 26 ns
-        lines += [f"meas tran up{k} integ i(vp{k}) from={21e-9 - r / 2} to={26e-9 - r / 2}",
-                  f"meas tran down{k} integ i(vp{k}) from={26e-9 - r / 2} to={31e-9 - r / 2}"]
-    lines += ["quit", ".endc", ".end"]
-    (tmp_path / "plain.sp").write_text("\n".join(lines) + "\n")
-    run = subprocess.run(["ngspice", "-b", "plain.sp"], cwd=tmp_path, capture_output=True, text=True,
-                         stdin=subprocess.DEVNULL)
-    log = run.stdout + run.stderr
-    assert run.returncode == 0 and "failed" not in log.lower(), log[-2000:]
-    found = {m.group(1): -1.8 * float(m.group(2)) for m in re.finditer(r"^(up\d|down\d)\s*=\s*(\S+)", log, re.M)}
-    assert len(found) == 4, log[-2000:]
+    found = plain_energy(tmp_path, "clock energy", [("pulse", 0), ("pulse", 1.8)])
     plain_rise = (found["up0"] + found["up1"]) / 2
     plain_fall = (found["down0"] + found["down1"]) / 2
     assert abs(rise - plain_rise) < 0.08 * plain_rise, (rise, plain_rise)
@@ -164,27 +171,7 @@ def test_data_power_agrees_with_the_charge_of_a_plain_transient(tmp_path):
             float(power.get_groups(kind)[0].get_array("values")[0][column]) * 1e-12 for kind in ("rise_power", "fall_power"))
     assert set(liberty_power) == {"!CLK", "CLK"}
 
-    netlist = (BUILD / "extracted" / f"{CELL.name}.spice").resolve()
-    options, _, _ = settings()
-    r = 0.0531329e-9 / 0.6
-    lines = [f"plain data energy of {CELL.name}", f".lib {models()} tt", f".include {netlist}",
-             f".option {options}", ".temp 25"]
-    for k, clk in enumerate((0, 1.8)):
-        lines += [f"vp{k} p{k} 0 1.8", f"vc{k} c{k} 0 {clk}",
-                  f"vd{k} d{k} 0 pulse(0 1.8 1n {r} {r} {5e-9 - r} 10n)",
-                  f"x{k} c{k} d{k} 0 0 p{k} p{k} q{k} {CELL.name}", f"cq{k} q{k} 0 3.4346f"]
-    lines += [".control", "set num_threads=1", "tran 5p 31n"]
-    for k in (0, 1):
-        lines += [f"meas tran up{k} integ i(vp{k}) from={21e-9 - r / 2} to={26e-9 - r / 2}",
-                  f"meas tran down{k} integ i(vp{k}) from={26e-9 - r / 2} to={31e-9 - r / 2}"]
-    lines += ["quit", ".endc", ".end"]
-    (tmp_path / "plain.sp").write_text("\n".join(lines) + "\n")
-    run = subprocess.run(["ngspice", "-b", "plain.sp"], cwd=tmp_path, capture_output=True, text=True,
-                         stdin=subprocess.DEVNULL)
-    log = run.stdout + run.stderr
-    assert run.returncode == 0 and "failed" not in log.lower(), log[-2000:]
-    found = {m.group(1): -1.8 * float(m.group(2)) for m in re.finditer(r"^(up\d|down\d)\s*=\s*(\S+)", log, re.M)}
-    assert len(found) == 4, log[-2000:]
+    found = plain_energy(tmp_path, "data energy", [(0, "pulse"), (1.8, "pulse")])
     for k, when in ((0, "!CLK"), (1, "CLK")):
         rise, fall = liberty_power[when]
         plain = found[f"up{k}"] + found[f"down{k}"]
