@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from . import catalogue
-from .measure import MeasureError, Search, charge, crossing, crosses, level_at, slew
+from .measure import MeasureError, Search, charge, crossing, crosses, level_at, settled, slew
 from .ngspice import Ngspice, NgspiceError, models, settings
 
 BUILD = Path("build")
@@ -228,7 +228,7 @@ class Run:
     Part of each copy, and folder the run folder."""
 
     def __init__(self, cell, corner, table, count, options, init, nodesets=(), parts=None, head=None, folder=None):
-        self.cell, self.corner, self.count = cell, corner, count
+        self.cell, self.corner = cell, corner
         self.parts = parts or [part(cell)] * count
         self.count = len(self.parts)
         self.folder = Path(folder) if folder else BUILD / "characterise" / "runs" / corner.name / cell.name / table
@@ -279,7 +279,7 @@ def _pin_charge(data, k, pin, start, end):
     return -charge(data["time"], data[f"i({source(pin, k)})"], start, end)
 
 
-def _fixed(cell, **levels):
+def held_waves(cell, **levels):
     """Waves held at fixed levels for the pins not given."""
     base = {pin: 1.0 if pin in ("RESET_B", "SET_B") else 0.0 for pin in cell.pins}
     base.update(levels)
@@ -316,7 +316,7 @@ def table_clk_q(run, loads):
             for j in group:
                 clk = Wave(0.0).edge(t_init, SET_SLEW, 1.0).edge(t_low, SET_SLEW, 0.0)
                 clk.edge(t_rise, s, 1.0).edge(t_low2 - ramp(SET_SLEW), SET_SLEW, 0.0).edge(t_fall, s, 1.0)
-                waves = _fixed(run.cell)
+                waves = held_waves(run.cell)
                 waves["CLK"] = clk
                 waves["D"] = Wave(0.0).edge(t_d1, SET_SLEW, 1.0).edge(t_d0, SET_SLEW, 0.0)
                 copies.append(Copy(waves, loads[j]))
@@ -363,7 +363,7 @@ def table_clear(run, loads):
                     clk = Wave(0.0).edge(t_init, SET_SLEW, 1.0)
                     if clock == 0.0:
                         clk.edge(t_low, SET_SLEW, 0.0)
-                    waves = _fixed(run.cell, D=1.0)
+                    waves = held_waves(run.cell, D=1.0)
                     waves["CLK"] = clk
                     waves["RESET_B"] = Wave(1.0).edge(t_clear, s, 0.0)
                     copies.append(Copy(waves, loads[j], {"clock": clock}))
@@ -387,9 +387,8 @@ def table_clear(run, loads):
 
 
 def _expect_settled(t, q, vdd, at, high, name):
-    value = level_at(t, q, at)
-    if abs(value - (vdd if high else 0.0)) > RAIL_SHARE * vdd:
-        raise MeasureError(f"{name}: Q is {value:.3f} V at {at:.4g} s, not settled "
+    if not settled(t, q, vdd, at, high, RAIL_SHARE):
+        raise MeasureError(f"{name}: Q is {level_at(t, q, at):.3f} V at {at:.4g} s, not settled "
                            f"{'high' if high else 'low'}; the window is too short")
 
 
@@ -473,7 +472,7 @@ def table_setup(run, load):
         copies = []
         for kind, to in (("rise", 1.0), ("fall", 0.0)):
             for ts in [early] + candidates[kind]:
-                waves = _fixed(run.cell, D=1.0 - to)
+                waves = held_waves(run.cell, D=1.0 - to)
                 waves["CLK"] = Wave(0.0).edge(t_init, SET_SLEW, 1.0).edge(t_low, SET_SLEW, 0.0).edge(t_edge, sc, 1.0)
                 waves["D"] = Wave(1.0 - to).edge(t_edge - ts, sd, to)
                 copies.append(Copy(waves, LOADS[1][load], {"kind": kind, "to": to}))
@@ -523,7 +522,7 @@ def table_hold(run, load):
         # kind names the sense of the late D change; Q must keep the value clocked in before it
         for kind, late in (("rise", 1.0), ("fall", 0.0)):
             for th in candidates[kind]:
-                waves = _fixed(run.cell, D=late)
+                waves = held_waves(run.cell, D=late)
                 waves["CLK"] = Wave(0.0).edge(t_init, SET_SLEW, 1.0).edge(t_low, SET_SLEW, 0.0).edge(t_edge, sc, 1.0)
                 waves["D"] = Wave(late).edge(t_set, SET_SLEW, 1.0 - late).edge(t_edge + th, sd, late)
                 copies.append(Copy(waves, LOADS[1][load], {"kind": kind, "late": late}))
@@ -567,7 +566,7 @@ def table_recovery_removal(run, load):
         for kind in ("recovery", "removal"):
             values = ([early] + candidates[kind]) if kind == "recovery" else candidates[kind]
             for v in values:
-                waves = _fixed(run.cell, D=1.0)
+                waves = held_waves(run.cell, D=1.0)
                 waves["CLK"] = Wave(0.0).edge(t_edge, sc, 1.0)
                 release = t_edge - v if kind == "recovery" else t_edge + v
                 waves["RESET_B"] = Wave(0.0).edge(release, sr, 1.0)
@@ -647,7 +646,7 @@ def table_clock_pulse(run, load):
         for kind in ("high", "low"):
             for to in (1.0, 0.0):
                 for w in candidates[kind]:
-                    waves = _fixed(run.cell, D=1.0 - to)
+                    waves = held_waves(run.cell, D=1.0 - to)
                     if kind == "high":
                         clk = Wave(0.0).edge(t_init, SET_SLEW, 1.0).edge(t_low, SET_SLEW, 0.0)
                         clk.edge(t_start, s, 1.0).edge(t_start + w, s, 0.0)
@@ -689,7 +688,7 @@ def table_reset_pulse(run, load):
         copies = []
         for clock in (0.0, 1.0):
             for w in candidates["low"]:
-                waves = _fixed(run.cell, D=1.0)
+                waves = held_waves(run.cell, D=1.0)
                 clk = Wave(0.0).edge(t_init, SET_SLEW, 1.0)
                 if clock == 0.0:
                     clk.edge(t_low, SET_SLEW, 0.0)
@@ -739,7 +738,7 @@ def table_inputs(run):
         stop = t_down + r / 2 + inner
         copies = []
         for pin, side in roles:
-            waves = _fixed(cell, D=side.get("D", 0.0))
+            waves = held_waves(cell, D=side.get("D", 0.0))
             clk = Wave(0.0).edge(t_init, SET_SLEW, 1.0)
             if side.get("CLK") != 1.0:
                 clk.edge(t_low, SET_SLEW, 0.0)

@@ -84,7 +84,7 @@ def level_at(time, wave, at):
     return float(np.interp(at, np.asarray(time), np.asarray(wave)))
 
 
-def settled(time, wave, vdd, at, expect, share=0.1, name="wave"):
+def settled(time, wave, vdd, at, expect, share=0.1):
     """Whether the wave sits within a share of the swing of the rail that expect names."""
     value = level_at(time, wave, at)
     rail = vdd if expect else 0.0

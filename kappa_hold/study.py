@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from . import catalogue
-from .characterise import NS, ROLES, CharacteriseError, Copy, Corner, Part, Run, Wave, leakage, ramp
+from .characterise import NS, ROLES, CharacteriseError, Copy, Corner, Part, Run, Wave, held_waves, leakage, ramp
 from .measure import MeasureError, charge, crossing, crosses, level_at
 from .ngspice import NgspiceError, settings
 
@@ -158,7 +158,7 @@ def setup_sweep(parts, corner, head, init, folder):
             copies = []
             for ts in batch:
                 for p, to in order:
-                    waves = {pin: Wave(1.0 if pin in ("RESET_B", "SET_B") else 0.0) for pin in parts[p].pins}
+                    waves = held_waves(parts[p])
                     waves["CLK"] = Wave(0.0).edge(t_init, 0.05, 1.0).edge(t_low, 0.05, 0.0).edge(t_edge, SETUP_CLK_SLEW, 1.0)
                     waves["D"] = Wave(1.0 - to).edge(t_edge - ts, SETUP_D_SLEW, to)
                     copies.append(Copy(waves, LOAD_PF))
@@ -217,7 +217,7 @@ def clock_energy(parts, corner, head, init, folder):
             for c in range(cycles):
                 rise = start + c * PERIOD
                 clk.edge(rise, ENERGY_CLK_SLEW, 1.0).edge(rise + PERIOD / 2, ENERGY_CLK_SLEW, 0.0)
-            waves = {pin: Wave(1.0 if pin in ("RESET_B", "SET_B") else 0.0) for pin in parts[p].pins}
+            waves = held_waves(parts[p])
             waves["CLK"] = clk
             waves["D"] = Wave(d)
             copies.append(Copy(waves, LOAD_PF))
