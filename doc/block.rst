@@ -6,7 +6,7 @@ The block ``flop_chain`` places and routes every drawn kh_lp cell beside sky130_
 Circuit
 -------
 
-The block is a linear-feedback shift register. Its stages take turns between kh_lp cells and sky130_fd_sc_hd__dfxtp_1, and each drawn kh_lp cell takes four stages, so the register grows by eight stages with each drawn cell. With the three central cells it has 24 stages and the taps 24, 23, 22 and 17 of a maximal-length register (tests/test_block.py runs the sequence for 8, 16 and 24 stages and finds 2^n - 1 states). Two sky130_fd_sc_hd__xor2_1 and one sky130_fd_sc_hd__xnor2_1 form the feedback. The feedback is an XNOR, so the all-zero state left by a clear runs on. RESET_B of each kh_lp__dfrtp_tg_1 is the block input ``rst_n``.
+The block is a linear-feedback shift register. Its stages take turns between kh_lp cells and sky130_fd_sc_hd__dfxtp_1, and each drawn kh_lp cell takes eight stages, so the register grows by sixteen stages with each drawn cell. Eight copies, not four, are placed so that each cell lands in rows of both orientations: with four copies the placer put every kh_lp__dfrtp_tg_1 of the 23-site layout in FS rows. With the three central cells the register has 48 stages and the taps 48, 47, 21 and 20 of a maximal-length register. tests/test_block.py clocks the 8-, 16- and 24-stage registers through all 2^n - 1 states, and shows for every length of its table that x has order 2^n - 1 modulo the register's polynomial, a test that it checks against the clocked 8- and 16-stage registers. Two sky130_fd_sc_hd__xor2_1 and one sky130_fd_sc_hd__xnor2_1 form the feedback. The feedback is an XNOR, so the all-zero state left by a clear runs on. RESET_B of each kh_lp__dfrtp_tg_1 is the block input ``rst_n``.
 
 .. list-table::
    :header-rows: 1
@@ -28,12 +28,12 @@ Configuration
 
 block/config.mk adds the built kh_lp LEF, GDS and tt Liberty to the platform with ``ADDITIONAL_LEFS``, ``ADDITIONAL_GDS`` and ``ADDITIONAL_LIBS``, at a core utilisation of 25%. The flow writes only into build/block/work (``WORK_HOME``), and nothing in the platform is copied or changed. block/constraint.sdc sets a 5 ns clock and gives its reason.
 
-After the flow, ``python -m kappa_hold.block orientations`` reads the final DEF and fails unless each drawn kh_lp cell has four instances at least, in rows of both orientations.
+After the flow, ``python -m kappa_hold.block orientations`` reads the final DEF and fails unless each drawn kh_lp cell has eight instances at least, in rows of both orientations.
 
 Results
 -------
 
-The figures are from ``make block`` on 2026-12-20 in the working tree, on eight cores, with the Liberty in lib/ and the reports under build/block/work/reports/sky130hd/flop_chain/base.
+The figures are from an earlier ``make block`` on 2026-12-20, of the 24-stage block with four copies of each cell and the wider layouts, in the working tree on eight cores, with the Liberty in lib/ and the reports under build/block/work/reports/sky130hd/flop_chain/base.
 
 .. list-table::
    :header-rows: 1

@@ -11,7 +11,7 @@ NAME = "flop_chain"
 KIT_FLOP = "sky130_fd_sc_hd__dfxtp_1"
 XOR = "sky130_fd_sc_hd__xor2_1"
 XNOR = "sky130_fd_sc_hd__xnor2_1"
-COPIES = 4
+COPIES = 8     # enough instances that the placer puts each cell in rows of both orientations
 
 # four-tap maximal-length LFSR taps by length, from Xilinx XAPP052 (Table 3)
 TAPS = {
@@ -121,13 +121,13 @@ def orientations(text):
     return placed
 
 
-def check_orientations(placed, cells):
-    """Each drawn cell placed COPIES times at least, in rows of both orientations."""
+def check_orientations(placed, cells, copies=COPIES):
+    """Each drawn cell placed copies times at least, in rows of both orientations."""
     errors = []
     for cell in cells:
         counts = placed.get(cell.name, {"N": 0, "FS": 0})
-        if sum(counts.values()) < COPIES:
-            errors.append(f"{cell.name} is placed {sum(counts.values())} times, not {COPIES}")
+        if sum(counts.values()) < copies:
+            errors.append(f"{cell.name} is placed {sum(counts.values())} times, not {copies}")
         for orient, count in counts.items():
             if count == 0:
                 errors.append(f"{cell.name} has no instance in an {orient} row")

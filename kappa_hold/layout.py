@@ -23,6 +23,11 @@ BREAK = 560            # contact to contact across a diffusion break
 SIGNAL_HALF = 340       # li1 at a signal contact clears a poly contact pad of the gate
 JOG_HALF = 360          # gate to contact inside a jogged pair
 STACK_HALF = 270        # gate to gate in a series stack: poly.2 between the poly contacts of the two gates
+# A signal contact that ends a strip draws the li1 join of its column this far outward, toward the
+# diffusion break or the cell edge, so that its gate stands closer. At the cell edge the shift keeps
+# the join's met1 via 70 nm inside the cell (half of m1.2); across a break the two joins keep li.3.
+EDGE_SHIFT = 65
+BREAK_SHIFT = 110
 JOG_HIGH, JOG_LOW = 1355, 1315
 N_BOTTOM = 235          # keeps the poly endcap 105 nm inside the cell
 P_TOP = 2485
@@ -165,19 +170,41 @@ def _orient(devices, strip, stacks):
     return tuple([None if net in stacks else net for net in nets] for nets in best)
 
 
-def _halves(strip, i, left, right):
+def _end_shifts(stick, s):
+    """How far outward the joins at the left and right ends of strip s are drawn."""
+    strip = stick.strips[s]
+    left = 0 if "left" in strip.unshifted else EDGE_SHIFT if s == 0 else BREAK_SHIFT
+    right = 0 if "right" in strip.unshifted else EDGE_SHIFT if s == len(stick.strips) - 1 else BREAK_SHIFT
+    return left, right
+
+
+def _halves(strip, i, left, right, shifts=(0, 0)):
     """Distance from gate i to the contacts on its left and right, given the (PMOS, NMOS) nets
-    of those contacts. A signal contact keeps room for the li1 that joins its two diffusions beside
-    the gate's poly contact; a supply contact needs only the contact pitch, and a stack node with
-    no contact only the room for the poly contacts of the two gates."""
-    def half(nets, inside_pair):
+    of those contacts and the outward shifts of the joins at the strip's two ends. A signal contact
+    keeps room for the li1 that joins its two diffusions beside the gate's poly contact; a supply
+    contact needs only the contact pitch, and a stack node with no contact only the room for the
+    poly contacts of the two gates."""
+    def half(nets, inside_pair, shift):
         if inside_pair:
             return JOG_HALF
         drawn = {net for net in nets if net is not None}
         if not drawn:
             return STACK_HALF
-        return GATE_PITCH // 2 if drawn <= set(SUPPLIES.values()) else SIGNAL_HALF
-    return half(left, i - 1 in strip.jogs), half(right, i in strip.jogs)
+        return GATE_PITCH // 2 if drawn <= set(SUPPLIES.values()) else SIGNAL_HALF - shift
+    last = len(strip.gates) - 1
+    return (half(left, i - 1 in strip.jogs, shifts[0] if i == 0 else 0),
+            half(right, i in strip.jogs, shifts[1] if i == last else 0))
+
+
+def _half_length(device):
+    """Half the drawn gate length in nm."""
+    return round(device.l * 1000) // 2
+
+
+def _grow(devices, gate):
+    """How much farther a gate column stands from its neighbours than one of 0.15 um: half the
+    extra length of its longer device, on each side."""
+    return max(_half_length(devices[gate.p]), _half_length(devices[gate.n])) - 75
 
 
 def place(cell, stick, devices):
@@ -199,7 +226,9 @@ def place(cell, stick, devices):
         p_nets, n_nets = _orient(devices, strip, stacks)
         columns.append(Column(x, "contact", s, 0))
         for i, g in enumerate(strip.gates):
-            left, right = _halves(strip, i, (p_nets[i], n_nets[i]), (p_nets[i + 1], n_nets[i + 1]))
+            left, right = _halves(strip, i, (p_nets[i], n_nets[i]), (p_nets[i + 1], n_nets[i + 1]),
+                                  _end_shifts(stick, s))
+            left, right = left + _grow(devices, g), right + _grow(devices, g)
             x += left
             columns.append(Column(x, "gate", s, i))
             gates.append((s, i, g, x, p_nets[i], p_nets[i + 1], n_nets[i], n_nets[i + 1]))
@@ -630,11 +659,15 @@ def build(name):
     poly_rects = []
     for s, items in by_strip.items():
         strip = stick.strips[s]
+        shifts = _end_shifts(stick, s)
         for side, top in (("p", True), ("n", False)):
             for i, g, x, pl, pr, nl, nr in items:
                 dev = devices[g.p if top else g.n]
                 w = round(dev.w * 1000)
-                half_left, half_right = _halves(strip, i, (pl, nl), (pr, nr))
+                half_left, half_right = _halves(strip, i, (pl, nl), (pr, nr), shifts)
+                half_left += _grow(devices, g)
+                half_right += _grow(devices, g)
+                gate_half = _half_length(dev)
                 left = x - half_left
                 right = x + half_right
                 y0, y1 = (P_TOP - w, P_TOP) if top else (N_BOTTOM, N_BOTTOM + w)
@@ -643,8 +676,8 @@ def build(name):
                 x0 = left - 85 - rule("licon.5c") if first else left
                 x1 = right + 85 + rule("licon.5c") if last else right
                 # a device wider than its neighbour keeps its own diffusion past the gate
-                x0 = min(x0, x - 75 - rule("poly.7"))
-                x1 = max(x1, x + 75 + rule("poly.7"))
+                x0 = min(x0, x - gate_half - rule("poly.7"))
+                x1 = max(x1, x + gate_half + rule("poly.7"))
                 drawn.append(("diff", (x0, y0, x1, y1), None))
                 # contacts on both sides, the right one only at the end of the strip
                 for cx, net in ((left, pl if top else nl),) + (((right, pr if top else nr),) if last else ()):
@@ -664,9 +697,11 @@ def build(name):
                         if layer == "li1":
                             board.add("li1", rect, net)
                     if not supply:
+                        # the routing of a contact that ends the strip attaches to its shifted join
+                        node = cx - shifts[0] if first and cx == left else cx + shifts[1] if last and cx == right else cx
                         row = 0 if side == "n" else len(ROWS) - 1
                         terminals.setdefault(net, []).append(
-                            Terminal(net, [Option((cx, ROWS[row]), [])]))
+                            Terminal(net, [Option((node, ROWS[row]), [])]))
 
         # gates, each piece of poly under its own name
         for i, g, x, pl, pr, nl, nr in items:
@@ -677,10 +712,14 @@ def build(name):
             wn = max(round(devices[n.n].w * 1000) for n in near)
             jog_left = i in strip.jogs
             jog_right = i - 1 in strip.jogs
+            hp, hn = _half_length(p_dev), _half_length(n_dev)
             if not g.split:
                 if p_dev.g != n_dev.g:
                     raise LayoutError(f"{g.p} and {g.n} share a gate column but not a gate net")
-                poly_rects.append(((x - 75, N_BOTTOM - rule("poly.8"), x + 75, P_TOP + rule("poly.8")), p_dev.g, f"{x}"))
+                # each device's gate at its own length, the two joined across the channel
+                middle = (N_BOTTOM + P_TOP) // 2
+                poly_rects.append(((x - hp, middle, x + hp, P_TOP + rule("poly.8")), p_dev.g, f"{x}"))
+                poly_rects.append(((x - hn, N_BOTTOM - rule("poly.8"), x + hn, middle), p_dev.g, f"{x}"))
                 terminals.setdefault(p_dev.g, []).append(
                     Terminal(p_dev.g, _gate_options(x, (1, 2, 3), wp, wn, f"{x}")))
                 continue
@@ -688,8 +727,8 @@ def build(name):
             p_bottom = JOG_HIGH - 75 if jog_left else HIGH - 85 - rule("licon.8")
             n_top = JOG_LOW + 75 if jog_right else LOW + 85 + rule("licon.8")
             n_group = f"{items[i - 1][2]}p" if jog_right else f"{x}n"
-            poly_rects.append(((x - 75, p_bottom, x + 75, P_TOP + rule("poly.8")), p_dev.g, f"{x}p"))
-            poly_rects.append(((x - 75, N_BOTTOM - rule("poly.8"), x + 75, n_top), n_dev.g, n_group))
+            poly_rects.append(((x - hp, p_bottom, x + hp, P_TOP + rule("poly.8")), p_dev.g, f"{x}p"))
+            poly_rects.append(((x - hn, N_BOTTOM - rule("poly.8"), x + hn, n_top), n_dev.g, n_group))
             if jog_left:
                 right_x = items[i + 1][2]
                 right_n = devices[items[i + 1][1].n]

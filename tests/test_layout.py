@@ -109,6 +109,39 @@ def test_signal_contacts_keep_room_for_their_join():
     assert layout._halves(strip, 3, ("master", "master"), ("master_fb", "master_fb")) == (360, 340)
 
 
+def test_join_that_ends_a_strip_is_drawn_outward():
+    strip = sticks.TG.strips[0]
+    last = len(strip.gates) - 1
+    # the shift applies to a signal contact at either end, and only there
+    assert layout._halves(strip, 0, ("clkb", "clkb"), ("VPWR", "VGND"), (65, 110)) == (275, 240)
+    assert layout._halves(strip, last, ("VPWR", "VGND"), ("slave_b", "slave_b"), (65, 110)) == (240, 230)
+    assert layout._halves(strip, 1, ("VPWR", "VGND"), ("data_b", "data_b"), (65, 110)) == (240, 340)
+    # a supply contact at an end has no join to shift
+    assert layout._halves(strip, 0, ("VPWR", "VGND"), ("VPWR", "VGND"), (65, 110)) == (240, 240)
+
+
+def test_end_shifts_at_the_cell_edges_at_breaks_and_where_the_stick_keeps_the_join():
+    assert layout._end_shifts(sticks.TG, 0) == (layout.EDGE_SHIFT, layout.BREAK_SHIFT)
+    assert layout._end_shifts(sticks.TG, 1) == (layout.BREAK_SHIFT, layout.EDGE_SHIFT)
+    assert layout._end_shifts(sticks.TG_RESET, 2) == (layout.BREAK_SHIFT, 0)
+    assert layout._end_shifts(sticks.TG_RESET, 3) == (0, layout.EDGE_SHIFT)
+    # two shifted joins across a break keep li.3 between them
+    assert layout.BREAK - 2 * layout.BREAK_SHIFT - 170 >= layout.rule("li.3")
+    # a shifted join at the cell edge keeps its wide met1 via half of m1.2 inside the cell
+    margin = layout.rule("difftap.3") // 2 + layout.rule("licon.5c") + 85
+    assert margin - layout.EDGE_SHIFT - 145 >= layout.rule("m1.2") // 2
+
+
+def test_metal_keeps_half_its_spacing_inside_the_cell_edges(tg):
+    width = tg.width
+    for layer, space in (("li1", 0.17), ("met1", 0.14)):
+        for rect in tg.shapes[layer]:
+            rail = layer == "met1" and (rect[1] < 0 or rect[3] > tg.height) or layer == "li1" and (rect[1] < 0 or rect[3] > tg.height)
+            if rail:
+                continue
+            assert rect[0] >= space / 2 - 1e-9 and rect[2] <= width - space / 2 + 1e-9, (layer, rect)
+
+
 def test_layout_does_not_depend_on_the_hash_seed():
     import os
     import subprocess

@@ -126,5 +126,5 @@ def test_each_specify_figure_is_the_liberty_entry_that_it_names(cell):
         wanted = expected(group, entry)
         assert len(figures) == len(wanted), (entry, body)
         for figure, value in zip(figures, wanted):
-            # three decimals in ns: within half a ps
-            assert figure == pytest.approx(value, abs=0.0005), (entry, body)
+            # three decimals in ns: within half a ps, which a value that ends in 5 reaches exactly
+            assert figure == pytest.approx(value, abs=0.0005 + 1e-12), (entry, body)

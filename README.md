@@ -6,9 +6,9 @@ Both clock phases are made inside each cell. CLK drives an inverter to `clkb`, a
 
 | Cell | Circuit | State |
 |---|---|---|
-| kh_lp__dfxtp_tg_1 | transmission-gate master-slave, x1 | drawn, 19 sites (first bar 17) |
-| kh_lp__dfxtp_c2mos_1 | C2MOS master-slave, x1 | drawn, 20 sites (first bar 17) |
-| kh_lp__dfrtp_tg_1 | transmission gate with asynchronous clear, x1 | drawn, 24 sites (first bar 21) |
+| kh_lp__dfxtp_tg_1 | transmission-gate master-slave, x1 | drawn, 18 sites (first bar 17) |
+| kh_lp__dfxtp_c2mos_1 | C2MOS master-slave, x1 | drawn, 19 sites (first bar 17) |
+| kh_lp__dfrtp_tg_1 | transmission gate with asynchronous clear, x1 | drawn, 23 sites (first bar 21) |
 | kh_lp__dfxtp_c2mos_2 | C2MOS master-slave, x2 | not drawn yet |
 | kh_lp__dfrtp_tg_2 | transmission gate with asynchronous clear, x2 | not drawn yet |
 | kh_lp__dfxtp_tg_2, kh_lp__dfxtp_tg_4 | transmission-gate master-slave | not drawn yet |
@@ -24,7 +24,7 @@ Both clock phases are made inside each cell. CLK drives an inverter to `clkb`, a
 | VPWR, VGND | supply | met1 rails |
 | VPB, VNB | body | n-well and p-substrate, tied by the row's tap cells |
 
-The Python package `kappa_hold` is the generator. Its catalogue is the one list of cells and marks which are drawn. Each cell starts as an Hdl21 netlist whose device sizes come from one table of allowed sizes. Hdl21 7.0.0 and sky130-hdl21 7.0.0 install from the package index into the project's virtual environment and are used as they are. The netlist is written as a SPICE subcircuit, laid out from a stick diagram, and abstracted into LEF and a Verilog model. The stick gives the order of the devices, the diffusion breaks and the poly jogs of the clock pairs. The layout stage places the devices, leaves the node between two series devices without a contact, and joins the NMOS and PMOS contacts of a signal net on li1 where both sit in one column. Each net then gets met1 trunks along the channel rows, which the gate contacts, and a contact on one side only, reach by li1 stubs in their own columns. The trunk rows, the gate contact rows and the pin landings are chosen by a search that tests every wiring against the spacing rules of the kit, takes next the net with the fewest wirings left, and strikes every wiring that clashes with all those left to another net. Before the search, the stage finds the column that the most nets must cross on met1, and a stick that needs more trunks there than the channel has rows stops the build of its cell with those nets named. A stick that has no wiring otherwise stops it with the count of wirings tried. Pins land on the router's track crossings (x = 0.23 + 0.46 k um, y = 0.17 + 0.34 k um). Every stage writes into build/. The committed views in lef/, lib/, spice/ and verilog/ are copies that signoff holds equal to the ones just built.
+The Python package `kappa_hold` is the generator. Its catalogue is the one list of cells and marks which are drawn. Each cell starts as an Hdl21 netlist whose device sizes come from one table of allowed sizes. Hdl21 7.0.0 and sky130-hdl21 7.0.0 install from the package index into the project's virtual environment and are used as they are. The netlist is written as a SPICE subcircuit, laid out from a stick diagram, and abstracted into LEF and a Verilog model. The stick gives the order of the devices, the diffusion breaks and the poly jogs of the clock pairs. The layout stage places the devices, leaves the node between two series devices without a contact, and joins the NMOS and PMOS contacts of a signal net on li1 where both sit in one column. Where such a contact ends a strip, the join is drawn outward, toward the diffusion break or the cell edge, so that its gate can stand closer; a stick may keep the joins of one break in their columns where the channel needs the room. Each net then gets met1 trunks along the channel rows, which the gate contacts, and a contact on one side only, reach by li1 stubs in their own columns. The trunk rows, the gate contact rows and the pin landings are chosen by a search that tests every wiring against the spacing rules of the kit, takes next the net with the fewest wirings left, and strikes every wiring that clashes with all those left to another net. Before the search, the stage finds the column that the most nets must cross on met1, and a stick that needs more trunks there than the channel has rows stops the build of its cell with those nets named. A stick that has no wiring otherwise stops it with the count of wirings tried. Pins land on the router's track crossings (x = 0.23 + 0.46 k um, y = 0.17 + 0.34 k um). Every stage writes into build/. The committed views in lef/, lib/, spice/ and verilog/ are copies that signoff holds equal to the ones just built.
 
 ## Set-up and run
 
