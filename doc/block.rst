@@ -33,7 +33,7 @@ After the flow, ``python -m kappa_hold.block orientations`` reads the final DEF 
 Results
 -------
 
-The figures are from an earlier ``make block`` on 2026-12-20, of the 24-stage block with four copies of each cell and the wider layouts, in the working tree on eight cores, with the Liberty in lib/ and the reports under build/block/work/reports/sky130hd/flop_chain/base.
+The figures are from ``make cells liberty views block signoff`` on 2026-12-20 after the resizing of kh_lp__dfxtp_tg_1 (doc/sizing.rst), the 48-stage block, in the working tree on eight cores. The area and instance figures are those of logs/sky130hd/flop_chain/base/6_report.json under build/block/work; the slacks come from OpenROAD on 6_final.odb with 6_final.sdc, 6_final.spef, the platform's tt Liberty and build/lib/kh_lp__tt_025C_1v80.lib, with propagated clocks (report_worst_slack, report_checks and report_check_types -violators).
 
 .. list-table::
    :header-rows: 1
@@ -42,57 +42,59 @@ The figures are from an earlier ``make block`` on 2026-12-20, of the 24-stage bl
    * - Figure
      - Value
    * - die, core
-     - 50.24 by 50.24 um, core 1.38 to 49.22 by 2.72 to 48.96 um (2212 um2)
-   * - cell area before the clock tree, utilisation
-     - 582 um2, 26%
+     - 68.55 by 68.55 um, core 1.38 to 67.16 by 2.72 to 65.28 um (4115 um2)
+   * - cell area after routing, utilisation
+     - 1285 um2, 31%
    * - clock period
      - 5 ns
    * - worst setup slack at tt (report_worst_slack)
-     - 2.88 ns, u_stage_24 to the output q
+     - 2.92 ns
    * - worst register-to-register setup slack
-     - 4.05 ns, u_stage_17 to u_stage_1
+     - 4.10 ns, u_stage_21 (kh_lp__dfxtp_c2mos_1) to u_stage_1 (kh_lp__dfxtp_tg_1)
    * - worst hold slack
-     - 0.36 ns, u_stage_18 to u_stage_19
+     - 0.33 ns, u_stage_42 to u_stage_43
    * - slew, capacitance and fanout violations
      - 0
 
-.. list-table:: Instances in the final DEF
+.. list-table:: Instances in the final design (6_report.json) and the rows of the kh_lp cells (kappa_hold.block orientations)
    :header-rows: 1
    :widths: 60 20 20
 
-   * - Cell
+   * - Cells
      - count
      - in N rows / FS rows
    * - kh_lp__dfxtp_tg_1
-     - 4
-     - 3 / 1
+     - 8
+     - 2 / 6
    * - kh_lp__dfxtp_c2mos_1
-     - 4
-     - 3 / 1
+     - 8
+     - 2 / 6
    * - kh_lp__dfrtp_tg_1
-     - 4
-     - 1 / 3
+     - 8
+     - 4 / 4
    * - sky130_fd_sc_hd__dfxtp_1
-     - 12
+     - 24
      -
-   * - sky130_fd_sc_hd__xor2_1, xnor2_1
-     - 2, 1
-     -
-   * - sky130_fd_sc_hd__clkbuf_4 (clock tree)
+   * - xor2_1 and xnor2_1 of the feedback
      - 3
      -
-   * - sky130_fd_sc_hd__clkdlybuf4s50_1, bufinv_16 (buffers that the flow added)
+   * - clock buffers and inverters of the clock tree
+     - 6, 2
+     -
+   * - buffers that the flow added, antenna cell
      - 2, 1
      -
-   * - sky130_fd_sc_hd__tapvpwrvgnd_1
-     - 28
+   * - tap cells
+     - 50
      -
-   * - sky130_fd_sc_hd__fill_1, fill_2, fill_4, fill_8
-     - 33, 32, 30, 125
+   * - fill cells
+     - 393
      -
 
 Path against the Liberty
 ------------------------
+
+This comparison was made once, on the earlier 24-stage block with the TG cell as it was then sized, and was not repeated for this run.
 
 The longest register-to-register path runs from u_stage_17 (kh_lp__dfrtp_tg_1) through u_tap_b and u_feedback into D of u_stage_1 (kh_lp__dfxtp_tg_1). OpenROAD reported it with slews and loads after routing, from 6_final.odb with its SPEF, and each stage was then read from the Liberty tables by bilinear interpolation between the neighbouring points.
 

@@ -67,7 +67,7 @@ Second simulations
 Each kind of figure that signoff does not re-simulate to the project's own definition is compared at one point with a simulation made another way, by the tests marked ``built`` in tests/test_characterise_runs.py, which run after ``make all``:
 
 - leakage of kh_lp__dfxtp_tg_1 at tt, every state, moves by less than 2% when gmin drops from 1e-15 to 1e-16;
-- the operating-point leakage of the state ``!CLK&D&!Q`` against the VPWR current over the last microsecond of a 40 us transient hold at a 1 ns maximum step, within 10%;
+- the operating-point leakage of the state ``!CLK&D&!Q`` against the VPWR current over the last microsecond of a 400 us transient hold at a 1 ns maximum step, within 10%;
 - setup of D rising at CLK and D slew 0.01 ns against the 10% point of a sweep of CLK to Q over D-to-CLK times 2 ps apart;
 - CLK rise and fall power at the 0.0531 ns slew against the supply charge of each half period of a plain ``ngspice -b`` transient whose ``.meas`` integrates it, within 8%;
 - D rise and fall power at the same slew, under ``when`` ``!CLK`` and ``CLK``, against the same kind of plain transient with CLK held low and high: the sum of the two edges within 8%, and each edge within 8% or 0.2 fJ;
@@ -231,7 +231,7 @@ Figures that signoff checks
 
 signoff's logic, liberty and arcs checks passed on these files in ``signoff run signoff/kh_lp.toml --only logic,liberty,arcs`` in the same working tree (41, 13 and 127 items). A first run had failed one arc: the low CLK pulse of kh_lp__dfxtp_c2mos_1 at tt, searched then with D rising only, was 270.8 ps, and signoff found the cell still failing at 284.4 ps when D falls. The pulse searches now take the worse of D rising and falling.
 
-The transient hold that stands beside the leakage operating point ran first for 40 us, as the architecture names: the state ``!CLK&D&!Q`` of kh_lp__dfxtp_tg_1 at tt still drew 19.7 pA there against 17.4 pA at the operating point, and 18.8, 18.2, 17.9 and 17.7 pA after 80, 120, 160 and 199 us. The test holds for 120 us.
+The transient hold that stands beside the leakage operating point ran first for 40 us, as the architecture names: the state ``!CLK&D&!Q`` of kh_lp__dfxtp_tg_1 at tt still drew 19.7 pA there against 17.4 pA at the operating point, and 18.8, 18.2, 17.9 and 17.7 pA after 80, 120, 160 and 199 us. The test held for 120 us until kh_lp__dfxtp_tg_1 was resized for leakage (doc/sizing.rst). The resized cell's state drew 10.3, 5.83, 5.03, 4.85 and 4.81 pA after 40, 120, 200, 300 and 400 us against 4.79 pA at the operating point (a run of the test's deck on 2026-12-20 in the working tree), because its clocked-inverter stack nodes settle through off currents of a few pA, so the test holds for 400 us.
 
 The internal power of D with CLK high was first read 0.3 ns after a CLK edge, whose own current then fell in the window: the rising edge came to 1.04 fJ at tt against 0.27 fJ in a plain transient. Each input edge now comes 1 ns after the cell's last clock edge, and the test marked built holds both D groups to a plain transient.
 

@@ -51,7 +51,7 @@ Findings DR1 to DR12 come from Design review of the architecture.
      - A plain operating point leaves the held latch metastable, and leakage read soon after the last edge is high.
      - medium
      - Each state is clocked in by a short transient, then read as a DC operating point with ``.nodeset`` on the storage nodes, which must land within 10% of a rail.
-     - ``kappa_hold.characterise.table_leakage`` fails a run whose opaque latch nodes leave a rail, and tests/test_characterise_runs.py compares the operating point of one state of kh_lp__dfxtp_tg_1 at tt with a 40 us hold at a 1 ns maximum step, within 10%.
+     - ``kappa_hold.characterise.table_leakage`` fails a run whose opaque latch nodes leave a rail, and tests/test_characterise_runs.py compares the operating point of one state of kh_lp__dfxtp_tg_1 at tt with a 400 us hold at a 1 ns maximum step, within 10%.
    * - DR8
      - Building views in place makes the rebuilt check compare each file with itself.
      - medium
@@ -134,12 +134,12 @@ Findings DR16 to DR20 come from Design review of the architecture.
      - At ss the drain junctions leak as much as the channels, so a design led by the count of off devices aims at the smaller term.
      - medium
      - The first leakage figure of each state adds the junction leakage of every internal node, and the sweep uses drawn areas.
-     - The leakage sweep simulates each size bare and with its drawn drain at tt, ss and ff, and the first figure of each state adds the junction leakage of the extracted areas and perimeters (doc/leakage.rst, doc/leakage_sweep.rst; tests/test_first_figure.py and tests/test_sweep.py). The studies simulate the extracted netlists, whose devices carry their drawn diffusion areas. The resizing of the cells from these figures is open.
+     - The leakage sweep simulates each size bare and with its drawn drain at tt, ss and ff, and the first figure of each state adds the junction leakage of the extracted areas and perimeters (doc/leakage.rst, doc/leakage_sweep.rst; tests/test_first_figure.py and tests/test_sweep.py). The studies simulate the extracted netlists, whose devices carry their drawn diffusion areas. kh_lp__dfxtp_tg_1 was resized from these figures (doc/sizing.rst): every NMOS is 0.42/0.15 um, the width at which nfet_01v8 leaks least at ss, and the clocked-inverter feedback removes two contacted nodes. Its worst ss state is still 0.84 of the kit's in the run of doc/comparison.rst against the bar of 0.5, a row of signoff/pending. The C2MOS and clear cells are not resized yet.
    * - DR19
      - pfet_01v8_hvt at L = 0.15 um leaks 2.26 pA at 0.42 um wide and 1.43 pA at 0.55 um at tt, because the models are binned in width.
      - medium
      - Widths, like lengths, are chosen from the committed sweep at every corner.
-     - The leakage sweep (doc/leakage_sweep.rst) gives pfet_01v8_hvt 0.42/0.15 um at 2.26 pA and 0.55/0.15 um at 1.43 pA at tt, and the longer sizes that gain at every corner have joined the size table. The choice of widths and lengths for the cells is open.
+     - The leakage sweep (doc/leakage_sweep.rst) gives pfet_01v8_hvt 0.42/0.15 um at 2.26 pA and 0.55/0.15 um at 1.43 pA at tt, and the longer sizes that gain at every corner have joined the size table. The sizes of kh_lp__dfxtp_tg_1 are chosen from the sweep at every corner (doc/sizing.rst): pfet_01v8_hvt 1.0/0.18 um (0.341 pA at tt) wherever the row template's contact rows allow a 1.0 um PMOS, 0.42/0.18 um (1.81 pA) at and beside the split clock gates, and nfet_01v8 0.42/0.15 um. The C2MOS and clear cells keep their first sizes.
    * - DR20
      - Clock energy from VPWR alone leaves out the charge through the CLK pin, so a cell with a clkb inverter twice the kit's passes a 1.15 bar while it costs 1.27 times the kit.
      - medium

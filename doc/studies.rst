@@ -72,7 +72,7 @@ Setup. For kh_lp__dfxtp_tg_1 at tt, D rising, CLK to Q was 405.251 ps at 1000 ps
 
 Clock energy. For kh_lp__dfxtp_tg_1 at tt, the extracted netlist has 6.02 fF of wiring on CLK, ``clkb`` and ``clkp`` together, and twelve gates of 0.42 um by 0.15 um on them. The Liberty's CLK capacitance (1.642 fF) less the 0.48 fF of wiring on CLK leaves 0.58 fF for each of the two gates that CLK drives, so the twelve gates hold about 7.0 fF. The 13.0 fF, switched once per cycle, take C V squared = 13.0 fF x 1.8 V x 1.8 V = 42.1 fJ, 9% under the study's 46.1 fJ. The rest was not estimated, and includes the drain junctions of the two clock inverters and their crossing current. Without the CLK source the study gives 40.81 fJ, so the pin's share is 5.33 fJ per cycle, against 1.642 fF x 1.8 V x 1.8 V = 5.32 fJ for the Liberty's pin capacitance.
 
-Leakage. The study and the characteriser run one leakage code. tests/test_characterise_runs.py compares its operating point for the state ``!CLK&D&!Q`` of kh_lp__dfxtp_tg_1 at tt with a 120 us transient hold at a 1 ns maximum step, within 10%. The counterparts were not held in a transient.
+Leakage. The study and the characteriser run one leakage code. tests/test_characterise_runs.py compares its operating point for the state ``!CLK&D&!Q`` of kh_lp__dfxtp_tg_1 at tt with a 400 us transient hold at a 1 ns maximum step, within 10%. The counterparts were not held in a transient.
 
 Time
 ----

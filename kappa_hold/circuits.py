@@ -11,22 +11,26 @@ DEVICES = {
     "nfet": sky130.primitives.NMOS_1p8V_STD,
 }
 
-# device widths in um by family and drive, (PMOS, NMOS); storage loops stay at the narrowest legal width
+# device sizes by family and drive, (PMOS, NMOS): a width in um, or a (width, length) pair in um.
+# The TG cell is sized for sleep leakage (doc/sizing.rst): each PMOS that can sleep with its gate high
+# and a drain low takes a size of low off current from the leakage sweep, 1.0/0.18 where the
+# template's contact rows allow it and 0.42/0.18 at and beside the split clock gates, whose PMOS
+# poly contacts need a 0.42 um diffusion; every NMOS is 0.42/0.15, the size that leaks least at ss.
 WIDTHS = {
     "tg": {
         1: {
-            "clkb": (0.42, 0.42),
-            "clkp": (0.42, 0.42),
-            "data_b": (0.42, 0.42),
-            "master_pass": (0.42, 0.42),
-            "master_hold": (0.42, 0.42),
-            "master_b": (0.42, 0.42),
-            "master_fb": (0.42, 0.42),
-            "slave_pass": (0.42, 0.42),
-            "slave_hold": (0.42, 0.42),
-            "slave_b": (0.42, 0.42),
-            "slave_fb": (0.42, 0.42),
-            "q": (0.84, 0.65),
+            "clkb": ((1.0, 0.18), 0.42),
+            "clkp": ((1.0, 0.18), 0.42),
+            "data_b": ((1.0, 0.18), 0.42),
+            "master_pass": ((0.42, 0.18), 0.42),
+            "master_fb_in": ((0.42, 0.18), 0.42),
+            "master_fb_clk": ((0.42, 0.18), 0.42),
+            "master_b": ((1.0, 0.18), 0.42),
+            "slave_pass": ((0.42, 0.18), 0.42),
+            "slave_fb_in": ((0.42, 0.18), 0.42),
+            "slave_fb_clk": ((0.42, 0.18), 0.42),
+            "slave_b": ((1.0, 0.18), 0.42),
+            "q": ((1.0, 0.18), 0.42),
         },
     },
     "c2mos": {
@@ -43,11 +47,31 @@ WIDTHS = {
         },
     },
 }
-WIDTHS["tg_reset"] = {1: dict(WIDTHS["tg"][1])}
+WIDTHS["tg_reset"] = {
+    1: {
+        "clkb": (0.42, 0.42),
+        "clkp": (0.42, 0.42),
+        "data_b": (0.42, 0.42),
+        "master_pass": (0.42, 0.42),
+        "master_hold": (0.42, 0.42),
+        "master_b": (0.42, 0.42),
+        "master_fb": (0.42, 0.42),
+        "slave_pass": (0.42, 0.42),
+        "slave_hold": (0.42, 0.42),
+        "slave_b": (0.42, 0.42),
+        "slave_fb": (0.42, 0.42),
+        "q": (0.84, 0.65),
+    },
+}
 
 
-def _device(kind, w, d, g, s, b):
-    size = sizes.size(kind, w)
+def _size(value):
+    """A width in um, or a (width, length) pair."""
+    return value if isinstance(value, tuple) else (value, 0.15)
+
+
+def _device(kind, value, d, g, s, b):
+    size = sizes.size(kind, *_size(value))
     params = sky130.Sky130MosParams(
         w=int(round(size.w * 1000)) * MILLI, l=int(round(size.l * 1000)) * MILLI
     )
@@ -74,14 +98,16 @@ def _gate(m, name, widths, a, b, ngate, pgate):
 
 def _clocked_inverter(m, name, widths, a, y, ngate, pgate):
     """Inverter from a to y that drives while ngate is high and pgate is low, with the clock devices
-    next to the output."""
-    wp, wn = widths[name]
+    next to the output. The input and clock devices take the sizes of NAME_in and NAME_clk where
+    the table gives them, else those of NAME."""
+    in_p, in_n = widths.get(f"{name}_in", widths.get(name))
+    clk_p, clk_n = widths.get(f"{name}_clk", widths.get(name))
     p_mid = m.add(h.Signal(name=f"{name}_pm"))
     n_mid = m.add(h.Signal(name=f"{name}_nm"))
-    m.add(_device("pfet", wp, p_mid, a, m.VPWR, m.VPB), name=f"{name}_in_p")
-    m.add(_device("pfet", wp, y, pgate, p_mid, m.VPB), name=f"{name}_clk_p")
-    m.add(_device("nfet", wn, y, ngate, n_mid, m.VNB), name=f"{name}_clk_n")
-    m.add(_device("nfet", wn, n_mid, a, m.VGND, m.VNB), name=f"{name}_in_n")
+    m.add(_device("pfet", in_p, p_mid, a, m.VPWR, m.VPB), name=f"{name}_in_p")
+    m.add(_device("pfet", clk_p, y, pgate, p_mid, m.VPB), name=f"{name}_clk_p")
+    m.add(_device("nfet", clk_n, y, ngate, n_mid, m.VNB), name=f"{name}_clk_n")
+    m.add(_device("nfet", in_n, n_mid, a, m.VGND, m.VNB), name=f"{name}_in_n")
 
 
 def _nand(m, name, widths, a, b, y):
@@ -107,8 +133,9 @@ def _ports(cell, nets):
 
 def tg_flop(cell):
     widths = WIDTHS[cell.family][cell.drive]
-    m = _ports(cell, ("clkb", "clkp", "data_b", "master", "master_b", "master_fb", "slave", "slave_b", "slave_fb"))
     reset = cell.family == "tg_reset"
+    feedback = ("master_fb", "slave_fb") if reset else ()
+    m = _ports(cell, ("clkb", "clkp", "data_b", "master", "master_b", "slave", "slave_b") + feedback)
 
     # clock phases
     _inverter(m, "clkb", widths, m.CLK, m.clkb)
@@ -118,12 +145,13 @@ def tg_flop(cell):
     _inverter(m, "data_b", widths, m.D, m.data_b)
     _gate(m, "master_pass", widths, m.data_b, m.master, ngate=m.clkb, pgate=m.clkp)
     _inverter(m, "master_b", widths, m.master, m.master_b)
-    # clear forces master high through the master feedback gate
+    # clear forces master high through the master feedback gate; without clear the feedback is
+    # one clocked inverter, its two PMOS and two NMOS in series
     if reset:
         _nand(m, "master_fb", widths, m.master_b, m.RESET_B, m.master_fb)
+        _gate(m, "master_hold", widths, m.master_fb, m.master, ngate=m.clkp, pgate=m.clkb)
     else:
-        _inverter(m, "master_fb", widths, m.master_b, m.master_fb)
-    _gate(m, "master_hold", widths, m.master_fb, m.master, ngate=m.clkp, pgate=m.clkb)
+        _clocked_inverter(m, "master_fb", widths, m.master_b, m.master, ngate=m.clkp, pgate=m.clkb)
 
     # slave, transparent while CLK is high
     _gate(m, "slave_pass", widths, m.master_b, m.slave, ngate=m.clkp, pgate=m.clkb)
@@ -132,8 +160,11 @@ def tg_flop(cell):
         _nand(m, "slave_b", widths, m.slave, m.RESET_B, m.slave_b)
     else:
         _inverter(m, "slave_b", widths, m.slave, m.slave_b)
-    _inverter(m, "slave_fb", widths, m.slave_b, m.slave_fb)
-    _gate(m, "slave_hold", widths, m.slave_fb, m.slave, ngate=m.clkb, pgate=m.clkp)
+    if reset:
+        _inverter(m, "slave_fb", widths, m.slave_b, m.slave_fb)
+        _gate(m, "slave_hold", widths, m.slave_fb, m.slave, ngate=m.clkb, pgate=m.clkp)
+    else:
+        _clocked_inverter(m, "slave_fb", widths, m.slave_b, m.slave, ngate=m.clkb, pgate=m.clkp)
 
     _inverter(m, "q", widths, m.slave_b, m.Q)
     return m

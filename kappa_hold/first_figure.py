@@ -68,11 +68,14 @@ def conducts(device, gate):
     return gate == (1 if device.kind == "nfet" else 0)
 
 
-def evaluate(devices, fixed):
+def evaluate(devices, fixed, strength=None):
     """Logic levels of the nets: fixed holds the supplies, the inputs and the nodes of the
     opaque latches; every other net takes the level of a fixed or settled net through a device
-    that conducts. A net reached at both levels stops the evaluation."""
+    that conducts. An NMOS passes a 0 at full strength and a 1 weakly, a PMOS the reverse, and a
+    net that only a weak path reaches is marked weak in strength (a dict, filled when given). Two
+    full-strength levels on one net stop the evaluation."""
     values = dict(fixed)
+    strong = {net: True for net in fixed}
     changed = True
     while changed:
         changed = False
@@ -80,15 +83,24 @@ def evaluate(devices, fixed):
             gate = values.get(device.gate)
             if gate is None or not conducts(device, gate):
                 continue
-            a, b = values.get(device.drain), values.get(device.source)
-            if a is not None and b is not None and a != b:
-                raise FigureError(f"{device.name} joins {device.drain} at {a} and {device.source} at {b}")
-            if a is None and b is not None:
-                values[device.drain] = b
+            for near, far in ((device.drain, device.source), (device.source, device.drain)):
+                if near not in values:
+                    continue
+                level = values[near]
+                full = strong[near] and level == (0 if device.kind == "nfet" else 1)
+                if far in values:
+                    if values[far] != level and full and strong[far]:
+                        raise FigureError(f"{device.name} joins {device.drain} at {values[device.drain]}"
+                                          f" and {device.source} at {values[device.source]}")
+                    if values[far] != level and not (full and not strong[far]):
+                        continue
+                    if values[far] == level and (strong[far] or not full):
+                        continue
+                values[far] = level
+                strong[far] = full
                 changed = True
-            elif b is None and a is not None:
-                values[device.source] = a
-                changed = True
+    if strength is not None:
+        strength.update(strong)
     return values
 
 
@@ -125,25 +137,34 @@ def junction(sweep, kind, corner):
     return tuple(max(0.0, float(c)) for c in coefficients)
 
 
-def figure(devices, values, sweep, corner):
-    """Off current of the devices with the full supply across them, plus the junction leakage
-    of each drain and source held opposite to its body, in A; and the count of devices left
-    out because a terminal floats."""
+def figure(devices, values, sweep, corner, strong=None):
+    """Off current of the off devices, one bare off current for each terminal held opposite to
+    the body, plus the junction leakage of each drain and source held opposite to its body, in A;
+    and the count of off devices with a floating or weak terminal. strong marks the nets that
+    evaluate reached at full strength; a net missing from it is taken as full strength."""
+    strong = strong or {}
     channel, diffusion, floating = 0.0, 0.0, 0
     fits = {kind: junction(sweep, kind, corner) for kind in ("nfet", "pfet")}
     for device in devices:
         gate, a, b = values.get(device.gate), values.get(device.drain), values.get(device.source)
+        # a weak level sits a threshold from the rail and adds neither term
+        a = None if a is not None and not strong.get(device.drain, True) else a
+        b = None if b is not None and not strong.get(device.source, True) else b
         if gate is None:
             raise FigureError(f"{device.name}: its gate {device.gate} has no level")
+        against = 1 if device.kind == "nfet" else 0
         if not conducts(device, gate):
+            # the bare off current of pfet_01v8_hvt flows from the n-well into the low drain
+            # beside the high gate, not from the source, so an off device adds it for each
+            # terminal held opposite to its body, whatever its other terminal holds
             if a is None or b is None:
                 floating += 1
-            elif a != b:
-                key = f"{device.kind} {device.w:g} {device.l:g}"
-                if key not in sweep:
-                    raise FigureError(f"{device.name}: the sweep has no {key}")
-                channel += sweep[key][corner]["bare"]
-        against = 1 if device.kind == "nfet" else 0
+            for level in (a, b):
+                if level == against:
+                    key = f"{device.kind} {device.w:g} {device.l:g}"
+                    if key not in sweep:
+                        raise FigureError(f"{device.name}: the sweep has no {key}")
+                    channel += sweep[key][corner]["bare"]
         per_area, per_perimeter = fits[device.kind]
         for level, area, perimeter in ((a, device.ad, device.pd), (b, device.as_, device.ps)):
             if level == against:
@@ -165,8 +186,9 @@ def states(cell_name, corner):
     vdd = CORNERS[corner][0]
     out = []
     for state in leakage_states(cell):
-        values = evaluate(devices, seeds(cell, state))
-        channel, diffusion, floating = figure(devices, values, sweep, corner)
+        strong = {}
+        values = evaluate(devices, seeds(cell, state), strong)
+        channel, diffusion, floating = figure(devices, values, sweep, corner, strong)
         out.append((when(state, cell.pins), channel * vdd, diffusion * vdd, floating))
     return out
 
@@ -189,9 +211,10 @@ def report(run_name, sim_name):
     lines = [".. Generated by kappa_hold.first_figure from the leakage sweep and the characterisation's results;"
              " do not edit.", body, "",
              "First figure beside the simulation", "----------------------------------", "",
-             "The first figure of a state is the bare off current of each device that sleeps with the full supply"
-             " across it, found by a logic evaluation of the netlist with the opaque latch holding Q, plus the leakage"
-             " of each drain and source held opposite to its body, from the drawn minus bare currents of the sweep"
+             "The first figure of a state is the bare off current of each off device for each of its terminals held"
+             " opposite to its body at full strength, found by a logic evaluation of the netlist with the opaque latch"
+             " holding Q, plus the leakage of each drain and source held opposite to its body, from the drawn minus"
+             " bare currents of the sweep"
              " fitted per um2 of area and per um of perimeter, with the areas of the extracted netlist"
              " (``python -m kappa_hold.first_figure CELL CORNER``). The simulated figure is the characteriser's"
              f" operating point, from {sim_name}. Powers are in pW.", ""]

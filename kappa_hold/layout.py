@@ -24,9 +24,10 @@ SIGNAL_HALF = 340       # li1 at a signal contact clears a poly contact pad of t
 JOG_HALF = 360          # gate to contact inside a jogged pair
 STACK_HALF = 270        # gate to gate in a series stack: poly.2 between the poly contacts of the two gates
 # A signal contact that ends a strip draws the li1 join of its column this far outward, toward the
-# diffusion break or the cell edge, so that its gate stands closer. At the cell edge the shift keeps
-# the join's met1 via 70 nm inside the cell (half of m1.2); across a break the two joins keep li.3.
-EDGE_SHIFT = 65
+# diffusion break or the cell edge, so that its gate stands closer. At the cell edge the join's met1
+# via is the narrow one, kept 70 nm inside the cell (half of m1.2); across a break the two joins
+# keep li.3.
+EDGE_SHIFT = 95
 BREAK_SHIFT = 110
 JOG_HIGH, JOG_LOW = 1355, 1315
 N_BOTTOM = 235          # keeps the poly endcap 105 nm inside the cell
@@ -498,6 +499,13 @@ class Channel:
         for cost, _, shapes, point in choices:
             yield shapes, point
 
+    def _via(self, x, row):
+        """The wide via onto a trunk, or the narrow one where the wide one would come within half
+        of m1.2 of a cell edge."""
+        wide, narrow = _via_shapes(x, row)
+        half = rule("m1.2") // 2
+        return wide if half + 145 <= x <= self.width - half - 145 else narrow
+
     def _wiring(self, net, columns, gates, rows, pin):
         shapes = []
         cost = 0
@@ -509,13 +517,13 @@ class Channel:
             shapes.append(("met1", (x0 - 70, row - 70, x1 + 70, row + 70)))
             cost += (x1 - x0) / 2400
             for x in columns:
-                shapes += _via_shapes(x, row)[0]
+                shapes += self._via(x, row)
                 cost += 3
         for option, row in gates:
             if row is None:
                 continue
             x, y = option.node
-            shapes += _via_shapes(x, row)[0]
+            shapes += self._via(x, row)
             cost += 3 + abs(y - row) / 240
             if y != row:
                 shapes.append(("li1", (x - 85, min(y, row) - 85, x + 85, max(y, row) + 85)))
@@ -682,14 +690,14 @@ def build(name):
                 # contacts on both sides, the right one only at the end of the strip
                 for cx, net in ((left, pl if top else nl),) + (((right, pr if top else nr),) if last else ()):
                     supply = net == SUPPLIES[dev.kind]
-                    # neighbours of unequal width may share only a supply contact, where the
-                    # diffusion steps at the contact, clear of both gates, with the licon inside
-                    # the narrower one
-                    if not first and cx == left and not supply:
+                    # neighbours of unequal width may share a contact, where the diffusion steps,
+                    # clear of both gates, with the licon inside the narrower one; a stack node
+                    # has no contact and keeps one width
+                    if not first and cx == left and net is None:
                         other = items[i - 1][1]
                         w_other = round(devices[other.p if top else other.n].w * 1000)
                         if w_other != w:
-                            raise LayoutError(f"{dev.name} and its neighbour differ in width at a signal contact")
+                            raise LayoutError(f"{dev.name} and its neighbour differ in width at a stack node")
                     if net is None:
                         continue
                     for layer, rect in _contact_shapes(cx, w, side, supply):
@@ -706,20 +714,37 @@ def build(name):
         # gates, each piece of poly under its own name
         for i, g, x, pl, pr, nl, nr in items:
             p_dev, n_dev = devices[g.p], devices[g.n]
-            # a wider neighbour keeps its diffusion past its gate, within reach of this poly contact
-            near = [items[k][1] for k in (i - 1, i, i + 1) if 0 <= k < len(items)]
-            wp = max(round(devices[n.p].w * 1000) for n in near)
-            wn = max(round(devices[n.n].w * 1000) for n in near)
+            # the widths of the diffusions within reach of this gate's poly contacts: its own, and a
+            # neighbour's where that diffusion, which runs to the shared contact or past its gate by
+            # poly.7, comes closer to the poly licon than licon.9 with psdm.5a (PMOS) or licon.14 (NMOS)
+            wp, wn = round(p_dev.w * 1000), round(n_dev.w * 1000)
+            half_left, half_right = _halves(strip, i, (pl, nl), (pr, nr), shifts)
+            for k, contact in ((i - 1, x - half_left - _grow(devices, g)), (i + 1, x + half_right + _grow(devices, g))):
+                if not 0 <= k < len(items):
+                    continue
+                other, other_x = items[k][1], items[k][2]
+                for name, reach in ((other.p, rule("licon.9+psdm.5a")), (other.n, rule("licon.14"))):
+                    dev = devices[name]
+                    edge = other_x + (1 if k < i else -1) * (_half_length(dev) + rule("poly.7"))
+                    edge = max(edge, contact) if k < i else min(edge, contact)
+                    if abs(x - edge) - 85 < reach:
+                        if name == other.p:
+                            wp = max(wp, round(dev.w * 1000))
+                        else:
+                            wn = max(wn, round(dev.w * 1000))
             jog_left = i in strip.jogs
             jog_right = i - 1 in strip.jogs
             hp, hn = _half_length(p_dev), _half_length(n_dev)
             if not g.split:
                 if p_dev.g != n_dev.g:
                     raise LayoutError(f"{g.p} and {g.n} share a gate column but not a gate net")
-                # each device's gate at its own length, the two joined across the channel
+                # each device's gate at its own length, which runs poly.8 past its diffusion before
+                # the two meet in the channel
                 middle = (N_BOTTOM + P_TOP) // 2
-                poly_rects.append(((x - hp, middle, x + hp, P_TOP + rule("poly.8")), p_dev.g, f"{x}"))
-                poly_rects.append(((x - hn, N_BOTTOM - rule("poly.8"), x + hn, middle), p_dev.g, f"{x}"))
+                p_end = min(middle, P_TOP - round(p_dev.w * 1000) - rule("poly.8"))
+                n_end = max(middle, N_BOTTOM + round(n_dev.w * 1000) + rule("poly.8"))
+                poly_rects.append(((x - hp, p_end, x + hp, P_TOP + rule("poly.8")), p_dev.g, f"{x}"))
+                poly_rects.append(((x - hn, N_BOTTOM - rule("poly.8"), x + hn, n_end), p_dev.g, f"{x}"))
                 terminals.setdefault(p_dev.g, []).append(
                     Terminal(p_dev.g, _gate_options(x, (1, 2, 3), wp, wn, f"{x}")))
                 continue

@@ -38,25 +38,26 @@ def _g(name, split=False):
     return Gate(f"{name}_p", f"{name}_n", split)
 
 
-# the master input and the slave, as the TG and the clear cell share them
-TG_MASTER = (_g("clkb"), _g("data_b"), _g("master_pass", split=True), _g("master_hold", split=True))
-TG_SLAVE = (_g("slave_pass", split=True), _g("slave_hold", split=True), _g("slave_fb"))
-
-# The clkb inverter shares its supply contact with the data inverter, and the clkp inverter with
-# the output inverter, so that the cell has a single diffusion break. CLK and D come in at the
-# left, Q leaves at the right, and no trunk passes over a pin.
-TG = Stick(
-    strips=(
-        Strip(TG_MASTER + (_g("master_fb"), _g("master_b")) + TG_SLAVE + (_g("slave_b"),), jogs=(2, 6)),
-        Strip((_g("clkp"), _g("q"))),
-    ),
-)
-
-
 def _clocked(name):
     """The two gate columns of a clocked inverter: its input, then its clock pair at the output."""
     return Gate(f"{name}_in_p", f"{name}_in_n"), Gate(f"{name}_clk_p", f"{name}_clk_n", split=True)
 
+
+# The TG cell: each latch is its pass gate and its feedback clocked inverter on one contact, the
+# pass gate's PMOS half jogged to the clocked inverter's NMOS clock gate. The clkb inverter shares
+# its supply contact with the data inverter, and the clkp inverter with the output inverter, so that
+# the cell has a single diffusion break. CLK and D come in at the left, Q leaves at the right.
+TG = Stick(
+    strips=(
+        Strip((_g("clkb"), _g("data_b"), _g("master_pass", split=True)) + _clocked("master_fb")[::-1]
+              + (_g("master_b"), _g("slave_pass", split=True)) + _clocked("slave_fb")[::-1] + (_g("slave_b"),),
+              jogs=(2, 6)),
+        Strip((_g("clkp"), _g("q"))),
+    ),
+)
+
+# the slave of the clear cell, a latch closed by an inverter and a transmission gate
+TG_SLAVE = (_g("slave_pass", split=True), _g("slave_hold", split=True), _g("slave_fb"))
 
 # Each latch is its forward and feedback clocked inverters back to back on one output contact,
 # with the clock pairs jogged as in the TG pairs. The two clock inverters share a strip at the

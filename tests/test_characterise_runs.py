@@ -50,12 +50,12 @@ def test_leakage_moves_less_than_2_percent_from_gmin_1e_15_to_1e_16(tmp_path):
         assert abs(a["current"] - b["current"]) < 0.02 * a["current"], (a, b)
 
 
-def test_leakage_operating_point_agrees_with_a_120_us_hold(tmp_path):
-    """One state, CLK low with D high and Q low, held for 120 us at a 1 ns maximum step; the
-    current over its last microsecond against the operating point's, within 10%. At 40 us the
-    current of this state was still 13.5% above the operating point's and falling (run of
-    2026-12-20 in doc/characterisation.rst), so the hold is three times the least that the
-    architecture names."""
+def test_leakage_operating_point_agrees_with_a_400_us_hold(tmp_path):
+    """One state, CLK low with D high and Q low, held for 400 us at a 1 ns maximum step; the
+    current over its last microsecond against the operating point's, within 10%. In the cell as
+    sized for leakage the current of this state was still 21.8% above the operating point's at
+    120 us, 5.0% at 200 us and 1.2% at 300 us (run of 2026-12-20 in doc/characterisation.rst),
+    because its stack nodes settle through off currents of a few pA."""
     options, init, _ = settings()
     corner = typical()
     state = {"CLK": 0.0, "D": 1.0, "Q": 0.0}
@@ -67,12 +67,12 @@ def test_leakage_operating_point_agrees_with_a_120_us_hold(tmp_path):
     deck = tmp_path / "hold" / "deck.sp"
     deck.write_text(text)
     with Ngspice(deck, tmp_path / "hold", init) as sim:
-        sim.checked("tran 1n 120u 0 1n")
-        output = sim.checked("meas tran held avg i(vvpwr0) from=119u to=120u")
+        sim.checked("tran 1n 400u 0 1n")
+        output = sim.checked("meas tran held avg i(vvpwr0) from=399u to=400u")
         found = re.search(r"held\s*=\s*(\S+)", output)
         assert found, output
         held = -float(found.group(1))
-        q = sim.checked("meas tran q find v(q0) at=120u")
+        q = sim.checked("meas tran q find v(q0) at=400u")
         assert float(re.search(r"q\s*=\s*(\S+)", q).group(1)) < 0.18
     assert abs(held - expected) < 0.10 * expected, (held, expected)
 

@@ -34,9 +34,18 @@ def test_a_closed_pass_gate_leaves_its_far_side_floating():
     values = evaluate(latch(), {**SUPPLIES, "A": 1, "EN": 0, "ENB": 1})
     assert values["Y"] == 0 and "Z" not in values
     channel, diffusion, floating = figure(latch(), values, sweep(), "tt")
-    # the inverter's PMOS has the supply across it; both pass devices have a floating end
-    assert channel == pytest.approx(2e-12, rel=1e-9, abs=0)
+    # the inverter's PMOS has its drain low; so has the pass PMOS, whose other end floats, and the
+    # pass NMOS, whose low end is at its body's level, adds nothing
+    assert channel == pytest.approx(2e-12 + 2e-12, rel=1e-9, abs=0)
     assert floating == 2
+
+
+def test_an_off_pmos_with_both_ends_low_counts_twice():
+    values = evaluate(latch(), {**SUPPLIES, "A": 1, "EN": 0, "ENB": 1, "Z": 0})
+    channel, diffusion, floating = figure(latch(), values, sweep(), "tt")
+    # the pass PMOS counts at Y and at Z, the pass NMOS at neither, the inverter PMOS at Y
+    assert channel == pytest.approx(2e-12 + 2 * 2e-12, rel=1e-9, abs=0)
+    assert floating == 0
 
 
 def test_a_held_node_opposite_a_closed_pass_gate_counts_both_pass_devices():
@@ -87,3 +96,24 @@ def test_the_seeds_hold_the_opaque_latch():
     assert (high["master"], high["master_b"]) == (0, 1) and "slave" not in high
     cleared = seeds(catalogue.get("kh_lp__dfrtp_tg_1"), {"CLK": 1.0, "D": 1.0, "Q": 0.0, "RESET_B": 0.0})
     assert "master" not in cleared and "slave" not in cleared
+
+
+def test_a_pmos_passes_a_weak_0_that_adds_nothing():
+    strong = {}
+    values = evaluate(latch(), {**SUPPLIES, "A": 1, "EN": 0, "ENB": 0}, strong)
+    assert values["Z"] == 0 and strong["Z"] is False and strong["Y"] is True
+    channel, diffusion, floating = figure(latch(), values, sweep(), "tt", strong)
+    # the inverter PMOS counts at Y; the off pass NMOS sees Y at its body's level and a weak Z
+    assert channel == pytest.approx(2e-12, rel=1e-9, abs=0)
+    assert floating == 1
+
+
+def test_an_nmos_passes_a_weak_1_and_both_pass_devices_give_it_full_strength():
+    strong = {}
+    values = evaluate(latch(), {**SUPPLIES, "A": 0, "EN": 1, "ENB": 1}, strong)
+    assert values["Z"] == 1 and strong["Z"] is False
+    channel, diffusion, floating = figure(latch(), values, sweep(), "tt", strong)
+    assert channel == pytest.approx(1e-12, rel=1e-9, abs=0)
+    strong = {}
+    values = evaluate(latch(), {**SUPPLIES, "A": 0, "EN": 1, "ENB": 0}, strong)
+    assert values["Z"] == 1 and strong["Z"] is True

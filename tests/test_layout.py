@@ -127,9 +127,22 @@ def test_end_shifts_at_the_cell_edges_at_breaks_and_where_the_stick_keeps_the_jo
     assert layout._end_shifts(sticks.TG_RESET, 3) == (0, layout.EDGE_SHIFT)
     # two shifted joins across a break keep li.3 between them
     assert layout.BREAK - 2 * layout.BREAK_SHIFT - 170 >= layout.rule("li.3")
-    # a shifted join at the cell edge keeps its wide met1 via half of m1.2 inside the cell
+    # a shifted join at the cell edge keeps its narrow met1 via half of m1.2 inside the cell
     margin = layout.rule("difftap.3") // 2 + layout.rule("licon.5c") + 85
-    assert margin - layout.EDGE_SHIFT - 145 >= layout.rule("m1.2") // 2
+    assert margin - layout.EDGE_SHIFT - 115 >= layout.rule("m1.2") // 2
+
+
+def test_via_onto_a_trunk_is_narrow_only_near_a_cell_edge():
+    channel = layout.Channel(layout.Board(), 4600)
+    half = layout.rule("m1.2") // 2
+
+    def width(x):
+        met1 = [rect for layer, rect in channel._via(x, layout.MID) if layer == "met1"][0]
+        return met1[2] - met1[0]
+    assert width(2300) == 290
+    # just inside and just past the point where the wide via keeps half of m1.2 at either edge
+    assert width(half + 145) == 290 and width(half + 144) == 230
+    assert width(4600 - half - 145) == 290 and width(4600 - half - 144) == 230
 
 
 def test_metal_keeps_half_its_spacing_inside_the_cell_edges(tg):
@@ -290,3 +303,35 @@ def test_channel_with_more_crossing_nets_than_rows_fails_at_once(monkeypatch):
     with pytest.raises(layout.LayoutError, match="3 nets must cross"):
         router.route(terminals, set())
     assert router.tried == 0
+
+
+def _patched(monkeypatch, family, entries):
+    widths = {f: {d: dict(t) for d, t in drives.items()} for f, drives in circuits.WIDTHS.items()}
+    widths[family][1].update(entries)
+    monkeypatch.setattr(circuits, "WIDTHS", widths)
+
+
+def test_series_devices_of_unequal_width_stop_the_build(monkeypatch):
+    # a stack node has no contact at which the diffusion could step
+    _patched(monkeypatch, "c2mos", {"master_pass_in": ((0.64, 0.15), 0.42), "master_pass_clk": (0.42, 0.42)})
+    with pytest.raises(layout.LayoutError, match="stack node"):
+        layout.build("kh_lp__dfxtp_c2mos_1")
+
+
+def test_a_wide_neighbour_across_a_supply_contact_narrows_the_contact_rows(monkeypatch):
+    # the clkp PMOS shares a supply contact with the output inverter, so its diffusion comes within
+    # reach of the output inverter's poly contact: 1.0 um over a 0.65 um NMOS leaves no row, 0.84 um
+    # leaves the middle one
+    _patched(monkeypatch, "tg", {"clkp": ((1.0, 0.18), 0.42), "q": ((0.84, 0.18), 0.65)})
+    with pytest.raises(layout.LayoutError, match="no contact row"):
+        layout.build("kh_lp__dfxtp_tg_1")
+    _patched(monkeypatch, "tg", {"clkp": ((0.84, 0.18), 0.42), "q": ((0.84, 0.18), 0.65)})
+    assert layout.build("kh_lp__dfxtp_tg_1").devices == 24
+
+
+def test_a_wide_neighbour_across_a_signal_contact_stays_out_of_reach():
+    # the data and master_b inverters are 1.0 um PMOS beside the split clock gates, whose PMOS poly
+    # contacts sit in the high row, 0.34 um away across the shared contact
+    devices = {d.name: d for d in netlist.devices(circuits.module("kh_lp__dfxtp_tg_1"))}
+    assert devices["data_b_p"].w == 1.0 and devices["master_pass_p"].w == 0.42
+    assert layout.build("kh_lp__dfxtp_tg_1").devices == 24

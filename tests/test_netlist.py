@@ -17,6 +17,10 @@ def device_lines(lines):
     return [line for line in lines if line.startswith("X")]
 
 
+def device_table(name):
+    return {d.name: d for d in netlist.devices(circuits.module(name))}
+
+
 def test_device_count(lines):
     assert len(device_lines(lines)) == 24
 
@@ -63,17 +67,38 @@ def test_unknown_cell():
         netlist.spice("kh_lp__dfxtp_tg_3")
 
 
-def test_size_off_table(monkeypatch):
+@pytest.mark.parametrize("entry", [(0.41, 0.42), ((0.42, 0.2), 0.42), ((1.0, 0.18), (0.42, 0.5))])
+def test_size_off_table(monkeypatch, entry):
+    # a width, a length and an NMOS length that the size table does not hold
     widths = {family: {drive: dict(table) for drive, table in drives.items()}
               for family, drives in circuits.WIDTHS.items()}
-    widths["tg"][1]["slave_fb"] = (0.41, 0.42)
+    widths["tg"][1]["slave_b"] = entry
     monkeypatch.setattr(circuits, "WIDTHS", widths)
     with pytest.raises(sizes.SizeError):
         netlist.spice(CELL)
 
 
-def device_table(name):
-    return {d.name: d for d in netlist.devices(circuits.module(name))}
+def test_sizes_by_width_or_by_width_and_length():
+    devices = device_table(CELL)
+    assert (devices["q_p"].w, devices["q_p"].l) == (1.0, 0.18)
+    assert (devices["q_n"].w, devices["q_n"].l) == (0.42, 0.15)
+
+
+def test_tg_feedback_is_a_clocked_inverter_in_each_latch():
+    devices = device_table(CELL)
+    assert len(devices) == 24
+    # the master holds while CLK is high (NMOS clock on clkp), the slave while CLK is low
+    for latch, n_clock, p_clock in (("master", "clkp", "clkb"), ("slave", "clkb", "clkp")):
+        name = f"{latch}_fb"
+        assert devices[f"{name}_clk_n"].g == n_clock and devices[f"{name}_clk_p"].g == p_clock
+        assert latch in (devices[f"{name}_clk_n"].d, devices[f"{name}_clk_n"].s)
+        assert latch in (devices[f"{name}_clk_p"].d, devices[f"{name}_clk_p"].s)
+        assert devices[f"{name}_in_n"].g == devices[f"{name}_in_p"].g == f"{latch}_b"
+        assert "VPWR" in (devices[f"{name}_in_p"].d, devices[f"{name}_in_p"].s)
+        assert "VGND" in (devices[f"{name}_in_n"].d, devices[f"{name}_in_n"].s)
+    # the pass gates open in the other phase
+    assert devices["master_pass_n"].g == "clkb" and devices["master_pass_p"].g == "clkp"
+    assert devices["slave_pass_n"].g == "clkp" and devices["slave_pass_p"].g == "clkb"
 
 
 def test_c2mos_clocked_inverters():
