@@ -8,40 +8,40 @@ CI time
    :widths: 34 22 22 22
 
    * - Stage
-     - eight cores, commit 78f35c4 (wall / CPU, s)
+     - eight cores, commit bd14eff (wall / CPU, s)
      - two cores, commit f5b7f86 (wall / CPU, s)
      - architecture's budget (CPU-minutes, nine cells)
    * - unit tests
-     - 42 / 64
+     - 47 / 78
      - 58 / 74
      -
    * - cells and views
-     - 8 / 9
+     - 11 / 11
      - 11 / 10
      - 2
    * - extraction of the cells and the counterparts
-     - 2 / 6
+     - 3 / 6
      - 4 / 5
      - 2
    * - characterisation
-     - 278 / 1916
+     - 227 / 1545
      - 852 / 1632
      - 40
    * - block
-     - 75 / 88
+     - 72 / 113
      - 87 / 91
      - 6
    * - signoff run, with the studies
-     - 162 / 820
+     - 124 / 697
      - 405 / 778
      - 50
    * - tests marked built
-     - 111 / 107
+     - 150 / 146
      - 138 / 132
      -
    * - whole run
-     - 753 / 3080
+     - 720 / 2596
      - 1647 / 2804
      - about 100
 
-Both runs ended with SIGNOFF OPEN and exit status 0. On two cores the whole run took 27 min 27 s. With three cells, characterisation already takes 27 to 32 CPU-minutes of the 40 that the budget gives nine cells, which stands in signoff/pending as ``budget:characterisation_cpu``.
+Both runs ended with SIGNOFF OPEN and exit status 0. On two cores the whole run took 27 min 27 s; that run is older than the 48-stage block, the resized kh_lp__dfxtp_tg_1 and the 400 us leakage hold of the built tests, and was not repeated. With three cells, characterisation already takes 26 to 38 CPU-minutes of the 40 that the budget gives nine cells, which stands in signoff/pending as ``budget:characterisation_cpu``.
