@@ -231,7 +231,7 @@ Figures that signoff checks
 
 signoff's logic, liberty and arcs checks passed on these files in ``signoff run signoff/kh_lp.toml --only logic,liberty,arcs`` in the same working tree (41, 13 and 127 items). A first run had failed one arc: the low CLK pulse of kh_lp__dfxtp_c2mos_1 at tt, searched then with D rising only, was 270.8 ps, and signoff found the cell still failing at 284.4 ps when D falls. The pulse searches now take the worse of D rising and falling.
 
-The transient hold that stands beside the leakage operating point ran first for 40 us, as the architecture names: the state ``!CLK&D&!Q`` of kh_lp__dfxtp_tg_1 at tt still drew 19.7 pA there against 17.4 pA at the operating point, and 18.8, 18.2, 17.9 and 17.7 pA after 80, 120, 160 and 199 us. The test held for 120 us until kh_lp__dfxtp_tg_1 was resized for leakage (doc/sizing.rst). The resized cell's state drew 10.3, 5.83, 5.03, 4.85 and 4.81 pA after 40, 120, 200, 300 and 400 us against 4.79 pA at the operating point (a run of the test's deck on 2026-12-20 in the working tree), because its clocked-inverter stack nodes settle through off currents of a few pA, so the test holds for 400 us.
+The transient hold that stands beside the leakage operating point ran first for 40 us, as the architecture names: the state ``!CLK&D&!Q`` of kh_lp__dfxtp_tg_1 at tt still drew 19.7 pA there against 17.4 pA at the operating point, and 18.8, 18.2, 17.9 and 17.7 pA after 80, 120, 160 and 199 us. The test held for 120 us until kh_lp__dfxtp_tg_1 was resized for leakage (doc/sizing.rst). The resized cell's state drew 10.3, 5.83, 5.03, 4.85 and 4.81 pA after 40, 120, 200, 300 and 400 us against 4.79 pA at the operating point (a run of the test's deck on 2026-12-20 in the working tree), because its clocked-inverter stack nodes settle through off currents of a few pA, so the test holds for 400 us. The 120 us case stays in tests/test_characterise_runs.py as a listed miss, marked to fail, so that a pass would stop the run.
 
 The internal power of D with CLK high was first read 0.3 ns after a CLK edge, whose own current then fell in the window: the rising edge came to 1.04 fJ at tt against 0.27 fJ in a plain transient. Each input edge now comes 1 ns after the cell's last clock edge, and the test marked built holds both D groups to a plain transient.
 

@@ -50,12 +50,9 @@ def test_leakage_moves_less_than_2_percent_from_gmin_1e_15_to_1e_16(tmp_path):
         assert abs(a["current"] - b["current"]) < 0.02 * a["current"], (a, b)
 
 
-def test_leakage_operating_point_agrees_with_a_400_us_hold(tmp_path):
-    """One state, CLK low with D high and Q low, held for 400 us at a 1 ns maximum step; the
-    current over its last microsecond against the operating point's, within 10%. In the cell as
-    sized for leakage the current of this state was still 21.8% above the operating point's at
-    120 us, 5.0% at 200 us and 1.2% at 300 us (run of 2026-12-20 in doc/characterisation.rst),
-    because its stack nodes settle through off currents of a few pA."""
+def _held_and_operating_point(tmp_path, stop_us):
+    """The VPWR current over the last microsecond of a hold of the state CLK low, D high, Q low
+    for stop_us at a 1 ns maximum step, and the operating point's current of that state."""
     options, init, _ = settings()
     corner = typical()
     state = {"CLK": 0.0, "D": 1.0, "Q": 0.0}
@@ -67,13 +64,30 @@ def test_leakage_operating_point_agrees_with_a_400_us_hold(tmp_path):
     deck = tmp_path / "hold" / "deck.sp"
     deck.write_text(text)
     with Ngspice(deck, tmp_path / "hold", init) as sim:
-        sim.checked("tran 1n 400u 0 1n")
-        output = sim.checked("meas tran held avg i(vvpwr0) from=399u to=400u")
+        sim.checked(f"tran 1n {stop_us}u 0 1n")
+        output = sim.checked(f"meas tran held avg i(vvpwr0) from={stop_us - 1}u to={stop_us}u")
         found = re.search(r"held\s*=\s*(\S+)", output)
         assert found, output
         held = -float(found.group(1))
-        q = sim.checked("meas tran q find v(q0) at=400u")
+        q = sim.checked(f"meas tran q find v(q0) at={stop_us}u")
         assert float(re.search(r"q\s*=\s*(\S+)", q).group(1)) < 0.18
+    return held, expected
+
+
+def test_leakage_operating_point_agrees_with_a_400_us_hold(tmp_path):
+    """The hold's current within 10% of the operating point's. In the cell as sized for leakage
+    the current of this state was still 21.8% above the operating point's at 120 us, 5.0% at
+    200 us and 1.2% at 300 us (run of 2026-12-20 in doc/characterisation.rst), because its stack
+    nodes settle through off currents of a few pA."""
+    held, expected = _held_and_operating_point(tmp_path, 400)
+    assert abs(held - expected) < 0.10 * expected, (held, expected)
+
+
+# A listed miss: the case that this test ran before the resizing, which the resized cell fails
+# (5.83 pA held against 4.79 pA). It stays in, and an unexpected pass fails the run.
+@pytest.mark.xfail(strict=True, reason="listed miss: at 120 us the resized cell's stack nodes have not settled")
+def test_leakage_operating_point_agrees_with_a_120_us_hold(tmp_path):
+    held, expected = _held_and_operating_point(tmp_path, 120)
     assert abs(held - expected) < 0.10 * expected, (held, expected)
 
 
