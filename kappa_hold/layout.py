@@ -208,6 +208,14 @@ def _grow(devices, gate):
     return max(_half_length(devices[gate.p]), _half_length(devices[gate.n])) - 75
 
 
+def _spans(strip, i, left, right, shifts, devices, gate):
+    """Distance from gate i to the contacts on its left and right (_halves), with the extra length
+    of its gate."""
+    half_left, half_right = _halves(strip, i, left, right, shifts)
+    grow = _grow(devices, gate)
+    return half_left + grow, half_right + grow
+
+
 def place(cell, stick, devices):
     columns = []
     gates = []
@@ -227,9 +235,8 @@ def place(cell, stick, devices):
         p_nets, n_nets = _orient(devices, strip, stacks)
         columns.append(Column(x, "contact", s, 0))
         for i, g in enumerate(strip.gates):
-            left, right = _halves(strip, i, (p_nets[i], n_nets[i]), (p_nets[i + 1], n_nets[i + 1]),
-                                  _end_shifts(stick, s))
-            left, right = left + _grow(devices, g), right + _grow(devices, g)
+            left, right = _spans(strip, i, (p_nets[i], n_nets[i]), (p_nets[i + 1], n_nets[i + 1]),
+                                 _end_shifts(stick, s), devices, g)
             x += left
             columns.append(Column(x, "gate", s, i))
             gates.append((s, i, g, x, p_nets[i], p_nets[i + 1], n_nets[i], n_nets[i + 1]))
@@ -672,9 +679,7 @@ def build(name):
             for i, g, x, pl, pr, nl, nr in items:
                 dev = devices[g.p if top else g.n]
                 w = round(dev.w * 1000)
-                half_left, half_right = _halves(strip, i, (pl, nl), (pr, nr), shifts)
-                half_left += _grow(devices, g)
-                half_right += _grow(devices, g)
+                half_left, half_right = _spans(strip, i, (pl, nl), (pr, nr), shifts, devices, g)
                 gate_half = _half_length(dev)
                 left = x - half_left
                 right = x + half_right
@@ -718,20 +723,20 @@ def build(name):
             # neighbour's where that diffusion, which runs to the shared contact or past its gate by
             # poly.7, comes closer to the poly licon than licon.9 with psdm.5a (PMOS) or licon.14 (NMOS)
             wp, wn = round(p_dev.w * 1000), round(n_dev.w * 1000)
-            half_left, half_right = _halves(strip, i, (pl, nl), (pr, nr), shifts)
-            for k, contact in ((i - 1, x - half_left - _grow(devices, g)), (i + 1, x + half_right + _grow(devices, g))):
+            half_left, half_right = _spans(strip, i, (pl, nl), (pr, nr), shifts, devices, g)
+            for k, contact in ((i - 1, x - half_left), (i + 1, x + half_right)):
                 if not 0 <= k < len(items):
                     continue
                 other, other_x = items[k][1], items[k][2]
                 for name, reach in ((other.p, rule("licon.9+psdm.5a")), (other.n, rule("licon.14"))):
-                    dev = devices[name]
-                    edge = other_x + (1 if k < i else -1) * (_half_length(dev) + rule("poly.7"))
+                    neighbour = devices[name]
+                    edge = other_x + (1 if k < i else -1) * (_half_length(neighbour) + rule("poly.7"))
                     edge = max(edge, contact) if k < i else min(edge, contact)
                     if abs(x - edge) - 85 < reach:
                         if name == other.p:
-                            wp = max(wp, round(dev.w * 1000))
+                            wp = max(wp, round(neighbour.w * 1000))
                         else:
-                            wn = max(wn, round(dev.w * 1000))
+                            wn = max(wn, round(neighbour.w * 1000))
             jog_left = i in strip.jogs
             jog_right = i - 1 in strip.jogs
             hp, hn = _half_length(p_dev), _half_length(n_dev)
