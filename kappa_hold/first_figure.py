@@ -89,13 +89,17 @@ def evaluate(devices, fixed, strength=None):
                 level = values[near]
                 full = strong[near] and level == (0 if device.kind == "nfet" else 1)
                 if far in values:
-                    if values[far] != level and full and strong[far]:
-                        raise FigureError(f"{device.name} joins {device.drain} at {values[device.drain]}"
-                                          f" and {device.source} at {values[device.source]}")
-                    if values[far] != level and not (full and not strong[far]):
-                        continue
-                    if values[far] == level and (strong[far] or not full):
-                        continue
+                    if values[far] == level:
+                        # nothing new unless a weak level gains full strength
+                        if strong[far] or not full:
+                            continue
+                    else:
+                        if full and strong[far]:
+                            raise FigureError(f"{device.name} joins {device.drain} at {values[device.drain]}"
+                                              f" and {device.source} at {values[device.source]}")
+                        # only a level of full strength displaces a weak one
+                        if strong[far] or not full:
+                            continue
                 values[far] = level
                 strong[far] = full
                 changed = True
