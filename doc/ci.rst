@@ -9,15 +9,15 @@ CI time
 
    * - Stage
      - eight cores, commit bd14eff (wall / CPU, s)
-     - two cores, commit f5b7f86 (wall / CPU, s)
+     - two cores, commit a040290 (wall / CPU, s)
      - architecture's budget (CPU-minutes, nine cells)
    * - unit tests
      - 47 / 78
-     - 58 / 74
+     - 59 / 79
      -
    * - cells and views
      - 11 / 11
-     - 11 / 10
+     - 14 / 14
      - 2
    * - extraction of the cells and the counterparts
      - 3 / 6
@@ -25,23 +25,23 @@ CI time
      - 2
    * - characterisation
      - 227 / 1545
-     - 852 / 1632
+     - 1097 / 2089
      - 40
    * - block
      - 72 / 113
-     - 87 / 91
+     - 117 / 135
      - 6
    * - signoff run, with the studies
      - 124 / 697
-     - 405 / 778
+     - 371 / 712
      - 50
    * - tests marked built
      - 150 / 146
-     - 138 / 132
+     - 192 / 186
      -
    * - whole run
      - 720 / 2596
-     - 1647 / 2804
+     - 1932 / 3220
      - about 100
 
-Both runs ended with SIGNOFF OPEN and exit status 0. On two cores the whole run took 27 min 27 s; that run is older than the 48-stage block, the resized kh_lp__dfxtp_tg_1 and the 400 us leakage hold of the built tests, and was not repeated. With three cells, characterisation already takes 26 to 38 CPU-minutes of the 40 that the budget gives nine cells, which stands in signoff/pending as ``budget:characterisation_cpu``.
+Both runs ended with SIGNOFF OPEN and exit status 0. On two cores the whole run took 32 min 12 s. The eight-core run is of bd14eff, before the 120 us leakage hold joined the built tests as a listed miss. With three cells, characterisation already takes 26 to 38 CPU-minutes of the 40 that the budget gives nine cells, which stands in signoff/pending as ``budget:characterisation_cpu``.
