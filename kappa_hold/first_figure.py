@@ -159,8 +159,9 @@ def figure(devices, values, sweep, corner, strong=None):
         against = 1 if device.kind == "nfet" else 0
         if not conducts(device, gate):
             # the bare off current of pfet_01v8_hvt flows from the n-well into the low drain
-            # beside the high gate, not from the source, so an off device adds it for each
-            # terminal held opposite to its body, whatever its other terminal holds
+            # beside the high gate, not from the source (tests/cases/probe/pfet_off_terminals_tt.sp),
+            # so an off PMOS adds it for each terminal held opposite to its body, whatever its other
+            # terminal holds; nfet_01v8 is counted the same way, which that probe does not cover
             if a is None or b is None:
                 floating += 1
             for level in (a, b):
