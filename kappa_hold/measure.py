@@ -185,3 +185,72 @@ class Search:
 
     def resolution(self):
         return self.work - self.fail
+
+
+class Bisection:
+    """A search of a fixed number of passes for the boundary between the working and the
+    failing side of one value: a first pass over a fixed list, then one midpoint a pass.
+
+    works_above: the side on which the value works (True for setup and hold, whose data may
+    move earlier or later; False for an added clock lag). Where the first list does not hold
+    both sides, each later pass steps one span of the list beyond the end that it missed, so
+    the boundary is still found within the passes. The result is the last candidate found to
+    work, on the working side of every failing one.
+    """
+
+    def __init__(self, candidates, passes, works_above=True, name="search"):
+        candidates = list(candidates)
+        if len(candidates) < 2 or any(b <= a for a, b in zip(candidates, candidates[1:])):
+            raise MeasureError(f"{name}: the first list must hold two candidates or more in ascending order")
+        if passes < 1:
+            raise MeasureError(f"{name}: {passes} passes")
+        self.first = candidates
+        self.span = candidates[-1] - candidates[0]
+        self.passes = passes
+        self.works_above = works_above
+        self.name = name
+        self.done = 0
+        self.work = None
+        self.fail = None
+        self.tried = {}
+
+    def candidates(self):
+        if self.done == 0:
+            return list(self.first)
+        if self.work is not None and self.fail is not None:
+            return [0.5 * (self.work + self.fail)]
+        toward_work = self.fail is not None
+        end = self.fail if toward_work else self.work
+        step = self.span if self.works_above == toward_work else -self.span
+        return [end + step]
+
+    def record(self, candidates, verdicts):
+        """Takes the verdicts of one pass; returns whether another pass is due."""
+        if len(candidates) != len(verdicts) or not candidates:
+            raise MeasureError(f"{self.name}: {len(candidates)} candidates against {len(verdicts)} verdicts")
+        if self.done >= self.passes:
+            raise MeasureError(f"{self.name}: a pass beyond the {self.passes} planned")
+        for value, works in zip(candidates, verdicts):
+            self.tried[value] = bool(works)
+        ordered = sorted(self.tried, reverse=self.works_above)
+        # walk from the working extreme: the boundary lies at the first failure
+        work = fail = None
+        for value in ordered:
+            if self.tried[value]:
+                work = value
+            else:
+                fail = value
+                break
+        self.work, self.fail = work, fail
+        self.done += 1
+        return self.done < self.passes
+
+    def result(self):
+        if self.work is None or self.fail is None:
+            side = "works" if self.fail is None else "fails"
+            raise MeasureError(f"{self.name}: every candidate {side} after {self.done} passes, so no boundary")
+        return self.work
+
+    def resolution(self):
+        self.result()
+        return abs(self.work - self.fail)

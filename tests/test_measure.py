@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from kappa_hold.measure import MeasureError, Search, boundary, charge, crossing, crosses, delay, slew
+from kappa_hold.measure import Bisection, MeasureError, Search, boundary, charge, crossing, crosses, delay, slew
 
 VDD = 1.8
 
@@ -129,3 +129,74 @@ def test_search_of_bad_arguments_fails():
         Search(1.0, 1.0, 6, 3)
     with pytest.raises(MeasureError):
         Search(0.0, 1.0, 2, 3)
+
+
+def bisect(search, works):
+    while True:
+        candidates = search.candidates()
+        if not search.record(candidates, [works(c) for c in candidates]):
+            break
+    return search.result()
+
+
+LIST = [k * 50e-12 for k in range(-3, 2)]
+
+
+@pytest.mark.parametrize("true", [-123.4e-12, -21.9e-12, 0.0, 37.3e-12])
+def test_bisection_lands_just_on_the_working_side_above(true):
+    search = Bisection(LIST, 7, works_above=True)
+    found = bisect(search, lambda c: c >= true)
+    assert true <= found <= true + search.resolution()
+    assert search.resolution() <= 1.001 * 50e-12 / 64
+
+
+@pytest.mark.parametrize("true", [3.1e-15, 17.9e-15, 40.0e-15])
+def test_bisection_lands_just_on_the_working_side_below(true):
+    search = Bisection([0.0, 6e-15, 18e-15, 54e-15], 7, works_above=False)
+    found = bisect(search, lambda c: c <= true)
+    assert true - search.resolution() <= found <= true
+
+
+def test_bisection_steps_a_span_beyond_the_end_that_the_list_missed():
+    # works above: every candidate works, so the search goes down; every one fails, so up
+    for true in (-330e-12, 260e-12):
+        search = Bisection(LIST, 7, works_above=True)
+        found = bisect(search, lambda c: c >= true)
+        assert true <= found <= true + search.resolution()
+    search = Bisection([0.0, 6e-15, 18e-15, 54e-15], 7, works_above=False)
+    found = bisect(search, lambda c: c <= 100e-15)
+    assert 100e-15 - search.resolution() <= found <= 100e-15
+
+
+def test_bisection_keeps_to_the_working_side_of_every_failure():
+    # a working island beyond a failure does not count, in either sense
+    search = Bisection([1.0, 2.0, 3.0, 4.0], 1, works_above=True)
+    search.record([1.0, 2.0, 3.0, 4.0], [True, False, True, True])
+    assert (search.fail, search.result()) == (2.0, 3.0)
+    search = Bisection([1.0, 2.0, 3.0, 4.0], 1, works_above=False)
+    search.record([1.0, 2.0, 3.0, 4.0], [True, True, False, True])
+    assert (search.fail, search.result()) == (3.0, 2.0)
+
+
+def test_bisection_with_no_boundary_fails():
+    search = Bisection(LIST, 2, works_above=True)
+    with pytest.raises(MeasureError, match="every candidate works"):
+        bisect(search, lambda c: True)
+    search = Bisection(LIST, 2, works_above=False)
+    with pytest.raises(MeasureError, match="every candidate fails"):
+        bisect(search, lambda c: False)
+
+
+def test_bisection_of_garbled_input_fails():
+    with pytest.raises(MeasureError):
+        Bisection([2.0, 1.0], 3)
+    with pytest.raises(MeasureError):
+        Bisection([1.0], 3)
+    with pytest.raises(MeasureError):
+        Bisection([1.0, 2.0], 0)
+    search = Bisection([1.0, 2.0], 1)
+    with pytest.raises(MeasureError):
+        search.record([1.0, 2.0], [True])
+    search.record([1.0, 2.0], [False, True])
+    with pytest.raises(MeasureError, match="beyond"):
+        search.record([1.5], [True])
