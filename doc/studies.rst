@@ -14,14 +14,28 @@ Studies
      - Method
      - Figures
    * - setup
-     - CLK slew 0.15 ns, D slew 0.05 ns, 5 fF on Q. D rises, and in another copy falls, ts before the CLK edge (50% to 50%), over the fixed list 1000 ps, then 600 ps down to -100 ps in steps of 10 ps, twelve times at a time in one transient. Setup is read where CLK to Q has grown by 10% over its value at 1000 ps, on the line between the two points around it. Where the point past 10% did not capture, the last point within it is taken and the run prints a note. The sweep is written to sweep.csv in the run folder, and ``make plots`` draws the tt sweeps into build/doc.
+     - CLK slew 0.15 ns, D slew 0.05 ns, 5 fF on Q. D rises, and in another copy falls, ts before the CLK edge (50% to 50%). A trial works when Q crosses half the supply, does not cross back and ends within 10% of the rail, with CLK to Q at most 10% over its value with D 1000 ps early. Each part and sense has a bisection (``kappa_hold.measure.Bisection``) whose first pass tries -64, 192 and 448 ps and the 1000 ps reference, and whose seven further passes each try the midpoint of the bracket, which closes it to 2 ps. Setup is the working end of the bracket. The run fails when the bracket is wider than 2 ps, as it is when setup lies outside the first list. The deck holds one copy of each part for each sense, so the first pass takes four transients and each later pass one, eleven in all at a 20 ps maximum step, and the run prints the count in a note. Every transient places the CLK edge 1.47 ns after the clock-in pulse falls, whatever its trials. At ss, clkb of kh_lp__dfxtp_c2mos_1 is still rising 0.6 ns after that edge, and when each transient set its CLK edge by its earliest D, the setup of the cell came out 6 ps off in each sense (126 ps and 330 ps against 120 ps and 336 ps). Every trial is written to sweep.csv in the run folder, blank where a search did not try that ts or Q was not captured, and ``make plots`` draws the tt sweeps into build/doc.
      - clk_to_q_rise_ps, clk_to_q_fall_ps, setup_rise_ps, setup_fall_ps, and the ratios of CLK to Q and of setup plus CLK to Q for each edge
    * - energy
      - The clock runs at 250 MHz with a 0.15 ns slew and 5 fF on Q, with D held low in one copy and high in another. After two cycles, the VPWR charge of four cycles plus the charge that the CLK source gives on its rising edges, times the supply, over four; the figure is the mean of the two data levels.
      - clock_energy_fj (with the CLK pin's charge), clock_energy_vpwr_fj, ratio_clock_energy
+   * - hold_race
+     - The hold search and the race test of the section Hold and race, in one run of both cells.
+     - hold_rise_ps, hold_fall_ps, race_margin_CASE_ps for the four cases, race_kept, race_lag_margin_ps, clk_to_clkb_ps, and for each hold and the margin the kh_lp figure less the kit's
    * - leakage
      - The characteriser's leakage code (``kappa_hold.characterise.leakage``) on both cells: each state clocked in by a short transient, then a DC operating point with ``.nodeset`` on the storage nodes, failing unless every node of each opaque latch lands within 10% of a rail. Eight states of CLK, D and Q, and four more with RESET_B low for the reset cells.
      - the VPWR power of each state, the worst and the mean, and their ratios
+
+Hold and race
+-------------
+
+``python -m kappa_hold.study hold_race CELL`` runs the hold search and the race test of the cell and its counterpart in one ngspice process (``kappa_hold.race``). Every copy sees the same clock, at a 0.15 ns slew with a half period of 1.5 ns: a rising edge R0 clocks the first value in, the falling edge F0 and the rising edge R1 are the edges under test, and the run stops half a period after R1. D moves at a 0.05 ns slew and Q carries 5 fF.
+
+The hold search clocks the late value in at R0, moves D to the other value in the middle of the low phase, and moves it back th after R1 (50% to 50%). The copy works when Q crosses to the value clocked in, does not cross back, and ends within 10% of its rail, as in the characteriser's hold table. D rising after the edge gives hold_rise_ps and D falling hold_fall_ps. The first pass tries th from -150 ps to +50 ps in steps of 50 ps, and six more passes each try the midpoint of the bracket, so the hold is the earliest working th within 0.8 ps. A bracket that the list misses moves 200 ps a pass toward it.
+
+The race test has four cases. At the rising edge D holds the value clocked in at R0 and moves to the other value 20 ps after R1, and a capacitor on ``clkb`` delays that phase. At the falling edge D moves to the other value in the middle of the high phase, so it is settled opposite to Q when CLK falls at F0, and a capacitor on ``clkp`` delays that phase. Each case is run with D rising and with D falling. Q keeps its value when it stays within 10% of the rail of the value clocked in from the start of the edge under test to the start of the next edge, so a glitch counts as a race. The capacitor is searched like the hold: 0, 6, 18 and 54 fF, then six midpoints. The lag of a trial is the time by which the loaded phase crosses 50% later than in the same case with no capacitor, and the margin of a case is the lag of the largest capacitor at which Q kept its value. A trial whose loaded phase has not settled within 10% of its rail by the edge under test, because the capacitor is too large for the half period, measures no lag and counts with the races, so the margin of such a case is a lower bound and the run prints a note. race_kept is 1 when Q kept its value in all four cases with no capacitor, race_lag_margin_ps is the least margin of the four, and clk_to_clkb_ps is the delay from CLK to ``clkb`` at R1 with no capacitor. The kh_lp figure less the counterpart's is printed for each hold and for the margin, and the hold differences are listed in the bench's ``as_printed``, because an earlier hold than the kit's gives a negative figure under a row of at most 20 ps.
+
+Each part has six copies in the deck, one for each hold sense and each race case, which run the later passes in one transient. The first pass runs in five rounds of the same deck. A run writes trials.csv into its folder with every trial, its verdict and its lag.
 
 Counterpart nets
 ----------------
@@ -68,7 +82,7 @@ Second figures
 
 These were worked once from the outputs of the run that doc/comparison.rst names.
 
-Setup. For kh_lp__dfxtp_tg_1 at tt, D rising, CLK to Q was 405.251 ps at 1000 ps, so the limit is 445.776 ps. The sweep gives 442.832 ps at ts = 70 ps and 456.654 ps at 60 ps. On the line between them the limit falls at 70 - 10 x (445.776 - 442.832) / (456.654 - 442.832) = 67.870 ps, the printed setup_rise_ps of 67.8702.
+Setup. For kh_lp__dfxtp_c2mos_1 at ss (``signoff sim signoff/kh_lp.toml setup_dfxtp_c2mos_1 --corner ss``), D rising, CLK to Q was 688.945 ps with D 1000 ps early, so a trial works up to 757.840 ps. The first pass found 192 ps working (700.939 ps) and -64 ps failing. The midpoints 64, 128, 96, 112, 120, 116 and 118 ps followed, and the last two gave 764.971 ps and 759.023 ps, both failing, against 756.848 ps at 120 ps. The bracket is 118 ps to 120 ps, and setup_rise_ps is 120. A plain ``ngspice -b`` sweep of D arrival in 5 ps steps at a 5 ps maximum step (tests/test_characterise_runs.py) has 115 ps failing and 120 ps working for D rising, and 335 ps failing and 340 ps working for D falling, where the study gives 336 ps.
 
 Clock energy. For kh_lp__dfxtp_tg_1 at tt, the extracted netlist has 6.02 fF of wiring on CLK, ``clkb`` and ``clkp`` together, and twelve gates of 0.42 um by 0.15 um on them. The Liberty's CLK capacitance (1.642 fF) less the 0.48 fF of wiring on CLK leaves 0.58 fF for each of the two gates that CLK drives, so the twelve gates hold about 7.0 fF. The 13.0 fF, switched once per cycle, take C V squared = 13.0 fF x 1.8 V x 1.8 V = 42.1 fJ, 9% under the study's 46.1 fJ. The rest was not estimated, and includes the drain junctions of the two clock inverters and their crossing current. Without the CLK source the study gives 40.81 fJ, so the pin's share is 5.33 fJ per cycle, against 1.642 fF x 1.8 V x 1.8 V = 5.32 fJ for the Liberty's pin capacitance.
 

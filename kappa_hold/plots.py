@@ -18,7 +18,7 @@ class PlotError(RuntimeError):
 
 def read_sweep(path):
     """The setup sweep that the study wrote: ts in ps, and CLK to Q in ps of each column, None
-    where Q did not change."""
+    where that search did not try the ts or Q was not captured."""
     path = Path(path)
     if not path.is_file():
         raise PlotError(f"no setup sweep {path}; signoff run writes it")

@@ -1,15 +1,16 @@
-"""Command line, as a signoff bench command: python -m kappa_hold.study setup|energy|leakage CELL"""
+"""Command line, as a signoff bench command: python -m kappa_hold.study setup|energy|leakage|hold_race CELL"""
 
 import os
 import re
+import resource
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from . import catalogue
+from . import catalogue, race
 from .characterise import NS, ROLES, CharacteriseError, Copy, Corner, Part, Run, Wave, held_waves, leakage, ramp
-from .measure import MeasureError, charge, crossing, crosses, level_at
+from .measure import Bisection, MeasureError, charge, crossing, level_at
 from .ngspice import NgspiceError, settings
 
 BUILD = Path("build")
@@ -38,15 +39,19 @@ DRIVERS = {
     "slave_b": ("slave",),
 }
 
-# setup sweep: D moves ts before the CLK edge, over a fixed list, the first being the reference
+# setup search: D moves ts before the CLK edge. Each sense of each part is a bisection whose
+# verdicts compare CLK to Q with the reference, D 1 ns early, run in the first pass
 SETUP_CLK_SLEW = 0.15
 SETUP_D_SLEW = 0.05
 LOAD_PF = 0.005
 REFERENCE_TS = 1.0 * NS
-SWEEP = tuple(round((0.6 - 0.01 * k) * NS, 15) for k in range(71))
-BATCH = 12
 GROWTH = 0.10
 SETUP_STEP = 20e-12
+SETUP_SENSES = {"rise": 1.0, "fall": 0.0}
+# 256 ps between the first candidates, which seven midpoints halve to 2 ps
+SETUP_LIST = (-64e-12, 192e-12, 448e-12)
+SETUP_PASSES = 8
+SETUP_RESOLUTION = 2e-12
 
 # clock energy: 250 MHz, two cycles to settle, then four measured
 PERIOD = 4.0 * NS
@@ -113,83 +118,117 @@ def counterpart_part(cell):
     return load_part(name, BUILD / "extracted" / f"{name}.spice", ROLE_MAPS[name])
 
 
-# setup sweep
+# setup search
 
-def read_setup(ts, delays, growth=GROWTH):
-    """Setup from a sweep: ts in descending order, the first the reference, and CLK to Q at
-    each (None where Q did not change). Setup is where CLK to Q has grown by the given share
-    over the reference, by interpolation between the points around it. Where the point past
-    the growth did not capture, the last point within it is taken, and the second value says
-    so."""
-    if len(ts) != len(delays) or len(ts) < 3:
-        raise StudyError(f"a setup sweep of {len(ts)} times and {len(delays)} delays")
-    if any(b >= a for a, b in zip(ts, ts[1:])):
-        raise StudyError("the setup sweep is not in descending order of ts")
-    reference = delays[0]
-    if reference is None:
-        raise StudyError("the first point of the setup sweep did not capture")
-    limit = (1 + growth) * reference
-    for k in range(1, len(ts)):
-        d = delays[k]
-        if d is None or d > limit:
-            before = delays[k - 1]
-            if d is None:
-                return ts[k - 1], False
-            return ts[k - 1] + (limit - before) * (ts[k] - ts[k - 1]) / (d - before), True
-    raise StudyError(f"CLK to Q never grew by {growth:.0%} over the sweep")
+def clk_to_q(t, q, vdd, to, t_edge, stop, name="Q"):
+    """CLK to Q of a copy whose D moved to the level to (1.0 or 0.0) before the CLK edge, or
+    None where Q was not captured: as the hold search judges, Q must cross half the supply after
+    the edge, not cross back, and end within the rail share of the level."""
+    start = t_edge - ramp(SETUP_CLK_SLEW) / 2
+    if abs(level_at(t, q, start) - (1.0 - to) * vdd) > race.RAIL_SHARE * vdd:
+        raise StudyError(f"{name}: Q was not at its old level before the edge")
+    if not race.captured(t, q, vdd, to, start, stop):
+        return None
+    return crossing(t, q, 0.5 * vdd, to > 0, start, stop) - t_edge
+
+
+def setup_works(delay, reference, name="setup", growth=GROWTH):
+    """The verdict of one trial: Q captured, with CLK to Q at most the growth over the
+    reference."""
+    if reference is None or not reference > 0:
+        raise StudyError(f"{name}: no CLK to Q with D {REFERENCE_TS * 1e12:.0f} ps early ({reference}), so no verdict")
+    return delay is not None and delay <= (1 + growth) * reference
+
+
+def setup_of(search):
+    """Setup of a finished search: the working end of its bracket, which must be no wider than
+    the resolution."""
+    setup = search.result()
+    # a femtosecond of slack for the rounding of the midpoints
+    if search.resolution() > SETUP_RESOLUTION + 1e-15:
+        raise StudyError(f"{search.name}: a bracket of {search.resolution() * 1e12:.4g} ps after {search.done} passes, "
+                         f"wider than {SETUP_RESOLUTION * 1e12:g} ps, as setup lies outside the first list")
+    return setup
+
+
+def sweep_text(columns):
+    """sweep.csv: a row for each ts that a search tried, in descending order, and CLK to Q in
+    ps of each search, blank where it did not try that ts or Q was not captured. columns holds
+    (name, {ts: CLK to Q or None}) of each search."""
+    rows = {}
+    for c, (_, trials) in enumerate(columns):
+        for ts, delay in trials.items():
+            row = rows.setdefault(round(ts * 1e12, 1), [""] * len(columns))
+            if delay is not None:
+                row[c] = f"{delay * 1e12:.3f}"
+    lines = ["ts_ps," + ",".join(name for name, _ in columns)]
+    lines += [f"{ts:.1f}," + ",".join(rows[ts]) for ts in sorted(rows, reverse=True)]
+    return "\n".join(lines) + "\n"
 
 
 def setup_sweep(parts, corner, head, init, folder):
-    """CLK to Q and setup of D rising and falling for each part."""
+    """CLK to Q and setup of D rising and falling for each part. The deck has a copy of each
+    part for each sense, which a pass of midpoints fills; the first pass, with the reference,
+    runs in as many rounds of it as it needs."""
     vdd = corner.vdd
-    points = [REFERENCE_TS] + list(SWEEP)
-    order = [(p, to) for p in range(len(parts)) for to in (1.0, 0.0)]
-    copies_parts = [parts[p] for _ in range(BATCH) for p, _ in order]
-    run = _run(parts[0], corner, copies_parts, head, init, folder)
-    delays = {(p, to): [] for p, to in order}
+    keys = [(p, sense) for p in range(len(parts)) for sense in SETUP_SENSES]
+    searches = {(p, sense): Bisection(SETUP_LIST, SETUP_PASSES, True, f"{parts[p].name} setup {sense}")
+                for p, sense in keys}
+    trials = {key: {} for key in keys}
+    pool = race.Pool([len(SETUP_SENSES)] * len(parts))
+    run = _run(parts[0], corner, [parts[p] for p in pool.parts], head, init, folder)
     try:
-        rc, rd = ramp(SETUP_CLK_SLEW), ramp(SETUP_D_SLEW)
-        for start in range(0, len(points), BATCH):
-            batch = points[start:start + BATCH]
-            t_init = 0.2 * NS
-            t_low = t_init + 0.6 * NS
-            t_edge = t_low + 0.3 * NS + max(batch) + rd / 2 + rc / 2
-            stop = t_edge + rc / 2 + max(0.0, -min(batch)) + rd / 2 + 1.5 * NS
-            copies = []
-            for ts in batch:
-                for p, to in order:
-                    waves = held_waves(parts[p])
-                    waves["CLK"] = Wave(0.0).edge(t_init, 0.05, 1.0).edge(t_low, 0.05, 0.0).edge(t_edge, SETUP_CLK_SLEW, 1.0)
-                    waves["D"] = Wave(1.0 - to).edge(t_edge - ts, SETUP_D_SLEW, to)
-                    copies.append(Copy(waves, LOAD_PF))
-            data = run.transient(copies, stop, SETUP_STEP)
-            t = data["time"]
-            for k, copy in enumerate(copies):
-                p, to = order[k % len(order)]
-                q = data[f"v(q{k})"]
-                d = None
-                if abs(level_at(t, q, t_edge - rc / 2) - (1.0 - to) * vdd) > 0.1 * vdd:
-                    raise StudyError(f"{parts[p].name}: Q was not at its old level before the edge")
-                if crosses(t, q, 0.5 * vdd, to > 0, t_edge - rc / 2, stop) and \
-                        abs(level_at(t, q, stop) - to * vdd) <= 0.1 * vdd:
-                    d = crossing(t, q, 0.5 * vdd, to > 0, t_edge - rc / 2, stop) - t_edge
-                delays[(p, to)].append(d)
+        while True:
+            asked = {key: search.candidates() for key, search in searches.items() if search.done < search.passes}
+            if not asked:
+                break
+            plan = [key + (ts,) for key, times in asked.items() for ts in times]
+            plan += [key + (REFERENCE_TS,) for key in keys if REFERENCE_TS not in trials[key]]
+            # like times share a round, as a negative ts lengthens its round
+            plan.sort(key=lambda trial: -trial[2])
+            for placed in pool.rounds(plan):
+                for key, ts, delay in _setup_round(run, parts, placed, vdd):
+                    trials[key][ts] = delay
+            for key, times in asked.items():
+                reference = trials[key][REFERENCE_TS]
+                verdicts = [setup_works(trials[key][ts], reference, searches[key].name) for ts in times]
+                searches[key].record(times, verdicts)
+        transients = run.sim.transients
     finally:
         run.close()
-    rows = ["ts_ps," + ",".join(f"{parts[p].name}_{'rise' if to else 'fall'}_ps" for p, to in order)]
-    for k, ts in enumerate(points):
-        cells = ["" if delays[key][k] is None else f"{delays[key][k] * 1e12:.3f}" for key in order]
-        rows.append(f"{ts * 1e12:.1f}," + ",".join(cells))
-    (Path(folder) / "sweep.csv").write_text("\n".join(rows) + "\n")
+    print(f"note: {transients} transients of {run.count} copies")
+    columns = [(f"{parts[p].name}_{sense}_ps", trials[(p, sense)]) for p, sense in keys]
+    (Path(folder) / "sweep.csv").write_text(sweep_text(columns))
     figures = []
-    for p, each in enumerate(parts):
-        for to, sense in ((1.0, "rise"), (0.0, "fall")):
-            setup, interpolated = read_setup(points, delays[(p, to)])
-            figures.append((p, f"clk_to_q_{sense}_ps", delays[(p, to)][0] * 1e12))
-            figures.append((p, f"setup_{sense}_ps", setup * 1e12))
-            if not interpolated:
-                print(f"note: {each.name} setup {sense}: the point past 10% did not capture; the last point within it")
+    for p, sense in keys:
+        figures.append((p, f"clk_to_q_{sense}_ps", trials[(p, sense)][REFERENCE_TS] * 1e12))
+        figures.append((p, f"setup_{sense}_ps", setup_of(searches[(p, sense)]) * 1e12))
     return figures
+
+
+def _setup_round(run, parts, placed, vdd):
+    """One transient of placed trials, (copy, (part, sense, ts)) each; yields ((part, sense),
+    ts, CLK to Q or None) of each."""
+    rc, rd = ramp(SETUP_CLK_SLEW), ramp(SETUP_D_SLEW)
+    times = [ts for _, (_, _, ts) in placed]
+    t_init = 0.2 * NS
+    t_low = t_init + 0.6 * NS
+    # every round keeps the reference's CLK edge, 1.47 ns after the clock-in pulse falls. At ss
+    # the clkb of kh_lp__dfxtp_c2mos_1 is still rising 0.6 ns after that fall, and with the edge
+    # 0.87 ns after it CLK to Q near setup moved by 6 ps for D rising and 25 ps for D falling
+    t_edge = t_low + 0.3 * NS + max(REFERENCE_TS, *times) + rd / 2 + rc / 2
+    stop = t_edge + rc / 2 + max(0.0, -min(times)) + rd / 2 + 1.5 * NS
+    copies = [Copy(held_waves(each), LOAD_PF) for each in run.parts[:max(k for k, _ in placed) + 1]]
+    for k, (p, sense, ts) in placed:
+        waves = held_waves(parts[p])
+        waves["CLK"] = Wave(0.0).edge(t_init, 0.05, 1.0).edge(t_low, 0.05, 0.0).edge(t_edge, SETUP_CLK_SLEW, 1.0)
+        waves["D"] = Wave(1.0 - SETUP_SENSES[sense]).edge(t_edge - ts, SETUP_D_SLEW, SETUP_SENSES[sense])
+        copies[k] = Copy(waves, LOAD_PF)
+    data = run.transient(copies, stop, SETUP_STEP)
+    for k, (p, sense, ts) in placed:
+        name = f"{parts[p].name} setup {sense} at {ts * 1e12:.1f} ps"
+        delay = clk_to_q(data["time"], data[f"v(q{k})"], vdd, SETUP_SENSES[sense], t_edge, stop, name)
+        yield (p, sense), ts, delay
 
 
 def _run(first, corner, copies_parts, head, init, folder):
@@ -273,16 +312,47 @@ def sleep_leakage(parts, corner, head, init, folder):
     return figures
 
 
+# hold and race
+
+def hold_race(parts, corner, head, init, folder):
+    """Hold search and race test of both parts in one run (kappa_hold.race)."""
+    def open_run(copy_parts):
+        return _run(parts[0], corner, copy_parts, head, init, folder)
+
+    searches, counts = race.hold_and_race(parts, corner, folder, open_run)
+    print(f"note: {counts['transients']} transients and {counts['loads']} model load")
+    for line in searches.notes():
+        print(f"note: {line}")
+    rows = ["cell,kind,case,value,works,lag_ps"]
+    for name, kind, case, value, works, lag in searches.trials:
+        rows.append(f"{name},{kind},{case},{value:.6g},{int(works)},{'' if lag is None else f'{lag * 1e12:.3f}'}")
+    (Path(folder) / "trials.csv").write_text("\n".join(rows) + "\n")
+    return searches.figures()
+
+
 # the bench
 
-STUDIES = {"setup": setup_sweep, "energy": clock_energy, "leakage": sleep_leakage}
+STUDIES = {"setup": setup_sweep, "energy": clock_energy, "leakage": sleep_leakage, "hold_race": hold_race}
 RATIOS = {
     "setup": [("clk_to_q_rise", ("clk_to_q_rise_ps",)), ("clk_to_q_fall", ("clk_to_q_fall_ps",)),
               ("setup_plus_clk_to_q_rise", ("setup_rise_ps", "clk_to_q_rise_ps")),
               ("setup_plus_clk_to_q_fall", ("setup_fall_ps", "clk_to_q_fall_ps"))],
     "energy": [("clock_energy", ("clock_energy_fj",))],
     "leakage": [("leakage_worst", ("leakage_worst_pw",)), ("leakage_mean", ("leakage_mean_pw",))],
+    "hold_race": [],
 }
+# figures that are compared with the counterpart's by difference, as they can be negative or zero
+DIFFERENCES = {
+    "hold_race": [("hold_rise_ps", "hold_rise_less_kit_ps"), ("hold_fall_ps", "hold_fall_less_kit_ps"),
+                  ("race_lag_margin_ps", "race_lag_margin_less_kit_ps")],
+}
+
+
+def cpu_seconds():
+    """CPU time of this process and of its children that have ended, ngspice among them."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def environment():
@@ -308,6 +378,8 @@ def ratios(study, figures):
         if not kit > 0:
             raise StudyError(f"the counterpart's {'+'.join(terms)} is {kit}, so no ratio")
         out.append((f"ratio_{name}", mine / kit))
+    for figure, name in DIFFERENCES.get(study, []):
+        out.append((name, by_part[0][figure] - by_part[1][figure]))
     return out
 
 
@@ -329,7 +401,8 @@ def main(argv):
             print(f"{'' if p == 0 else 'kit_'}{figure} = {value:.6g}")
         for figure, value in ratios(study, figures):
             print(f"{figure} = {value:.6g}")
-    except (StudyError, CharacteriseError, NgspiceError, MeasureError, catalogue.UnknownCell) as error:
+        print(f"cpu_s = {cpu_seconds():.1f}")
+    except (StudyError, race.RaceError, CharacteriseError, NgspiceError, MeasureError, catalogue.UnknownCell) as error:
         print(f"study {study} of {name} failed: {error}", file=sys.stderr)
         return 1
     return 0

@@ -13,7 +13,7 @@ import numpy as np
 import pytest
 from liberty.parser import parse_liberty
 
-from kappa_hold import catalogue, characterise
+from kappa_hold import catalogue, characterise, study
 from kappa_hold.characterise import CONSTRAINT_LOAD, LOADS, NS, SLEWS, Copy, Run, Wave, corners, table_leakage
 from kappa_hold.measure import crossing
 from kappa_hold.ngspice import Ngspice, NgspiceError, models, settings
@@ -194,6 +194,84 @@ def test_data_power_agrees_with_the_charge_of_a_plain_transient(tmp_path):
         # 0.3 fJ, so each edge is held within 8% or 0.2 fJ
         assert abs(rise - found[f"up{k}"]) < max(0.08 * found[f"up{k}"], 0.2e-15), (when, rise, found[f"up{k}"])
         assert abs(fall - found[f"down{k}"]) < max(0.08 * found[f"down{k}"], 0.2e-15), (when, fall, found[f"down{k}"])
+
+
+def plain_setup_sweep(folder, name, corner, trials):
+    """CLK to Q of each (sense, ts) trial in a plain ngspice -b deck at the setup study's slews
+    and load, with D rising or falling ts before the CLK edge, 50% to 50%, at a 5 ps maximum
+    step against the study's 20 ps. Returns CLK to Q of
+    each trial, or None where Q did not cross half the supply, crossed back, or ended more than
+    10% of the supply from the new level."""
+    netlist = (BUILD / "extracted" / f"{name}.spice").resolve()
+    options, _, _ = settings()
+    vdd = corner.vdd
+    rc, rd = 0.15e-9 / 0.6, 0.05e-9 / 0.6
+    edge = 2.5e-9
+    stop = edge + 2e-9
+    lines = [f"plain setup sweep of {name} at {corner.name}", f".lib {models()} {corner.process}",
+             f".include {netlist}", f".option {options}", f".temp {corner.temp:g}"]
+    for k, (sense, ts) in enumerate(trials):
+        new = vdd if sense == "rise" else 0.0
+        at = edge - ts
+        lines += [f"vp{k} p{k} 0 {vdd}",
+                  f"vc{k} c{k} 0 pwl(0 0 0.2n 0 0.3n {vdd} 0.8n {vdd} 0.9n 0 {edge - rc / 2} 0 {edge + rc / 2} {vdd})",
+                  f"vd{k} d{k} 0 pwl(0 {vdd - new} {at - rd / 2} {vdd - new} {at + rd / 2} {new})",
+                  f"x{k} c{k} d{k} 0 0 p{k} p{k} q{k} {name}", f"cq{k} q{k} 0 5f"]
+    lines += [".control", "set num_threads=1", f"tran 1p {stop} 0 5p"]
+    for k, (sense, _) in enumerate(trials):
+        back = "fall" if sense == "rise" else "rise"
+        lines += [f"meas tran d{k} trig v(c{k}) val={vdd / 2} rise=2 targ v(q{k}) val={vdd / 2} {sense}=1 td={edge - rc / 2}",
+                  f"meas tran b{k} when v(q{k})={vdd / 2} {back}=1 td={edge - rc / 2}",
+                  f"meas tran e{k} find v(q{k}) at={stop - 1e-12}"]
+    lines += ["quit", ".endc", ".end"]
+    (folder / "plain.sp").write_text("\n".join(lines) + "\n")
+    run = subprocess.run(["ngspice", "-b", "plain.sp"], cwd=folder, capture_output=True, text=True,
+                         stdin=subprocess.DEVNULL)
+    log = run.stdout + run.stderr
+    assert run.returncode == 0, log[-2000:]
+    found = {m.group(1): float(m.group(2)) for m in re.finditer(r"^([dbe]\d+)\s*=\s*([-+0-9.eE]+)", log, re.M)}
+    assert all(f"e{k}" in found for k in range(len(trials))), log[-2000:]
+    delays = []
+    for k, (sense, _) in enumerate(trials):
+        new = vdd if sense == "rise" else 0.0
+        kept = f"d{k}" in found and f"b{k}" not in found and abs(found[f"e{k}"] - new) <= 0.1 * vdd
+        delays.append(found[f"d{k}"] if kept else None)
+    return delays
+
+
+def test_setup_lies_between_the_last_failing_and_first_working_point_of_a_plain_sweep(tmp_path):
+    """The setup study at ss on kh_lp__dfxtp_c2mos_1, D rising and falling, against a plain
+    ngspice -b sweep of D arrival in 5 ps steps around its figure: a point works where Q is
+    captured within 110% of its CLK to Q with D 1 ns early. The study's setup must lie between
+    the last failing and the first working point, within the study's resolution."""
+    name = "kh_lp__dfxtp_c2mos_1"
+    corner = next(c for c in corners() if c.name == "ss")
+    assert (corner.vdd, corner.temp) == (1.6, 100)
+    options, init, _ = settings()
+    mine = study.load_part(name, BUILD / "extracted" / f"{name}.spice", {r: r for r in characterise.ROLES})
+    figures = {figure: value * 1e-12 for _, figure, value in
+               study.setup_sweep([mine], corner, characterise.preamble(corner, options), init, tmp_path / "study")}
+
+    step = 5e-12
+    windows = {}
+    for sense in ("rise", "fall"):
+        centre = step * round(figures[f"setup_{sense}_ps"] / step)
+        windows[sense] = [centre + step * j for j in range(6, -7, -1)]
+    trials = [(sense, study.REFERENCE_TS) for sense in windows]
+    trials += [(sense, ts) for sense, times in windows.items() for ts in times]
+    (tmp_path / "plain").mkdir()
+    delays = dict(zip(trials, plain_setup_sweep(tmp_path / "plain", name, corner, trials)))
+
+    for sense, times in windows.items():
+        reference = delays[(sense, study.REFERENCE_TS)]
+        assert reference is not None
+        works = [delays[(sense, ts)] is not None and delays[(sense, ts)] <= 1.1 * reference for ts in times]
+        # from the earliest D down, the first failure
+        first_fail = next((i for i, w in enumerate(works) if not w), None)
+        assert first_fail not in (None, 0), (sense, works)
+        setup = figures[f"setup_{sense}_ps"]
+        low, high = times[first_fail] - study.SETUP_RESOLUTION, times[first_fail - 1] + study.SETUP_RESOLUTION
+        assert low <= setup <= high, (sense, setup, times[first_fail], times[first_fail - 1])
 
 
 def test_a_netlist_that_ngspice_cannot_load_stops_the_run(tmp_path, monkeypatch):

@@ -1,48 +1,139 @@
 import dataclasses
+import math
 from pathlib import Path
+from types import SimpleNamespace
 
+import numpy as np
 import pytest
 
 from kappa_hold import catalogue, study
+from kappa_hold.measure import Bisection
 from kappa_hold.ngspice import NgspiceError, read_vectors
-from kappa_hold.study import ROLE_MAPS, StudyError, read_setup
+from kappa_hold.study import ROLE_MAPS, StudyError, clk_to_q, setup_of, setup_works, sweep_text
 
 CASES = Path(__file__).parent / "cases" / "study"
 FIXTURES = Path(__file__).parent / "fixtures" / "study"
 PS = 1e-12
-TS = [1000 * PS, 300 * PS, 200 * PS, 100 * PS, 0.0]
+VDD = 1.8
+EDGE = 2000 * PS
 
 
-def test_setup_is_read_between_the_points_around_10_percent():
-    # 400 ps at the reference; the limit 440 ps lies a quarter of the way from 430 to 470 ps
-    delays = [400 * PS, 402 * PS, 430 * PS, 470 * PS, None]
-    setup, interpolated = read_setup(TS, delays)
-    assert interpolated
-    assert setup == pytest.approx(175 * PS, rel=1e-9, abs=0)
+def test_a_trial_works_up_to_10_percent_over_the_reference():
+    assert setup_works(439.999 * PS, 400 * PS)
+    assert not setup_works(440.001 * PS, 400 * PS)
+    assert not setup_works(None, 400 * PS)
 
 
-def test_a_sweep_just_past_10_percent_reads_setup_and_one_just_short_fails():
-    setup, _ = read_setup(TS, [400 * PS, 401 * PS, 402 * PS, 403 * PS, 440.001 * PS])
-    assert 0.0 < setup < 100 * PS
-    with pytest.raises(StudyError, match="never grew"):
-        read_setup(TS, [400 * PS, 401 * PS, 402 * PS, 403 * PS, 439.999 * PS])
+@pytest.mark.parametrize("reference", [None, math.nan, 0.0])
+def test_a_missing_or_garbled_reference_fails(reference):
+    with pytest.raises(StudyError, match="no CLK to Q with D 1000 ps early"):
+        setup_works(400 * PS, reference)
 
 
-def test_a_point_past_the_limit_that_did_not_capture_gives_the_last_point_within_it():
-    setup, interpolated = read_setup(TS, [400 * PS, 402 * PS, 430 * PS, None, None])
-    assert (setup, interpolated) == (200 * PS, False)
+def test_setup_is_the_working_end_of_a_2_ps_bracket_in_either_order():
+    for candidates, verdicts in (([100 * PS, 102 * PS], [False, True]), ([102 * PS, 100 * PS], [True, False])):
+        search = Bisection([100 * PS, 102 * PS], 1, True, "setup")
+        search.record(candidates, verdicts)
+        assert setup_of(search) == 102 * PS
 
 
-def test_a_sweep_that_never_captures_or_misses_its_first_point_fails():
-    with pytest.raises(StudyError, match="first point"):
-        read_setup(TS, [None] * 5)
-    with pytest.raises(StudyError, match="first point"):
-        read_setup(TS, [None, 400 * PS, 402 * PS, 430 * PS, 470 * PS])
+def test_a_bracket_just_over_2_ps_fails():
+    search = Bisection([100 * PS, 102.01 * PS], 1, True, "kh_lp setup rise")
+    search.record([100 * PS, 102.01 * PS], [False, True])
+    with pytest.raises(StudyError, match="kh_lp setup rise: a bracket of 2.01 ps after 1 passes, wider than 2 ps"):
+        setup_of(search)
 
 
-def test_a_sweep_out_of_order_fails():
-    with pytest.raises(StudyError, match="descending"):
-        read_setup(list(reversed(TS)), [400 * PS] * 5)
+def q_wave(old, new, at, end=None):
+    """Q from old to new over 20 ps centred on at, then to end where given, 500 ps later."""
+    t = [0.0, at - 10 * PS, at + 10 * PS]
+    q = [old, old, new]
+    if end is not None:
+        t += [at + 490 * PS, at + 510 * PS]
+        q += [new, end]
+    t.append(EDGE + 2000 * PS)
+    q.append(q[-1])
+    return np.array(t), np.array(q) * VDD
+
+
+def test_clk_to_q_is_read_at_half_the_supply_in_either_sense():
+    for old, new in ((0.0, 1.0), (1.0, 0.0)):
+        t, q = q_wave(old, new, EDGE + 400 * PS)
+        assert clk_to_q(t, q, VDD, new, EDGE, t[-1]) == pytest.approx(400 * PS, rel=1e-9)
+
+
+def test_q_that_crosses_back_or_ends_just_short_of_the_rail_is_not_captured():
+    t, q = q_wave(0.0, 1.0, EDGE + 400 * PS, end=0.0)
+    assert clk_to_q(t, q, VDD, 1.0, EDGE, t[-1]) is None
+    t, q = q_wave(0.0, 1.0, EDGE + 400 * PS, end=0.89)
+    assert clk_to_q(t, q, VDD, 1.0, EDGE, t[-1]) is None
+    t, q = q_wave(0.0, 1.0, EDGE + 400 * PS, end=0.91)
+    assert clk_to_q(t, q, VDD, 1.0, EDGE, t[-1]) == pytest.approx(400 * PS, rel=1e-9)
+
+
+def test_q_not_at_its_old_level_before_the_edge_fails():
+    t, q = q_wave(0.0, 1.0, EDGE - 400 * PS)
+    with pytest.raises(StudyError, match="cell setup rise at 100.0 ps: Q was not at its old level"):
+        clk_to_q(t, q, VDD, 1.0, EDGE, t[-1], "cell setup rise at 100.0 ps")
+
+
+def test_the_sweep_file_is_in_descending_order_of_ts_with_gaps():
+    rise = {100 * PS: 450e-12, 1000 * PS: 400e-12, 50 * PS: None}
+    fall = {1000 * PS: 410e-12, 120 * PS: 430e-12}
+    assert sweep_text([("a_rise_ps", rise), ("a_fall_ps", fall)]).splitlines() == [
+        "ts_ps,a_rise_ps,a_fall_ps", "1000.0,400.000,410.000", "120.0,,430.000", "100.0,450.000,", "50.0,,"]
+
+
+class FakeRun:
+    """Copies whose CLK to Q is 400 ps where D is at least the part's setup of the sense
+    before the edge, and 500 ps where it is later."""
+
+    def __init__(self, parts, boundaries):
+        self.parts, self.count, self.boundaries = parts, len(parts), boundaries
+        self.sim = SimpleNamespace(transients=0, loads=1)
+
+    def transient(self, copies, stop, step):
+        assert len(copies) <= self.count
+        self.sim.transients += 1
+        data = {"time": np.arange(0.0, stop, PS)}
+        for k, copy in enumerate(copies):
+            clk, d = copy.waves["CLK"].points, copy.waves["D"].points
+            edge = (clk[-2][0] + clk[-1][0]) / 2
+            ts = edge - (d[-2][0] + d[-1][0]) / 2
+            sense = "rise" if copy.waves["D"].level > 0 else "fall"
+            late = ts < self.boundaries[(self.parts[k].name, sense)]
+            new = copy.waves["D"].level
+            t, q = q_wave(1.0 - new, new, edge + (500 if late else 400) * PS)
+            data[f"v(q{k})"] = np.interp(data["time"], t, q)
+        return data
+
+    def close(self):
+        pass
+
+
+def test_the_setup_search_reads_each_part_and_sense_to_2_ps(monkeypatch, tmp_path, capsys):
+    parts = [study.Part(name, ("CLK", "D"), Path("none"), (), {}) for name in ("cell", "kit")]
+    boundaries = {("cell", "rise"): 201 * PS, ("cell", "fall"): 333 * PS, ("kit", "rise"): 51 * PS, ("kit", "fall"): 87 * PS}
+    runs = []
+
+    def fake(first, corner, copies_parts, head, init, folder):
+        runs.append(FakeRun(copies_parts, boundaries))
+        return runs[-1]
+
+    monkeypatch.setattr(study, "_run", fake)
+    corner = study.Corner("tt", "tt", VDD, 25.0)
+    figures = {(p, name): value for p, name, value in study.setup_sweep(parts, corner, [], [], tmp_path)}
+    assert [each.name for each in runs[0].parts] == ["cell", "cell", "kit", "kit"]
+    assert "note: 11 transients of 4 copies" in capsys.readouterr().out
+    expected = {(0, "rise"): 202, (0, "fall"): 334, (1, "rise"): 52, (1, "fall"): 88}
+    for (p, sense), setup in expected.items():
+        assert figures[(p, f"setup_{sense}_ps")] == pytest.approx(setup, abs=1e-6)
+        # the corners of the waves lie on a 0.1 ps grid
+        assert figures[(p, f"clk_to_q_{sense}_ps")] == pytest.approx(400, abs=0.1)
+    lines = (tmp_path / "sweep.csv").read_text().splitlines()
+    assert lines[0] == "ts_ps,cell_rise_ps,cell_fall_ps,kit_rise_ps,kit_fall_ps"
+    times = [float(line.split(",")[0]) for line in lines[1:]]
+    assert times[0] == 1000.0 and times == sorted(times, reverse=True) and len(set(times)) == len(times)
 
 
 def test_the_worst_state_is_the_greatest_in_either_order():
