@@ -29,6 +29,8 @@ TABLE = tuple(
     + [Size("nfet", w, 0.15) for w in NFET_WIDTHS]
     + [Size("pfet", w, l) for l in (0.18, 0.25, 0.35) for w in PFET_WIDTHS]
     + [Size("nfet", 0.42, 0.18)]
+    # weak clkb NMOS of the lagging_clkb fault
+    + [Size("nfet", 0.42, 1.0)]
 )
 
 
