@@ -29,11 +29,11 @@ Studies
 Hold and race
 -------------
 
-``python -m kappa_hold.study hold_race CELL`` runs the hold search and the race test of the cell and its counterpart in one ngspice process (``kappa_hold.race``). Every copy sees the same clock, at a 0.15 ns slew with a half period of 1.5 ns: a rising edge R0 clocks the first value in, the falling edge F0 and the rising edge R1 are the edges under test, and the run stops half a period after R1. D moves at a 0.05 ns slew and Q carries 5 fF.
+``python -m kappa_hold.study hold_race CELL`` runs the hold search and the race test of the cell and its counterpart in one ngspice process (``kappa_hold.race``). Every copy sees the same clock at a 0.15 ns slew: a rising edge R0 clocks the first value in, and the falling edge F0 and the rising edge R1 are the edges under test. CLK is high for 3 ns before F0 and low for 3 ns before R1, so that a loaded phase settles before each edge, and the run stops 1.5 ns after R1. D moves at a 0.05 ns slew and Q carries 5 fF.
 
 The hold search clocks the late value in at R0, moves D to the other value in the middle of the low phase, and moves it back th after R1 (50% to 50%). The copy works when Q crosses to the value clocked in, does not cross back, and ends within 10% of its rail, as in the characteriser's hold table. D rising after the edge gives hold_rise_ps and D falling hold_fall_ps. The first pass tries th from -150 ps to +50 ps in steps of 50 ps, and six more passes each try the midpoint of the bracket, so the hold is the earliest working th within 0.8 ps. A bracket that the list misses moves 200 ps a pass toward it.
 
-The race test has four cases. At the rising edge D holds the value clocked in at R0 and moves to the other value 20 ps after R1, and a capacitor on ``clkb`` delays that phase. At the falling edge D moves to the other value in the middle of the high phase, so it is settled opposite to Q when CLK falls at F0, and a capacitor on ``clkp`` delays that phase. Each case is run with D rising and with D falling. Q keeps its value when it stays within 10% of the rail of the value clocked in from the start of the edge under test to the start of the next edge, so a glitch counts as a race. The capacitor is searched like the hold: 0, 6, 18 and 54 fF, then six midpoints. The lag of a trial is the time by which the loaded phase crosses 50% later than in the same case with no capacitor, and the margin of a case is the lag of the largest capacitor at which Q kept its value. A trial whose loaded phase has not settled within 10% of its rail by the edge under test, because the capacitor is too large for the half period, measures no lag and counts with the races, so the margin of such a case is a lower bound and the run prints a note. race_kept is 1 when Q kept its value in all four cases with no capacitor, race_lag_margin_ps is the least margin of the four, and clk_to_clkb_ps is the delay from CLK to ``clkb`` at R1 with no capacitor. The kh_lp figure less the counterpart's is printed for each hold and for the margin, and the hold differences are listed in the bench's ``as_printed``, because an earlier hold than the kit's gives a negative figure under a row of at most 20 ps.
+The race test has four cases. At the rising edge D holds the value clocked in at R0 and moves to the other value 20 ps after R1, and a capacitor on ``clkb`` delays that phase. At the falling edge D moves to the other value in the middle of the high phase, so it is settled opposite to Q when CLK falls at F0, and a capacitor on ``clkp`` delays that phase. Each case is run with D rising and with D falling. Q keeps its value when it stays within 10% of the rail of the value clocked in from the start of the edge under test to the start of the next edge, so a glitch counts as a race. The capacitor is searched like the hold: 0, 6, 18 and 54 fF, then six midpoints. The lag of a trial is the time by which the loaded phase crosses 50% later than in the same case with no capacitor, and the margin of a case is the lag of the largest capacitor at which Q kept its value. A trial whose loaded phase has not settled within 10% of its rail by the edge under test, because the capacitor is too large for the 3 ns before the edge, measures no lag and counts with the races, so the margin of such a case is a lower bound and the run prints a note. race_kept is 1 when Q kept its value in all four cases with no capacitor, race_lag_margin_ps is the least margin of the four, and clk_to_clkb_ps is the delay from CLK to ``clkb`` at R1 with no capacitor. The kh_lp figure less the counterpart's is printed for each hold and for the margin, and the hold differences are listed in the bench's ``as_printed``, because an earlier hold than the kit's gives a negative figure under a row of at most 20 ps.
 
 Each part has six copies in the deck, one for each hold sense and each race case, which run the later passes in one transient. The first pass runs in five rounds of the same deck. A run writes trials.csv into its folder with every trial, its verdict and its lag.
 

@@ -13,8 +13,11 @@ LOAD_PF = 0.005
 RAIL_SHARE = 0.10
 # the D change of the rising-edge race, after the CLK edge, 50% to 50%
 RACE_AFTER = 20e-12
-# half of the clock period of every copy, long enough for the slowest loaded phase to settle
-HALF = 1.5 * NS
+# each clock level before an edge under test lasts long enough for a loaded phase to settle:
+# at ss the clkb of kh_lp__dfxtp_c2mos_1, whose PMOS is 0.42 um wide, did not reach 90% of the
+# supply within 1.5 ns with 13.5 fF added. Q is judged for a shorter time after R1.
+LEVEL = 3.0 * NS
+AFTER = 1.5 * NS
 START = 0.3 * NS
 STEP = 50e-12
 
@@ -57,11 +60,11 @@ def race_part(each, folder):
 
 def timeline():
     """50% times of the CLK edges and the stop: R0 clocks the first value in, F0 is the falling
-    edge under test and R1 the rising one; the run stops half a period after R1."""
+    edge under test and R1 the rising one."""
     r0 = START + ramp(CLK_SLEW) / 2
-    f0 = r0 + HALF
-    r1 = f0 + HALF
-    return r0, f0, r1, r1 + HALF
+    f0 = r0 + LEVEL
+    r1 = f0 + LEVEL
+    return r0, f0, r1, r1 + AFTER
 
 
 def _clock():
@@ -76,7 +79,7 @@ def race_waves(part, case):
     r0, _, r1, _ = timeline()
     waves = held_waves(part)
     waves["CLK"] = _clock()
-    moved = r1 + RACE_AFTER if edge == "rise" else r0 + HALF / 2
+    moved = r1 + RACE_AFTER if edge == "rise" else r0 + LEVEL / 2
     waves["D"] = Wave(value).edge(moved, D_SLEW, 1.0 - value)
     return waves
 
@@ -88,7 +91,7 @@ def hold_waves(part, sense, th):
     _, f0, r1, _ = timeline()
     waves = held_waves(part)
     waves["CLK"] = _clock()
-    waves["D"] = Wave(1.0 - value).edge(f0 + HALF / 2, D_SLEW, value).edge(r1 + th, D_SLEW, 1.0 - value)
+    waves["D"] = Wave(1.0 - value).edge(f0 + LEVEL / 2, D_SLEW, value).edge(r1 + th, D_SLEW, 1.0 - value)
     return waves
 
 
@@ -276,7 +279,7 @@ class HoldRace:
                 out.append(f"{name} race {case}: Q lost its value with no added lag")
             elif (p, case, search.fail) in self.unsettled:
                 out.append(f"{name} race {case}: Q kept its value at every lag that let the loaded phase settle "
-                           "within the half period, so the margin is a lower bound")
+                           "before the edge, so the margin is a lower bound")
         return out
 
 

@@ -87,7 +87,7 @@ def test_hold_agrees_with_plain_transients_and_the_liberty_table(tmp_path):
     for sense, keep in race.HOLD_CASES.items():
         hold = figures[f"hold_{sense}_ps"] * PS
         for th in (hold + 2 * PS, hold - 5 * PS):
-            d = edges(1.0 - keep, [(f0 + race.HALF / 2, keep), (r1 + th, 1.0 - keep)], race.D_SLEW)
+            d = edges(1.0 - keep, [(f0 + race.LEVEL / 2, keep), (r1 + th, 1.0 - keep)], race.D_SLEW)
             measures.append(f"meas tran qend{len(copies)} find v(q{len(copies)}) at={stop:.6g}")
             copies.append((d, 0.0))
     found = plain(tmp_path, copies, measures)
