@@ -46,7 +46,7 @@ Findings DR1 to DR12 come from Design review of the architecture.
      - The race margin depends on CLK slew, and a fixed capacitor list can step past the failing point.
      - medium
      - The race bench drives CLK with a 0.15 ns slew, bisects the added capacitance over a fixed number of passes, prints the CLK-to-``clkb`` delay and runs the kit's dfxtp_1 in the same bench.
-     - open, not built (spec rows race_kept and race_lag_margin_ps are in the signoff configuration and pending)
+     - The race test of ``python -m kappa_hold.study hold_race`` (doc/studies.rst, section Hold and race) for each central cell and its counterpart at tt and ss, in the signoff run at commit f197501 on eight cores. tests/test_race.py holds the search to a margin just past 40 ps in each case, and tests/test_race_runs.py repeats the least case of kh_lp__dfxtp_tg_1 at tt in plain decks at the margin less and plus 5 ps of lag. In the same run signoff's faults check caught the fault lagging_clkb (tests/faults/lagging_clkb.patch), whose ``clkb`` falls 128.4 ps late at tt and 212.7 ps late at ss: the race margin row read 0 ps and race_kept 0 at both corners.
    * - DR7
      - A plain operating point leaves the held latch metastable, and leakage read soon after the last edge is high.
      - medium
@@ -94,7 +94,7 @@ Second review
      - The race test only tries the rising CLK edge. At the falling edge ``clkb`` rises while ``clkp`` is still high, both NMOS of the master and slave input gates conduct, and D can pass both latches half a cycle early.
      - high
      - At each added lag, on ``clkp`` as well as on ``clkb``, the race bench also applies a falling CLK edge with D opposite to Q, and reports the smallest margin.
-     - The race bench is open, not built. The case holds for the plan. The probe decks tests/cases/race/falling_edge_tt.sp and falling_edge_ss.sp were run on the extracted kh_lp__dfxtp_tg_1 with a capacitor added on ``clkp``. Q stayed low through the falling edge with no added load at both corners. It rose at the falling edge with 160 fF added at tt and with 40 fF added at ss (20 fF held).
+     - The race test's falling-edge cases load ``clkp`` with D settled opposite to Q (doc/studies.rst, section Hold and race), in the signoff run at commit f197501 on eight cores. In that run no cell lost its value at the falling edge at any lag that let ``clkp`` settle within the half period, so these margins are lower bounds and the rising edge sets each margin. The case holds for the plan. The probe decks tests/cases/race/falling_edge_tt.sp and falling_edge_ss.sp were run on the extracted kh_lp__dfxtp_tg_1 with a capacitor added on ``clkp``. Q stayed low through the falling edge with no added load at both corners. It rose at the falling edge with 160 fF added at tt and with 40 fF added at ss (20 fF held).
    * - DR14
      - The locked limits file has no rows for the study figures, so the studies would gate nothing.
      - medium
@@ -145,3 +145,38 @@ Findings DR16 to DR20 come from Design review of the architecture.
      - medium
      - The clock energy figure adds the charge that the CLK source gives on its rising edges, times the supply, for both cells.
      - ``kappa_hold.study`` prints the figure with the pin's charge and from VPWR alone. In the run of doc/comparison.rst the kit's dfxtp_1 at tt took 41.09 fJ from VPWR and 47.70 fJ with its CLK pin, per cycle.
+
+Fourth review
+-------------
+
+Findings DR21 to DR24 come from Design review of the architecture, section Review of the remaining studies, the faults and the CI budget.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR21
+     - A latch that has lost its value also sits within 10% of a rail, and a floating ``slave`` may drift less than 10% of the supply in 1 ms while its operating point has lost the value.
+     - high
+     - Q and the opaque latch are judged against the rail of the value clocked in over the whole retention hold, the leakage study prints a held figure per state, and the removed feedback gate fault has two entries, on the retention row and on the leakage_held row.
+     - open, not built: the retention bench, the held figure and the fault come with the retention study. The race test judges Q against the rail of the value clocked in over the whole window (tests/test_race.py: a node just inside and just past 10% of its rail, and one at the opposite rail).
+   * - DR22
+     - Two workers speed the simulation stages by about 1.9 and the other stages hardly at all, so the old budget came to about 62 minutes on two cores, and the studies already took 1.95 CPU-minutes per cell and corner.
+     - high
+     - The budget is kept in two-core wall minutes per stage, characterisation at 2.0 and all studies at 2.3 CPU-minutes per cell and corner, each study printing its CPU time; one run of a counterpart serves every cell set beside it; ff joins only when the measured costs allow.
+     - The hold and race study prints cpu_s for each cell and corner, counterpart included: 23.3 to 28.6 CPU-seconds in the signoff run at commit f197501, and all the studies together 43 to 68 (doc/studies.rst, section Time). The whole study line and the stage table on two cores come with the characterisation-budget work.
+   * - DR23
+     - ``out_of_reach`` is a key of a ``[[spec]]`` row, and a locked row cannot be changed by the project, so a sizing issue cannot add the records to a locked ratio row.
+     - medium
+     - The project records three attempts with their runs in its documents and keeps the row pending, and the review adds the records to the locked row. Ratio rows move into the lock only after the study benches have their final names.
+     - open: no row has been shown out of reach yet, and the study rows are still in signoff/kh_lp.toml.
+   * - DR24
+     - A hold 30 ps earlier than the counterpart's prints -30 against a row of at most 20 ps, and signoff fails a figure that meets a lone maximum only by its sign.
+     - medium
+     - The hold and race bench lists the hold differences in its ``as_printed``.
+     - tests/test_race_runs.py: each hold row of signoff/kh_lp.toml, with its bench's ``as_printed``, meets -30 ps in ``signoff sim`` on a deck that prints it.

@@ -37,6 +37,159 @@ The race test has four cases. At the rising edge D holds the value clocked in at
 
 Each part has six copies in the deck, one for each hold sense and each race case, which run the later passes in one transient. The first pass runs in five rounds of the same deck. A run writes trials.csv into its folder with every trial, its verdict and its lag.
 
+The tables below come from the signoff run at commit f197501 in the working tree on eight cores. The falling-edge margins are lower bounds in every cell and counterpart at both corners: Q kept its value at every lag that let ``clkp`` settle in the 3 ns before F0, so the rising edge sets each race lag margin. With ideal clocks, Latches and Flip-Flops in Transistors finds a hold of about -35 ps (section Where Setup, Hold and Clock-to-Q Come From) and a race at 100 ps of ``clkb`` lag (section Clock Overlap and the C2MOS Latch). Those figures are context only.
+
+.. list-table:: kh_lp__dfxtp_tg_1 beside sky130_fd_sc_hd__dfxtp_1 (ps)
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - tt kh_lp
+     - tt kit
+     - ss kh_lp
+     - ss kit
+   * - hold, D rising after the edge
+     - -21.9
+     - -17.2
+     - -46.1
+     - -47.7
+   * - hold, D falling after the edge
+     - -14.1
+     - -49.2
+     - -34.4
+     - -93.8
+   * - race margin, rising edge, D falling
+     - 48.3
+     - 78.7
+     - 85.7
+     - 128.4
+   * - race margin, rising edge, D rising
+     - 59.4
+     - 49.3
+     - 126.9
+     - 128.2
+   * - race margin, falling edge, D falling
+     - 647.1
+     - 453.3
+     - 703.8
+     - 505.7
+   * - race margin, falling edge, D rising
+     - 653.3
+     - 456.9
+     - 706.6
+     - 517.1
+   * - race lag margin, least of the four
+     - 48.3
+     - 49.3
+     - 85.7
+     - 128.2
+   * - CLK to clkb
+     - 95.4
+     - 86.7
+     - 136.1
+     - 124.5
+
+.. list-table:: kh_lp__dfxtp_c2mos_1 beside sky130_fd_sc_hd__dfxtp_1 (ps)
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - tt kh_lp
+     - tt kit
+     - ss kh_lp
+     - ss kit
+   * - hold, D rising after the edge
+     - -39.8
+     - -17.2
+     - -77.3
+     - -48.4
+   * - hold, D falling after the edge
+     - -134.4
+     - -49.2
+     - -243.8
+     - -93.0
+   * - race margin, rising edge, D falling
+     - 113.8
+     - 78.7
+     - 183.3
+     - 128.3
+   * - race margin, rising edge, D rising
+     - 76.5
+     - 50.3
+     - 167.5
+     - 126.5
+   * - race margin, falling edge, D falling
+     - 309.0
+     - 453.3
+     - 317.3
+     - 505.7
+   * - race margin, falling edge, D rising
+     - 323.2
+     - 456.9
+     - 339.4
+     - 517.1
+   * - race lag margin, least of the four
+     - 76.5
+     - 50.3
+     - 167.5
+     - 126.5
+   * - CLK to clkb
+     - 85.4
+     - 86.7
+     - 123.5
+     - 124.5
+
+.. list-table:: kh_lp__dfrtp_tg_1 beside sky130_fd_sc_hd__dfrtp_1 (ps)
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - tt kh_lp
+     - tt kit
+     - ss kh_lp
+     - ss kit
+   * - hold, D rising after the edge
+     - -32.8
+     - -22.7
+     - -65.6
+     - -59.4
+   * - hold, D falling after the edge
+     - -52.3
+     - -34.4
+     - -97.7
+     - -68.0
+   * - race margin, rising edge, D falling
+     - 73.6
+     - 78.3
+     - 122.5
+     - 129.2
+   * - race margin, rising edge, D rising
+     - 68.8
+     - 56.9
+     - 146.0
+     - 146.1
+   * - race margin, falling edge, D falling
+     - 309.4
+     - 449.5
+     - 317.3
+     - 505.1
+   * - race margin, falling edge, D rising
+     - 324.3
+     - 455.7
+     - 340.4
+     - 513.9
+   * - race lag margin, least of the four
+     - 68.8
+     - 56.9
+     - 122.5
+     - 129.2
+   * - CLK to clkb
+     - 88.5
+     - 87.0
+     - 126.6
+     - 125.4
+
+
 Counterpart nets
 ----------------
 
@@ -80,15 +233,41 @@ Each run checks the map on the netlist that it simulates, and on the kh_lp cell 
 Second figures
 --------------
 
-These were worked once from the outputs of the run that doc/comparison.rst names.
+Each paragraph names the run that it was worked from.
 
 Setup. For kh_lp__dfxtp_c2mos_1 at ss (``signoff sim signoff/kh_lp.toml setup_dfxtp_c2mos_1 --corner ss``), D rising, CLK to Q was 688.945 ps with D 1000 ps early, so a trial works up to 757.840 ps. The first pass found 192 ps working (700.939 ps) and -64 ps failing. The midpoints 64, 128, 96, 112, 120, 116 and 118 ps followed, and the last two gave 764.971 ps and 759.023 ps, both failing, against 756.848 ps at 120 ps. The bracket is 118 ps to 120 ps, and setup_rise_ps is 120. A plain ``ngspice -b`` sweep of D arrival in 5 ps steps at a 5 ps maximum step (tests/test_characterise_runs.py) has 115 ps failing and 120 ps working for D rising, and 335 ps failing and 340 ps working for D falling, where the study gives 336 ps.
 
-Clock energy. For kh_lp__dfxtp_tg_1 at tt, the extracted netlist has 6.02 fF of wiring on CLK, ``clkb`` and ``clkp`` together, and twelve gates of 0.42 um by 0.15 um on them. The Liberty's CLK capacitance (1.642 fF) less the 0.48 fF of wiring on CLK leaves 0.58 fF for each of the two gates that CLK drives, so the twelve gates hold about 7.0 fF. The 13.0 fF, switched once per cycle, take C V squared = 13.0 fF x 1.8 V x 1.8 V = 42.1 fJ, 9% under the study's 46.1 fJ. The rest was not estimated, and includes the drain junctions of the two clock inverters and their crossing current. Without the CLK source the study gives 40.81 fJ, so the pin's share is 5.33 fJ per cycle, against 1.642 fF x 1.8 V x 1.8 V = 5.32 fJ for the Liberty's pin capacitance.
+Clock energy. These figures come from the run of ``signoff run signoff/kh_lp.toml --only spec`` at commit 2a4ef65, before kh_lp__dfxtp_tg_1 was resized. For kh_lp__dfxtp_tg_1 at tt, the extracted netlist has 6.02 fF of wiring on CLK, ``clkb`` and ``clkp`` together, and twelve gates of 0.42 um by 0.15 um on them. The Liberty's CLK capacitance (1.642 fF) less the 0.48 fF of wiring on CLK leaves 0.58 fF for each of the two gates that CLK drives, so the twelve gates hold about 7.0 fF. The 13.0 fF, switched once per cycle, take C V squared = 13.0 fF x 1.8 V x 1.8 V = 42.1 fJ, 9% under the study's 46.1 fJ. The rest was not estimated, and includes the drain junctions of the two clock inverters and their crossing current. Without the CLK source the study gives 40.81 fJ, so the pin's share is 5.33 fJ per cycle, against 1.642 fF x 1.8 V x 1.8 V = 5.32 fJ for the Liberty's pin capacitance.
+
+Hold. In the run at commit f197501 the study gives kh_lp__dfxtp_tg_1 at tt a hold of -21.9 ps with D rising and -14.1 ps with D falling. tests/test_race_runs.py runs both in a plain ``ngspice -b`` deck at a 1 ps step: a D change 2 ps after each hold keeps Q, and one 5 ps before it loses Q. The same test reads the Liberty's hold table between its points at 0.01 and 0.5 ns for CLK slew 0.15 ns and D slew 0.05 ns, which gives -29.4 ps with D rising and -22.4 ps with D falling, and holds each within 12 ps of the study. The grid is too coarse for a closer bound.
+
+Race margin. In the same run the least case of kh_lp__dfxtp_tg_1 at tt is the rising edge with D falling, 48.3 ps. tests/test_race_runs.py loads ``clkb`` in a plain deck with the capacitance that the study's trials give for 43.3 ps and 53.3 ps of lag, found on the line between the trials around each, reads each lag against an unloaded copy in the same deck within 2 ps, and finds Q kept at the first and lost at the second.
 
 Leakage. The study and the characteriser run one leakage code. tests/test_characterise_runs.py compares its operating point for the state ``!CLK&D&!Q`` of kh_lp__dfxtp_tg_1 at tt with a 400 us transient hold at a 1 ns maximum step, within 10%. The counterparts were not held in a transient.
 
 Time
 ----
 
-``signoff run signoff/kh_lp.toml --only spec``, which runs the nine study commands at two corners and nothing else, took 146 s of wall time and 11.7 CPU-minutes on eight cores (commit 2a4ef65). The setup sweeps take most of it, about 90 s for each cell and corner. In .ci/run the whole signoff run, studies included, took 162 s and 13.7 CPU-minutes on eight cores, and 405 s and 13.0 CPU-minutes on two (doc/ci.rst); before the studies it took about 21 s on eight cores.
+Each study command prints ``cpu_s``, the CPU time of its process and of its ngspice, for its cell and corner with the counterpart included. In the signoff run at commit f197501 on eight cores the twelve study commands at two corners gave these figures, from least to greatest over the three cells and two corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Study
+     - CPU time per cell and corner (s)
+     - Runs of ngspice
+   * - setup
+     - 5.6 to 7.0
+     - 11 transients of 4 copies
+   * - energy
+     - 3.0 to 3.9
+     - 1 transient of 4 copies
+   * - leakage
+     - 10.7 to 28.8
+     - 1 transient and 1 operating point of 16 or 24 copies
+   * - hold_race
+     - 23.3 to 28.6
+     - 11 transients of 12 copies
+
+Together the studies take 43 to 68 CPU-seconds per cell and corner, within the 2.3 CPU-minutes of the architecture's CI line, and the hold and race study within its 0.8. The setup study took about 90 s per cell and corner as a sweep of 72 points before it searched by bisection (commit 2a4ef65). The whole signoff run, with the faults check, took 1 min 51 s of wall time and 8.3 CPU-minutes on eight cores (commit f197501). doc/ci.rst gives the stage times of .ci/run.
