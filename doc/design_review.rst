@@ -94,7 +94,7 @@ Second review
      - The race test only tries the rising CLK edge. At the falling edge ``clkb`` rises while ``clkp`` is still high, both NMOS of the master and slave input gates conduct, and D can pass both latches half a cycle early.
      - high
      - At each added lag, on ``clkp`` as well as on ``clkb``, the race bench also applies a falling CLK edge with D opposite to Q, and reports the smallest margin.
-     - The race test's falling-edge cases load ``clkp`` with D settled opposite to Q (doc/studies.rst, section Hold and race), in the signoff run at commit f197501 on eight cores. In that run no cell lost its value at the falling edge at any lag that let ``clkp`` settle within the half period, so these margins are lower bounds and the rising edge sets each margin. The case holds for the plan. The probe decks tests/cases/race/falling_edge_tt.sp and falling_edge_ss.sp were run on the extracted kh_lp__dfxtp_tg_1 with a capacitor added on ``clkp``. Q stayed low through the falling edge with no added load at both corners. It rose at the falling edge with 160 fF added at tt and with 40 fF added at ss (20 fF held).
+     - The race test's falling-edge cases load ``clkp`` with D settled opposite to Q (doc/studies.rst, section Hold and race), in the signoff run at commit f197501 on eight cores. In that run no cell lost its value at the falling edge at any lag that let ``clkp`` settle in the 3 ns before F0, so these margins are lower bounds and the rising edge sets each margin. The case holds for the plan. The probe decks tests/cases/race/falling_edge_tt.sp and falling_edge_ss.sp were run on the extracted kh_lp__dfxtp_tg_1 with a capacitor added on ``clkp``. Q stayed low through the falling edge with no added load at both corners. It rose at the falling edge with 160 fF added at tt and with 40 fF added at ss (20 fF held).
    * - DR14
      - The locked limits file has no rows for the study figures, so the studies would gate nothing.
      - medium
