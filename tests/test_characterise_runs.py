@@ -6,7 +6,6 @@ with a simulation made another way, tightly enough to catch a factor of 2 or a s
 """
 
 import re
-import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -17,6 +16,7 @@ from kappa_hold import catalogue, characterise, study
 from kappa_hold.characterise import CONSTRAINT_LOAD, LOADS, NS, SLEWS, Copy, Run, Wave, corners, table_leakage
 from kappa_hold.measure import crossing
 from kappa_hold.ngspice import Ngspice, NgspiceError, models, settings
+from plain import run_plain
 
 pytestmark = pytest.mark.built
 
@@ -147,11 +147,8 @@ def plain_energy(folder, title, copies):
         lines += [f"meas tran up{k} integ i(vp{k}) from={21e-9 - r / 2} to={26e-9 - r / 2}",
                   f"meas tran down{k} integ i(vp{k}) from={26e-9 - r / 2} to={31e-9 - r / 2}"]
     lines += ["quit", ".endc", ".end"]
-    (folder / "plain.sp").write_text("\n".join(lines) + "\n")
-    run = subprocess.run(["ngspice", "-b", "plain.sp"], cwd=folder, capture_output=True, text=True,
-                         stdin=subprocess.DEVNULL)
-    log = run.stdout + run.stderr
-    assert run.returncode == 0 and "failed" not in log.lower(), log[-2000:]
+    log = run_plain(folder, lines)
+    assert "failed" not in log.lower(), log[-2000:]
     found = {m.group(1): -1.8 * float(m.group(2)) for m in re.finditer(r"^(up\d|down\d)\s*=\s*(\S+)", log, re.M)}
     assert len(found) == 2 * len(copies), log[-2000:]
     return found
@@ -224,11 +221,7 @@ def plain_setup_sweep(folder, name, corner, trials):
                   f"meas tran b{k} when v(q{k})={vdd / 2} {back}=1 td={edge - rc / 2}",
                   f"meas tran e{k} find v(q{k}) at={stop - 1e-12}"]
     lines += ["quit", ".endc", ".end"]
-    (folder / "plain.sp").write_text("\n".join(lines) + "\n")
-    run = subprocess.run(["ngspice", "-b", "plain.sp"], cwd=folder, capture_output=True, text=True,
-                         stdin=subprocess.DEVNULL)
-    log = run.stdout + run.stderr
-    assert run.returncode == 0, log[-2000:]
+    log = run_plain(folder, lines)
     found = {m.group(1): float(m.group(2)) for m in re.finditer(r"^([dbe]\d+)\s*=\s*([-+0-9.eE]+)", log, re.M)}
     assert all(f"e{k}" in found for k in range(len(trials))), log[-2000:]
     delays = []

@@ -18,6 +18,7 @@ from kappa_hold import race
 from kappa_hold.characterise import NS, ramp
 from kappa_hold.comparison import read_log
 from kappa_hold.ngspice import models, settings
+from plain import run_plain
 
 pytestmark = pytest.mark.built
 
@@ -68,11 +69,8 @@ def plain(folder, copies, measures):
         lines += [f"vd{k} d{k} 0 {pwl([(t, v * vdd) for t, v in d])}",
                   f"x{k} c d{k} 0 0 p p q{k} {CELL} cload={load:.6g}", f"cq{k} q{k} 0 5f"]
     lines += [".control", "set num_threads=1", f"tran 1p {stop:.6g}"] + measures + ["quit", ".endc", ".end"]
-    (folder / "plain.sp").write_text("\n".join(lines) + "\n")
-    run = subprocess.run(["ngspice", "-b", "plain.sp"], cwd=folder, capture_output=True, text=True,
-                         stdin=subprocess.DEVNULL)
-    log = run.stdout + run.stderr
-    assert run.returncode == 0 and "failed" not in log.lower(), log[-2000:]
+    log = run_plain(folder, lines)
+    assert "failed" not in log.lower(), log[-2000:]
     return {m.group(1): float(m.group(2)) for m in re.finditer(r"^(\w+)\s*=\s*(\S+)", log, re.M)}
 
 
