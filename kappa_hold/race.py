@@ -13,9 +13,11 @@ LOAD_PF = 0.005
 RAIL_SHARE = 0.10
 # the D change of the rising-edge race, after the CLK edge, 50% to 50%
 RACE_AFTER = 20e-12
-# each clock level before an edge under test lasts long enough for a loaded phase to settle:
-# at ss the clkb of kh_lp__dfxtp_c2mos_1, whose PMOS is 0.42 um wide, did not reach 90% of the
-# supply within 1.5 ns with 13.5 fF added. Q is judged for a shorter time after R1.
+# each clock level before an edge under test lasts long enough for a loaded phase and the
+# master to settle. At ss, with 1.5 ns, the clkb of kh_lp__dfxtp_c2mos_1 (a 0.42 um PMOS) did
+# not reach 90% of the supply with 13.5 fF added, and its hold with D rising read -34 ps with D
+# set 0.75 ns before R1 against -77 ps with D set 1.5 ns or more before. Q is judged for a
+# shorter time after R1.
 LEVEL = 3.0 * NS
 AFTER = 1.5 * NS
 START = 0.3 * NS
