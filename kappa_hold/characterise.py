@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from . import catalogue
-from .measure import MeasureError, Search, charge, crossing, crosses, level_at, settled, slew
+from .measure import MeasureError, Search, captured, charge, crossing, crosses, level_at, settled, slew
 from .ngspice import Ngspice, NgspiceError, models, settings
 
 BUILD = Path("build")
@@ -532,13 +532,7 @@ def table_hold(run, load):
         for k, copy in enumerate(copies):
             q = _q(data, k)
             keep = 1.0 - copy.role["late"]
-            rising = keep > 0
-            ok = crosses(t, q, 0.5 * vdd, rising, t_edge - rc / 2, stop)
-            if ok:
-                t_q = crossing(t, q, 0.5 * vdd, rising, t_edge - rc / 2, stop)
-                ok = (not crosses(t, q, 0.5 * vdd, not rising, t_q, stop)
-                      and abs(level_at(t, q, stop) - keep * vdd) <= RAIL_SHARE * vdd)
-            verdicts[copy.role["kind"]].append(ok)
+            verdicts[copy.role["kind"]].append(captured(t, q, vdd, keep, t_edge - rc / 2, stop, RAIL_SHARE))
         return verdicts
 
     start = {"rise": 0.0, "fall": 0.0}

@@ -91,6 +91,17 @@ def settled(time, wave, vdd, at, expect, share=0.1):
     return abs(value - rail) <= share * vdd
 
 
+def captured(time, wave, vdd, value, start, stop, share=0.1):
+    """Whether the wave crosses half the supply toward the value (1.0 or 0.0) after start, does
+    not cross back before stop, and ends within a share of the swing of that rail: the verdict of
+    a hold search on Q."""
+    rising = value > 0
+    if not crosses(time, wave, 0.5 * vdd, rising, start, stop):
+        return False
+    t_q = crossing(time, wave, 0.5 * vdd, rising, start, stop)
+    return not crosses(time, wave, 0.5 * vdd, not rising, t_q, stop) and settled(time, wave, vdd, stop, rising, share)
+
+
 def boundary(candidates, verdicts, works_above):
     """The bracket of a search pass over candidates in ascending order.
 

@@ -4,7 +4,7 @@ from dataclasses import replace
 from pathlib import Path
 
 from .characterise import NS, Copy, Wave, held_waves, ramp
-from .measure import Bisection, MeasureError, crossing, level_at
+from .measure import Bisection, MeasureError, captured, crossing, level_at
 
 CLK_SLEW = 0.15
 D_SLEW = 0.05
@@ -105,22 +105,6 @@ def kept(t, q, vdd, value, start, stop):
     return max(abs(v - rail) for v in levels) <= RAIL_SHARE * vdd
 
 
-def captured(t, q, vdd, value, start, stop):
-    """Whether Q crosses half the supply toward the value after start, does not cross back,
-    and ends within the rail share of it, as the characteriser's hold table judges."""
-    rising = value > 0
-    try:
-        t_q = crossing(t, q, 0.5 * vdd, rising, start, stop)
-    except MeasureError:
-        return False
-    try:
-        crossing(t, q, 0.5 * vdd, not rising, t_q, stop)
-        return False
-    except MeasureError:
-        pass
-    return abs(level_at(t, q, stop) - value * vdd) <= RAIL_SHARE * vdd
-
-
 def race_window(edge):
     """From the start of the CLK edge under test to the start of the next one."""
     _, f0, r1, stop = timeline()
@@ -216,7 +200,7 @@ class HoldRace:
         label = f"{self.parts[p].name} {kind} {name} at {value:.4g}"
         _, _, r1, stop = timeline()
         if kind == "hold":
-            return captured(t, q, self.vdd, HOLD_CASES[name], r1 - ramp(CLK_SLEW) / 2, stop)
+            return captured(t, q, self.vdd, HOLD_CASES[name], r1 - ramp(CLK_SLEW) / 2, stop, RAIL_SHARE)
         works, settled = race_verdict(t, q, self.vdd, name)
         if value == 0.0 and not settled:
             raise RaceError(f"{label}: Q did not hold the value clocked in before the edge under test")

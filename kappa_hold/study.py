@@ -10,7 +10,7 @@ import numpy as np
 
 from . import catalogue, race
 from .characterise import NS, ROLES, CharacteriseError, Copy, Corner, Part, Run, Wave, held_waves, leakage, ramp
-from .measure import Bisection, MeasureError, charge, crossing, level_at
+from .measure import Bisection, MeasureError, captured, charge, crossing, level_at
 from .ngspice import NgspiceError, settings
 
 BUILD = Path("build")
@@ -127,7 +127,7 @@ def clk_to_q(t, q, vdd, to, t_edge, stop, name="Q"):
     start = t_edge - ramp(SETUP_CLK_SLEW) / 2
     if abs(level_at(t, q, start) - (1.0 - to) * vdd) > race.RAIL_SHARE * vdd:
         raise StudyError(f"{name}: Q was not at its old level before the edge")
-    if not race.captured(t, q, vdd, to, start, stop):
+    if not captured(t, q, vdd, to, start, stop, race.RAIL_SHARE):
         return None
     return crossing(t, q, 0.5 * vdd, to > 0, start, stop) - t_edge
 

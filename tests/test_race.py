@@ -5,7 +5,8 @@ import pytest
 
 from kappa_hold import race
 from kappa_hold.characterise import ROLES, Part
-from kappa_hold.race import RACE_CASES, HoldRace, Pool, RaceError, captured, kept, phase_fall, race_verdict
+from kappa_hold.measure import captured
+from kappa_hold.race import RACE_CASES, HoldRace, Pool, RaceError, kept, phase_fall, race_verdict
 
 VDD = 1.8
 PS = 1e-12
