@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from . import catalogue
-from .measure import MeasureError, Search, captured, charge, crossing, crosses, level_at, settled, slew
+from .measure import MeasureError, Search, captured, charge, crossing, crosses, level_at, off_rail, settled, slew
 from .ngspice import Ngspice, NgspiceError, models, settings
 
 BUILD = Path("build")
@@ -806,11 +806,26 @@ def when(state, pins):
 
 
 def opaque(state):
-    """The nodes of the latches that hold in a state: the slave with CLK low, the master with
-    CLK high, and both under clear."""
+    """The nodes of the latches that hold in a state: the slave with CLK low and the master with
+    CLK high. Clear forces the slave at either level, and the master through its feedback gate
+    with CLK high, while with CLK low the master follows D."""
     if state.get("RESET_B", 1.0) == 0.0:
-        return STORAGE
+        return ("slave", "slave_b") if state["CLK"] == 0.0 else STORAGE
     return ("slave", "slave_b") if state["CLK"] == 0.0 else ("master", "master_b")
+
+
+# the level of each storage node, as a share of the supply, while the cell stores 1; each is the
+# other rail while it stores 0. The kit's counterparts agree through their role maps.
+STORES_ONE = {"master": 0.0, "master_b": 1.0, "slave": 1.0, "slave_b": 0.0}
+
+
+def judged(state):
+    """Q and each node of the opaque latch, with the rail of the value clocked in as a share of
+    the supply: a latch that has lost its value also sits at a rail. Clear stores 0."""
+    value = state["Q"]
+    rails = {role: STORES_ONE[role] if value else 1.0 - STORES_ONE[role] for role in opaque(state)}
+    rails["Q"] = value
+    return rails
 
 
 def leakage_deck(cell, corner, states, options):
@@ -863,14 +878,18 @@ def table_leakage(cell, corner, options, init, folder=None):
     folder = Path(folder) if folder else BUILD / "characterise" / "runs" / corner.name / cell.name / "leakage"
     each = part(cell)
     results, counts = leakage([each], corner, preamble(corner, options), init, folder)
+    for state in results[each.name]:
+        if not state["held"]:
+            raise MeasureError(f"{cell.name} leakage state {state['when']} at {corner.name}: {'; '.join(state['lost'])}")
     return results[each.name], counts
 
 
 def leakage(parts, corner, head, init, folder):
     """Leakage power of every state of each part: each state clocked in by a short transient,
     then a DC operating point with the storage nodes given by .nodeset from the transient's
-    end. Fails unless every node of each opaque latch lands within 10% of a rail and Q is the
-    state's. Returns the states of each part by its name."""
+    end. Each state is held where Q and the opaque latch sit at the rail of the value clocked in
+    at the transient's end and at the operating point; lost lists what left it. Returns the
+    states of each part by its name."""
     copies = [(each, state) for each in parts for state in leakage_states(each)]
     text, _ = leakage_deck_parts(copies, corner, head, f"kh_lp leakage at {corner.name}")
     folder = Path(folder)
@@ -880,39 +899,30 @@ def leakage(parts, corner, head, init, folder):
     vdd = corner.vdd
 
     def net(k, role):
-        return f"v(x{k}.{copies[k][0].roles[role]})"
+        return f"v(x{k}.{copies[k][0].roles[role]})" if role != "Q" else f"v(q{k})"
 
+    lost = [[] for _ in copies]
     with Ngspice(path, folder, init) as sim:
-        vectors = [net(k, role) for k in range(len(copies)) for role in STORAGE]
-        vectors += [f"v(q{k})" for k in range(len(copies))]
+        vectors = [net(k, role) for k in range(len(copies)) for role in STORAGE + ("Q",)]
         data = sim.tran(COARSE_STEP, LEAKAGE_STOP, vectors)
         for k, (each, state) in enumerate(copies):
-            name = f"{each.name} leakage state {when(state, each.pins)} at {corner.name}"
-            for role in opaque(state):
-                value = data[net(k, role)][-1]
-                if min(value, vdd - value) > RAIL_SHARE * vdd:
-                    raise MeasureError(f"{name}: the transient left {role} at {value:.3f} V")
-            qv = data[f"v(q{k})"][-1]
-            if abs(qv - state["Q"] * vdd) > RAIL_SHARE * vdd:
-                raise MeasureError(f"{name}: the transient clocked Q to {qv:.3f} V")
+            rails = judged(state)
+            levels = {role: data[net(k, role)][-1] for role in rails}
+            strayed = off_rail(levels, rails, vdd, RAIL_SHARE)
+            lost[k] += [f"the transient left {role} at {v:.3f} V" for role, v in strayed.items()]
             for role in STORAGE:
                 sim.checked(f"alterparam ns_{k}_{role}={data[net(k, role)][-1]:.6g}")
         sim.checked("reset")
-        vectors = [f"i(vvpwr{k})" for k in range(len(copies))] + vectors
-        point = sim.op(vectors)
+        point = sim.op([f"i(vvpwr{k})" for k in range(len(copies))] + vectors)
         results = {each.name: [] for each in parts}
         for k, (each, state) in enumerate(copies):
-            name = f"{each.name} leakage state {when(state, each.pins)} at {corner.name}"
-            for role in opaque(state):
-                value = point[net(k, role)]
-                if min(value, vdd - value) > RAIL_SHARE * vdd:
-                    raise MeasureError(f"{name}: the operating point left {role} at {value:.3f} V")
-            qv = point[f"v(q{k})"]
-            if abs(qv - state["Q"] * vdd) > RAIL_SHARE * vdd:
-                raise MeasureError(f"{name}: the operating point has Q at {qv:.3f} V")
+            rails = judged(state)
+            levels = {role: point[net(k, role)] for role in rails}
+            strayed = off_rail(levels, rails, vdd, RAIL_SHARE)
+            lost[k] += [f"the operating point has {role} at {v:.3f} V" for role, v in strayed.items()]
             current = -point[f"i(vvpwr{k})"]
             results[each.name].append({"when": when(state, each.pins), "state": state, "current": current,
-                                       "power": current * vdd})
+                                       "power": current * vdd, "held": not lost[k], "lost": lost[k]})
         counts = {"transients": sim.transients, "loads": sim.loads, "operating_points": sim.operating_points}
     return results, counts
 

@@ -91,6 +91,47 @@ def settled(time, wave, vdd, at, expect, share=0.1):
     return abs(value - rail) <= share * vdd
 
 
+def window(time, wave, start, stop):
+    """The wave's simulated points inside a window, with its two ends interpolated."""
+    time = np.asarray(time)
+    wave = np.asarray(wave)
+    if len(time) != len(wave) or len(time) < 2:
+        raise MeasureError(f"{len(time)} times against {len(wave)} values")
+    # the simulator's last time point may differ from the stop time in the last digit
+    slack = 1e-6 * (time[-1] - time[0])
+    if time[-1] < stop <= time[-1] + slack:
+        stop = time[-1]
+    if not (time[0] <= start < stop <= time[-1]):
+        raise MeasureError(f"window {start:.4g} to {stop:.4g} s lies outside the run {time[0]:.4g} to {time[-1]:.4g} s")
+    inside = (time > start) & (time < stop)
+    return np.concatenate(([np.interp(start, time, wave)], wave[inside], [np.interp(stop, time, wave)]))
+
+
+def strays(values, rails, vdd):
+    """How far each node strays from the rail it must hold: values gives each node's voltage,
+    or its points over a window, and rails the rail as a share of the supply (1.0 or 0.0).
+    Returns the greatest distance in volts and the voltage at it, by node."""
+    if not rails or set(values) != set(rails):
+        raise MeasureError(f"levels of {sorted(values)} against rails of {sorted(rails)}")
+    out = {}
+    for name, rail in rails.items():
+        if rail not in (0.0, 1.0):
+            raise MeasureError(f"{name}: a rail of {rail}, not 0 or 1")
+        levels = np.atleast_1d(np.asarray(values[name], dtype=float))
+        if levels.size == 0 or not np.all(np.isfinite(levels)):
+            raise MeasureError(f"{name}: no finite levels")
+        distance = np.abs(levels - rail * vdd)
+        farthest = int(np.argmax(distance))
+        out[name] = (float(distance[farthest]), float(levels[farthest]))
+    return out
+
+
+def off_rail(values, rails, vdd, share=0.1):
+    """The nodes that stray more than the share of the supply from the rail they must hold, with
+    the voltage farthest from it. A node at the other rail is lost as well."""
+    return {name: level for name, (distance, level) in strays(values, rails, vdd).items() if distance > share * vdd}
+
+
 def captured(time, wave, vdd, value, start, stop, share=0.1):
     """Whether the wave crosses half the supply toward the value (1.0 or 0.0) after start, does
     not cross back before stop, and ends within a share of the swing of that rail: the verdict of

@@ -4,7 +4,7 @@ from dataclasses import replace
 from pathlib import Path
 
 from .characterise import NS, Copy, Wave, held_waves, ramp
-from .measure import Bisection, MeasureError, captured, crossing, level_at
+from .measure import Bisection, MeasureError, captured, crossing, level_at, off_rail, window
 
 CLK_SLEW = 0.15
 D_SLEW = 0.05
@@ -99,10 +99,7 @@ def hold_waves(part, sense, th):
 
 def kept(t, q, vdd, value, start, stop):
     """Whether Q stays within the rail share of the value over the whole window."""
-    rail = value * vdd
-    inside = (t > start) & (t < stop)
-    levels = list(q[inside]) + [level_at(t, q, start), level_at(t, q, stop)]
-    return max(abs(v - rail) for v in levels) <= RAIL_SHARE * vdd
+    return not off_rail({"Q": window(t, q, start, stop)}, {"Q": value}, vdd, RAIL_SHARE)
 
 
 def race_window(edge):

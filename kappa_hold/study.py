@@ -1,4 +1,4 @@
-"""Command line, as a signoff bench command: python -m kappa_hold.study setup|energy|leakage|hold_race CELL"""
+"""Command line, as a signoff bench command: python -m kappa_hold.study setup|energy|leakage|hold_race|retention CELL"""
 
 import os
 import re
@@ -8,8 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
-from . import catalogue, race
-from .characterise import NS, ROLES, CharacteriseError, Copy, Corner, Part, Run, Wave, held_waves, leakage, ramp
+from . import catalogue, race, retention
+from .characterise import NS, ROLES, STORAGE, CharacteriseError, Copy, Corner, Part, Run, Wave, held_waves, leakage, ramp
 from .measure import Bisection, MeasureError, captured, charge, crossing, level_at
 from .ngspice import NgspiceError, settings
 
@@ -231,9 +231,10 @@ def _setup_round(run, parts, placed, vdd):
         yield (p, sense), ts, delay
 
 
-def _run(first, corner, copies_parts, head, init, folder):
+def _run(first, corner, copies_parts, head, init, folder, nodesets=()):
     cell = catalogue.get(first.name)
-    return Run(cell, corner, "study", len(copies_parts), None, init, parts=copies_parts, head=head, folder=folder)
+    return Run(cell, corner, "study", len(copies_parts), None, init, nodesets, parts=copies_parts, head=head,
+               folder=folder)
 
 
 # clock energy
@@ -307,6 +308,9 @@ def sleep_leakage(parts, corner, head, init, folder):
             raise StudyError(f"{each.name}: {len(names)} distinct leakage states, not {expected}")
         for s in states:
             figures.append((p, f"leakage_{state_name(s['state'])}_pw", s["power"] * 1e12))
+            for line in s["lost"]:
+                print(f"note: {each.name} lost the state {s['when']}: {line}")
+        figures.append((p, "leakage_held", 1.0 if all(s["held"] for s in states) else 0.0))
         figures.append((p, "leakage_worst_pw", worst([s["power"] for s in states]) * 1e12))
         figures.append((p, "leakage_mean_pw", float(np.mean([s["power"] for s in states])) * 1e12))
     return figures
@@ -330,9 +334,25 @@ def hold_race(parts, corner, head, init, folder):
     return searches.figures()
 
 
+# retention
+
+def clock_stopped(parts, corner, head, init, folder):
+    """Retention of both parts in one run (kappa_hold.retention)."""
+    def open_run(copy_parts):
+        return _run(parts[0], corner, copy_parts, head + retention.OPTIONS, init, folder, nodesets=STORAGE)
+
+    figures, notes, counts = retention.retention(parts, corner, folder, open_run)
+    print(f"note: {counts['transients']} transient of {counts['points']} points, "
+          f"{counts['operating_points']} operating point and {counts['loads']} model load")
+    for line in notes:
+        print(f"note: {line}")
+    return figures
+
+
 # the bench
 
-STUDIES = {"setup": setup_sweep, "energy": clock_energy, "leakage": sleep_leakage, "hold_race": hold_race}
+STUDIES = {"setup": setup_sweep, "energy": clock_energy, "leakage": sleep_leakage, "hold_race": hold_race,
+           "retention": clock_stopped}
 RATIOS = {
     "setup": [("clk_to_q_rise", ("clk_to_q_rise_ps",)), ("clk_to_q_fall", ("clk_to_q_fall_ps",)),
               ("setup_plus_clk_to_q_rise", ("setup_rise_ps", "clk_to_q_rise_ps")),
@@ -340,6 +360,7 @@ RATIOS = {
     "energy": [("clock_energy", ("clock_energy_fj",))],
     "leakage": [("leakage_worst", ("leakage_worst_pw",)), ("leakage_mean", ("leakage_mean_pw",))],
     "hold_race": [],
+    "retention": [],
 }
 # figures that are compared with the counterpart's by difference, as they can be negative or zero
 DIFFERENCES = {
@@ -402,7 +423,8 @@ def main(argv):
         for figure, value in ratios(study, figures):
             print(f"{figure} = {value:.6g}")
         print(f"cpu_s = {cpu_seconds():.1f}")
-    except (StudyError, race.RaceError, CharacteriseError, NgspiceError, MeasureError, catalogue.UnknownCell) as error:
+    except (StudyError, race.RaceError, retention.RetentionError, CharacteriseError, NgspiceError, MeasureError,
+            catalogue.UnknownCell) as error:
         print(f"study {study} of {name} failed: {error}", file=sys.stderr)
         return 1
     return 0

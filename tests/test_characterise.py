@@ -7,7 +7,7 @@ import pytest
 
 from kappa_hold import catalogue, characterise
 from kappa_hold.characterise import (BUDGET_LOADS, BUDGET_PER_ASYNC, BUDGET_TRANSIENTS, CharacteriseError, Wave,
-                                     budget_errors, leakage_states, opaque, planned, ramp, when)
+                                     budget_errors, judged, leakage_states, opaque, planned, ramp, when)
 from kappa_hold.ngspice import NgspiceError, settings
 
 CASES = Path(__file__).parent / "cases" / "characterise"
@@ -70,6 +70,33 @@ def test_the_opaque_latch_is_the_slave_with_the_clock_low_and_the_master_with_it
     assert opaque({"CLK": 0.0, "D": 1.0, "Q": 0.0}) == ("slave", "slave_b")
     assert opaque({"CLK": 1.0, "D": 1.0, "Q": 0.0}) == ("master", "master_b")
     assert set(opaque({"CLK": 1.0, "D": 1.0, "Q": 0.0, "RESET_B": 0.0})) == {"master", "master_b", "slave", "slave_b"}
+    assert opaque({"CLK": 0.0, "D": 1.0, "Q": 0.0, "RESET_B": 0.0}) == ("slave", "slave_b")
+
+
+def test_each_judged_node_takes_the_rail_of_the_value_clocked_in():
+    assert judged({"CLK": 0.0, "D": 0.0, "Q": 1.0}) == {"slave": 1.0, "slave_b": 0.0, "Q": 1.0}
+    assert judged({"CLK": 0.0, "D": 1.0, "Q": 0.0}) == {"slave": 0.0, "slave_b": 1.0, "Q": 0.0}
+    assert judged({"CLK": 1.0, "D": 0.0, "Q": 1.0}) == {"master": 0.0, "master_b": 1.0, "Q": 1.0}
+    assert judged({"CLK": 1.0, "D": 1.0, "Q": 0.0}) == {"master": 1.0, "master_b": 0.0, "Q": 0.0}
+    assert judged({"CLK": 1.0, "D": 1.0, "Q": 0.0, "RESET_B": 0.0}) == {
+        "master": 1.0, "master_b": 0.0, "slave": 0.0, "slave_b": 1.0, "Q": 0.0}
+
+
+def test_the_characteriser_stops_on_a_state_that_was_not_held(monkeypatch, tmp_path):
+    cell = catalogue.get("kh_lp__dfxtp_tg_1")
+    states = [{"when": "!CLK&!D&!Q", "held": True, "lost": []},
+              {"when": "!CLK&D&!Q", "held": False, "lost": ["the operating point has slave at 1.062 V"]}]
+
+    def fake(parts, corner, head, init, folder):
+        return {cell.name: states}, {}
+
+    monkeypatch.setattr(characterise, "leakage", fake)
+    monkeypatch.setattr(characterise, "part", lambda cell: characterise.Part(cell.name, (), Path("none"), (), {}))
+    corner = characterise.Corner("tt", "tt", 1.8, 25)
+    with pytest.raises(characterise.MeasureError, match="state !CLK&D&!Q at tt: the operating point has slave at 1.062 V"):
+        characterise.table_leakage(cell, corner, "gmin=1e-15", [], tmp_path)
+    states[1] = states[0]
+    assert characterise.table_leakage(cell, corner, "gmin=1e-15", [], tmp_path)[0] == states
 
 
 def test_the_state_waves_end_where_they_start():

@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from kappa_hold.measure import Bisection, MeasureError, Search, boundary, charge, crossing, crosses, delay, slew
+from kappa_hold.measure import (Bisection, MeasureError, Search, boundary, charge, crossing, crosses, delay, off_rail, slew,
+                                strays, window)
 
 VDD = 1.8
 
@@ -200,3 +201,42 @@ def test_bisection_of_garbled_input_fails():
     search.record([1.0, 2.0], [False, True])
     with pytest.raises(MeasureError, match="beyond"):
         search.record([1.5], [True])
+
+
+def test_a_node_just_inside_its_rail_share_holds_and_one_just_past_is_lost():
+    rails = {"slave": 0.0, "Q": 1.0}
+    assert off_rail({"slave": 0.179, "Q": 1.621}, rails, 1.8) == {}
+    assert off_rail({"slave": 0.181, "Q": 1.619}, rails, 1.8) == {"slave": 0.181, "Q": 1.619}
+
+
+def test_a_node_at_the_other_rail_is_lost():
+    assert off_rail({"slave": 1.8}, {"slave": 0.0}, 1.8) == {"slave": 1.8}
+    assert off_rail({"slave": np.array([1.8, 1.8])}, {"slave": 1.0}, 1.8) == {}
+    assert off_rail({"slave": np.array([1.8, 0.0, 1.8])}, {"slave": 1.0}, 1.8) == {"slave": 0.0}
+
+
+def test_the_farthest_point_of_a_window_is_taken_on_either_side_of_the_rail():
+    assert strays({"n": np.array([0.0, -0.2, 0.1])}, {"n": 0.0}, 1.6) == {"n": (pytest.approx(0.2), -0.2)}
+    assert strays({"n": np.array([0.1, -0.2, 0.3])}, {"n": 0.0}, 1.6) == {"n": (pytest.approx(0.3), 0.3)}
+
+
+@pytest.mark.parametrize("values, rails", [
+    ({"slave": 0.0}, {"slave": 0.0, "Q": 1.0}),
+    ({"slave": 0.0, "Q": 1.8}, {"slave": 0.0}),
+    ({"slave": np.array([])}, {"slave": 0.0}),
+    ({"slave": np.array([0.0, np.nan])}, {"slave": 0.0}),
+    ({"slave": 0.0}, {"slave": 0.5}),
+    ({}, {}),
+])
+def test_missing_or_garbled_levels_fail(values, rails):
+    with pytest.raises(MeasureError):
+        off_rail(values, rails, 1.8)
+
+
+def test_a_window_holds_its_points_and_its_interpolated_ends():
+    t = np.array([0.0, 1.0, 2.0, 3.0])
+    assert list(window(t, np.array([0.0, 1.0, 2.0, 3.0]), 0.5, 2.5)) == [0.5, 1.0, 2.0, 2.5]
+    with pytest.raises(MeasureError):
+        window(t, np.array([0.0, 1.0, 2.0, 3.0]), 0.5, 3.5)
+    with pytest.raises(MeasureError):
+        window(t, np.array([0.0, 1.0]), 0.5, 2.5)

@@ -192,6 +192,22 @@ def test_a_leakage_table_with_fewer_states_fails(monkeypatch):
         study.sleep_leakage([part], None, [], [], "none")
 
 
+def test_a_lost_state_clears_leakage_held_and_is_noted(monkeypatch, capsys):
+    cell = catalogue.get("kh_lp__dfxtp_tg_1")
+    part = study.Part(cell.name, ("CLK", "D"), Path("none"), (), {})
+    states = [{"state": {"CLK": clk, "D": d, "Q": q}, "when": f"{clk}{d}{q}", "power": 1e-11, "held": True, "lost": []}
+              for clk in (0.0, 1.0) for d in (0.0, 1.0) for q in (0.0, 1.0)]
+
+    def fake(parts, corner, head, init, folder):
+        return {part.name: states}, {}
+
+    monkeypatch.setattr(study, "leakage", fake)
+    assert (0, "leakage_held", 1.0) in study.sleep_leakage([part], None, [], [], "none")
+    states[2] = dict(states[2], held=False, lost=["the operating point has slave at 1.062 V"])
+    assert (0, "leakage_held", 0.0) in study.sleep_leakage([part], None, [], [], "none")
+    assert "lost the state 0.01.00.0: the operating point has slave at 1.062 V" in capsys.readouterr().out
+
+
 def test_vectors_are_read_and_a_garbled_or_short_line_fails():
     data = read_vectors(CASES / "wrdata_good.txt", ["v(q0)", "i(vvpwr0)"])
     assert list(data["time"]) == [0.0, 1e-11, 2e-11]
