@@ -901,25 +901,23 @@ def leakage(parts, corner, head, init, folder):
     def net(k, role):
         return f"v(x{k}.{copies[k][0].roles[role]})" if role != "Q" else f"v(q{k})"
 
-    lost = [[] for _ in copies]
+    def strayed(k, level, where):
+        rails = judged(copies[k][1])
+        found = off_rail({role: level(net(k, role)) for role in rails}, rails, vdd, RAIL_SHARE)
+        return [f"{where} {role} at {v:.3f} V" for role, v in found.items()]
+
     with Ngspice(path, folder, init) as sim:
         vectors = [net(k, role) for k in range(len(copies)) for role in STORAGE + ("Q",)]
         data = sim.tran(COARSE_STEP, LEAKAGE_STOP, vectors)
-        for k, (each, state) in enumerate(copies):
-            rails = judged(state)
-            levels = {role: data[net(k, role)][-1] for role in rails}
-            strayed = off_rail(levels, rails, vdd, RAIL_SHARE)
-            lost[k] += [f"the transient left {role} at {v:.3f} V" for role, v in strayed.items()]
+        lost = [strayed(k, lambda v: data[v][-1], "the transient left") for k in range(len(copies))]
+        for k in range(len(copies)):
             for role in STORAGE:
                 sim.checked(f"alterparam ns_{k}_{role}={data[net(k, role)][-1]:.6g}")
         sim.checked("reset")
         point = sim.op([f"i(vvpwr{k})" for k in range(len(copies))] + vectors)
         results = {each.name: [] for each in parts}
         for k, (each, state) in enumerate(copies):
-            rails = judged(state)
-            levels = {role: point[net(k, role)] for role in rails}
-            strayed = off_rail(levels, rails, vdd, RAIL_SHARE)
-            lost[k] += [f"the operating point has {role} at {v:.3f} V" for role, v in strayed.items()]
+            lost[k] += strayed(k, lambda v: point[v], "the operating point has")
             current = -point[f"i(vvpwr{k})"]
             results[each.name].append({"when": when(state, each.pins), "state": state, "current": current,
                                        "power": current * vdd, "held": not lost[k], "lost": lost[k]})

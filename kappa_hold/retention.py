@@ -1,12 +1,9 @@
 """Retention with the clock stopped, of a cell and its counterpart as copies in one transient."""
 
-from pathlib import Path
-
-from .characterise import NS, SET_SLEW, STORAGE, Copy, Wave, held_waves, judged, ramp, source
+from .characterise import NS, RAIL_SHARE, SET_SLEW, STORAGE, Copy, Wave, held_waves, judged, ramp, source
 from .measure import MeasureError, charge, level_at, off_rail, strays, window
 
 LOAD_PF = 0.005
-RAIL_SHARE = 0.10
 # the clock stops low, then high, with Q at 0 and at 1
 CASES = ((0.0, 0.0), (0.0, 1.0), (1.0, 0.0), (1.0, 1.0))
 RISE = 1.0 * NS
@@ -16,6 +13,8 @@ HOLD = 1e-3
 # a 1 us maximum step carries the hold; each source's corners are breakpoints, which resolve
 # the edges
 MAX_STEP = 1e-6
+# the trapezoidal rule rings at steps this long and read nanoamperes of supply current where the
+# operating point gives picoamperes
 OPTIONS = [".option method=gear"]
 # the supply current is the mean over the end of the hold
 TAIL = 100e-6
