@@ -308,6 +308,7 @@ def sleep_leakage(parts, corner, head, init, folder):
             raise StudyError(f"{each.name}: {len(names)} distinct leakage states, not {expected}")
         for s in states:
             figures.append((p, f"leakage_{state_name(s['state'])}_pw", s["power"] * 1e12))
+            figures.append((p, f"leakage_{state_name(s['state'])}_held", 1.0 if s["held"] else 0.0))
             for line in s["lost"]:
                 print(f"note: {each.name} lost the state {s['when']}: {line}")
         figures.append((p, "leakage_held", 1.0 if all(s["held"] for s in states) else 0.0))

@@ -204,7 +204,9 @@ def test_a_lost_state_clears_leakage_held_and_is_noted(monkeypatch, capsys):
     monkeypatch.setattr(study, "leakage", fake)
     assert (0, "leakage_held", 1.0) in study.sleep_leakage([part], None, [], [], "none")
     states[2] = dict(states[2], held=False, lost=["the operating point has slave at 1.062 V"])
-    assert (0, "leakage_held", 0.0) in study.sleep_leakage([part], None, [], [], "none")
+    figures = study.sleep_leakage([part], None, [], [], "none")
+    assert (0, "leakage_held", 0.0) in figures
+    assert (0, "leakage_clk0_d1_q0_held", 0.0) in figures and (0, "leakage_clk0_d1_q1_held", 1.0) in figures
     assert "lost the state 0.01.00.0: the operating point has slave at 1.062 V" in capsys.readouterr().out
 
 
