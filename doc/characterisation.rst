@@ -47,7 +47,7 @@ Tables
    * - ``capacitance``, ``rise_capacitance``, ``fall_capacitance``
      - Charge through the pin's source over each edge at the 0.0531 ns slew, over the swing; ``capacitance`` is the mean of rise and fall.
    * - ``leakage_power``, ``cell_leakage_power``
-     - Eight states of CLK, D and Q, and for kh_lp__dfrtp_tg_1 four more with RESET_B low and Q low, with ``when`` as sky130_fd_sc_hd writes them (for example ``CLK&D&!Q``). One copy per state: a short transient clocks each state in and ends at the state's levels, which are also the levels of the sources at time 0. The storage nodes ``master``, ``master_b``, ``slave`` and ``slave_b`` at the transient's end become ``.nodeset`` parameters (``alterparam``, ``reset``), and the leakage is the VPWR current of the DC operating point, which also feeds VPB. The run fails unless every node of each opaque latch (the slave with CLK low, the master with CLK high, both under clear) lands within 10% of a rail, in the transient and in the operating point, and Q is the state's. ``cell_leakage_power`` is the mean of the states.
+     - Eight states of CLK, D and Q, and for kh_lp__dfrtp_tg_1 four more with RESET_B low and Q low, with ``when`` as sky130_fd_sc_hd writes them (for example ``CLK&D&!Q``). One copy per state: a short transient clocks each state in and ends at the state's levels, which are also the levels of the sources at time 0. The storage nodes ``master``, ``master_b``, ``slave`` and ``slave_b`` at the transient's end become ``.nodeset`` parameters (``alterparam``, ``reset``), and the leakage is the VPWR current of the DC operating point, which also feeds VPB. The run fails unless Q and both nodes of the opaque latch lie within 10% of the supply from the rail of the value clocked in, at the transient's end and at the operating point. The opaque latch is the slave with CLK low and the master with CLK high. Clear stores 0 and holds the slave at either clock level and the master with CLK high, while with CLK low the master follows D. ``cell_leakage_power`` is the mean of the states.
    * - ``area``
      - The width of the built LEF times the 2.72 um row height.
 

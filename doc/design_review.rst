@@ -51,7 +51,7 @@ Findings DR1 to DR12 come from Design review of the architecture.
      - A plain operating point leaves the held latch metastable, and leakage read soon after the last edge is high.
      - medium
      - Each state is clocked in by a short transient, then read as a DC operating point with ``.nodeset`` on the storage nodes, which must land within 10% of a rail.
-     - ``kappa_hold.characterise.table_leakage`` fails a run whose opaque latch nodes leave a rail, and tests/test_characterise_runs.py compares the operating point of one state of kh_lp__dfxtp_tg_1 at tt with a 400 us hold at a 1 ns maximum step, within 10%.
+     - ``kappa_hold.characterise.table_leakage`` fails a run whose opaque latch or Q is not at the rail of the value clocked in (tests/test_characterise.py), and tests/test_characterise_runs.py compares the operating point of one state of kh_lp__dfxtp_tg_1 at tt with a 400 us hold at a 1 ns maximum step, within 10%.
    * - DR8
      - Building views in place makes the rebuilt check compare each file with itself.
      - medium
@@ -71,12 +71,12 @@ Findings DR1 to DR12 come from Design review of the architecture.
      - A 1 ms retention hold in a deck that also resolves the clock edge needs about 100 million steps.
      - medium
      - The race and retention tests are separate decks, and the retention deck uses a 1 us maximum step with breakpoints at each edge.
-     - open, not built (the two benches are separate entries in the signoff configuration)
+     - The retention bench ``python -m kappa_hold.study retention`` (doc/studies.rst, section Retention) is a bench of its own for each central cell, apart from the hold and race bench. It runs the four cases of the cell and its counterpart as eight copies in one transient at a 1 us maximum step, with the corners of each source as breakpoints. In the clean-clone run at commit 3e32ad3 each run took about 1070 time points and 4.4 to 7.8 CPU-seconds per cell and corner, model load included.
    * - DR12
      - With the clock stopped low the master is transparent, so holding every storage node to its old level fails every good cell.
      - low
      - In each clock state only Q and the nodes of the opaque latch are judged.
-     - open, not built
+     - tests/test_retention.py: a master that follows D with the clock stopped low is not judged, and a case whose opaque latch is at the other rail fails. In the clean-clone run at commit 3e32ad3 all four cases held in every central cell and counterpart at tt and ss.
 
 Second review
 -------------
@@ -99,7 +99,7 @@ Second review
      - The locked limits file has no rows for the study figures, so the studies would gate nothing.
      - medium
      - The signoff configuration adds rows race_kept (at least 1), race_lag_margin_ps (at least 40) and retention_held (at least 1) at every corner. The bars relative to the kit need the kit benches.
-     - signoff spec, pending until the race and retention decks exist. The bars on CLK to Q, setup plus CLK to Q, clock energy and worst-state leakage relative to the kit are rows of the signoff configuration for each drawn central cell, run by the studies. The race margin bar relative to the kit is open, not built.
+     - signoff spec. The rows race_kept, race_lag_margin and retention_held stand in signoff/kh_lp.toml for each central cell, run by the hold and race bench and the retention bench at tt and ss. The bars on CLK to Q, setup plus CLK to Q, clock energy and worst-state leakage relative to the kit are rows of the signoff configuration for each drawn central cell, run by the studies. The race margin relative to the kit is a row as well (race_lag_margin_kit), unmet and pending for kh_lp__dfxtp_tg_1 and kh_lp__dfrtp_tg_1.
    * - DR15
      - Pins placed at x = 0.17 + 0.34 k um do not move with the 0.46 um site, so a placed or flipped cell can leave a pin off its track.
      - medium
@@ -164,7 +164,7 @@ Findings DR21 to DR24 come from Design review of the architecture, section Revie
      - A latch that has lost its value also sits within 10% of a rail, and a floating ``slave`` may drift less than 10% of the supply in 1 ms while its operating point has lost the value.
      - high
      - Q and the opaque latch are judged against the rail of the value clocked in over the whole retention hold, the leakage study prints a held figure per state, and the removed feedback gate fault has two entries, on the retention row and on the leakage_held row.
-     - open, not built: the retention bench, the held figure and the fault come with the retention study. The race test judges Q against the rail of the value clocked in over the whole window (tests/test_race.py: a node just inside and just past 10% of its rail, and one at the opposite rail).
+     - The retention bench and the leakage study judge Q and the opaque latch against the rail of the value clocked in, the retention bench at every time point of the hold. tests/test_measure.py and tests/test_retention.py hold a node just inside and just past 10% of its rail, and a node at the opposite rail, which fails. tests/test_study.py clears leakage_held on a lost state, and tests/test_characterise.py stops the characteriser on one. The race test judges Q the same way (tests/test_race.py). In the clean-clone run at commit 3e32ad3 signoff's faults check caught the fault removed_feedback_gate (tests/faults/removed_feedback_gate.patch) by both of its entries at tt and ss. retention_held read 0, with ``slave`` 199.3 mV from its rail at tt and 177.2 mV at ss, and leakage_held read 0, with four states lost at tt and three at ss (doc/studies.rst, section Retention).
    * - DR22
      - Two workers speed the simulation stages by about 1.9 and the other stages hardly at all, so the old budget came to about 62 minutes on two cores, and the studies already took 1.95 CPU-minutes per cell and corner.
      - high

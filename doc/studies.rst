@@ -1,7 +1,7 @@
 Studies
 =======
 
-The studies set each drawn central cell beside its counterpart in sky130_fd_sc_hd (sky130_fd_sc_hd__dfxtp_1 for kh_lp__dfxtp_tg_1 and kh_lp__dfxtp_c2mos_1, sky130_fd_sc_hd__dfrtp_1 for kh_lp__dfrtp_tg_1). Each is a ``[[bench]]`` command of signoff/kh_lp.toml, ``python -m kappa_hold.study setup|energy|leakage CELL``, which ``signoff run`` runs at tt and ss. The command includes signoff's header (models, options, temperature) and the cell's netlist with parasitics that signoff hands it, and the counterpart's netlist that ``signoff extract`` wrote into build/extracted during ``make``. Both cells run in one ngspice process, which loads the models once, and each prints its figures as ``name = number``, the counterpart's with the prefix ``kit_``, and then each ratio of the kh_lp figure over the kit's. doc/comparison.rst holds the figures of the last run, and the specification's rows on the ratios are in signoff/kh_lp.toml.
+The studies set each drawn central cell beside its counterpart in sky130_fd_sc_hd (sky130_fd_sc_hd__dfxtp_1 for kh_lp__dfxtp_tg_1 and kh_lp__dfxtp_c2mos_1, sky130_fd_sc_hd__dfrtp_1 for kh_lp__dfrtp_tg_1). Each is a ``[[bench]]`` command of signoff/kh_lp.toml, ``python -m kappa_hold.study setup|energy|leakage|hold_race|retention CELL``, which ``signoff run`` runs at tt and ss. The command includes signoff's header (models, options, temperature) and the cell's netlist with parasitics that signoff hands it, and the counterpart's netlist that ``signoff extract`` wrote into build/extracted during ``make``. Both cells run in one ngspice process, which loads the models once, and each prints its figures as ``name = number``, the counterpart's with the prefix ``kit_``, and then each ratio of the kh_lp figure over the kit's. doc/comparison.rst holds the figures of the last run, and the specification's rows on the ratios are in signoff/kh_lp.toml.
 
 Studies
 -------
@@ -23,8 +23,11 @@ Studies
      - The hold search and the race test of the section Hold and race, in one run of both cells.
      - hold_rise_ps, hold_fall_ps, race_margin_CASE_ps for the four cases, race_kept, race_lag_margin_ps, clk_to_clkb_ps, and for each hold and the margin the kh_lp figure less the kit's
    * - leakage
-     - The characteriser's leakage code (``kappa_hold.characterise.leakage``) on both cells: each state clocked in by a short transient, then a DC operating point with ``.nodeset`` on the storage nodes, failing unless every node of each opaque latch lands within 10% of a rail. Eight states of CLK, D and Q, and four more with RESET_B low for the reset cells.
-     - the VPWR power of each state, the worst and the mean, and their ratios
+     - The characteriser's leakage code (``kappa_hold.characterise.leakage``) on both cells: each state clocked in by a short transient, then a DC operating point with ``.nodeset`` on the storage nodes. A state is held when Q and both nodes of the opaque latch lie within 10% of the supply from the rail of the value clocked in, at the end of the transient and at the operating point. Clear stores 0 and holds the slave at either clock level and the master with CLK high. A lost state is printed in a note, and the characteriser stops on it. Eight states of CLK, D and Q, and four more with RESET_B low for the reset cells.
+     - the VPWR power of each state and whether it held, the worst and the mean power and their ratios, and leakage_held (1 when every state held)
+   * - retention
+     - The clock stopped low and high with Q at 0 and 1, D at the other value for 1 ms, in one transient of both cells (section Retention).
+     - retention_held, and for each case its verdict, the end level of each judged node, its stray over the hold, and the supply current at the end of the hold beside the operating point of the same state
 
 Hold and race
 -------------
@@ -190,6 +193,84 @@ The tables below come from the signoff run at commit f197501 in the working tree
      - 125.4
 
 
+Retention
+---------
+
+``python -m kappa_hold.study retention CELL`` holds the cell and its counterpart with the clock stopped (``kappa_hold.retention``). Each part has four copies in one deck: the clock stops low with Q at 0 and at 1, and stops high with Q at 0 and at 1. D holds the value from the start and a rising CLK edge at 1 ns clocks it in. In the cases that stop low CLK falls again at 2.5 ns. D moves to the other value at 4 ns and stays there for 1 ms. The edges take 0.05 ns and Q carries 5 fF. RESET_B is held high.
+
+The eight copies run in one transient at a 1 us maximum step. The corners of each piecewise-linear source are breakpoints, so the edges are resolved without a fine step over the hold, and the race test runs in a deck of its own. The deck integrates by Gear's method. With the trapezoidal rule, in a trial run of the study on kh_lp__dfxtp_tg_1 at tt before commit 3e32ad3, the supply current over the end of the hold read 1.2 nA to 21 nA in the four cases against 2.7 pA to 5.1 pA at their operating points, because the integrator rang at the long steps. With Gear's method the two agreed within 1% in the same run.
+
+Q and both nodes of the opaque latch (``slave`` and ``slave_b`` with CLK low, ``master`` and ``master_b`` with CLK high) must stay within 10% of the supply from the rail of the value clocked in, from the start of the D move to the end of the hold. The transparent latch follows D and is not judged. A latch that has lost its value sits at the other rail and fails, and a copy whose Q is not at the value clocked in when D starts to move stops the run. retention_CASE_held is 1 when the case holds and retention_held is 1 when all four hold. retention_CASE_stray_mv is the greatest distance of a judged node from its rail over the hold, retention_stray_mv the greatest of the four, and retention_CASE_NODE_v the level of each judged node at the end.
+
+retention_CASE_current_pa is the mean supply current over the last 100 us of the hold. After the transient the run sets the storage nodes of each copy by ``.nodeset`` to their levels at the end, holds the inputs at their final levels, and prints the supply current of the DC operating point as retention_CASE_op_pa, as the leakage study reads the state with the same CLK and Q and the other D.
+
+The run prints its counts and cpu_s. The tables below come from the clean-clone run of .ci/run at commit 3e32ad3 on eight cores. Every case of every cell and counterpart held at both corners. The stray is the greatest distance of a judged node from its rail over the hold, and the two currents are the mean over the last 100 us of the hold and the operating point of the same state.
+
+.. csv-table:: kh_lp__dfxtp_tg_1 beside sky130_fd_sc_hd__dfxtp_1
+   :header: "Corner", "Case", "Cell", "Q (V)", "opaque latch (V)", "stray (mV)", "current (pA)", "operating point (pA)"
+   :widths: 8 12 8 8 26 10 12 16
+
+   "tt", "CLK 0, Q 0", "kh_lp", "0.000", "slave 0.000, slave_b 1.800", "8.2", "4.80", "4.79"
+   "tt", "CLK 0, Q 0", "kit", "0.000", "slave 0.000, slave_b 1.800", "5.6", "10.10", "10.09"
+   "tt", "CLK 0, Q 1", "kh_lp", "1.800", "slave 1.800, slave_b 0.000", "15.2", "2.99", "2.97"
+   "tt", "CLK 0, Q 1", "kit", "1.800", "slave 1.800, slave_b 0.000", "11.4", "6.93", "6.91"
+   "tt", "CLK 1, Q 0", "kh_lp", "0.000", "master 1.800, master_b 0.000", "14.6", "5.06", "5.06"
+   "tt", "CLK 1, Q 0", "kit", "0.000", "master 1.800, master_b 0.000", "14.5", "11.39", "11.38"
+   "tt", "CLK 1, Q 1", "kh_lp", "1.800", "master 0.000, master_b 1.800", "7.2", "2.71", "2.69"
+   "tt", "CLK 1, Q 1", "kit", "1.800", "master 0.000, master_b 1.800", "7.0", "5.64", "5.63"
+   "ss", "CLK 0, Q 0", "kh_lp", "0.000", "slave 0.000, slave_b 1.600", "6.0", "14.68", "14.68"
+   "ss", "CLK 0, Q 0", "kit", "0.000", "slave 0.000, slave_b 1.600", "4.8", "18.91", "18.91"
+   "ss", "CLK 0, Q 1", "kh_lp", "1.600", "slave 1.600, slave_b 0.000", "11.1", "15.05", "15.05"
+   "ss", "CLK 0, Q 1", "kit", "1.600", "slave 1.600, slave_b 0.000", "9.5", "16.64", "16.64"
+   "ss", "CLK 1, Q 0", "kh_lp", "0.000", "master 1.600, master_b 0.000", "14.8", "15.71", "15.71"
+   "ss", "CLK 1, Q 0", "kit", "0.000", "master 1.600, master_b 0.000", "15.0", "16.80", "16.80"
+   "ss", "CLK 1, Q 1", "kh_lp", "1.600", "master 0.000, master_b 1.600", "7.8", "14.01", "14.01"
+   "ss", "CLK 1, Q 1", "kit", "1.600", "master 0.000, master_b 1.600", "7.7", "18.67", "18.67"
+
+.. csv-table:: kh_lp__dfxtp_c2mos_1 beside sky130_fd_sc_hd__dfxtp_1
+   :header: "Corner", "Case", "Cell", "Q (V)", "opaque latch (V)", "stray (mV)", "current (pA)", "operating point (pA)"
+   :widths: 8 12 8 8 26 10 12 16
+
+   "tt", "CLK 0, Q 0", "kh_lp", "0.000", "slave 0.000, slave_b 1.800", "19.9", "8.51", "8.50"
+   "tt", "CLK 0, Q 0", "kit", "0.000", "slave 0.000, slave_b 1.800", "5.5", "10.10", "10.09"
+   "tt", "CLK 0, Q 1", "kh_lp", "1.800", "slave 1.800, slave_b 0.000", "11.7", "7.03", "7.00"
+   "tt", "CLK 0, Q 1", "kit", "1.800", "slave 1.800, slave_b 0.000", "11.8", "6.93", "6.91"
+   "tt", "CLK 1, Q 0", "kh_lp", "0.000", "master 1.800, master_b 0.000", "4.6", "8.45", "8.44"
+   "tt", "CLK 1, Q 0", "kit", "0.000", "master 1.800, master_b 0.000", "14.5", "11.39", "11.38"
+   "tt", "CLK 1, Q 1", "kh_lp", "1.800", "master 0.000, master_b 1.800", "2.2", "7.08", "7.06"
+   "tt", "CLK 1, Q 1", "kit", "1.800", "master 0.000, master_b 1.800", "7.1", "5.64", "5.63"
+   "ss", "CLK 0, Q 0", "kh_lp", "0.000", "slave 0.000, slave_b 1.600", "17.1", "13.36", "13.36"
+   "ss", "CLK 0, Q 0", "kit", "0.000", "slave 0.000, slave_b 1.600", "4.6", "18.91", "18.91"
+   "ss", "CLK 0, Q 1", "kh_lp", "1.600", "slave 1.600, slave_b 0.000", "9.2", "16.12", "16.12"
+   "ss", "CLK 0, Q 1", "kit", "1.600", "slave 1.600, slave_b 0.000", "9.5", "16.64", "16.64"
+   "ss", "CLK 1, Q 0", "kh_lp", "0.000", "master 1.600, master_b 0.000", "4.4", "13.78", "13.78"
+   "ss", "CLK 1, Q 0", "kit", "0.000", "master 1.600, master_b 0.000", "15.1", "16.80", "16.80"
+   "ss", "CLK 1, Q 1", "kh_lp", "1.600", "master 0.000, master_b 1.600", "3.4", "15.69", "15.69"
+   "ss", "CLK 1, Q 1", "kit", "1.600", "master 0.000, master_b 1.600", "7.8", "18.67", "18.67"
+
+.. csv-table:: kh_lp__dfrtp_tg_1 beside sky130_fd_sc_hd__dfrtp_1
+   :header: "Corner", "Case", "Cell", "Q (V)", "opaque latch (V)", "stray (mV)", "current (pA)", "operating point (pA)"
+   :widths: 8 12 8 8 26 10 12 16
+
+   "tt", "CLK 0, Q 0", "kh_lp", "0.000", "slave 0.000, slave_b 1.800", "7.6", "19.63", "19.63"
+   "tt", "CLK 0, Q 0", "kit", "0.000", "slave 0.000, slave_b 1.800", "7.1", "10.03", "10.01"
+   "tt", "CLK 0, Q 1", "kh_lp", "1.800", "slave 1.800, slave_b 0.000", "16.3", "11.56", "11.56"
+   "tt", "CLK 0, Q 1", "kit", "1.800", "slave 1.800, slave_b 0.000", "15.4", "9.95", "9.93"
+   "tt", "CLK 1, Q 0", "kh_lp", "0.000", "master 1.800, master_b 0.000", "17.3", "17.38", "17.38"
+   "tt", "CLK 1, Q 0", "kit", "0.000", "master 1.800, master_b 0.000", "16.6", "11.32", "11.31"
+   "tt", "CLK 1, Q 1", "kh_lp", "1.800", "master 0.000, master_b 1.800", "14.9", "13.81", "13.81"
+   "tt", "CLK 1, Q 1", "kit", "1.800", "master 0.000, master_b 1.800", "10.2", "8.70", "8.69"
+   "ss", "CLK 0, Q 0", "kh_lp", "0.000", "slave 0.000, slave_b 1.600", "7.9", "21.02", "21.02"
+   "ss", "CLK 0, Q 0", "kit", "0.000", "slave 0.000, slave_b 1.600", "5.6", "15.66", "15.66"
+   "ss", "CLK 0, Q 1", "kh_lp", "1.600", "slave 1.600, slave_b 0.000", "13.3", "21.13", "21.13"
+   "ss", "CLK 0, Q 1", "kit", "1.600", "slave 1.600, slave_b 0.000", "12.6", "16.14", "16.14"
+   "ss", "CLK 1, Q 0", "kh_lp", "0.000", "master 1.600, master_b 0.000", "22.7", "19.77", "19.77"
+   "ss", "CLK 1, Q 0", "kit", "0.000", "master 1.600, master_b 0.000", "17.5", "14.81", "14.81"
+   "ss", "CLK 1, Q 1", "kh_lp", "1.600", "master 0.000, master_b 1.600", "19.4", "22.37", "22.37"
+   "ss", "CLK 1, Q 1", "kit", "1.600", "master 0.000, master_b 1.600", "10.9", "19.57", "19.57"
+
+The planted fault tests/faults/removed_feedback_gate.patch leaves the slave's clocked feedback inverter out of kh_lp__dfxtp_tg_1, in its schematic and its layout, so that ``slave`` holds only as charge while CLK is low. signoff's faults check runs it twice, once against retention_held_dfxtp_tg_1 and once against leakage_held_dfxtp_tg_1, and in the same run both rows read 0 at tt and at ss. In the retention bench the case that stops the clock low with Q at 0 lost its value at both corners, with a stray of 199.3 mV at tt and 177.2 mV at ss against 180 mV and 160 mV allowed. The two corners failed in different ways. A transient of the faulted cell's extracted netlist with the bench's waves, run outside signoff, shows that the slave pass gate left ``slave`` at -0.14 V at tt and -0.17 V at ss when CLK fell, and that the D move pulled it briefly to -0.15 V and -0.18 V. At tt ``slave`` then rose to 0.199 V by the end of the hold. At ss it rose only to 0.137 V, within the limit, and the case failed on the -0.177 V at the D move. The case that stops low with Q at 1 strayed 43.0 mV at tt and 122.7 mV at ss, and the cases that stop high held. In the leakage study the operating point lost all four states with CLK low at tt and three of them at ss, with ``slave`` at 0.591 V or 1.062 V at tt and at 0.327 V or 1.453 V at ss.
+
 Counterpart nets
 ----------------
 
@@ -243,12 +324,14 @@ Hold. In the run at commit f197501 the study gives kh_lp__dfxtp_tg_1 at tt a hol
 
 Race margin. In the same run the least case of kh_lp__dfxtp_tg_1 at tt is the rising edge with D falling, 48.3 ps. tests/test_race_runs.py loads ``clkb`` in a plain deck with the capacitance that the study's trials give for 43.3 ps and 53.3 ps of lag, found on the line between the trials around each, reads each lag against an unloaded copy in the same deck within 2 ps, and finds Q kept at the first and lost at the second.
 
+Retention current. tests/test_retention_runs.py reads the retention and leakage runs of the last signoff run. In the clean-clone run at commit 3e32ad3, kh_lp__dfxtp_tg_1 at tt with the clock stopped low and Q at 1 drew 2.986 pA over the last 100 us of the 1 ms hold, and the leakage study gave the state ``!CLK&!D&Q`` 5.338 pW, which is 2.966 pA at 1.8 V. The two lie 0.7% apart, within the test's 10%.
+
 Leakage. The study and the characteriser run one leakage code. tests/test_characterise_runs.py compares its operating point for the state ``!CLK&D&!Q`` of kh_lp__dfxtp_tg_1 at tt with a 400 us transient hold at a 1 ns maximum step, within 10%. The counterparts were not held in a transient.
 
 Time
 ----
 
-Each study command prints ``cpu_s``, the CPU time of its process and of its ngspice, for its cell and corner with the counterpart included. In the signoff run at commit f197501 on eight cores the twelve study commands at two corners gave these figures, from least to greatest over the three cells and two corners.
+Each study command prints ``cpu_s``, the CPU time of its process and of its ngspice, for its cell and corner with the counterpart included. In the clean-clone run of .ci/run at commit 3e32ad3 on eight cores the fifteen study commands at two corners gave these figures, from least to greatest over the three cells and two corners.
 
 .. list-table::
    :header-rows: 1
@@ -258,16 +341,19 @@ Each study command prints ``cpu_s``, the CPU time of its process and of its ngsp
      - CPU time per cell and corner (s)
      - Runs of ngspice
    * - setup
-     - 5.6 to 7.0
+     - 4.1 to 6.0
      - 11 transients of 4 copies
    * - energy
-     - 3.0 to 3.9
+     - 2.1 to 3.2
      - 1 transient of 4 copies
    * - leakage
-     - 10.7 to 28.8
+     - 7.1 to 20.4
      - 1 transient and 1 operating point of 16 or 24 copies
    * - hold_race
-     - 23.3 to 28.6
+     - 15.1 to 21.9
      - 11 transients of 12 copies
+   * - retention
+     - 4.4 to 7.8
+     - 1 transient of about 1070 points and 1 operating point of 8 copies
 
-Together the studies take 43 to 68 CPU-seconds per cell and corner, within the 2.3 CPU-minutes of the architecture's CI line, and the hold and race study within its 0.8. The setup study took about 90 s per cell and corner as a sweep of 72 points before it searched by bisection (commit 2a4ef65). The whole signoff run, with the faults check, took 1 min 51 s of wall time and 8.3 CPU-minutes on eight cores (commit f197501). doc/ci.rst gives the stage times of .ci/run.
+Together the studies take 34 to 57 CPU-seconds per cell and corner, within the 2.3 CPU-minutes of the architecture's study line, and the retention study within the 0.2 CPU-minutes (12 s) set for it. The setup study took about 90 s per cell and corner as a sweep of 72 points before it searched by bisection (commit 2a4ef65). In the signoff run at commit f197501 on eight cores, before the retention study, the other four commands took 43 to 68 CPU-seconds per cell and corner with the same counts, which shows how far the figures move between runs on one machine. doc/ci.rst gives the stage times of .ci/run.
