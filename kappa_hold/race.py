@@ -3,14 +3,12 @@
 from dataclasses import replace
 from pathlib import Path
 
-from .characterise import NS, Copy, Wave, held_waves, ramp
+from .characterise import NS, RAIL_SHARE, Copy, Wave, held_waves, ramp
 from .measure import Bisection, MeasureError, captured, crossing, level_at, off_rail, window
 
 CLK_SLEW = 0.15
 D_SLEW = 0.05
 LOAD_PF = 0.005
-# a node keeps its value while it stays within this share of the supply from its rail
-RAIL_SHARE = 0.10
 # the D change of the rising-edge race, after the CLK edge, 50% to 50%
 RACE_AFTER = 20e-12
 # each clock level before an edge under test lasts long enough for a loaded phase and the

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from . import catalogue, race, retention
-from .characterise import NS, ROLES, STORAGE, CharacteriseError, Copy, Corner, Part, Run, Wave, held_waves, leakage, ramp
+from .characterise import NS, RAIL_SHARE, ROLES, STORAGE, CharacteriseError, Copy, Corner, Part, Run, Wave, held_waves, leakage, ramp
 from .measure import Bisection, MeasureError, captured, charge, crossing, level_at
 from .ngspice import NgspiceError, settings
 
@@ -125,9 +125,9 @@ def clk_to_q(t, q, vdd, to, t_edge, stop, name="Q"):
     None where Q was not captured: as the hold search judges, Q must cross half the supply after
     the edge, not cross back, and end within the rail share of the level."""
     start = t_edge - ramp(SETUP_CLK_SLEW) / 2
-    if abs(level_at(t, q, start) - (1.0 - to) * vdd) > race.RAIL_SHARE * vdd:
+    if abs(level_at(t, q, start) - (1.0 - to) * vdd) > RAIL_SHARE * vdd:
         raise StudyError(f"{name}: Q was not at its old level before the edge")
-    if not captured(t, q, vdd, to, start, stop, race.RAIL_SHARE):
+    if not captured(t, q, vdd, to, start, stop, RAIL_SHARE):
         return None
     return crossing(t, q, 0.5 * vdd, to > 0, start, stop) - t_edge
 
