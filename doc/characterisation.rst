@@ -8,6 +8,8 @@ Netlists and simulator
 
 Every figure is simulated on the netlist that ``signoff extract signoff/kh_lp.toml CELL`` writes to build/extracted/CELL.spice, with the kit's models from ``$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`` at the corner's process. The options and init lines (``gmin=1e-15``, ``set num_threads=1``) and the corners (tt at 1.80 V and 25 C, ss at 1.60 V and 100 C) are read from the locked limits file, the one that signoff uses for its own runs.
 
+The characteriser is the package ``kappa_hold.characterise``, one module for each kind of table and for the run machinery: ``run`` (input waves, decks of copies and the ngspice process of a task), ``delay`` (CLK to Q and RESET_B to Q), ``constraint`` (setup, hold, recovery and removal), ``pulse`` (pulse widths), ``inputs`` (input power and pin capacitance), ``leakage``, ``plan`` (the tasks of a cell and their counts against the budget) and ``pool`` (the run of every task on a pool of workers). The index grid of the tables (slews, loads, constraint slews) is ``kappa_hold.grid``, which the Liberty writer imports too, and no module of the Liberty writer imports the characteriser.
+
 Each task, one table of one cell at one corner, is one ngspice process in pipe mode in its own folder, build/characterise/runs/CORNER/CELL/TABLE. It loads the deck, and with it the models, once, and then runs its table as a loop of ``alter`` (each source's piecewise-linear wave and each load capacitor) and ``tran``; the leakage task adds ``alterparam``, ``reset`` and ``op``. The deck holds several copies of the cell, each with its own sources, its own VPWR source and its own load on Q, so that one transient measures a whole row of a table or a whole pass of a search. Each transient's waveforms come back through ``wrdata``, and the measurements (threshold crossings, slews, charges) are made in ``kappa_hold.measure``. A crossing that is not found, a level that has not settled before the next input moves, an ngspice error line or a quit stops the run with an error that names the cell, corner, table and point. Tasks run in a pool of ``NPROC`` workers, by default the number of cores.
 
 Stimulus and thresholds
@@ -59,7 +61,7 @@ Each point of a 3 by 3 table is a search of a fixed number of passes over a fixe
 Budget and counts
 -----------------
 
-The budget is 150 transients and 8 model loads per cell and corner, and 60 more transients for each asynchronous pin. ``kappa_hold.characterise.planned`` counts the transients that the fixed passes take, and tests/test_characterise.py holds every drawn cell to the budget, with a count just past each limit failing. Each run prints its own counts per cell and corner and fails when they exceed the budget. Pulse searches that start at the full ramp and find it working stop early, so a run takes at most the planned count.
+The budget is 150 transients and 8 model loads per cell and corner, and 60 more transients for each asynchronous pin. ``kappa_hold.characterise.plan.planned`` counts the transients that the fixed passes take, and tests/test_characterise.py holds every drawn cell to the budget, with a count just past each limit failing. Each run prints its own counts per cell and corner and fails when they exceed the budget. Pulse searches that start at the full ramp and find it working stop early, so a run takes at most the planned count.
 
 Second simulations
 ------------------

@@ -51,7 +51,7 @@ Findings DR1 to DR12 come from Design review of the architecture.
      - A plain operating point leaves the held latch metastable, and leakage read soon after the last edge is high.
      - medium
      - Each state is clocked in by a short transient, then read as a DC operating point with ``.nodeset`` on the storage nodes, which must land within 10% of a rail.
-     - ``kappa_hold.characterise.table_leakage`` fails a run whose opaque latch or Q is not at the rail of the value clocked in (tests/test_characterise.py), and tests/test_characterise_runs.py compares the operating point of one state of kh_lp__dfxtp_tg_1 at tt with a 400 us hold at a 1 ns maximum step, within 10%.
+     - ``kappa_hold.characterise.leakage.table_leakage`` fails a run whose opaque latch or Q is not at the rail of the value clocked in (tests/test_characterise.py), and tests/test_characterise_runs.py compares the operating point of one state of kh_lp__dfxtp_tg_1 at tt with a 400 us hold at a 1 ns maximum step, within 10%.
    * - DR8
      - Building views in place makes the rebuilt check compare each file with itself.
      - medium

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from . import catalogue
-from .characterise import leakage_states, opaque, when
+from .characterise.leakage import leakage_states, opaque, when
 from . import sweep as swept
 from .sweep import CORNERS, RESULTS, drain
 

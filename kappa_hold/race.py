@@ -3,7 +3,7 @@
 from dataclasses import replace
 from pathlib import Path
 
-from .characterise import NS, RAIL_SHARE, Copy, Wave, held_waves, ramp
+from .characterise.run import NS, RAIL_SHARE, Copy, Wave, held_waves, ramp
 from .measure import Bisection, MeasureError, captured, crossing, level_at, off_rail, window
 
 CLK_SLEW = 0.15

@@ -1,6 +1,7 @@
 """Retention with the clock stopped, of a cell and its counterpart as copies in one transient."""
 
-from .characterise import NS, RAIL_SHARE, SET_SLEW, STORAGE, Copy, Wave, held_waves, judged, ramp, source
+from .characterise.leakage import STORAGE, judged
+from .characterise.run import NS, RAIL_SHARE, SET_SLEW, Copy, Wave, held_waves, ramp, source
 from .measure import MeasureError, charge, level_at, off_rail, strays, window
 
 LOAD_PF = 0.005

@@ -9,7 +9,8 @@ from pathlib import Path
 import numpy as np
 
 from . import catalogue, race, retention
-from .characterise import NS, RAIL_SHARE, ROLES, STORAGE, CharacteriseError, Copy, Corner, Part, Run, Wave, held_waves, leakage, ramp
+from .characterise.leakage import STORAGE, leakage
+from .characterise.run import NS, RAIL_SHARE, ROLES, CharacteriseError, Copy, Corner, Part, Run, Wave, held_waves, ramp
 from .measure import Bisection, MeasureError, captured, charge, crossing, level_at
 from .ngspice import NgspiceError, settings
 

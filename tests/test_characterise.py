@@ -5,9 +5,11 @@ from pathlib import Path
 
 import pytest
 
-from kappa_hold import catalogue, characterise
-from kappa_hold.characterise import (BUDGET_LOADS, BUDGET_PER_ASYNC, BUDGET_TRANSIENTS, CharacteriseError, Wave,
-                                     budget_errors, judged, leakage_states, opaque, planned, ramp, when)
+from kappa_hold import catalogue
+from kappa_hold.characterise import leakage, pool, run
+from kappa_hold.characterise.leakage import judged, leakage_states, opaque, when
+from kappa_hold.characterise.plan import BUDGET_LOADS, BUDGET_PER_ASYNC, BUDGET_TRANSIENTS, budget_errors, planned
+from kappa_hold.characterise.run import CharacteriseError, Wave, ramp
 from kappa_hold.ngspice import NgspiceError, settings
 
 CASES = Path(__file__).parent / "cases" / "characterise"
@@ -90,19 +92,19 @@ def test_the_characteriser_stops_on_a_state_that_was_not_held(monkeypatch, tmp_p
     def fake(parts, corner, head, init, folder):
         return {cell.name: states}, {}
 
-    monkeypatch.setattr(characterise, "leakage", fake)
-    monkeypatch.setattr(characterise, "part", lambda cell: characterise.Part(cell.name, (), Path("none"), (), {}))
-    corner = characterise.Corner("tt", "tt", 1.8, 25)
-    with pytest.raises(characterise.MeasureError, match="state !CLK&D&!Q at tt: the operating point has slave at 1.062 V"):
-        characterise.table_leakage(cell, corner, "gmin=1e-15", [], tmp_path)
+    monkeypatch.setattr(leakage, "leakage", fake)
+    monkeypatch.setattr(leakage, "part", lambda cell: run.Part(cell.name, (), Path("none"), (), {}))
+    corner = run.Corner("tt", "tt", 1.8, 25)
+    with pytest.raises(leakage.MeasureError, match="state !CLK&D&!Q at tt: the operating point has slave at 1.062 V"):
+        leakage.table_leakage(cell, corner, "gmin=1e-15", [], tmp_path)
     states[1] = states[0]
-    assert characterise.table_leakage(cell, corner, "gmin=1e-15", [], tmp_path)[0] == states
+    assert leakage.table_leakage(cell, corner, "gmin=1e-15", [], tmp_path)[0] == states
 
 
 def test_the_state_waves_end_where_they_start():
     cell = catalogue.get("kh_lp__dfrtp_tg_1")
     for state in leakage_states(cell):
-        for pin, wave in characterise._state_waves(cell, state).items():
+        for pin, wave in leakage.state_waves(cell, state).items():
             assert wave.points[0][1] == wave.level == state[pin]
 
 
@@ -127,14 +129,15 @@ def test_a_limits_file_without_simulation_options_fails(tmp_path):
 
 @pytest.fixture
 def build(tmp_path, monkeypatch):
-    monkeypatch.setattr(characterise, "BUILD", tmp_path)
+    monkeypatch.setattr(run, "BUILD", tmp_path)
+    monkeypatch.setattr(pool, "BUILD", tmp_path)
     (tmp_path / "extracted").mkdir()
     return tmp_path
 
 
 def test_a_missing_extracted_netlist_stops_the_run(build):
     with pytest.raises(CharacteriseError, match="no extracted netlist"):
-        characterise.netlist("kh_lp__dfxtp_tg_1")
+        run.netlist("kh_lp__dfxtp_tg_1")
 
 
 @pytest.mark.parametrize("case, message", [
@@ -144,15 +147,15 @@ def test_a_missing_extracted_netlist_stops_the_run(build):
 ])
 def test_a_garbled_extracted_netlist_stops_the_run(build, case, message):
     shutil.copy(CASES / case, build / "extracted" / "kh_lp__dfxtp_tg_1.spice")
-    path = characterise.netlist("kh_lp__dfxtp_tg_1")
+    path = run.netlist("kh_lp__dfxtp_tg_1")
     with pytest.raises(CharacteriseError, match=message):
-        characterise.subckt_ports(path, "kh_lp__dfxtp_tg_1")
+        run.subckt_ports(path, "kh_lp__dfxtp_tg_1")
 
 
 def test_a_cell_with_no_load_index_is_refused():
     cell = catalogue.get("kh_lp__dfxtp_tg_4")
     with pytest.raises(CharacteriseError, match="no load index"):
-        characterise.characterise([cell.name], 1)
+        pool.characterise([cell.name], 1)
 
 
 def failed_task(args):
@@ -164,7 +167,7 @@ def failed_task(args):
 
 def test_a_failed_measurement_in_any_task_stops_the_run(build, monkeypatch, capsys):
     shutil.copy(CASES / "wrong_ports.spice", build / "extracted" / "kh_lp__dfxtp_tg_1.spice")
-    monkeypatch.setattr(characterise, "task", failed_task)
+    monkeypatch.setattr(pool, "task", failed_task)
     with pytest.raises(CharacteriseError, match="task\\(s\\) failed"):
-        characterise.characterise(["kh_lp__dfxtp_tg_1"], 1)
+        pool.characterise(["kh_lp__dfxtp_tg_1"], 1)
     assert "no rising crossing" in capsys.readouterr().err

@@ -12,8 +12,12 @@ import numpy as np
 import pytest
 from liberty.parser import parse_liberty
 
-from kappa_hold import catalogue, characterise, study
-from kappa_hold.characterise import CONSTRAINT_LOAD, LOADS, NS, SLEWS, Copy, Run, Wave, corners, table_leakage
+from kappa_hold import catalogue, study
+from kappa_hold.characterise import leakage
+from kappa_hold.characterise import run as characterise_run
+from kappa_hold.characterise.leakage import table_leakage
+from kappa_hold.characterise.run import NS, Copy, Run, Wave, corners
+from kappa_hold.grid import CONSTRAINT_LOAD, LOADS, SLEWS
 from kappa_hold.measure import crossing
 from kappa_hold.ngspice import Ngspice, NgspiceError, models, settings
 from plain import run_plain
@@ -59,7 +63,7 @@ def _held_and_operating_point(tmp_path, stop_us):
     points, _ = table_leakage(CELL, corner, options, init, tmp_path / "op")
     expected = next(p for p in points if p["when"] == "!CLK&D&!Q")["current"]
 
-    text, _ = characterise.leakage_deck(CELL, corner, [state], options)
+    text, _ = leakage.leakage_deck(CELL, corner, [state], options)
     (tmp_path / "hold").mkdir()
     deck = tmp_path / "hold" / "deck.sp"
     deck.write_text(text)
@@ -241,9 +245,9 @@ def test_setup_lies_between_the_last_failing_and_first_working_point_of_a_plain_
     corner = next(c for c in corners() if c.name == "ss")
     assert (corner.vdd, corner.temp) == (1.6, 100)
     options, init, _ = settings()
-    mine = study.load_part(name, BUILD / "extracted" / f"{name}.spice", {r: r for r in characterise.ROLES})
+    mine = study.load_part(name, BUILD / "extracted" / f"{name}.spice", {r: r for r in characterise_run.ROLES})
     figures = {figure: value * 1e-12 for _, figure, value in
-               study.setup_sweep([mine], corner, characterise.preamble(corner, options), init, tmp_path / "study")}
+               study.setup_sweep([mine], corner, characterise_run.preamble(corner, options), init, tmp_path / "study")}
 
     step = 5e-12
     windows = {}
@@ -268,7 +272,7 @@ def test_setup_lies_between_the_last_failing_and_first_working_point_of_a_plain_
 
 
 def test_a_netlist_that_ngspice_cannot_load_stops_the_run(tmp_path, monkeypatch):
-    monkeypatch.setattr(characterise, "BUILD", tmp_path)
+    monkeypatch.setattr(characterise_run, "BUILD", tmp_path)
     (tmp_path / "extracted").mkdir()
     text = (BUILD / "extracted" / f"{CELL.name}.spice").read_text()
     # a device of a model that the kit does not have

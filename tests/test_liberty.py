@@ -2,13 +2,15 @@
 typical Liberty."""
 
 import re
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 from liberty.parser import parse_liberty
 
 from kappa_hold import catalogue
-from kappa_hold.characterise import Corner
+from kappa_hold.characterise.run import Corner
 from kappa_hold.views import liberty
 
 ROOT = Path(__file__).parent.parent
@@ -19,6 +21,15 @@ def test_library_names_follow_the_kit():
     assert liberty.library_name(Corner("tt", "tt", 1.8, 25)) == "kh_lp__tt_025C_1v80"
     assert liberty.library_name(Corner("ss", "ss", 1.6, 100)) == "kh_lp__ss_100C_1v60"
     assert liberty.library_name(Corner("ff", "ff", 1.95, -40)) == "kh_lp__ff_n40C_1v95"
+
+
+def test_the_liberty_writer_loads_no_part_of_the_characteriser():
+    # the grid that both use lives in kappa_hold.grid, so that no import circle remains
+    loaded = subprocess.run([sys.executable, "-c", "import sys, kappa_hold.views.liberty\n"
+                             "print(' '.join(sorted(m for m in sys.modules if m.startswith('kappa_hold'))))"],
+                            cwd=ROOT, capture_output=True, text=True, check=True).stdout.split()
+    assert "kappa_hold.views.liberty" in loaded and "kappa_hold.grid" in loaded
+    assert not [m for m in loaded if m.startswith("kappa_hold.characterise")]
 
 
 def test_energy_is_taken_less_the_leakage_over_its_window():

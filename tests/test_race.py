@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from kappa_hold import race
-from kappa_hold.characterise import ROLES, Part
+from kappa_hold.characterise.run import ROLES, Part
 from kappa_hold.measure import captured
 from kappa_hold.race import RACE_CASES, HoldRace, Pool, RaceError, kept, phase_fall, race_verdict
 

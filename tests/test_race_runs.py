@@ -15,7 +15,7 @@ import pytest
 from liberty.parser import parse_liberty
 
 from kappa_hold import race
-from kappa_hold.characterise import NS, ramp
+from kappa_hold.characterise.run import NS, ramp
 from kappa_hold.comparison import read_log
 from kappa_hold.ngspice import models, settings
 from plain import run_plain

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from kappa_hold import catalogue, retention
-from kappa_hold.characterise import Part
+from kappa_hold.characterise.run import Part
 from kappa_hold.retention import CASES, HOLD, MOVE, RetentionError, hold_window, judge
 
 VDD = 1.8

@@ -7,7 +7,9 @@ from pathlib import Path
 
 from liberty.parser import parse_liberty
 
-from ..characterise import BUILD, CONSTRAINT_SLEWS, LOADS, SLEWS
+from ..grid import CONSTRAINT_SLEWS, LOADS, SLEWS
+
+BUILD = Path("build")
 
 HEIGHT = 2.72
 # energies in pJ (pF times V squared), leakage in nW, times in ns, capacitance in pF

@@ -1,0 +1,62 @@
+"""The plan of one cell at one corner: its tasks, the copies of each deck, and the transients
+and model loads that they take, held to the budget by count."""
+
+from ..grid import CONSTRAINT_SLEWS, SLEWS
+from .constraint import CANDIDATES, GRADED_CANDIDATES, GRADED_PASSES, PASSES
+from .run import FINE_COLUMNS
+
+# budget per cell and corner (architecture, Characterisation)
+BUDGET_TRANSIENTS = 150
+BUDGET_PER_ASYNC = 60
+BUDGET_LOADS = 8
+
+
+def tables(cell):
+    """The tasks of one cell at one corner, and how many copies each deck holds."""
+    plan = [("clk_q", FINE_COLUMNS), ("setup", 2 * (GRADED_CANDIDATES + 1)), ("hold", 2 * CANDIDATES),
+            ("inputs", 5 if "RESET_B" in cell.pins else 4), ("pulses", 4 * CANDIDATES), ("leakage", None)]
+    if "RESET_B" in cell.pins:
+        plan += [("recovery_removal", 2 * GRADED_CANDIDATES + 1), ("clear", 2 * FINE_COLUMNS)]
+    return plan
+
+
+def planned(cell):
+    """Transients and model loads that the tables of one cell at one corner take, by count."""
+    points = len(CONSTRAINT_SLEWS) ** 2
+    pulses = len(CONSTRAINT_SLEWS) * PASSES
+    transients = {
+        "clk_q": (2 * len(SLEWS), 0),
+        "setup": (points * GRADED_PASSES, 0),
+        "hold": (points * PASSES, 0),
+        "inputs": (len(SLEWS), 0),
+        "pulses": (pulses, pulses if "RESET_B" in cell.pins else 0),
+        "leakage": (1, 0),
+        "recovery_removal": (0, points * GRADED_PASSES),
+        "clear": (0, 2 * len(SLEWS)),
+    }
+    plan = [name for name, _ in tables(cell)]
+    main = sum(transients[name][0] for name in plan)
+    extra = sum(transients[name][1] for name in plan)
+    return {"transients": main, "async_transients": extra, "loads": len(plan)}
+
+
+def budget_errors(cell, counts):
+    """What a cell's counts at one corner exceed, by the architecture's budget."""
+    asynchronous = len([p for p in cell.pins if p in ("RESET_B", "SET_B")])
+    errors = []
+    total = counts["transients"] + counts["async_transients"]
+    limit = BUDGET_TRANSIENTS + BUDGET_PER_ASYNC * asynchronous
+    if counts["transients"] > BUDGET_TRANSIENTS:
+        errors.append(f"{counts['transients']} transients against {BUDGET_TRANSIENTS}")
+    if counts["async_transients"] > BUDGET_PER_ASYNC * asynchronous:
+        errors.append(f"{counts['async_transients']} transients of asynchronous pins against "
+                      f"{BUDGET_PER_ASYNC * asynchronous}")
+    if total > limit:
+        errors.append(f"{total} transients in all against {limit}")
+    if counts["loads"] > BUDGET_LOADS:
+        errors.append(f"{counts['loads']} model loads against {BUDGET_LOADS}")
+    return errors
+
+
+# tasks whose every transient is counted against the allowance of the asynchronous pins
+ASYNC_TABLES = ("recovery_removal", "clear")
