@@ -33,6 +33,42 @@ def models():
     return path
 
 
+SECTION_LINE = re.compile(r"^\.(param|include)\s", re.IGNORECASE)
+
+
+def corner_models(process, library=None):
+    """The lines of one process section of the kit's combined library, with each .include made
+    absolute: the same model files that .lib loads, without ngspice reading the whole library
+    (about 5 s of CPU per load). A section line that is neither .param nor .include fails."""
+    library = Path(library) if library else models()
+    if not library.is_file():
+        raise NgspiceError(f"no model library at {library}")
+    lines, inside = [], False
+    for number, line in enumerate(library.read_text().splitlines(), start=1):
+        words = line.split()
+        if not inside:
+            inside = len(words) == 2 and words[0].lower() == ".lib" and words[1] == process
+            continue
+        if words[:1] and words[0].lower() == ".endl":
+            if not lines:
+                raise NgspiceError(f"{library}: the section {process} is empty")
+            return lines
+        if not words or line.startswith("*"):
+            continue
+        if not SECTION_LINE.match(line):
+            raise NgspiceError(f"{library}:{number}: section {process} has a line that is neither .param nor .include: {line}")
+        if words[0].lower() == ".include":
+            path = Path(" ".join(words[1:]).strip("'\""))
+            path = path if path.is_absolute() else library.parent / path
+            if not path.is_file():
+                raise NgspiceError(f"{library}:{number}: section {process} includes {path}, which is missing")
+            line = f".include {path}"
+        lines.append(line)
+    if inside:
+        raise NgspiceError(f"{library}: the section {process} has no .endl")
+    raise NgspiceError(f"{library}: no section {process}")
+
+
 def settings(limits=LIMITS):
     """Options and init lines of the locked limits file, which signoff uses for its own runs,
     and its corners by name."""
@@ -53,8 +89,26 @@ def settings(limits=LIMITS):
     return options, init, corners
 
 
+TICKS = os.sysconf("SC_CLK_TCK")
+
+
+def process_cpu(pid):
+    """User and system CPU seconds of a running process, from /proc."""
+    try:
+        fields = Path(f"/proc/{pid}/stat").read_text().rsplit(")", 1)[1].split()
+        return (int(fields[11]) + int(fields[12])) / TICKS
+    except (OSError, IndexError, ValueError) as error:
+        raise NgspiceError(f"no CPU time of process {pid}: {error}")
+
+
 class Ngspice:
-    """ngspice -p on one deck. Use as a context manager; the process quits on exit."""
+    """ngspice -p on one deck. Use as a context manager; the process quits on exit.
+
+    load_cpu is the CPU time that ngspice took to read the deck, its models and the init lines.
+    The class's totals sum the model loads, their CPU time, the transients and the operating
+    points over every run of this Python process, for the studies' report."""
+
+    totals = {"loads": 0, "load_cpu": 0.0, "transients": 0, "operating_points": 0}
 
     def __init__(self, deck, folder, init=()):
         self.folder = Path(folder)
@@ -66,6 +120,7 @@ class Ngspice:
         self.loads = 1
         self._tag = 0
         self._files = 0
+        self.load_cpu = None
         self._log = open(self.folder / "ngspice.log", "w")
         self._process = subprocess.Popen(
             ["ngspice", "-p", "-n", str(self.deck.resolve())], cwd=self.folder,
@@ -77,6 +132,9 @@ class Ngspice:
             raise NgspiceError(f"{self.deck}: ngspice could not load the deck:\n{_failures(loaded)}")
         for line in init:
             self.command(line)
+        self.load_cpu = process_cpu(self._process.pid)
+        Ngspice.totals["loads"] += self.loads
+        Ngspice.totals["load_cpu"] += self.load_cpu
 
     def __enter__(self):
         return self
@@ -131,6 +189,7 @@ class Ngspice:
         """One transient; returns time and the named vectors as arrays."""
         self.checked(f"tran {step:.6g} {stop:.12g}")
         self.transients += 1
+        Ngspice.totals["transients"] += 1
         data = self._write(vectors)
         self.points += len(data["time"])
         return data
@@ -139,6 +198,7 @@ class Ngspice:
         """One operating point; returns the named vectors as numbers."""
         self.checked("op")
         self.operating_points += 1
+        Ngspice.totals["operating_points"] += 1
         output = self.checked("print " + " ".join(vectors))
         found = dict(PRINTED.findall(output))
         values = {}

@@ -12,7 +12,7 @@ from . import catalogue, race, retention
 from .characterise.leakage import STORAGE, leakage
 from .characterise.run import NS, RAIL_SHARE, ROLES, CharacteriseError, Copy, Corner, Part, Run, Wave, held_waves, ramp
 from .measure import Bisection, MeasureError, captured, charge, crossing, level_at
-from .ngspice import NgspiceError, settings
+from .ngspice import Ngspice, NgspiceError, settings
 
 BUILD = Path("build")
 INPUTS = ("CLK", "D", "RESET_B", "SET_B")
@@ -424,6 +424,12 @@ def main(argv):
             print(f"{'' if p == 0 else 'kit_'}{figure} = {value:.6g}")
         for figure, value in ratios(study, figures):
             print(f"{figure} = {value:.6g}")
+        # counts and CPU time of this cell and corner with its counterpart: measured, never a gate
+        totals = Ngspice.totals
+        print(f"transients = {totals['transients']}")
+        print(f"operating_points = {totals['operating_points']}")
+        print(f"model_loads = {totals['loads']}")
+        print(f"cpu_load_s = {totals['load_cpu']:.1f}")
         print(f"cpu_s = {cpu_seconds():.1f}")
     except (StudyError, race.RaceError, retention.RetentionError, CharacteriseError, NgspiceError, MeasureError,
             catalogue.UnknownCell) as error:

@@ -147,5 +147,6 @@ def leakage(parts, corner, head, init, folder):
             current = -point[f"i(vvpwr{k})"]
             results[each.name].append({"when": when(state, each.pins), "state": state, "current": current,
                                        "power": current * vdd, "held": not lost[k], "lost": lost[k]})
-        counts = {"transients": sim.transients, "loads": sim.loads, "operating_points": sim.operating_points}
+        counts = {"transients": sim.transients, "loads": sim.loads, "operating_points": sim.operating_points,
+                  "load_cpu": sim.load_cpu}
     return results, counts

@@ -58,7 +58,8 @@ def task(args):
                 if table in ASYNC_TABLES:
                     asynchronous = run.sim.transients
                 counts = {"transients": run.sim.transients - asynchronous, "async_transients": asynchronous,
-                          "loads": run.sim.loads, "operating_points": run.sim.operating_points}
+                          "loads": run.sim.loads, "operating_points": run.sim.operating_points,
+                          "load_cpu": run.sim.load_cpu}
             finally:
                 run.close()
     except (NgspiceError, MeasureError, CharacteriseError) as error:
@@ -98,7 +99,8 @@ def characterise(cell_names, workers, limits=None):
     for o in outcomes:
         entry = results.setdefault((o["cell"], o["corner"]), {"tables": {}, "counts": {}, "cpu": 0.0, "wall": 0.0})
         entry["tables"][o["table"]] = o["result"]
-        entry["counts"][o["table"]] = {**o["counts"], "cpu": round(o["cpu"], 1), "wall": round(o["wall"], 1)}
+        entry["counts"][o["table"]] = {**o["counts"], "load_cpu": round(o["counts"]["load_cpu"], 1),
+                                       "cpu": round(o["cpu"], 1), "wall": round(o["wall"], 1)}
         entry["cpu"] += o["cpu"]
         entry["wall"] = max(entry["wall"], o["wall"])
     over = []
@@ -110,9 +112,12 @@ def characterise(cell_names, workers, limits=None):
             "loads": sum(c["loads"] for c in entry["counts"].values()),
         }
         entry["totals"] = counts
+        entry["load_cpu"] = sum(c["load_cpu"] for c in entry["counts"].values())
         errors = budget_errors(cell, counts)
+        # CPU time is measured and printed, never a gate
         print(f"{cell_name} {corner_name}: {counts['transients']} transients, {counts['async_transients']} "
-              f"on asynchronous pins, {counts['loads']} model loads, {entry['cpu']:.0f} CPU-s")
+              f"on asynchronous pins, {counts['loads']} model loads, {entry['cpu']:.0f} CPU-s, "
+              f"of which {entry['load_cpu']:.0f} loading the decks and models")
         if errors:
             over.append(f"{cell_name} {corner_name}: " + "; ".join(errors))
         corner = next(c for c in run_corners if c.name == corner_name)
