@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from kappa_hold import catalogue
-from kappa_hold.characterise import leakage, pool, run
+from kappa_hold.characterise import constraint, leakage, pool, run
 from kappa_hold.characterise.leakage import judged, leakage_states, opaque, when
 from kappa_hold.characterise.plan import BUDGET_LOADS, BUDGET_PER_ASYNC, BUDGET_TRANSIENTS, budget_errors, planned
 from kappa_hold.characterise.run import CharacteriseError, Wave, ramp
@@ -171,3 +171,39 @@ def test_a_failed_measurement_in_any_task_stops_the_run(build, monkeypatch, caps
     with pytest.raises(CharacteriseError, match="task\\(s\\) failed"):
         pool.characterise(["kh_lp__dfxtp_tg_1"], 1)
     assert "no rising crossing" in capsys.readouterr().err
+
+
+class FakeRun:
+    class cell:
+        name = "kh_lp__dfxtp_tg_1"
+
+
+def test_a_graded_search_runs_its_reference_in_the_first_pass_only_and_keeps_its_limit():
+    # CLK to Q of 100 ps that grows by 1000 ps squared over (setup - 50 ps); the reference of each
+    # point gives the limit of 110 ps, which the second pass takes without running it again
+    asked = []
+
+    def trial(i, j, candidates, limits):
+        asked.append((i, j, limits))
+        delays = [100e-12 + 1e-21 / (c - 50e-12) if c > 50e-12 else float("inf") for c in candidates["rise"]]
+        verdicts = {"rise": [d <= 110e-12 for d in delays], "rise_delay": delays}
+        if limits is None:
+            verdicts["limit_rise"] = 110e-12
+        return verdicts
+
+    result, _ = constraint._run_search(FakeRun, ("rise",), {"rise": 0.1e-9}, constraint.SEARCH_SPAN, trial, "setup",
+                                       graded=("rise",))
+    assert len(asked) == 9 * constraint.GRADED_PASSES
+    for k, (i, j, limits) in enumerate(asked):
+        assert limits == (None if k % constraint.GRADED_PASSES == 0 else {"rise": 110e-12})
+    # 100 ps plus 1000 ps squared over 100 ps is 110 ps at 150 ps; the line lies on the working side
+    assert all(150e-12 <= value < 152e-12 for row in result["rise"] for value in row)
+
+
+def test_a_graded_trial_that_gives_no_limit_in_its_first_pass_fails():
+    def trial(i, j, candidates, limits):
+        return {"rise": [True] * len(candidates["rise"]), "rise_delay": [1e-10] * len(candidates["rise"])}
+
+    with pytest.raises(CharacteriseError, match="setup at point 0,0: the first pass gave no limit of rise"):
+        constraint._run_search(FakeRun, ("rise",), {"rise": 0.1e-9}, constraint.SEARCH_SPAN, trial, "setup",
+                               graded=("rise",))

@@ -285,3 +285,24 @@ def test_a_netlist_that_ngspice_cannot_load_stops_the_run(tmp_path, monkeypatch)
             run.transient([Copy({"CLK": Wave(0.0), "D": Wave(0.0)}, 0.001)], 1e-9, 2e-11)
         finally:
             run.close()
+
+
+def test_the_kit_section_as_include_lines_gives_what_lib_gives(tmp_path):
+    """The characteriser's decks carry the lines of the corner's section of the kit's library,
+    where .lib would read the whole library; one CLK to Q transient of kh_lp__dfxtp_tg_1 at tt
+    with each preamble gives the same points, Q and supply current to the last printed digit."""
+    corner = typical()
+    options, init, _ = settings()
+    heads = {"lib": [f".lib {models()} {corner.process}", f".option {options}", f".temp {corner.temp:g}"],
+             "section": characterise_run.preamble(corner, options)}
+    assert not any(line.startswith(".lib") for line in heads["section"])
+    waves = {"CLK": Wave(0.0).edge(0.5 * NS, 0.05, 1.0), "D": Wave(1.0)}
+    found = {}
+    for name, head in heads.items():
+        run = Run(CELL, corner, f"models_{name}", 1, options, init, head=head, folder=tmp_path / name)
+        try:
+            found[name] = run.transient([Copy(waves, LOADS[1][CONSTRAINT_LOAD])], 2 * NS, 5e-12)
+        finally:
+            run.close()
+    for vector in ("time", "v(q0)", "i(vvpwr0)"):
+        assert np.array_equal(found["lib"][vector], found["section"][vector]), vector

@@ -5,8 +5,8 @@ import numpy as np
 
 from ..grid import CONSTRAINT_SLEWS, LOADS
 from ..measure import Search, captured, crossing, crosses, level_at
-from .run import (COARSE_STEP, EARLY, GRADED_STEP, NS, QUIET, RAIL_SHARE, SET_SLEW, Copy, Wave, expect_settled,
-                  held_waves, q_of, ramp, settle)
+from .run import (COARSE_STEP, EARLY, GRADED_STEP, NS, QUIET, RAIL_SHARE, SET_SLEW, CharacteriseError, Copy, Wave,
+                  expect_settled, held_waves, q_of, ramp, settle)
 
 # setup and recovery: where CLK to Q has grown by this share over its value with early data
 DEGRADE = 0.10
@@ -28,9 +28,11 @@ def _search_points():
 
 def _run_search(run, kinds, start, span, trial, name, graded=()):
     """One 3 by 3 table for each kind, each point a search whose first pass spans the bracket
-    that the neighbouring points foretell. trial(i, j, candidates) runs one transient for a pass
-    of every kind at once and returns {kind: verdicts}, and for the graded kinds
-    {kind + "_delay": CLK to Q of each candidate, "limit_" + kind: its limit}."""
+    that the neighbouring points foretell. trial(i, j, candidates, limits) runs one transient for
+    a pass of every kind at once and returns {kind: verdicts}, and for the graded kinds
+    {kind + "_delay": CLK to Q of each candidate}. In the first pass of a point limits is None,
+    and the trial runs the references of the graded kinds too and returns each limit as
+    "limit_" + kind; the later passes take those limits and run no reference."""
     graded_kinds = [kind for kind in kinds if kind in graded]
     count = GRADED_CANDIDATES if graded_kinds else CANDIDATES
     passes = GRADED_PASSES if graded_kinds else PASSES
@@ -43,14 +45,18 @@ def _run_search(run, kinds, start, span, trial, name, graded=()):
             width = FIRST_SPAN if (i, j) == (0, 0) else span
             searches[kind] = Search(centre - width / 2, centre + width / 2, count, passes,
                                     f"{run.cell.name} {name} {kind} at point {i},{j}")
-        limits = {}
+        limits = None
         for _ in range(passes):
             candidates = {kind: searches[kind].candidates() for kind in kinds}
-            verdicts = trial(i, j, candidates)
+            verdicts = trial(i, j, candidates, limits)
+            if limits is None:
+                missing = [kind for kind in graded_kinds if "limit_" + kind not in verdicts]
+                if missing:
+                    raise CharacteriseError(f"{run.cell.name} {name} at point {i},{j}: the first pass gave no limit "
+                                            f"of {', '.join(missing)}")
+                limits = {kind: verdicts["limit_" + kind] for kind in graded_kinds}
             for kind in kinds:
                 searches[kind].record(candidates[kind], verdicts[kind], verdicts.get(kind + "_delay"))
-                if kind in graded_kinds:
-                    limits[kind] = verdicts["limit_" + kind]
         for kind in kinds:
             if kind in graded_kinds:
                 result[kind][i][j] = searches[kind].interpolated(limits[kind])
@@ -82,10 +88,13 @@ def _centre(done, i, j, start):
 def table_setup(run, load):
     """setup_rising for D rising and falling: the least D-to-CLK time at which CLK to Q has
     grown by no more than 10% over its value with D early, its ramp ending 1 ns before the
-    clock's begins."""
+    clock's begins. The reference runs in the first pass of each point. A later pass puts the
+    CLK edge at least EARLY after the quiet time that follows the clock-in pulse, about as far
+    as the reference of the table's first point has it, or later where its latest D needs it,
+    so that the cell has settled as far as there."""
     vdd = run.corner.vdd
 
-    def trial(i, j, candidates):
+    def trial(i, j, candidates, limits):
         sc, sd = CONSTRAINT_SLEWS[i], CONSTRAINT_SLEWS[j]
         rc, rd = ramp(sc), ramp(sd)
         early = EARLY + rd / 2 + rc / 2
@@ -93,12 +102,14 @@ def table_setup(run, load):
         earliest = min(min(c) for c in candidates.values())
         t_init = 0.2 * NS
         t_low = t_init + QUIET
-        t_edge = t_low + ramp(SET_SLEW) / 2 + QUIET / 2 + max(early, latest) + rd / 2 + rc / 2
+        lead = max(early, latest) if limits is None else max(EARLY - rd / 2 - rc / 2, latest)
+        t_edge = t_low + ramp(SET_SLEW) / 2 + QUIET / 2 + lead + rd / 2 + rc / 2
         wait = settle(LOADS[1][load])
         stop = t_edge + rc / 2 + max(0.0, -earliest) + rd / 2 + wait
+        references = [early] if limits is None else []
         copies = []
         for kind, to in (("rise", 1.0), ("fall", 0.0)):
-            for ts in [early] + candidates[kind]:
+            for ts in references + candidates[kind]:
                 waves = held_waves(run.cell, D=1.0 - to)
                 waves["CLK"] = Wave(0.0).edge(t_init, SET_SLEW, 1.0).edge(t_low, SET_SLEW, 0.0).edge(t_edge, sc, 1.0)
                 waves["D"] = Wave(1.0 - to).edge(t_edge - ts, sd, to)
@@ -109,18 +120,21 @@ def table_setup(run, load):
         k = 0
         for kind, to in (("rise", 1.0), ("fall", 0.0)):
             name = f"{run.cell.name} setup {kind} at {sc},{sd} ns"
-            reference = crossing(t, q_of(data, k), 0.5 * vdd, to > 0, t_edge - rc / 2, stop, name + " reference") - t_edge
-            expect_settled(t, q_of(data, k), vdd, stop, to > 0, name + " reference")
-            k += 1
+            if limits is None:
+                reference = crossing(t, q_of(data, k), 0.5 * vdd, to > 0, t_edge - rc / 2, stop,
+                                     name + " reference") - t_edge
+                expect_settled(t, q_of(data, k), vdd, stop, to > 0, name + " reference")
+                k += 1
+                verdicts["limit_" + kind] = (1 + DEGRADE) * reference
+            limit = verdicts["limit_" + kind] if limits is None else limits[kind]
             verdicts[kind], verdicts[kind + "_delay"] = [], []
-            verdicts["limit_" + kind] = (1 + DEGRADE) * reference
             for _ in candidates[kind]:
                 q = q_of(data, k)
                 d = np.inf
                 if crosses(t, q, 0.5 * vdd, to > 0, t_edge - rc / 2, stop) and \
                         abs(level_at(t, q, stop) - to * vdd) <= RAIL_SHARE * vdd:
                     d = crossing(t, q, 0.5 * vdd, to > 0, t_edge - rc / 2, stop) - t_edge
-                verdicts[kind].append(d <= (1 + DEGRADE) * reference)
+                verdicts[kind].append(d <= limit)
                 verdicts[kind + "_delay"].append(d)
                 k += 1
         return verdicts
@@ -134,7 +148,7 @@ def table_hold(run, load):
     leaves Q at the value clocked in, with no crossing back."""
     vdd = run.corner.vdd
 
-    def trial(i, j, candidates):
+    def trial(i, j, candidates, limits):
         sc, sd = CONSTRAINT_SLEWS[i], CONSTRAINT_SLEWS[j]
         rc, rd = ramp(sc), ramp(sd)
         earliest = min(min(c) for c in candidates.values())
@@ -169,23 +183,24 @@ def table_hold(run, load):
 def table_recovery_removal(run, load):
     """recovery_rising and removal_rising of RESET_B against CLK. Recovery: the least time from
     the release of RESET_B to the CLK edge at which CLK to Q (D high) grows by no more than 10%
-    over its value with RESET_B released early, its ramp ending 1 ns before the clock's begins.
-    Removal: the earliest release after the
+    over its value with RESET_B released early, its ramp ending 1 ns before the clock's begins;
+    the reference runs in the first pass of each point. Removal: the earliest release after the
     edge that leaves Q low, with no crossing."""
     vdd = run.corner.vdd
 
-    def trial(i, j, candidates):
+    def trial(i, j, candidates, limits):
         sc, sr = CONSTRAINT_SLEWS[i], CONSTRAINT_SLEWS[j]
         rc, rr = ramp(sc), ramp(sr)
         early = EARLY + rr / 2 + rc / 2
-        latest = max(max(candidates["recovery"]), early)
+        references = [early] if limits is None else []
+        latest = max(candidates["recovery"] + references)
         late_release = max(0.0, max(candidates["removal"]))
         t_edge = 0.2 * NS + latest + rr / 2 + rc / 2 + QUIET
         wait = settle(LOADS[1][load])
         stop = t_edge + rc / 2 + late_release + rr / 2 + wait
         copies = []
         for kind in ("recovery", "removal"):
-            values = ([early] + candidates[kind]) if kind == "recovery" else candidates[kind]
+            values = (references + candidates[kind]) if kind == "recovery" else candidates[kind]
             for v in values:
                 waves = held_waves(run.cell, D=1.0)
                 waves["CLK"] = Wave(0.0).edge(t_edge, sc, 1.0)
@@ -195,9 +210,12 @@ def table_recovery_removal(run, load):
         data = run.transient(copies, stop, GRADED_STEP)
         t = data["time"]
         name = f"{run.cell.name} recovery at {sc},{sr} ns"
-        reference = crossing(t, q_of(data, 0), 0.5 * vdd, True, t_edge - rc / 2, stop, name + " reference") - t_edge
-        verdicts = {"recovery": [], "removal": [], "recovery_delay": [], "limit_recovery": (1 + DEGRADE) * reference}
-        for k, copy in enumerate(copies[1:], start=1):
+        verdicts = {"recovery": [], "removal": [], "recovery_delay": []}
+        if limits is None:
+            reference = crossing(t, q_of(data, 0), 0.5 * vdd, True, t_edge - rc / 2, stop, name + " reference") - t_edge
+            verdicts["limit_recovery"] = (1 + DEGRADE) * reference
+        limit = verdicts["limit_recovery"] if limits is None else limits["recovery"]
+        for k, copy in enumerate(copies[len(references):], start=len(references)):
             q = q_of(data, k)
             if copy.role["kind"] == "recovery":
                 d = np.inf
@@ -205,7 +223,7 @@ def table_recovery_removal(run, load):
                         level_at(t, q, stop) >= (1 - RAIL_SHARE) * vdd:
                     d = crossing(t, q, 0.5 * vdd, True, t_edge - rc / 2, stop) - t_edge
                 verdicts["recovery_delay"].append(d)
-                ok = d <= (1 + DEGRADE) * reference
+                ok = d <= limit
             else:
                 ok = (not crosses(t, q, 0.5 * vdd, True, 0.0, stop)) and level_at(t, q, stop) <= RAIL_SHARE * vdd
             verdicts[copy.role["kind"]].append(ok)

@@ -6,7 +6,7 @@ from pathlib import Path
 
 from .. import catalogue
 from ..measure import MeasureError, charge, level_at, settled
-from ..ngspice import Ngspice, models, settings
+from ..ngspice import Ngspice, corner_models, settings
 
 BUILD = Path("build")
 NS = 1e-9
@@ -156,8 +156,9 @@ def part(cell):
 
 
 def preamble(corner, options):
-    """Models, options and temperature of the characteriser's own decks."""
-    return [f".lib {models()} {corner.process}", f".option {options}", f".temp {corner.temp:g}"]
+    """Models, options and temperature of the characteriser's own decks: the lines of the kit's
+    section for the corner's process, which signoff's own header carries too."""
+    return corner_models(corner.process) + [f".option {options}", f".temp {corner.temp:g}"]
 
 
 def deck_text(title, parts, vdd, head, nodesets=()):
