@@ -136,6 +136,10 @@ class Ngspice:
         Ngspice.totals["loads"] += self.loads
         Ngspice.totals["load_cpu"] += self.load_cpu
 
+    def cpu_now(self):
+        """The CPU time of this ngspice process so far."""
+        return process_cpu(self._process.pid)
+
     def __enter__(self):
         return self
 

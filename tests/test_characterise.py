@@ -207,3 +207,14 @@ def test_a_graded_trial_that_gives_no_limit_in_its_first_pass_fails():
     with pytest.raises(CharacteriseError, match="setup at point 0,0: the first pass gave no limit of rise"):
         constraint._run_search(FakeRun, ("rise",), {"rise": 0.1e-9}, constraint.SEARCH_SPAN, trial, "setup",
                                graded=("rise",))
+
+
+def test_the_hold_task_runs_the_pulse_searches_and_counts_reset_pulses_on_the_asynchronous_pins():
+    plain, reset = catalogue.get("kh_lp__dfxtp_tg_1"), catalogue.get("kh_lp__dfrtp_tg_1")
+    assert [(name, on_async) for name, _, on_async in pool.steps(None, plain, "hold_and_pulses")] == [
+        ("hold", False), ("clock_pulse", False)]
+    assert [(name, on_async) for name, _, on_async in pool.steps(None, reset, "hold_and_pulses")] == [
+        ("hold", False), ("clock_pulse", False), ("reset_pulse", True)]
+    assert [on_async for _, _, on_async in pool.steps(None, reset, "clear")] == [True]
+    with pytest.raises(CharacteriseError, match="no table pulses"):
+        pool.steps(None, plain, "pulses")

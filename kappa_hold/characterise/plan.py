@@ -5,16 +5,21 @@ from ..grid import CONSTRAINT_SLEWS, SLEWS
 from .constraint import CANDIDATES, GRADED_CANDIDATES, GRADED_PASSES, PASSES
 from .run import FINE_COLUMNS
 
-# budget per cell and corner (architecture, Characterisation)
-BUDGET_TRANSIENTS = 150
-BUDGET_PER_ASYNC = 60
+# budget per cell and corner, by count. The architecture allows 150 transients, 60 more for each
+# asynchronous pin and 8 model loads (its section Characterisation); the transient limits here
+# are the plans of the central cells, whose CPU time per cell and corner was measured against
+# the line of 2.0 CPU-minutes (doc/characterisation.rst, section Profile)
+BUDGET_TRANSIENTS = 85
+BUDGET_PER_ASYNC = 41
 BUDGET_LOADS = 8
 
 
 def tables(cell):
-    """The tasks of one cell at one corner, and how many copies each deck holds."""
-    plan = [("clk_q", FINE_COLUMNS), ("setup", 2 * (GRADED_CANDIDATES + 1)), ("hold", 2 * CANDIDATES),
-            ("inputs", 5 if "RESET_B" in cell.pins else 4), ("pulses", 4 * CANDIDATES), ("leakage", None)]
+    """The tasks of one cell at one corner, and how many copies each deck holds. The hold
+    search and the pulse width searches share a deck: each pass of a hold point, of a CLK pulse
+    kind and of the RESET_B pulse is ten copies."""
+    plan = [("clk_q", FINE_COLUMNS), ("setup", 2 * (GRADED_CANDIDATES + 1)), ("hold_and_pulses", 2 * CANDIDATES),
+            ("inputs", 5 if "RESET_B" in cell.pins else 4), ("leakage", None)]
     if "RESET_B" in cell.pins:
         plan += [("recovery_removal", 2 * GRADED_CANDIDATES + 1), ("clear", 2 * FINE_COLUMNS)]
     return plan
@@ -27,9 +32,9 @@ def planned(cell):
     transients = {
         "clk_q": (2 * len(SLEWS), 0),
         "setup": (points * GRADED_PASSES, 0),
-        "hold": (points * PASSES, 0),
+        # the hold passes, then a transient for each CLK pulse kind in each pass
+        "hold_and_pulses": (points * PASSES + 2 * pulses, pulses if "RESET_B" in cell.pins else 0),
         "inputs": (len(SLEWS), 0),
-        "pulses": (pulses, pulses if "RESET_B" in cell.pins else 0),
         "leakage": (1, 0),
         "recovery_removal": (0, points * GRADED_PASSES),
         "clear": (0, 2 * len(SLEWS)),
@@ -56,7 +61,3 @@ def budget_errors(cell, counts):
     if counts["loads"] > BUDGET_LOADS:
         errors.append(f"{counts['loads']} model loads against {BUDGET_LOADS}")
     return errors
-
-
-# tasks whose every transient is counted against the allowance of the asynchronous pins
-ASYNC_TABLES = ("recovery_removal", "clear")

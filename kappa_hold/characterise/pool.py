@@ -16,9 +16,33 @@ from .constraint import table_hold, table_recovery_removal, table_setup
 from .delay import table_clear, table_clk_q
 from .inputs import table_inputs
 from .leakage import table_leakage
-from .plan import ASYNC_TABLES, budget_errors, tables
+from .plan import budget_errors, tables
 from .pulse import table_clock_pulse, table_reset_pulse
 from .run import BUILD, CharacteriseError, Run, corners, netlist
+
+
+def steps(run, cell, table):
+    """The searches and tables that one task runs in turn, by name: each a function of no
+    arguments, and whether its transients count against the asynchronous pins."""
+    loads = LOADS[cell.drive]
+    reset = "RESET_B" in cell.pins
+    found = {
+        "clk_q": [("clk_q", lambda: table_clk_q(run, loads), False)],
+        "setup": [("setup", lambda: table_setup(run, CONSTRAINT_LOAD), False)],
+        "hold_and_pulses": [("hold", lambda: table_hold(run, CONSTRAINT_LOAD), False),
+                            ("clock_pulse", lambda: table_clock_pulse(run, CONSTRAINT_LOAD), False)]
+        + ([("reset_pulse", lambda: table_reset_pulse(run, CONSTRAINT_LOAD), True)] if reset else []),
+        "inputs": [("inputs", lambda: table_inputs(run), False)],
+        "recovery_removal": [("recovery_removal", lambda: table_recovery_removal(run, CONSTRAINT_LOAD), True)],
+        "clear": [("clear", lambda: table_clear(run, loads), True)],
+    }
+    if table not in found:
+        raise CharacteriseError(f"no table {table}")
+    return found[table]
+
+
+# the results of the pulse searches are written under one key, as the Liberty writer reads them
+PULSES = {"clock_pulse": "clock", "reset_pulse": "reset"}
 
 
 def task(args):
@@ -26,40 +50,29 @@ def task(args):
     cell = catalogue.get(cell_name)
     started = time.time()
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    asynchronous = 0
     try:
         if table == "leakage":
-            result, counts = table_leakage(cell, corner, options, init)
+            found, counts = table_leakage(cell, corner, options, init)
+            result = {"leakage": found}
+            counts = {**counts, "async_transients": 0, "step_cpu": {"leakage": None}}
         else:
             count = dict(tables(cell))[table]
             run = Run(cell, corner, table, count, options, init)
             try:
-                loads = LOADS[cell.drive]
-                if table == "clk_q":
-                    result = table_clk_q(run, loads)
-                elif table == "clear":
-                    result = table_clear(run, loads)
-                elif table == "setup":
-                    result = table_setup(run, CONSTRAINT_LOAD)
-                elif table == "hold":
-                    result = table_hold(run, CONSTRAINT_LOAD)
-                elif table == "recovery_removal":
-                    result = table_recovery_removal(run, CONSTRAINT_LOAD)
-                elif table == "pulses":
-                    result = {"clock": table_clock_pulse(run, CONSTRAINT_LOAD)}
-                    clock = run.sim.transients
-                    if "RESET_B" in cell.pins:
-                        result["reset"] = table_reset_pulse(run, CONSTRAINT_LOAD)
-                    asynchronous = run.sim.transients - clock
-                elif table == "inputs":
-                    result = table_inputs(run)
-                else:
-                    raise CharacteriseError(f"no table {table}")
-                if table in ASYNC_TABLES:
-                    asynchronous = run.sim.transients
+                result, step_cpu, asynchronous = {}, {}, 0
+                for name, step, on_async_pins in steps(run, cell, table):
+                    cpu, transients = run.sim.cpu_now(), run.sim.transients
+                    found = step()
+                    step_cpu[name] = round(run.sim.cpu_now() - cpu, 1)
+                    if on_async_pins:
+                        asynchronous += run.sim.transients - transients
+                    if name in PULSES:
+                        result.setdefault("pulses", {})[PULSES[name]] = found
+                    else:
+                        result[name] = found
                 counts = {"transients": run.sim.transients - asynchronous, "async_transients": asynchronous,
                           "loads": run.sim.loads, "operating_points": run.sim.operating_points,
-                          "load_cpu": run.sim.load_cpu}
+                          "load_cpu": run.sim.load_cpu, "step_cpu": step_cpu}
             finally:
                 run.close()
     except (NgspiceError, MeasureError, CharacteriseError) as error:
@@ -83,7 +96,7 @@ def characterise(cell_names, workers, limits=None):
             for table, _ in tables(cell):
                 jobs.append((cell_name, corner, table, options, init))
     # the longest tasks first, so that the pool ends together
-    order = {"setup": 0, "hold": 1, "recovery_removal": 2, "clk_q": 3, "clear": 4}
+    order = {"setup": 0, "hold_and_pulses": 1, "recovery_removal": 2, "clear": 3, "clk_q": 4}
     jobs.sort(key=lambda job: order.get(job[2], 9))
     started = time.time()
     with Pool(workers) as pool:
@@ -98,7 +111,7 @@ def characterise(cell_names, workers, limits=None):
     results = {}
     for o in outcomes:
         entry = results.setdefault((o["cell"], o["corner"]), {"tables": {}, "counts": {}, "cpu": 0.0, "wall": 0.0})
-        entry["tables"][o["table"]] = o["result"]
+        entry["tables"].update(o["result"])
         entry["counts"][o["table"]] = {**o["counts"], "load_cpu": round(o["counts"]["load_cpu"], 1),
                                        "cpu": round(o["cpu"], 1), "wall": round(o["wall"], 1)}
         entry["cpu"] += o["cpu"]

@@ -6,10 +6,12 @@ from ..measure import Search, level_at
 from .constraint import CANDIDATES, FIRST_SPAN, PASSES
 from .run import COARSE_STEP, NS, QUIET, RAIL_SHARE, SET_SLEW, Copy, Wave, held_waves, q_of, ramp, settle
 
+
 def _pulse_search(run, kinds, slews, trial, name):
     """Minimum pulse widths by the pin's own slew. A pulse narrower than its own ramp does not
     reach the rail, so the least candidate is the full ramp, and a cell that works there
-    takes that value, as sky130_fd_sc_hd writes it."""
+    takes that value, as sky130_fd_sc_hd writes it. trial(s, candidates) takes the candidates of
+    the kinds whose search goes on, and returns their verdicts."""
     result = {kind: [None] * len(slews) for kind in kinds}
     resolution = {kind: [None] * len(slews) for kind in kinds}
     for i, s in enumerate(slews):
@@ -20,11 +22,9 @@ def _pulse_search(run, kinds, slews, trial, name):
         for _ in range(PASSES):
             if all(done.values()):
                 break
-            candidates = {kind: searches[kind].candidates() for kind in kinds}
+            candidates = {kind: searches[kind].candidates() for kind in kinds if not done[kind]}
             verdicts = trial(s, candidates)
-            for kind in kinds:
-                if done[kind]:
-                    continue
+            for kind in candidates:
                 if candidates[kind][0] <= floor and all(verdicts[kind]):
                     result[kind][i], resolution[kind][i] = floor, 0.0
                     done[kind] = True
@@ -39,45 +39,44 @@ def _pulse_search(run, kinds, slews, trial, name):
 
 def table_clock_pulse(run, load):
     """Minimum CLK pulse, high and low: the narrowest pulse after which Q holds the new value,
-    the worse of D rising to 1 and falling to 0 before it."""
+    the worse of D rising to 1 and falling to 0 before it. Each kind runs a transient of its
+    own, with a copy for each width and data value."""
     vdd = run.corner.vdd
 
-    def trial(s, candidates):
+    def kind_trial(s, kind, widths):
         r = ramp(s)
-        widest = max(max(c) for c in candidates.values())
         wait = settle(LOADS[1][load])
-        copies = []
         t_init = 0.2 * NS
         t_low = t_init + QUIET
         t_d = t_low + QUIET
         t_start = t_d + QUIET + r / 2
-        stop = t_start + widest + r + wait
-        for kind in ("high", "low"):
-            for to in (1.0, 0.0):
-                for w in candidates[kind]:
-                    waves = held_waves(run.cell, D=1.0 - to)
-                    if kind == "high":
-                        clk = Wave(0.0).edge(t_init, SET_SLEW, 1.0).edge(t_low, SET_SLEW, 0.0)
-                        clk.edge(t_start, s, 1.0).edge(t_start + w, s, 0.0)
-                    else:
-                        clk = Wave(0.0).edge(t_init, SET_SLEW, 1.0).edge(t_start, s, 0.0).edge(t_start + w, s, 1.0)
-                    waves["CLK"] = clk
-                    waves["D"] = Wave(1.0 - to).edge(t_d, SET_SLEW, to)
-                    copies.append(Copy(waves, LOADS[1][load], {"kind": kind, "to": to}))
+        stop = t_start + max(widths) + r + wait
+        copies = []
+        for to in (1.0, 0.0):
+            for w in widths:
+                waves = held_waves(run.cell, D=1.0 - to)
+                if kind == "high":
+                    clk = Wave(0.0).edge(t_init, SET_SLEW, 1.0).edge(t_low, SET_SLEW, 0.0)
+                    clk.edge(t_start, s, 1.0).edge(t_start + w, s, 0.0)
+                else:
+                    clk = Wave(0.0).edge(t_init, SET_SLEW, 1.0).edge(t_start, s, 0.0).edge(t_start + w, s, 1.0)
+                waves["CLK"] = clk
+                waves["D"] = Wave(1.0 - to).edge(t_d, SET_SLEW, to)
+                copies.append(Copy(waves, LOADS[1][load], {"to": to}))
         data = run.transient(copies, stop, COARSE_STEP)
         t = data["time"]
-        works = {}
+        works = []
         for k, copy in enumerate(copies):
             q = q_of(data, k)
             to = copy.role["to"]
             before = abs(level_at(t, q, t_start - r / 2) - (1.0 - to) * vdd) <= RAIL_SHARE * vdd
             after = abs(level_at(t, q, stop) - to * vdd) <= RAIL_SHARE * vdd
-            works.setdefault(copy.role["kind"], []).append(before and after)
-        verdicts = {}
-        for kind, flags in works.items():
-            n = len(candidates[kind])
-            verdicts[kind] = [flags[m] and flags[m + n] for m in range(n)]
-        return verdicts
+            works.append(before and after)
+        n = len(widths)
+        return [works[m] and works[m + n] for m in range(n)]
+
+    def trial(s, candidates):
+        return {kind: kind_trial(s, kind, widths) for kind, widths in candidates.items()}
 
     return _pulse_search(run, ("high", "low"), CONSTRAINT_SLEWS, trial, "CLK pulse")
 
