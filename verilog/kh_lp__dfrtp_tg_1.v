@@ -45,7 +45,7 @@ module kh_lp__dfrtp_tg_1 (
         // cell_rise and cell_fall of Q from CLK at CLK slew 0.0531329 ns, load 0.0034346 pF
         (posedge CLK => (Q +: D)) = (0.400, 0.445);
         // rise_constraint of setup_rising and hold_rising of D at CLK slew 0.01 ns and D slew 0.01 ns
-        $setuphold(posedge CLK, posedge D, 0.175, -0.046);
+        $setuphold(posedge CLK, posedge D, 0.176, -0.046);
         // fall_constraint of setup_rising and hold_rising of D at CLK slew 0.01 ns and D slew 0.01 ns
         $setuphold(posedge CLK, negedge D, 0.129, -0.079);
         // rise_constraint and fall_constraint of min_pulse_width of CLK at CLK slew 0.01 ns

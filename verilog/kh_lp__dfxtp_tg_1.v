@@ -42,7 +42,7 @@ module kh_lp__dfxtp_tg_1 (
         // rise_constraint of setup_rising and hold_rising of D at CLK slew 0.01 ns and D slew 0.01 ns
         $setuphold(posedge CLK, posedge D, 0.064, -0.037);
         // fall_constraint of setup_rising and hold_rising of D at CLK slew 0.01 ns and D slew 0.01 ns
-        $setuphold(posedge CLK, negedge D, 0.079, -0.037);
+        $setuphold(posedge CLK, negedge D, 0.078, -0.037);
         // rise_constraint and fall_constraint of min_pulse_width of CLK at CLK slew 0.01 ns
         $width(posedge CLK, 0.188);
         $width(negedge CLK, 0.183);
