@@ -6,11 +6,11 @@ Characterisation
 Netlists and simulator
 ----------------------
 
-Every figure is simulated on the netlist that ``signoff extract signoff/kh_lp.toml CELL`` writes to build/extracted/CELL.spice, with the kit's models from ``$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`` at the corner's process. The options and init lines (``gmin=1e-15``, ``set num_threads=1``) and the corners (tt at 1.80 V and 25 C, ss at 1.60 V and 100 C) are read from the locked limits file, the one that signoff uses for its own runs.
+Every figure is simulated on the netlist that ``signoff extract signoff/kh_lp.toml CELL`` writes to build/extracted/CELL.spice, with the kit's models of ``$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`` at the corner's process. Each deck carries the lines of that process's section of the library (``kappa_hold.ngspice.corner_models``): its parameters and its ``.include`` lines, made absolute, which are the model files that ``.lib`` would load and the ones that signoff's own header lists. ``.lib`` makes ngspice read the whole library, which took about 5 CPU-seconds a load on the build machine (``ngspice -b`` of a deck with one resistor: 5.5 s with ``.lib``, 0.3 s with the section's lines). A test marked built runs one CLK to Q transient of kh_lp__dfxtp_tg_1 at tt with each preamble and finds the same time points, Q and supply current to the last printed digit, and tests/test_ngspice.py fails a section that is missing, empty, open or holds a line other than ``.param`` and ``.include``, and an include that is missing. The options and init lines (``gmin=1e-15``, ``set num_threads=1``) and the corners (tt at 1.80 V and 25 C, ss at 1.60 V and 100 C) are read from the locked limits file, the one that signoff uses for its own runs.
 
 The characteriser is the package ``kappa_hold.characterise``, one module for each kind of table and for the run machinery: ``run`` (input waves, decks of copies and the ngspice process of a task), ``delay`` (CLK to Q and RESET_B to Q), ``constraint`` (setup, hold, recovery and removal), ``pulse`` (pulse widths), ``inputs`` (input power and pin capacitance), ``leakage``, ``plan`` (the tasks of a cell and their counts against the budget) and ``pool`` (the run of every task on a pool of workers). The index grid of the tables (slews, loads, constraint slews) is ``kappa_hold.grid``, which the Liberty writer imports too, and no module of the Liberty writer imports the characteriser.
 
-Each task, one table of one cell at one corner, is one ngspice process in pipe mode in its own folder, build/characterise/runs/CORNER/CELL/TABLE. It loads the deck, and with it the models, once, and then runs its table as a loop of ``alter`` (each source's piecewise-linear wave and each load capacitor) and ``tran``; the leakage task adds ``alterparam``, ``reset`` and ``op``. The deck holds several copies of the cell, each with its own sources, its own VPWR source and its own load on Q, so that one transient measures a whole row of a table or a whole pass of a search. Each transient's waveforms come back through ``wrdata``, and the measurements (threshold crossings, slews, charges) are made in ``kappa_hold.measure``. A crossing that is not found, a level that has not settled before the next input moves, an ngspice error line or a quit stops the run with an error that names the cell, corner, table and point. Tasks run in a pool of ``NPROC`` workers, by default the number of cores.
+Each task, one or more tables of one cell at one corner, is one ngspice process in pipe mode in its own folder, build/characterise/runs/CORNER/CELL/TASK. The tasks are CLK to Q, setup, hold with the pulse widths, input power, leakage, and for the clear cell recovery with removal, and the clear arc. A task loads the deck, and with it the models, once, and then runs its tables as a loop of ``alter`` (each source's piecewise-linear wave and each load capacitor) and ``tran``; the leakage task adds ``alterparam``, ``reset`` and ``op``. The deck holds several copies of the cell, each with its own sources, its own VPWR source and its own load on Q, so that one transient measures a whole row of a table or a whole pass of a search. Each transient's waveforms come back through ``wrdata``, and the measurements (threshold crossings, slews, charges) are made in ``kappa_hold.measure``. A crossing that is not found, a level that has not settled before the next input moves, an ngspice error line or a quit stops the run with an error that names the cell, corner, table and point. Tasks run in a pool of ``NPROC`` workers, by default the number of cores.
 
 Stimulus and thresholds
 -----------------------
@@ -33,17 +33,17 @@ Tables
    * - ``internal_power`` of Q, related to CLK
      - From the same transients: the energy drawn from VPWR from the start of the CLK ramp until D next moves, less half of C V squared of the load, and less the cell's mean leakage over the window. Rise and fall are split as in sky130_fd_sc_hd, so that their sum is the supply energy less C V squared of the load, and the fall entry turns negative at heavy loads.
    * - ``setup_rising`` of D, rise and fall
-     - 3 by 3, CLK slew by D slew (0.01, 0.5, 1.5 ns), load 3.4 fF. Setup is the least D-to-CLK time (50% to 50%) at which CLK to Q has grown by no more than 10% over its value with D early (its ramp ending 1 ns before the clock's begins). Two passes of six candidates; the second spans the bracket that the first found, and the result is read on the line between the bracket's ends where CLK to Q crosses 110% of the reference. Because CLK to Q grows ever faster as D comes later, that line lies above the curve, and the result lies on the working side of the true point.
+     - 3 by 3, CLK slew by D slew (0.01, 0.5, 1.5 ns), load 3.4 fF. Setup is the least D-to-CLK time (50% to 50%) at which CLK to Q has grown by no more than 10% over its value with D early (its ramp ending 1 ns before the clock's begins). Two passes of six candidates; the second spans the bracket that the first found, and the result is read on the line between the bracket's ends where CLK to Q crosses 110% of the reference. Because CLK to Q grows ever faster as D comes later, that line lies above the curve, and the result lies on the working side of the true point. The reference runs in the first pass of each point only. The second pass puts the CLK edge at least 1 ns after the quiet time that follows the clock-in pulse, about as far as the reference of the table's first point has it, or later where its latest D needs it, so that the cell has settled as far as there. Before commit 500ecef the reference ran in both passes and set the second pass's CLK edge, up to 3 ns later at the 1.5 ns D slew.
    * - ``hold_rising`` of D, rise and fall
      - 3 by 3 as for setup. Q is clocked to the value opposite the late D change; hold is the earliest change after the CLK edge (50% to 50%, negative before it) that leaves Q at the value clocked in, with no crossing of 50% back. Three passes of five candidates; the result is the least candidate that worked with every later one working too.
    * - ``min_pulse_width`` of CLK
-     - By CLK slew (0.01, 0.5, 1.5 ns). The narrowest high pulse, and the narrowest low pulse, after which Q holds the value of D, with D rising to 1 and falling to 0 before it and the worse taken. A pulse narrower than its own ramp does not reach the rail, so the search starts at the full ramp, and a cell that works there takes that value, as sky130_fd_sc_hd writes it.
+     - By CLK slew (0.01, 0.5, 1.5 ns). The narrowest high pulse, and the narrowest low pulse, after which Q holds the value of D, with D rising to 1 and falling to 0 before it and the worse taken. A pulse narrower than its own ramp does not reach the rail, so the search starts at the full ramp, and a cell that works there takes that value, as sky130_fd_sc_hd writes it. Each pass runs the high and the low pulse in a transient each, with a copy for each width and data value, in the deck of the hold task.
    * - ``recovery_rising`` and ``removal_rising`` of RESET_B
-     - 3 by 3, CLK slew by RESET_B slew. Recovery: the least time from the release of RESET_B to the CLK edge at which CLK to Q (D high) grows by no more than 10% over its value with RESET_B released early, as for setup. Removal: the earliest release after the edge that leaves Q low with no crossing of 50%. Two passes of six candidates.
+     - 3 by 3, CLK slew by RESET_B slew. Recovery: the least time from the release of RESET_B to the CLK edge at which CLK to Q (D high) grows by no more than 10% over its value with RESET_B released early, as for setup. Removal: the earliest release after the edge that leaves Q low with no crossing of 50%. Two passes of six candidates; the recovery reference runs in the first pass only, as for setup.
    * - ``clear`` arc, RESET_B to Q: ``cell_fall``, ``fall_transition``, and Q's ``internal_power`` related to RESET_B
      - 7 by 7, RESET_B slew by load, the slower of CLK low and CLK high at each point, since a delay must be that of the slowest side state that its ``when`` allows.
    * - ``min_pulse_width`` of RESET_B
-     - By RESET_B slew: the narrowest low pulse after which Q stays low, with CLK low and with CLK high, the worse taken.
+     - By RESET_B slew: the narrowest low pulse after which Q stays low, with CLK low and with CLK high, the worse taken. It runs in the deck of the hold task, and its transients count against the asynchronous pin.
    * - ``internal_power`` of CLK, D and RESET_B
      - By the pin's own slew, with Q steady and the last clock edge 1 ns before: the energy from VPWR over each edge and 1 ns after it, less the mean leakage over the window. CLK is read with D and Q both low and both high, and the mean is written. D has one group ``when : "!CLK"`` and one ``when : "CLK"``.
    * - ``capacitance``, ``rise_capacitance``, ``fall_capacitance``
@@ -61,7 +61,7 @@ Each point of a 3 by 3 table is a search of a fixed number of passes over a fixe
 Budget and counts
 -----------------
 
-The budget is 150 transients and 8 model loads per cell and corner, and 60 more transients for each asynchronous pin. ``kappa_hold.characterise.plan.planned`` counts the transients that the fixed passes take, and tests/test_characterise.py holds every drawn cell to the budget, with a count just past each limit failing. Each run prints its own counts per cell and corner and fails when they exceed the budget. Pulse searches that start at the full ramp and find it working stop early, so a run takes at most the planned count.
+The architecture allows 150 transients and 8 model loads per cell and corner, and 60 more transients for each asynchronous pin. The characteriser holds each cell and corner to 85 transients, 41 more for each asynchronous pin and 8 model loads, the plans of the central cells, whose CPU time is measured in the section Profile below. ``kappa_hold.characterise.plan.planned`` counts the transients that the fixed passes take (85 for each cell, and 41 on RESET_B for kh_lp__dfrtp_tg_1) and the model loads (5, and 7 for the clear cell), and tests/test_characterise.py holds every drawn cell to the budget, with a count just past each limit failing. Each run prints its own counts per cell and corner, with its CPU time and the part of it that ngspice took to load the decks and models, and fails when the counts exceed the budget. The CPU time is a measurement and gates nothing. Pulse searches that start at the full ramp and find it working stop early, so a run takes at most the planned count.
 
 Second simulations
 ------------------
@@ -80,7 +80,7 @@ tests/test_liberty.py compares each figure of each committed Verilog model's ``s
 Results
 -------
 
-The figures below come from one run of ``python -m kappa_hold.characterise`` on 2026-12-20 on the eight-core build machine, on the netlists that ``signoff extract`` wrote in the same working tree; its Liberty and Verilog are the ones committed in lib/ and verilog/. Delays are at the CLK slew 0.0531 ns and load 3.4 fF, constraints at CLK and D slew 0.01 ns; CLK energy is rise plus fall power at the 0.0531 ns slew.
+The figures below come from the run of ``python -m kappa_hold.characterise`` at commit 73f423e on 2026-12-20, with two workers pinned to two cores of the build machine (``NPROC=2 taskset -c 0,1``), on the netlists that ``signoff extract`` wrote in the same working tree. Its Liberty and Verilog are the ones committed in lib/ and verilog/, and equal byte for byte those of the run at commit 500ecef. Delays are at the CLK slew 0.0531 ns and load 3.4 fF, constraints and CLK pulse widths at CLK and D slew 0.01 ns; leakage is ``cell_leakage_power``, the mean of the states; CLK energy is rise plus fall power at the 0.0531 ns slew.
 
 .. list-table::
    :header-rows: 1
@@ -97,69 +97,155 @@ The figures below come from one run of ``python -m kappa_hold.characterise`` on 
      - CLK energy (fJ)
    * - kh_lp__dfxtp_tg_1
      - tt
-     - 356 / 440
-     - 110 / 115
-     - -42 / -75
-     - 158 / 279
-     - 24.0
-     - 1.64
-     - 41.3
+     - 364 / 352
+     - 64 / 78
+     - -37 / -37
+     - 187 / 183
+     - 6.9
+     - 2.30
+     - 46.7
    * - kh_lp__dfxtp_c2mos_1
      - tt
-     - 368 / 478
-     - 79 / 209
+     - 366 / 473
+     - 79 / 210
      - -54 / -167
-     - 167 / 404
+     - 162 / 400
      - 13.9
-     - 1.68
-     - 42.0
+     - 1.69
+     - 41.1
    * - kh_lp__dfrtp_tg_1
      - tt
-     - 406 / 445
-     - 175 / 129
-     - -50 / -83
-     - 171 / 283
+     - 400 / 445
+     - 176 / 129
+     - -46 / -79
+     - 171 / 288
      - 27.1
-     - 1.57
-     - 40.6
+     - 1.64
+     - 41.2
    * - kh_lp__dfxtp_tg_1
      - ss
-     - 605 / 755
-     - 196 / 224
-     - -83 / -142
-     - 283 / 488
-     - 31.1
-     - 1.60
-     - 32.9
+     - 629 / 583
+     - 116 / 167
+     - -75 / -67
+     - 342 / 321
+     - 23.7
+     - 2.24
+     - 37.4
    * - kh_lp__dfxtp_c2mos_1
      - ss
-     - 630 / 844
-     - 159 / 383
+     - 627 / 829
+     - 158 / 385
      - -108 / -300
      - 296 / 717
-     - 25.6
-     - 1.64
-     - 33.6
+     - 23.6
+     - 1.65
+     - 32.8
    * - kh_lp__dfrtp_tg_1
      - ss
-     - 701 / 757
-     - 301 / 258
-     - -100 / -150
-     - 312 / 504
-     - 34.3
-     - 1.52
-     - 32.3
+     - 691 / 759
+     - 297 / 257
+     - -92 / -142
+     - 308 / 504
+     - 32.6
+     - 1.60
+     - 32.8
 
 These are the kh_lp cells alone. Their comparison with the kit's counterparts, extracted and simulated in the same run, belongs to the studies (doc/studies.rst and doc/comparison.rst), and no kit figure is given here.
+
+Profile
+-------
+
+Two runs of ``python -m kappa_hold.characterise kh_lp__dfrtp_tg_1`` ran at the same time on 2026-12-20, each with two workers pinned to two cores of its own (``NPROC=2``, ``taskset -c 0,1`` and ``taskset -c 2,3``), one at commit 49322bf, before the changes of this section, and one at commit bc9a847, after them. The clear cell has every kind of table. Each task keeps the CPU time that ngspice took to load its deck and models, read from /proc when the deck has loaded, and since commit 73f423e the CPU time of each search that it runs; the rest is the transients and operating points. At tt:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 22 12 12 12 12
+
+   * - Table kind
+     - transients
+     - load before (s)
+     - simulation before (s)
+     - load after (s)
+     - simulation after (s)
+   * - setup
+     - 18
+     - 14.6
+     - 113.4
+     - 4.9
+     - 70.4
+   * - hold
+     - 27
+     - 13.3
+     - 68.6
+     - 3.2, shared with the pulse widths
+     - 49.4
+   * - pulse widths, CLK and RESET_B
+     - 5 and 5 on RESET_B before; 10 and 5 after
+     - 11.5
+     - 29.4
+     - (in the hold task)
+     - 17.9 CLK, 10.3 RESET_B
+   * - recovery and removal
+     - 18 on RESET_B
+     - 11.5
+     - 67.8
+     - 5.5
+     - 53.6
+   * - clear arc
+     - 14 on RESET_B
+     - 8.4
+     - 30.4
+     - 2.6
+     - 30.3
+   * - CLK to Q
+     - 14
+     - 7.4
+     - 19.7
+     - 1.2
+     - 23.3
+   * - input power and capacitance
+     - 7
+     - 6.3
+     - 5.2
+     - 1.2
+     - 5.9
+   * - leakage
+     - 1 and 1 operating point
+     - 9.1
+     - 3.4
+     - 3.8
+     - 3.8
+   * - all, tt
+     - 109 before, 114 after
+     - 82.1
+     - 337.9
+     - 22.4
+     - 265.6
+   * - all, ss
+     - 109 before, 114 after
+     - 79
+     - 338
+     - 20
+     - 263
+
+The whole cell and corner came from 420 to 288 CPU-seconds at tt and from 417 to 283 at ss. Three changes made the cut:
+
+- **The kit's section as include lines.** The decks had loaded the models with ``.lib``, which reads the whole library and took about 5 CPU-seconds a load. They now carry the section's lines (section Netlists and simulator), and the loads came from 82 to 22 CPU-seconds a cell and corner. What is left is ngspice expanding each device of each copy into the kit's binned model, about 14 ms a device, so a load grows with the copies of its deck.
+- **The reference in the first pass only.** Setup and recovery ran their reference in both passes, and the reference's early data set the CLK edge of the second pass up to 3 ns later than its candidates need (section Tables). Run alone on two quiet cores at the same time, the setup table of the clear cell at tt took 52.3 CPU-seconds of simulation before and 36.0 after, and recovery with removal 61.2 and 51.1.
+- **The pulse widths in the hold task.** The CLK pulse search had a deck of its own, twenty copies of which the RESET_B passes used ten. It now runs in the hold task's deck of ten copies, each pulse kind in a transient of its own. That saves a model load and the idle copies, which cost as much as working ones (a deck of eight copies with four idle took 0.65 s a transient, as much as eight working copies, against 0.29 s for four).
+
+The host's speed moved during these runs: the tables that no change touched (the hold search, the clear arc, CLK to Q, input power) took 0.72 to 1.18 times as long in the run after as in the run before. A job run outside the project to gauge the host, five transients of four copies of kh_lp__dfxtp_tg_1 at tt with the same waves, took 0.29 to 0.32 s a transient in earlier runs that day and 0.44 to 0.48 s just before these two. The split of a run into tables is therefore good to about a third, and the whole run to about a fifth.
+
+The figures of the searches moved with the second pass's CLK edge: 125 setup and recovery figures of the two corners moved, 121 of them by less than 1% or 0.5 ps and four by 0.75 to 1.42 ps (1.0% to 4.4%), inside the second pass's bracket of 8.6 ps, at points of 0.5 and 1.5 ns CLK slew. The pulse widths, the delays, the energies and the leakage kept their values to the last digit.
 
 Counts and times
 ----------------
 
-The same run, on eight workers: 40 tasks, 218 s of wall time and 1553 CPU-seconds in ngspice (25.9 CPU-minutes), model loads included.
+The run at commit 73f423e whose figures are in the section Results, on two workers pinned to two cores, took 530 s of wall time and 1040 CPU-seconds in ngspice for the three cells at two corners. By the job that gauges the host, it ran about 1.5 times slower at the end of this run than earlier that day.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 8 14 14 12 12
+   :widths: 30 8 14 14 12 12 12
 
    * - Cell
      - Corner
@@ -167,44 +253,51 @@ The same run, on eight workers: 40 tasks, 218 s of wall time and 1553 CPU-second
      - on RESET_B
      - model loads
      - CPU (s)
+     - of which loads (s)
    * - kh_lp__dfxtp_tg_1
      - tt
-     - 72
+     - 77
      - 0
-     - 6
-     - 192
+     - 5
+     - 130
+     - 10
    * - kh_lp__dfxtp_tg_1
      - ss
-     - 72
+     - 77
      - 0
-     - 6
-     - 197
+     - 5
+     - 141
+     - 11
    * - kh_lp__dfxtp_c2mos_1
      - tt
-     - 72
+     - 77
      - 0
-     - 6
-     - 217
+     - 5
+     - 127
+     - 10
    * - kh_lp__dfxtp_c2mos_1
      - ss
-     - 74
+     - 79
      - 0
-     - 6
-     - 219
+     - 5
+     - 140
+     - 10
    * - kh_lp__dfrtp_tg_1
      - tt
-     - 72
+     - 77
      - 37
-     - 8
-     - 360
+     - 7
+     - 247
+     - 20
    * - kh_lp__dfrtp_tg_1
      - ss
-     - 72
+     - 77
      - 37
-     - 8
-     - 368
+     - 7
+     - 255
+     - 19
 
-Every cell keeps to the transient and model-load budget. The CPU time does not: the CI budget of the architecture gives characterisation 40 CPU-minutes for nine cells at two corners, about 2.2 CPU-minutes per cell and corner, and these cells take 3.2 to 6.1. The miss stands in signoff/pending as ``budget:characterisation_cpu``.
+Every cell keeps to the transient and model-load budget. In this run the cells without a clear pin took 2.1 to 2.4 CPU-minutes per cell and corner, and the clear cell 4.1 to 4.3, against the architecture's 2.0; the run at commit 500ecef, on the same two cores ten minutes earlier while the host ran faster and before the pulse widths moved into the hold task, took 1.8 to 2.1 and 3.6 to 3.8. The CPU time of .ci/run on eight and on two cores, and the line that stands in signoff/pending, are in doc/ci.rst.
 
 CI on a clean clone
 -------------------

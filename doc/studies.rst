@@ -357,3 +357,47 @@ Each study command prints ``cpu_s``, the CPU time of its process and of its ngsp
      - 1 transient of about 1070 points and 1 operating point of 8 copies
 
 Together the studies take 34 to 57 CPU-seconds per cell and corner, within the 2.3 CPU-minutes of the architecture's study line, and the retention study within the 0.2 CPU-minutes (12 s) set for it. The setup study took about 90 s per cell and corner as a sweep of 72 points before it searched by bisection (commit 2a4ef65). In the signoff run at commit f197501 on eight cores, before the retention study, the other four commands took 43 to 68 CPU-seconds per cell and corner with the same counts, which shows how far the figures move between runs on one machine. doc/ci.rst gives the stage times of .ci/run.
+
+Each command also prints its counts and the CPU time that ngspice took to load the deck and models, as ``transients``, ``operating_points``, ``model_loads`` and ``cpu_load_s`` beside ``cpu_s``; these are measurements and gate nothing. The profile below comes from ``signoff sim signoff/kh_lp.toml BENCH --corner tt`` for each study of kh_lp__dfrtp_tg_1, the cell with the most states and tables, run one at a time on one core of the otherwise idle build machine at commit 49322bf on 2026-12-20. The rest of ``cpu_s`` after the load is the simulation and the Python process, whose imports take about a second.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 30 16 16 18
+
+   * - Study
+     - Runs of ngspice, with the counterpart
+     - model load (s)
+     - rest (s)
+     - cpu_s
+   * - setup
+     - 11 transients, 1 load
+     - 0.9
+     - 3.6
+     - 4.5
+   * - energy
+     - 1 transient, 1 load
+     - 0.9
+     - 1.6
+     - 2.5
+   * - leakage
+     - 1 transient and 1 operating point of 24 copies, 1 load
+     - 7.5
+     - 8.1
+     - 15.6
+   * - hold_race
+     - 11 transients, 1 load
+     - 2.1
+     - 13.7
+     - 15.8
+   * - retention
+     - 1 transient of 1068 points and 1 operating point, 1 load
+     - 2.0
+     - 4.8
+     - 6.8
+   * - all five
+     - 25 transients, 2 operating points, 5 loads
+     - 13.4
+     - 31.8
+     - 45.2
+
+The five studies of the clear cell at tt took 45.2 CPU-seconds, 0.75 CPU-minutes, against the architecture's 2.3 for all studies of a cell and corner. The signoff header that each study includes lists the kit's model files rather than reading the whole library, so a load costs the expansion of the copies' devices: the leakage study's 24 copies took 7.5 s of it. Because the studies sit at a third of their line, the levers that the characterisation issue named for them were weighed and not built: one run of a counterpart serving every kh_lp cell set beside it (the counterpart is one of the two parts of each deck; its share of the time was not measured apart), and one process for all the studies of a cell and corner, which would save four of the five model loads but put every study's rows under one bench. The stage times of .ci/run on eight and on two cores are in doc/ci.rst.
