@@ -8,43 +8,130 @@ CI time
    :widths: 34 22 22 22
 
    * - Stage
-     - eight cores, commit 3e32ad3 (wall / CPU, s)
-     - two cores, commit 3e32ad3 (wall / CPU, s)
-     - architecture's budget (CPU-minutes, nine cells)
+     - eight cores, commit c717329 (wall / CPU, s)
+     - two cores, commit c717329 (wall / CPU, s)
+     - architecture's line (two-core wall minutes, nine cells)
+   * - environment set-up (the rest of the run)
+     - 76 / -
+     - 84 / -
+     - 2
    * - unit tests
-     - 34 / 53
-     - 47 / 59
-     - 1.5
+     - 44 / 67
+     - 54 / 71
+     - 1
    * - cells and views
-     - 8 / 9
-     - 8 / 8
-     - 3, with extraction
+     - 9 / 10
+     - 13 / 13
+     - 2, with extraction
    * - extraction of the cells and the counterparts
      - 2 / 5
-     - 3 / 4
+     - 4 / 5
      -
    * - characterisation
-     - 266 / 1816
-     - 876 / 1662
-     - 36
+     - 123 / 911
+     - 497 / 958
+     - 19
    * - block
-     - 101 / 162
-     - 124 / 146
-     - 3
+     - 60 / 74
+     - 98 / 100
+     - 2.5
    * - signoff run, with the studies and the faults check
-     - 90 / 457
-     - 277 / 500
-     - 51, of which studies 41 and faults 4
+     - 83 / 415
+     - 243 / 446
+     - 27.5: own checks 3.5, studies 22, faults 2
    * - tests marked built
-     - 279 / 276
-     - 334 / 324
+     - 234 / 232
+     - 267 / 259
      - 3
    * - whole run
-     - 854 / 2847
-     - 1744 / 2770
-     - 99.5
+     - 632 / 1784
+     - 1260 / 1929
+     - 57
 
-Both runs ended with SIGNOFF OPEN and exit status 0. On two cores the whole run took 29 min 4 s. With eight workers the characterisation took 9% more CPU time than with two, for the same work. Three cells at two corners take 28 to 30 CPU-minutes of characterisation in these runs, and 33 to 39 in the runs at d8a607b and e47643c, against the 36 that the budget gives nine cells, which stands in signoff/pending as ``budget:characterisation_cpu``.
+Both runs ended with SIGNOFF OPEN and exit status 0, with every signoff check that passed at 3e32ad3 passing again (rebuilt 11 of 11, liberty 41 of 41, arcs 127 of 127, faults 3 of 3), and the tests marked built 12 passed and 1 listed miss. On two cores the whole run took 21 min 0 s, against 29 min 4 s at 3e32ad3, and on eight cores 10 min 32 s against 14 min 14 s. The two-core run was alone on the machine; while the eight-core run went on, nothing else ran.
+
+Per cell and corner
+-------------------
+
+The characteriser prints the CPU time of each cell and corner, and each study command prints ``cpu_s`` (doc/characterisation.rst, section Counts and times; doc/studies.rst, section Time). In the same two runs, in CPU-minutes per cell and corner:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Stage, per cell and corner
+     - eight cores, commit c717329
+     - two cores, commit c717329
+     - architecture's line
+   * - characterisation, kh_lp__dfxtp_tg_1
+     - 1.92 to 1.98
+     - 1.83 to 1.95
+     - 2.0
+   * - characterisation, kh_lp__dfxtp_c2mos_1
+     - 2.10 to 2.23
+     - 1.97 to 1.98
+     - 2.0
+   * - characterisation, kh_lp__dfrtp_tg_1
+     - 3.53 to 3.62
+     - 4.18 to 4.28
+     - 2.0
+   * - characterisation, the three cells (stage user time over six)
+     - 2.53
+     - 2.66
+     - 2.0
+   * - all five studies, counterpart included
+     - 0.58 to 0.95 (mean 0.70)
+     - 0.60 to 0.88 (mean 0.70)
+     - 2.3
+
+The studies meet their line on both machines. The characterisation of the cells without a clear pin meets its line on two cores and misses it by up to 12% on eight, and the clear cell misses it by 77% to 114%: its recovery, removal, clear arc and RESET_B pulse tables (41 transients) and its larger netlist cost as much again as the rest. The mean of the three cells misses the line on both, and stands in signoff/pending as ``budget:characterisation_cpu``. Before this work the same three cells took 4.6 to 5.0 CPU-minutes per cell and corner in the runs at 3e32ad3 (1662 CPU-seconds on two cores, 1816 on eight); doc/characterisation.rst, section Profile, gives what cut it. The host's speed moves from hour to hour by up to half (doc/characterisation.rst, section Profile), so each figure here is one run's.
+
+Projection for nine cells
+-------------------------
+
+The nine-cell run is projected from the two-core run at c717329, stage by stage, in two-core wall time. Each cell is priced as the drawn cell it is most like: the x1, x2 and x4 TG cells and both C2MOS cells as the mean of kh_lp__dfxtp_tg_1 and kh_lp__dfxtp_c2mos_1, the clear cells and the preset cell as kh_lp__dfrtp_tg_1, and the set-plus-reset cell as kh_lp__dfrtp_tg_1 plus what its second asynchronous pin adds (the clear cell less a plain cell). Its studies are priced as the clear cell's. The drives change the load grid, not the counts, so they are priced alike; none of this was measured on cells not yet drawn.
+
+- **Characterisation**: 116 s a cell and corner for the five plain cells, 254 s for the three cells with one asynchronous pin and 392 s for the cell with two, 3468 CPU-seconds at two corners (3.2 CPU-minutes a cell and corner), and 0.519 s of wall time for each CPU-second as in the measured stage: 30.0 minutes.
+- **signoff run**: studies 37.2 s a cell and corner for the plain cells and 50.7 s for the others, 778 CPU-seconds; signoff's own checks, taken as the measured rest of the stage (80 CPU-seconds, after the studies and the faults) times three; the faults check, its six bench runs as measured (62 CPU-seconds) and each entry's build of the cells times three (159): 1239 CPU-seconds, at the stage's measured 0.544 s of wall time for each: 11.2 minutes. The abutment check tries every pair of cells, so its part grows with the square of the cells and not three times; it was not measured apart.
+- **Cells and extraction** three times the measured, 0.8 minutes; **set-up, unit tests, block and the tests marked built** as measured, 8.4 minutes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Stage, two-core wall minutes
+     - nine cells, tt and ss
+     - nine cells, tt, ss and ff
+     - architecture's line (two corners)
+   * - set-up, unit tests, cells, extraction
+     - 3.1
+     - 3.1
+     - 5
+   * - characterisation
+     - 30.0
+     - 45.0
+     - 19
+   * - block
+     - 1.6
+     - 1.6
+     - 2.5
+   * - signoff run
+     - 11.2
+     - 16.1
+     - 27.5
+   * - tests marked built
+     - 4.5
+     - 4.5
+     - 3
+   * - whole run
+     - 50.4
+     - 70.3
+     - 57
+
+At two corners the projection comes to 50 minutes, within the 60 that CI must keep, though characterisation overruns its line by 11 minutes and the tests marked built by 1.5; the studies, about 7 minutes of the signoff run, leave 15 minutes of their line of 22 unused. With ff as a third corner the simulation lines grow by half (characterisation, studies, signoff's own checks and the faults' bench runs), and the run comes to 70 minutes, over 60, so ff cannot join the locked corners on these costs; the pending row ``corner:ff`` says so.
+
+History
+-------
 
 The retention study and the fault removed_feedback_gate came in at commit 3e32ad3. By their cpu_s the six retention runs took 33.8 CPU-seconds on eight cores and 36.8 on two, and the four bench runs of the fault's two entries 27.1 and 28.1. Each entry also builds the cells in its copy of the project, which took 8 to 9 CPU-seconds in the cells stage of these runs, and extracts the faulted cell. Together the study and the fault add about 80 CPU-seconds to ``make test``. The faults check, with its three entries, took 33 s of wall time on eight cores and 65 s on two, against 42 s on two cores with lagging_clkb alone at d8a607b. On two cores the signoff run took 277 s and 500 CPU-seconds, against 216 s and 382 CPU-seconds at d8a607b. On eight cores it took 90 s and 457 CPU-seconds, against 110 s and 506 CPU-seconds at e47643c, a spread between runs larger than what was added. The tests marked built gained tests/test_retention_runs.py, which reads the logs of the signoff run and simulates nothing.
 

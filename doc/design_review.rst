@@ -36,12 +36,12 @@ Findings DR1 to DR12 come from Design review of the architecture.
      - One model load per deck and one candidate per instance puts characterisation far over its time budget.
      - high
      - One ngspice process runs a table as a loop of ``alterparam``, ``reset`` and ``tran``, within 150 transients and 8 model loads per cell and corner.
-     - tests/test_characterise.py holds the planned counts of every drawn cell to the budget, and each characterisation run prints its counts and fails over the budget. The counts and times of the run are in Characterisation.
+     - tests/test_characterise.py holds the planned counts of every drawn cell to the budget (85 transients, 41 more for each asynchronous pin, 8 model loads), with a count just past each limit failing, and each characterisation run prints its counts and CPU time and fails over the budget. The counts, times and profile are in Characterisation.
    * - DR5
      - Single-threaded simulations spread over a pool take about 87 minutes on two cores.
      - high
      - The CI budget is kept in CPU-minutes and CI is timed with two workers (``make NPROC=2``).
-     - The CPU time of characterisation and the wall time of CI on all cores and on two are given in Characterisation, with the runs that made them.
+     - The CPU time of characterisation and the wall time of CI on eight cores and on two are given in doc/ci.rst, with the runs that made them.
    * - DR6
      - The race margin depends on CLK slew, and a fixed capacitor list can step past the failing point.
      - medium
@@ -169,7 +169,7 @@ Findings DR21 to DR24 come from Design review of the architecture, section Revie
      - Two workers speed the simulation stages by about 1.9 and the other stages hardly at all, so the old budget came to about 62 minutes on two cores, and the studies already took 1.95 CPU-minutes per cell and corner.
      - high
      - The budget is kept in two-core wall minutes per stage, characterisation at 2.0 and all studies at 2.3 CPU-minutes per cell and corner, each study printing its CPU time; one run of a counterpart serves every cell set beside it; ff joins only when the measured costs allow.
-     - The hold and race study prints cpu_s for each cell and corner, counterpart included: 23.3 to 28.6 CPU-seconds in the signoff run at commit f197501, and all the studies together 43 to 68 (doc/studies.rst, section Time). The whole study line and the stage table on two cores come with the characterisation-budget work.
+     - doc/ci.rst holds the stage table of two clean-clone runs of .ci/run at commit c717329, on eight cores and on two (21 min 0 s), the CPU time per cell and corner of characterisation and of the studies beside the architecture's lines, and the projection of the nine-cell run on two cores: 50.4 minutes at two corners and 70.3 with ff, so ff does not join. The studies took 0.58 to 0.95 CPU-minutes per cell and corner against 2.3, each command printing its counts, model load and cpu_s. Characterisation took 1.83 to 2.23 CPU-minutes per cell and corner for the cells without a clear pin and 3.53 to 4.28 for the clear cell against 2.0, and stands in signoff/pending as budget:characterisation_cpu with its figures. One run of a counterpart serving every cell set beside it was weighed and not built, as the studies sit at a third of their line (doc/studies.rst, section Time).
    * - DR23
      - ``out_of_reach`` is a key of a ``[[spec]]`` row, and a locked row cannot be changed by the project, so a sizing issue cannot add the records to a locked ratio row.
      - medium

@@ -331,7 +331,7 @@ Leakage. The study and the characteriser run one leakage code. tests/test_charac
 Time
 ----
 
-Each study command prints ``cpu_s``, the CPU time of its process and of its ngspice, for its cell and corner with the counterpart included. In the clean-clone run of .ci/run at commit 3e32ad3 on eight cores the fifteen study commands at two corners gave these figures, from least to greatest over the three cells and two corners.
+Each study command prints ``cpu_s``, the CPU time of its process and of its ngspice, for its cell and corner with the counterpart included. In the clean-clone run of .ci/run at commit c717329 on eight cores the fifteen study commands at two corners gave these figures, from least to greatest over the three cells and two corners.
 
 .. list-table::
    :header-rows: 1
@@ -341,22 +341,22 @@ Each study command prints ``cpu_s``, the CPU time of its process and of its ngsp
      - CPU time per cell and corner (s)
      - Runs of ngspice
    * - setup
-     - 4.1 to 6.0
+     - 4.1 to 6.8
      - 11 transients of 4 copies
    * - energy
-     - 2.1 to 3.2
+     - 2.3 to 3.4
      - 1 transient of 4 copies
    * - leakage
-     - 7.1 to 20.4
+     - 6.4 to 21.1
      - 1 transient and 1 operating point of 16 or 24 copies
    * - hold_race
-     - 15.1 to 21.9
+     - 15.2 to 21.5
      - 11 transients of 12 copies
    * - retention
-     - 4.4 to 7.8
+     - 4.2 to 6.5
      - 1 transient of about 1070 points and 1 operating point of 8 copies
 
-Together the studies take 34 to 57 CPU-seconds per cell and corner, within the 2.3 CPU-minutes of the architecture's study line, and the retention study within the 0.2 CPU-minutes (12 s) set for it. The setup study took about 90 s per cell and corner as a sweep of 72 points before it searched by bisection (commit 2a4ef65). In the signoff run at commit f197501 on eight cores, before the retention study, the other four commands took 43 to 68 CPU-seconds per cell and corner with the same counts, which shows how far the figures move between runs on one machine. doc/ci.rst gives the stage times of .ci/run.
+Together the studies took 34.7 to 57.0 CPU-seconds per cell and corner, as in the run at 3e32ad3 (34 to 57), within the 2.3 CPU-minutes of the architecture's study line, and the retention study within the 0.2 CPU-minutes (12 s) set for it. The setup study took about 90 s per cell and corner as a sweep of 72 points before it searched by bisection (commit 2a4ef65). In the signoff run at commit f197501 on eight cores, before the retention study, the other four commands took 43 to 68 CPU-seconds per cell and corner with the same counts, which shows how far the figures move between runs on one machine. doc/ci.rst gives the stage times of .ci/run.
 
 Each command also prints its counts and the CPU time that ngspice took to load the deck and models, as ``transients``, ``operating_points``, ``model_loads`` and ``cpu_load_s`` beside ``cpu_s``; these are measurements and gate nothing. The profile below comes from ``signoff sim signoff/kh_lp.toml BENCH --corner tt`` for each study of kh_lp__dfrtp_tg_1, the cell with the most states and tables, run one at a time on one core of the otherwise idle build machine at commit 49322bf on 2026-12-20. The rest of ``cpu_s`` after the load is the simulation and the Python process, whose imports take about a second.
 
