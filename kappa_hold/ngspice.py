@@ -132,7 +132,7 @@ class Ngspice:
             raise NgspiceError(f"{self.deck}: ngspice could not load the deck:\n{_failures(loaded)}")
         for line in init:
             self.command(line)
-        self.load_cpu = process_cpu(self._process.pid)
+        self.load_cpu = self.cpu_now()
         Ngspice.totals["loads"] += self.loads
         Ngspice.totals["load_cpu"] += self.load_cpu
 

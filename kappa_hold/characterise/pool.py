@@ -54,7 +54,7 @@ def task(args):
         if table == "leakage":
             found, counts = table_leakage(cell, corner, options, init)
             result = {"leakage": found}
-            counts = {**counts, "async_transients": 0, "step_cpu": {"leakage": None}}
+            counts = {**counts, "async_transients": 0}
         else:
             count = dict(tables(cell))[table]
             run = Run(cell, corner, table, count, options, init)
