@@ -6,7 +6,7 @@ Characterisation
 Netlists and simulator
 ----------------------
 
-Every figure is simulated on the netlist that ``signoff extract signoff/kh_lp.toml CELL`` writes to build/extracted/CELL.spice, with the kit's models of ``$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`` at the corner's process. Each deck carries the lines of that process's section of the library (``kappa_hold.ngspice.corner_models``): its parameters and its ``.include`` lines, made absolute, which are the model files that ``.lib`` would load and the ones that signoff's own header lists. ``.lib`` makes ngspice read the whole library, which took about 5 CPU-seconds a load on the build machine (``ngspice -b`` of a deck with one resistor: 5.5 s with ``.lib``, 0.3 s with the section's lines). A test marked built runs one CLK to Q transient of kh_lp__dfxtp_tg_1 at tt with each preamble and finds the same time points, Q and supply current to the last printed digit, and tests/test_ngspice.py fails a section that is missing, empty, open or holds a line other than ``.param`` and ``.include``, and an include that is missing. The options and init lines (``gmin=1e-15``, ``set num_threads=1``) and the corners (tt at 1.80 V and 25 C, ss at 1.60 V and 100 C) are read from the locked limits file, the one that signoff uses for its own runs.
+Every figure is simulated on the netlist that ``signoff extract signoff/kh_lp.toml CELL`` writes to build/extracted/CELL.spice, with the kit's models of ``$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`` at the corner's process. Each deck carries the lines of that process's section of the library (``kappa_hold.ngspice.corner_models``): its parameters and its ``.include`` lines, made absolute, which are the model files that ``.lib`` would load and the ones that signoff's own header lists. ``.lib`` makes ngspice read the whole library, which took about 5 CPU-seconds a load on the build machine (a deck of one resistor in ``ngspice -p``: 5.4 CPU-seconds with ``.lib``, 0.3 with the section's lines, on 2026-12-20). A test marked built runs one CLK to Q transient of kh_lp__dfxtp_tg_1 at tt with each preamble and finds the same time points, Q and supply current to the last printed digit, and tests/test_ngspice.py fails a section that is missing, empty, open or holds a line other than ``.param`` and ``.include``, and an include that is missing. The options and init lines (``gmin=1e-15``, ``set num_threads=1``) and the corners (tt at 1.80 V and 25 C, ss at 1.60 V and 100 C) are read from the locked limits file, the one that signoff uses for its own runs.
 
 The characteriser is the package ``kappa_hold.characterise``, one module for each kind of table and for the run machinery: ``run`` (input waves, decks of copies and the ngspice process of a task), ``delay`` (CLK to Q and RESET_B to Q), ``constraint`` (setup, hold, recovery and removal), ``pulse`` (pulse widths), ``inputs`` (input power and pin capacitance), ``leakage``, ``plan`` (the tasks of a cell and their counts against the budget) and ``pool`` (the run of every task on a pool of workers). The index grid of the tables (slews, loads, constraint slews) is ``kappa_hold.grid``, which the Liberty writer imports too, and no module of the Liberty writer imports the characteriser.
 
