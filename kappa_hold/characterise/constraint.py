@@ -125,8 +125,9 @@ def table_setup(run, load):
                                      name + " reference") - t_edge
                 expect_settled(t, q_of(data, k), vdd, stop, to > 0, name + " reference")
                 k += 1
-                verdicts["limit_" + kind] = (1 + DEGRADE) * reference
-            limit = verdicts["limit_" + kind] if limits is None else limits[kind]
+                limit = verdicts["limit_" + kind] = (1 + DEGRADE) * reference
+            else:
+                limit = limits[kind]
             verdicts[kind], verdicts[kind + "_delay"] = [], []
             for _ in candidates[kind]:
                 q = q_of(data, k)
@@ -213,8 +214,9 @@ def table_recovery_removal(run, load):
         verdicts = {"recovery": [], "removal": [], "recovery_delay": []}
         if limits is None:
             reference = crossing(t, q_of(data, 0), 0.5 * vdd, True, t_edge - rc / 2, stop, name + " reference") - t_edge
-            verdicts["limit_recovery"] = (1 + DEGRADE) * reference
-        limit = verdicts["limit_recovery"] if limits is None else limits["recovery"]
+            limit = verdicts["limit_recovery"] = (1 + DEGRADE) * reference
+        else:
+            limit = limits["recovery"]
         for k, copy in enumerate(copies[len(references):], start=len(references)):
             q = q_of(data, k)
             if copy.role["kind"] == "recovery":
