@@ -635,6 +635,20 @@ def _gate_options(x, rows, p_width, n_width, group):
     return options
 
 
+def _jog_options(x, right_x, widths, right_widths, group):
+    """Poly contacts of a jogged pair's net: in the high row at the left gate, or in the low row at the right
+    gate. A left gate whose PMOS, or a neighbour's within reach, is wider than the high row allows keeps
+    only the low contact at the right gate."""
+    options = []
+    for at, row, (p_width, n_width) in ((x, 3, widths), (right_x, 1, right_widths)):
+        low, high = _gate_window(p_width, n_width)
+        if low <= ROWS[row] <= high:
+            options += [o for o in _gate_options(at, (row,), p_width, n_width, group) if o.poly[0][2] - o.poly[0][0] == 330]
+    if not options:
+        raise LayoutError(f"no contact row for the jog between the gates at x = {x} and {right_x}")
+    return options
+
+
 # the cell
 
 def build(name):
@@ -769,8 +783,9 @@ def build(name):
                 middle = (x + right_x) // 2
                 poly_rects.append(((x - 75, JOG_HIGH - 75, middle + 75, JOG_HIGH + 75), p_dev.g, f"{x}p"))
                 poly_rects.append(((middle - 75, JOG_LOW - 75, right_x + 75, JOG_LOW + 75), p_dev.g, f"{x}p"))
-                jog = [o for o in _gate_options(x, (3,), wp, wn, f"{x}p") + _gate_options(right_x, (1,), wp, wn, f"{x}p")
-                       if o.poly[0][2] - o.poly[0][0] == 330]
+                right_p = devices[items[i + 1][1].p]
+                right_widths = (round(right_p.w * 1000), max(wn, round(right_n.w * 1000)))
+                jog = _jog_options(x, right_x, (wp, wn), right_widths, f"{x}p")
                 # poly under the jog's own contact is filled down to the jog, leaving no notch
                 for o in jog:
                     pad = o.poly[0]

@@ -335,3 +335,16 @@ def test_a_wide_neighbour_across_a_signal_contact_stays_out_of_reach():
     devices = {d.name: d for d in netlist.devices(circuits.module("kh_lp__dfxtp_tg_1"))}
     assert devices["data_b_p"].w == 1.0 and devices["master_pass_p"].w == 0.42
     assert layout.build("kh_lp__dfxtp_tg_1").devices == 24
+
+
+def test_jog_contact_leaves_the_high_row_to_a_narrow_left_pmos():
+    # the high row at the left gate needs its PMOS no wider than 0.42 um; a wider one keeps the low
+    # contact at the right gate only
+    both = layout._jog_options(1000, 1720, (420, 420), (420, 420), "")
+    assert {o.node for o in both} == {(1000, layout.HIGH), (1720, layout.LOW)}
+    wide = layout._jog_options(1000, 1720, (425, 420), (420, 420), "")
+    assert {o.node for o in wide} == {(1720, layout.LOW)}
+    assert all(o.poly[0][2] - o.poly[0][0] == 330 for o in both + wide)
+    # a right gate whose NMOS leaves no low row, beside a wide left PMOS, leaves the net no contact
+    with pytest.raises(layout.LayoutError, match="no contact row for the jog"):
+        layout._jog_options(1000, 1720, (425, 420), (420, 650), "")
