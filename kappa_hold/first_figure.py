@@ -1,6 +1,7 @@
-"""Command line: python -m kappa_hold.first_figure CELL CORNER | report RUN_NAME SIMULATION_NAME"""
+"""Command line: python -m kappa_hold.first_figure CELL CORNER | floor CELL CORNER | report RUN_NAME SIMULATION_NAME"""
 
 import json
+import math
 import re
 import sys
 from dataclasses import dataclass
@@ -11,12 +12,23 @@ import numpy as np
 from . import catalogue
 from .characterise.leakage import leakage_states, opaque, when
 from . import sweep as swept
+from .rules import rule
+from .sizes import MODELS, TABLE
 from .sweep import CORNERS, RESULTS, drain
 
 BUILD = Path("build")
 KINDS = {"sky130_fd_pr__nfet_01v8": "nfet", "sky130_fd_pr__pfet_01v8_hvt": "pfet"}
 SUPPLIES = {"VGND": 0, "VNB": 0, "VPWR": 1, "VPB": 1}
 PARAMETER = re.compile(r"(\w+)=(\S+)")
+# least diffusion lengths along the strip, in um: a contact between two gates, a contact at a strip
+# end, and a stack node with no contact. At a strip end licon.5a holds along the strip, because
+# licon.5c is met across a diffusion of 0.42 um, and poly.7 sets the least extension past the gate.
+BETWEEN_GATES = (rule("licon.1") + 2 * rule("licon.11")) / 1000
+STRIP_END = max(rule("licon.11") + rule("licon.1") + rule("licon.5a"), rule("poly.7")) / 1000
+STACK = rule("poly.2") / 1000
+FORMS = {BETWEEN_GATES: "between two gates", STRIP_END: "at a strip end", STACK: "stack node"}
+GATES = {BETWEEN_GATES: 2, STRIP_END: 1, STACK: 2}
+GEOMETRY = ("ad", "pd", "as", "ps")
 
 
 class FigureError(RuntimeError):
@@ -51,9 +63,14 @@ def parse(text):
         if model not in KINDS:
             raise FigureError(f"{words[0]}: no first figure for the model {model}")
         values = dict(PARAMETER.findall(line))
+        missing = [k for k in GEOMETRY if k not in values]
+        if missing:
+            raise FigureError(f"{words[0]}: no {', '.join(missing)}")
         try:
-            numbers = {k: float(values.get(k, 0.0)) for k in ("w", "l", "ad", "pd", "as", "ps")}
+            numbers = {k: float(values.get(k, 0.0)) for k in ("w", "l", *GEOMETRY)}
         except ValueError:
+            raise FigureError(f"unread device line: {line}")
+        if not all(math.isfinite(v) and v >= 0 for v in numbers.values()):
             raise FigureError(f"unread device line: {line}")
         if not numbers["w"] or not numbers["l"]:
             raise FigureError(f"{words[0]}: no w or l")
@@ -125,30 +142,59 @@ def seeds(cell, state):
 
 
 def junction(sweep, kind, corner):
-    """Leakage of a reverse-biased drain per um2 of area and per um of perimeter: the drawn
-    device's off current less the bare one's, fitted over the swept widths at 0.15 um."""
+    """Leakage of a reverse-biased drain per um2 of area and per um of perimeter less the gate
+    edge, which the models leave out of the junction (permod=1): the drawn device's off current
+    less the bare one's, fitted over the swept widths at 0.15 um. A term that the fit takes below
+    zero is held at zero and the other is fitted again."""
     rows, currents = [], []
     for key, by_corner in sweep.items():
-        k, w, l = key.split()
-        if k != kind or float(l) != 0.15:
+        words = key.split()
+        if len(words) != 3:
+            raise FigureError(f"unread sweep entry {key!r}")
+        try:
+            w, l = float(words[1]), float(words[2])
+        except ValueError:
+            raise FigureError(f"unread sweep entry {key!r}")
+        if words[0] != kind or l != 0.15:
             continue
-        area, perimeter = drain(float(w))
-        rows.append([area, perimeter])
-        currents.append(by_corner[corner]["drawn"] - by_corner[corner]["bare"])
-    if len(rows) < 2:
+        try:
+            drawn, bare = float(by_corner[corner]["drawn"]), float(by_corner[corner]["bare"])
+        except (KeyError, TypeError, ValueError):
+            raise FigureError(f"the sweep has no drawn and bare current of {key} at {corner}")
+        if not (math.isfinite(drawn) and math.isfinite(bare)):
+            raise FigureError(f"the sweep gives {key} a drawn current of {drawn} and a bare one of {bare} at {corner}")
+        area, perimeter = drain(w)
+        rows.append([area, perimeter - w])
+        currents.append(drawn - bare)
+    if len({row[0] for row in rows}) < 2:
         raise FigureError(f"the sweep has too few {kind} widths to fit a junction")
-    coefficients, *_ = np.linalg.lstsq(np.array(rows), np.array(currents), rcond=None)
-    return tuple(max(0.0, float(c)) for c in coefficients)
+    matrix, currents = np.array(rows), np.array(currents)
+    coefficients = np.zeros(2)
+    free = [0, 1]
+    while free:
+        solved, *_ = np.linalg.lstsq(matrix[:, free], currents, rcond=None)
+        if (solved >= 0).all():
+            coefficients[free] = solved
+            break
+        free = [i for i, c in zip(free, solved) if c >= 0]
+    return float(coefficients[0]), float(coefficients[1])
 
 
-def figure(devices, values, sweep, corner, strong=None):
-    """Off current of the off devices, one bare off current for each terminal held opposite to
-    the body, plus the junction leakage of each drain and source held opposite to its body, in A;
-    and the count of off devices with a floating or weak terminal. strong marks the nets that
-    evaluate reached at full strength; a net missing from it is taken as full strength."""
+def leak(fit, area, perimeter, width):
+    """Junction leakage of one drain or source, in A, as the models take it: area and perimeter
+    less the gate edge, with no leakage where the two add up to less than zero."""
+    per_area, per_perimeter = fit
+    return max(0.0, per_area * area + per_perimeter * (perimeter - width))
+
+
+def count(devices, values, strong=None):
+    """The terminals that the first figure counts: each off device once for each terminal held
+    opposite to its body, and each drain or source held opposite to its body as (device, net,
+    area, perimeter); and the count of off devices with a floating or weak terminal. strong marks
+    the nets that evaluate reached at full strength; a net missing from it is taken as full
+    strength."""
     strong = strong or {}
-    channel, diffusion, floating = 0.0, 0.0, 0
-    fits = {kind: junction(sweep, kind, corner) for kind in ("nfet", "pfet")}
+    off, junctions, floating = [], [], 0
     for device in devices:
         gate, a, b = values.get(device.gate), values.get(device.drain), values.get(device.source)
         # a weak level sits a threshold from the rail and adds neither term
@@ -164,20 +210,115 @@ def figure(devices, values, sweep, corner, strong=None):
             # terminal holds; nfet_01v8 is counted the same way, which that probe does not cover
             if a is None or b is None:
                 floating += 1
-            for level in (a, b):
-                if level == against:
-                    key = f"{device.kind} {device.w:g} {device.l:g}"
-                    if key not in sweep:
-                        raise FigureError(f"{device.name}: the sweep has no {key}")
-                    channel += sweep[key][corner]["bare"]
-        per_area, per_perimeter = fits[device.kind]
-        for level, area, perimeter in ((a, device.ad, device.pd), (b, device.as_, device.ps)):
+            off += [device for level in (a, b) if level == against]
+        for level, net, area, perimeter in ((a, device.drain, device.ad, device.pd),
+                                            (b, device.source, device.as_, device.ps)):
             if level == against:
-                diffusion += per_area * area + per_perimeter * perimeter
+                junctions.append((device, net, area, perimeter))
+    return off, junctions, floating
+
+
+def figure(devices, values, sweep, corner, strong=None):
+    """Off current of the off devices, one bare off current for each terminal held opposite to
+    the body, plus the junction leakage of each drain and source held opposite to its body, in A;
+    and the count of off devices with a floating or weak terminal (see count)."""
+    fits = {kind: junction(sweep, kind, corner) for kind in ("nfet", "pfet")}
+    off, junctions, floating = count(devices, values, strong)
+    channel = 0.0
+    for device in off:
+        key = f"{device.kind} {device.w:g} {device.l:g}"
+        if key not in sweep:
+            raise FigureError(f"{device.name}: the sweep has no {key}")
+        channel += sweep[key][corner]["bare"]
+    diffusion = sum(leak(fits[device.kind], area, perimeter, device.w) for device, net, area, perimeter in junctions)
     return channel, diffusion, floating
 
 
-def states(cell_name, corner):
+def least_bare(sweep, kind, corner):
+    """The least bare off current of a kind among the sweep's sizes at a corner, in A, with its
+    width and length in um."""
+    found = []
+    for key, by_corner in sweep.items():
+        words = key.split()
+        if len(words) != 3:
+            raise FigureError(f"unread sweep entry {key!r}")
+        if words[0] != kind:
+            continue
+        try:
+            w, l = float(words[1]), float(words[2])
+            current = float(by_corner[corner]["bare"])
+        except (KeyError, TypeError, ValueError):
+            raise FigureError(f"the sweep has no bare current of {key} at {corner}")
+        if not math.isfinite(current) or current < 0:
+            raise FigureError(f"the sweep gives {key} a bare current of {current} at {corner}")
+        found.append((current, w, l))
+    if not found:
+        raise FigureError(f"the sweep has no {kind}")
+    return min(found)
+
+
+def least_width(kind, table=TABLE):
+    widths = [size.w for size in table if size.kind == kind]
+    if not widths:
+        raise FigureError(f"the size table has no {kind}")
+    return min(widths)
+
+
+def diffusions(devices, ports):
+    """The least diffusion of each net on each side, by (net, kind), as the lengths along the strip
+    of its separate regions in um. A region in a strip touches at most two gates, so a net with k
+    drains and sources of a kind needs k // 2 contacted regions between two gates and, for odd k,
+    one at a strip end. A net that joins two devices of one kind and nothing else (no gate, port
+    or supply) is a stack node, one region with no contact."""
+    kinds = {}
+    for device in devices:
+        for net in (device.drain, device.source):
+            kinds.setdefault(net, []).append(device.kind)
+    outside = {device.gate for device in devices} | set(ports) | set(SUPPLIES)
+    found = {}
+    for net, on in kinds.items():
+        if len(on) == 2 and on[0] == on[1] and net not in outside:
+            found[(net, on[0])] = [STACK]
+            continue
+        for kind in set(on):
+            k = on.count(kind)
+            found[(net, kind)] = [BETWEEN_GATES] * (k // 2) + [STRIP_END] * (k % 2)
+    return found
+
+
+def region(fit, length, width):
+    """Junction leakage of one diffusion region, its perimeter less the edges of the gates that it
+    touches (GATES)."""
+    return leak(fit, length * width, 2 * (length + width), GATES[length] * width)
+
+
+def floor(devices, values, sweep, corner, ports, strong=None):
+    """The least leakage of a state within the row template, in A: the first figure's count, with
+    each off device at the least bare off current of its kind among the sweep's sizes, and each net
+    that the count finds held opposite to a body at the junctions of its least diffusion
+    (diffusions) on that side, each region as wide as the least width of the size table. Returns
+    the channel and junction parts, the count of off terminals and the (net, kind) junctions
+    counted."""
+    fits = {kind: junction(sweep, kind, corner) for kind in ("nfet", "pfet")}
+    least = {kind: least_bare(sweep, kind, corner)[0] for kind in ("nfet", "pfet")}
+    widths = {kind: least_width(kind) for kind in ("nfet", "pfet")}
+    off, junctions, _ = count(devices, values, strong)
+    forms = diffusions(devices, ports)
+    nodes = sorted({(net, device.kind) for device, net, _, _ in junctions})
+    channel = sum(least[device.kind] for device in off)
+    diffusion = sum(region(fits[kind], length, widths[kind]) for net, kind in nodes for length in forms[(net, kind)])
+    return channel, diffusion, len(off), nodes
+
+
+def worst(rows):
+    """The row of the largest total, the sum of the second and third entries; the first of equals."""
+    if not rows:
+        raise FigureError("no state to take the worst of")
+    return max(rows, key=lambda row: row[1] + row[2])
+
+
+def inputs(cell_name, corner):
+    """The cell, the devices of its extracted netlist, the sweep and the supply at the corner."""
     cell = catalogue.get(cell_name)
     path = BUILD / "extracted" / f"{cell.name}.spice"
     if not path.is_file():
@@ -186,9 +327,15 @@ def states(cell_name, corner):
         raise FigureError(f"no {RESULTS}; run python -m kappa_hold.sweep run first")
     if corner not in CORNERS:
         raise FigureError(f"no corner {corner}")
-    sweep = json.loads(RESULTS.read_text())
-    devices = parse(path.read_text())
-    vdd = CORNERS[corner][0]
+    try:
+        sweep = json.loads(RESULTS.read_text())
+    except ValueError:
+        raise FigureError(f"unread {RESULTS}")
+    return cell, parse(path.read_text()), sweep, CORNERS[corner][0]
+
+
+def states(cell_name, corner):
+    cell, devices, sweep, vdd = inputs(cell_name, corner)
     out = []
     for state in leakage_states(cell):
         strong = {}
@@ -196,6 +343,41 @@ def states(cell_name, corner):
         channel, diffusion, floating = figure(devices, values, sweep, corner, strong)
         out.append((when(state, cell.pins), channel * vdd, diffusion * vdd, floating))
     return out
+
+
+def floors(cell_name, corner):
+    """The floor of each state as (when, channel power, junction power, off terminals, junctions
+    counted), in W."""
+    cell, devices, sweep, vdd = inputs(cell_name, corner)
+    out = []
+    for state in leakage_states(cell):
+        strong = {}
+        values = evaluate(devices, seeds(cell, state), strong)
+        channel, diffusion, terminals, nodes = floor(devices, values, sweep, corner, catalogue.ports(cell), strong)
+        out.append((when(state, cell.pins), channel * vdd, diffusion * vdd, terminals, nodes))
+    return out
+
+
+def floor_report(cell_name, corner):
+    """The lines that the floor command prints: the least sizes and regions taken, each state's
+    floor and the worst, in pW."""
+    _, _, sweep, vdd = inputs(cell_name, corner)
+    lines = []
+    for kind in ("nfet", "pfet"):
+        current, w, l = least_bare(sweep, kind, corner)
+        width = least_width(kind)
+        fit = junction(sweep, kind, corner)
+        regions = ", ".join(f"{region(fit, length, width) * 1e12:.3g} pA {form} ({length:g} um)"
+                            for length, form in FORMS.items())
+        lines += [f"{MODELS[kind]} at {corner}: least bare off current {current * 1e12:.3g} pA at {w:g}/{l:g} um;"
+                  f" junction of a region {width:g} um wide {regions}"]
+    rows = floors(cell_name, corner)
+    for name, channel, diffusion, terminals, nodes in rows:
+        lines.append(f"{name}: {(channel + diffusion) * 1e12:.2f} pW ({channel * 1e12:.2f} channels from {terminals}"
+                     f" off terminals, {diffusion * 1e12:.2f} junctions from {len(nodes)} nets)")
+    name, channel, diffusion, _, _ = worst(rows)
+    lines.append(f"worst: {name}: {(channel + diffusion) * 1e12:.2f} pW at {vdd:g} V")
+    return lines
 
 
 def simulated(cell_name, corner):
@@ -220,7 +402,8 @@ def report(run_name, sim_name):
              " opposite to its body at full strength, found by a logic evaluation of the netlist with the opaque latch"
              " holding Q, plus the leakage of each drain and source held opposite to its body, from the drawn minus"
              " bare currents of the sweep"
-             " fitted per um2 of area and per um of perimeter, with the areas of the extracted netlist"
+             " fitted per um2 of area and per um of perimeter less the gate edge, as the models count them,"
+             " with the areas and perimeters of the extracted netlist"
              " (``python -m kappa_hold.first_figure CELL CORNER``). The simulated figure is the characteriser's"
              f" operating point, from {sim_name}. Powers are in pW.", ""]
     for cell in catalogue.drawn():
@@ -241,6 +424,7 @@ def report(run_name, sim_name):
 
 
 def main(argv):
+    usage = "usage: python -m kappa_hold.first_figure CELL CORNER | floor CELL CORNER | report RUN_NAME SIMULATION_NAME"
     if len(argv) == 3 and argv[0] == "report":
         try:
             sys.stdout.write(report(argv[1], argv[2]))
@@ -248,8 +432,15 @@ def main(argv):
             print(f"first figure: {error}", file=sys.stderr)
             return 1
         return 0
+    if len(argv) == 3 and argv[0] == "floor":
+        try:
+            print("\n".join(floor_report(argv[1], argv[2])))
+        except (FigureError, catalogue.UnknownCell) as error:
+            print(f"first figure: {error}", file=sys.stderr)
+            return 1
+        return 0
     if len(argv) != 2:
-        print("usage: python -m kappa_hold.first_figure CELL CORNER | report RUN_NAME SIMULATION_NAME", file=sys.stderr)
+        print(usage, file=sys.stderr)
         return 2
     try:
         for name, channel, diffusion, floating in states(*argv):

@@ -30,7 +30,9 @@ class SweepError(RuntimeError):
 
 
 def drain(w):
-    """Area (um2) and perimeter (um) of a contacted drain of width w, as Magic extracts it."""
+    """Area (um2) and perimeter (um) of the contacted drain that the sweep gives a device of width
+    w. The perimeter leaves out the gate edge, which Magic's pd includes, and the models subtract
+    the gate edge again (permod=1), so of this perimeter they count 2 * DRAIN_LENGTH."""
     return DRAIN_LENGTH * w, 2 * DRAIN_LENGTH + w
 
 
