@@ -663,7 +663,7 @@ def build(name):
     offset = margin
     span = columns[-1].x + 2 * margin
     width = -(-span // SITE) * SITE
-    offset += (width - span) // 2
+    offset += (width - span) // 10 * 5
     for column in columns:
         column.x += offset
 
@@ -778,9 +778,9 @@ def build(name):
                 right_n = devices[items[i + 1][1].n]
                 if right_n.g != p_dev.g:
                     raise LayoutError(f"jog from {g.p} to {right_n.name} joins two nets")
-                # the jog steps down halfway, so that it clears the NMOS poly contact on its left
-                # and the PMOS poly contact on its right
-                middle = (x + right_x) // 2
+                # the jog steps down halfway, on the 5 nm grid, so that it clears the NMOS poly contact
+                # on its left and the PMOS poly contact on its right
+                middle = (x + right_x) // 10 * 5
                 poly_rects.append(((x - 75, JOG_HIGH - 75, middle + 75, JOG_HIGH + 75), p_dev.g, f"{x}p"))
                 poly_rects.append(((middle - 75, JOG_LOW - 75, right_x + 75, JOG_LOW + 75), p_dev.g, f"{x}p"))
                 right_p = devices[items[i + 1][1].p]

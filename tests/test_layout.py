@@ -348,3 +348,10 @@ def test_jog_contact_leaves_the_high_row_to_a_narrow_left_pmos():
     # a right gate whose NMOS leaves no low row, beside a wide left PMOS, leaves the net no contact
     with pytest.raises(layout.LayoutError, match="no contact row for the jog"):
         layout._jog_options(1000, 1720, (425, 420), (420, 650), "")
+
+
+def test_every_vertex_is_on_the_manufacturing_grid(tg):
+    # a jog between gates of unequal length has its step halfway, which must stay on the 5 nm grid
+    for polygon in tg.library.top_level()[0].polygons:
+        for x, y in polygon.points:
+            assert abs(x * 200 - round(x * 200)) < 1e-6 and abs(y * 200 - round(y * 200)) < 1e-6, (polygon.layer, x, y)
