@@ -29,7 +29,7 @@ Tables
    * - Liberty group
      - Method
    * - CLK to Q: ``cell_rise``, ``cell_fall``, ``rise_transition``, ``fall_transition``
-     - 7 by 7, CLK slew 0.01 to 1.5 ns by load 0.5 fF to 162 fF, the index of sky130_fd_sc_hd__dfxtp_1. Each copy is clocked with D low, then high, then low; Q must have settled at its rail before each measured edge and after it. One transient per slew for the four light loads and one for the three heavy ones: 14 transients.
+     - 7 by 7, CLK slew 0.01 to 1.5 ns by load 0.5 fF to 162 fF, the index of sky130_fd_sc_hd__dfxtp_1. Each copy is clocked with D low, then high, then low. Each D edge comes 0.3 ns after the CLK fall that opens the master and 1 ns before the measured CLK edge, 50% to 50%. Q must have settled at its rail before each measured edge and after it. One transient per slew for the four light loads and one for the three heavy ones: 14 transients.
    * - ``internal_power`` of Q, related to CLK
      - From the same transients: the energy drawn from VPWR from the start of the CLK ramp until D next moves, less half of C V squared of the load, and less the cell's mean leakage over the window. Rise and fall are split as in sky130_fd_sc_hd, so that their sum is the supply energy less C V squared of the load, and the fall entry turns negative at heavy loads.
    * - ``setup_rising`` of D, rise and fall
@@ -327,6 +327,8 @@ Figures that signoff checks
 signoff's logic, liberty and arcs checks passed on these files in ``signoff run signoff/kh_lp.toml --only logic,liberty,arcs`` in the same working tree (41, 13 and 127 items). A first run had failed one arc: the low CLK pulse of kh_lp__dfxtp_c2mos_1 at tt, searched then with D rising only, was 270.8 ps, and signoff found the cell still failing at 284.4 ps when D falls. The pulse searches now take the worse of D rising and falling.
 
 The transient hold that stands beside the leakage operating point ran first for 40 us, as the architecture names: the state ``!CLK&D&!Q`` of kh_lp__dfxtp_tg_1 at tt still drew 19.7 pA there against 17.4 pA at the operating point, and 18.8, 18.2, 17.9 and 17.7 pA after 80, 120, 160 and 199 us. The test held for 120 us until kh_lp__dfxtp_tg_1 was resized for leakage (doc/sizing.rst). The resized cell's state drew 10.3, 5.83, 5.03, 4.85 and 4.81 pA after 40, 120, 200, 300 and 400 us against 4.79 pA at the operating point (a run of the test's deck on 2026-12-20 in the working tree), because its clocked-inverter stack nodes settle through off currents of a few pA, so the test holds for 400 us. The 120 us case stays in tests/test_characterise_runs.py as a listed miss, marked to fail, so that a pass would stop the run.
+
+The second D edge of the CLK to Q transient first came while CLK was high, and CLK fell 0.3 ns after it, so the master had only about 0.8 ns before the measured edge to settle after it opened. The resized kh_lp__dfxtp_c2mos_1, whose master takes a D fall through two 0.42 um PMOS in series, then gave a CLK to Q fall at ss of 616.9 ps at the 0.0531 ns slew and 0.5 fF, where signoff's arcs check simulated 575.9 ps from a settled state. With a CLK low phase of 2.4 ns a transient of the same cell gave 572.8 ps, and the table now gives 573.3 ps. tests/test_characterise.py holds each measured edge of the deck 1 ns after its D edge, with the CLK fall that opens the master before D moves.
 
 The internal power of D with CLK high was first read 0.3 ns after a CLK edge, whose own current then fell in the window: the rising edge came to 1.04 fJ at tt against 0.27 fJ in a plain transient. Each input edge now comes 1 ns after the cell's last clock edge, and the test marked built holds both D groups to a plain transient.
 

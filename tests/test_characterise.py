@@ -6,10 +6,11 @@ from pathlib import Path
 import pytest
 
 from kappa_hold import catalogue
-from kappa_hold.characterise import constraint, leakage, pool, run
+from kappa_hold.characterise import constraint, delay, leakage, pool, run
 from kappa_hold.characterise.leakage import judged, leakage_states, opaque, when
 from kappa_hold.characterise.plan import BUDGET_LOADS, BUDGET_PER_ASYNC, BUDGET_TRANSIENTS, budget_errors, planned
 from kappa_hold.characterise.run import CharacteriseError, Wave, ramp
+from kappa_hold.grid import SLEWS
 from kappa_hold.ngspice import NgspiceError, settings
 
 CASES = Path(__file__).parent / "cases" / "characterise"
@@ -218,3 +219,27 @@ def test_the_hold_task_runs_the_pulse_searches_and_counts_reset_pulses_on_the_as
     assert [on_async for _, _, on_async in pool.steps(None, reset, "clear")] == [True]
     with pytest.raises(CharacteriseError, match="no table pulses"):
         pool.steps(None, plain, "pulses")
+
+
+def _edges(wave):
+    """(start, end, level) of each edge of a wave."""
+    points = wave.points
+    return [(a[0], b[0], b[1]) for a, b in zip(points, points[1:]) if a[1] != b[1]]
+
+
+@pytest.mark.parametrize("slew", [SLEWS[0], SLEWS[-1]])
+@pytest.mark.parametrize("wait", [run.settle(0.0005), run.settle(0.1620583)])
+def test_each_clk_to_q_edge_comes_early_after_its_data_with_the_master_open(slew, wait):
+    times = delay.clk_q_times(ramp(slew), wait)
+    clk, d = delay.clk_q_waves(times, slew)
+    clk_edges, d_edges = _edges(clk), _edges(d)
+    rises = [e for e in clk_edges if e[2] == 1.0][1:]
+    falls = [e for e in clk_edges if e[2] == 0.0]
+    assert len(rises) == 2 and len(falls) == 2 and len(d_edges) == 2
+    for rise, fall, data in zip(rises, falls, d_edges):
+        # the CLK fall that opens the master ends before D moves, and the measured edge comes at
+        # least EARLY after D, 50% point to 50% point
+        assert fall[1] <= data[0]
+        assert (rise[0] + rise[1]) / 2 - (data[0] + data[1]) / 2 >= run.EARLY - run.GRID
+    # Q rises and settles before CLK falls again
+    assert times["settled"] <= falls[1][0] + run.GRID
