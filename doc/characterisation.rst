@@ -80,7 +80,7 @@ tests/test_liberty.py compares each figure of each committed Verilog model's ``s
 Results
 -------
 
-The figures below come from the run of ``python -m kappa_hold.characterise`` at commit 73f423e on 2026-12-20, with two workers pinned to two cores of the build machine (``NPROC=2 taskset -c 0,1``), on the netlists that ``signoff extract`` wrote in the same working tree. Its Liberty and Verilog are the ones committed in lib/ and verilog/, and equal byte for byte those of the run at commit 500ecef. Delays are at the CLK slew 0.0531 ns and load 3.4 fF, constraints and CLK pulse widths at CLK and D slew 0.01 ns; leakage is ``cell_leakage_power``, the mean of the states; CLK energy is rise plus fall power at the 0.0531 ns slew.
+The figures below come from the run of ``python -m kappa_hold.characterise`` at commit 73f423e on 2026-12-20, with two workers pinned to two cores of the build machine (``NPROC=2 taskset -c 0,1``), on the netlists that ``signoff extract`` wrote in the same working tree. Its Liberty and Verilog were the ones committed in lib/ and verilog/ at that commit, and equal byte for byte those of the run at commit 500ecef. Delays are at the CLK slew 0.0531 ns and load 3.4 fF, constraints and CLK pulse widths at CLK and D slew 0.01 ns; leakage is ``cell_leakage_power``, the mean of the states; CLK energy is rise plus fall power at the 0.0531 ns slew. kh_lp__dfxtp_c2mos_1 was resized after this run (doc/sizing.rst), and the CLK to Q deck changed (section Figures that signoff checks), so the committed Liberty now differs from these rows.
 
 .. list-table::
    :header-rows: 1

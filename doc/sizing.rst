@@ -1,15 +1,20 @@
-Sizing of kh_lp__dfxtp_tg_1
-============================
+Sizing
+======
 
-kh_lp__dfxtp_tg_1 was reshaped and resized for sleep leakage, as the architecture's Sizing section asks: the choice rests on the leakage sweep and the first figure (doc/leakage.rst, doc/leakage_sweep.rst), and on trial runs of the studies. This page gives the shape, the sizes, the limits that the row template sets, the trials, and the figures before and after.
+The central cells are sized for sleep leakage, as the architecture's Sizing section asks: the choice rests on the leakage sweep and the first figure (doc/leakage.rst, doc/leakage_sweep.rst), and on trial runs of the studies. For each cell this page gives the shape, the sizes, the limits that the row template sets, the trials, and the figures before and after.
+
+kh_lp__dfxtp_tg_1
+-----------------
+
+kh_lp__dfxtp_tg_1 was reshaped and resized first, and its findings on the PMOS off current lead the other cells.
 
 Shape
------
+~~~~~
 
 Each latch keeps the reference lesson's transmission-gate form: a pass gate into the storage node, an inverter, and a feedback path that is closed while the pass gate is open. The feedback inverter and its transmission gate, which sit in series in the lesson's latch, are merged into one clocked inverter, its clock devices next to the storage node: ``master_fb`` drives ``master`` from ``master_b`` while CLK is high, and ``slave_fb`` drives ``slave`` from ``slave_b`` while CLK is low. The cell keeps 24 devices. The nodes ``master_fb`` and ``slave_fb``, each a contacted diffusion on both sides, become four uncontacted stack nodes, and the stick keeps one diffusion break. The pass gate's PMOS half is jogged to the clocked inverter's NMOS clock gate, as before.
 
 Where the PMOS off current flows
---------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The probe deck tests/cases/probe/pfet_off_terminals_tt.sp holds three pfet_01v8_hvt 0.42/0.15 um at tt with gate and n-well at 1.8 V and drain at 0 V. With the source at 1.8 V, the sweep's case, 2.26 pA leaves the drain and 2.26 pA enters at the n-well, while the source gives 0.002 pA. With the source at 0 V, 2.26 pA leaves the drain and 2.26 pA the source. With the source at 0.9 V, 2.26 pA leaves the drain. The off current of pfet_01v8_hvt at these sizes is therefore drawn from the n-well into each low terminal beside a high gate, not from the source (``ngspice -b tests/cases/probe/pfet_off_terminals_tt.sp``, run on 2026-12-20). Two consequences lead the sizing:
 
@@ -19,7 +24,7 @@ The probe deck tests/cases/probe/pfet_off_terminals_tt.sp holds three pfet_01v8_
 The first figure counts accordingly: an off device adds its bare off current for each terminal held opposite to its body at full strength. A PMOS passes a 0, and an NMOS a 1, only to within a threshold of the rail; such a weak level adds nothing. Before this change the first figure counted an off device once where its two terminals differed, which misses the low stack node beside an off clock PMOS.
 
 Sizes
------
+~~~~~
 
 Every NMOS is nfet_01v8 0.42/0.15 um. The sweep gives nfet_01v8 at ss 0.107 pA at 0.42/0.15 um but 2.83 pA at 0.65/0.15 um and 1.57 pA at 0.55/0.15 um, because the models are binned in width, so a wider NMOS costs at ss more than it saves in delay. Every PMOS is 0.18 um long: pfet_01v8_hvt 0.42/0.18 um leaks 1.81 pA at tt against 2.26 pA at 0.15 um, and 1.0/0.18 um 0.341 pA, with 0.255 pA bare at ss and 1.57 pA at ff, less than 0.42/0.15 um at every corner.
 
@@ -49,7 +54,7 @@ Every NMOS is nfet_01v8 0.42/0.15 um. The sweep gives nfet_01v8 at ss 0.107 pA a
 The row template sets the last row. A split gate's PMOS half takes its poly contact in the high row (1.745 um), which licon.9 with psdm.5a keeps 0.235 um below the PMOS diffusion, so the split gates' own PMOS and the PMOS of a neighbour within that reach are 0.42 um wide. A neighbour across a signal contact, 0.34 um away, is out of reach; the generator now measures that reach for each neighbour, where it counted every neighbour before, and lets neighbours of unequal width share a signal contact, where the diffusion steps. A 1.0 um PMOS over an NMOS wider than 0.42 um leaves no contact row at all, and 0.84 um leaves only the middle row over 0.65 um.
 
 Trials
-------
+~~~~~~
 
 Each trial drew the cell with one sizing, extracted it with ``signoff extract`` beside sky130_fd_sc_hd__dfxtp_1, and ran the setup, energy and leakage functions of ``kappa_hold.study`` at tt and ss, on 2026-12-20 in a scratch copy of the working tree; the script that ran them is not committed. Ratios are the kh_lp figure over the kit's.
 
@@ -109,7 +114,7 @@ Each trial drew the cell with one sizing, extracted it with ``signoff extract`` 
 The third and fourth trials drew 19 sites, before the generator took the narrow via at the cell edge; with it the chosen sizes draw 18 sites, which the last trial and the figures below measure. The last trial shows the trade-off on the rising edge at ss: the 0.65 um NMOS of ``slave_b`` pulls ``slave_b`` down faster and brings CLK to Q rising at ss within the bar, but it leaks 2.83 pA at ss whenever ``slave_b`` is high, which takes the worst ss state from 0.836 to 0.992 of the kit's, and the 0.84 um PMOS that the template then allows over it slows the falling edge past the bar. The chosen sizes keep the ss leakage and leave CLK to Q rising at ss open.
 
 Before and after
-----------------
+~~~~~~~~~~~~~~~~
 
 Before is the run of ``make block signoff`` on 2026-12-20 at commit a901633, with the cell as it stood before this sizing (24 devices, each latch closed by an inverter and a transmission gate, every device 0.42/0.15 um but the output inverter at 0.84/0.15 over 0.65/0.15) at 18 sites. After is the run of ``make cells liberty views block signoff`` on 2026-12-20 after the resizing, in the working tree on eight cores, whose figures doc/comparison.rst gives in full. Both set the cell beside sky130_fd_sc_hd__dfxtp_1 extracted in the same run; the kit's figures did not change between them. Bars are the specification's.
 
@@ -177,3 +182,253 @@ Before is the run of ``make block signoff`` on 2026-12-20 at commit a901633, wit
 In figures, the worst state went from 31.3 to 9.1 pW at tt and from 31.6 to 25.1 pW at ss (kit 20.5 and 30.3 pW), CLK to Q at the falling Q edge from 480 to 398 ps at tt, and the clock energy from 45.5 to 53.3 fJ per cycle at tt (kit 47.7 fJ): the 1.0 um clock PMOS and the 0.18 um clock gates cost clock charge, which the bar still allows. In the after run the characterisation of the three cells at two corners took 420 s of wall time and 2299 s of CPU time on eight cores.
 
 Still open, with the measured values in signoff/pending: the width, CLK to Q rising and setup plus CLK to Q rising at ss (the trade-off of the last trial above), and the worst-state leakage at ss, where the junctions of the internal nodes' drains carry most of the current: the first figure puts from 22.6 to 28.8 pW of each ss state in junctions, against 22.4 to 25.1 pW simulated, so its junction fit runs high (doc/leakage_sweep.rst).
+
+kh_lp__dfxtp_c2mos_1
+--------------------
+
+Shape
+~~~~~
+
+Each latch is two clocked inverters back to back on the storage node, the forward one (``master_pass``, ``slave_pass``) from the latch input and the feedback one (``master_hold``, ``slave_hold``) from the latch's inverter. In each clocked inverter the clock devices sit next to the storage node, so that the two clock gates of a latch stand on either side of the storage node's shared contact, where the PMOS half of the forward inverter's clock gate is jogged to the NMOS half of the feedback inverter's. The stick keeps two diffusion breaks, because the five inverter outputs (``clkb``, ``clkp``, ``master_b``, ``slave_b`` and Q) each end a strip. Moving the clock devices to the supply side was not tried.
+
+Where the PMOS off current flows
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+By the finding of the TG cell, a PMOS leaks only where its gate is high and a terminal low. In the C2MOS cell this is the PMOS of the clkb or clkp inverter in every state, the PMOS of master_b, slave_b or the output inverter whose output is low, and the clock PMOS of an off clocked inverter whose storage node is low. The input PMOS of an off clocked inverter reaches its stack node only through the clock PMOS, which passes a 0 weakly, so it adds little. In the first trials the worst state of each corner held one clock inverter PMOS, one PMOS on the master side (``master_b`` or the master_hold clock gate), one slave clock gate and, with Q low, the output PMOS.
+
+Sizes
+~~~~~
+
+The storage loops are the master_b and slave_b inverters and the two hold clocked inverters. As the architecture's Sizing section asks, their devices keep 0.42/0.15 um or take a size that the sweep shows to leak less at every corner, here a PMOS 0.18 um long. The forward clocked inverters and the clock and output inverters lie outside the loops and take sizes for speed where the leakage allows. Every NMOS but the output one is nfet_01v8 0.42/0.15 um, the size that leaks least at ss, for the reason given for the TG cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 22 52
+
+   * - Devices
+     - PMOS, NMOS (W/L um)
+     - Reason
+   * - clkb inverter
+     - 0.75/0.18, 0.42
+     - one of the two clock inverters sleeps with its PMOS off in every state
+   * - clkp inverter
+     - 1.0/0.18, 0.42
+     - a sharp clkp edge at the least off current that the template allows
+   * - master_b inverter
+     - 0.42/0.18, 0.42
+     - in the master loop, a PMOS off whenever ``master_b`` is low
+   * - slave_b inverter
+     - 1.0/0.18, 0.42
+     - in the slave loop, and the falling edge of Q
+   * - output inverter q
+     - 0.84/0.18, 0.52
+     - drive of Q; its PMOS sleeps whenever Q is low, and the 0.52 um NMOS speeds the falling edge
+   * - master_hold, slave_hold clock devices
+     - 0.42/0.18, 0.42
+     - in the loops, a PMOS off beside the storage node whenever it is low
+   * - master_hold, slave_hold input devices, master_pass
+     - 0.42, 0.42
+     - the split clock gates' PMOS poly contact sits in the high row
+   * - slave_pass
+     - 0.84, 0.42
+     - the rising edge of ``slave``, which sets CLK to Q with Q rising
+
+The row template sets the widths of the clocked inverters. A split clock gate takes its PMOS poly contact in the high row, so its PMOS, and its stack partner's, which must be as wide, are 0.42 um. The PMOS half of the left clock gate of a jogged pair has no contact of its own, because its net takes the jog's contact, and the generator now lets that gate take a PMOS wider than the high row allows, in which case the jog's net keeps only the low contact at the right gate. This frees the forward clocked inverter of one latch. With both forward inverters wide, at 0.55, 0.64, 0.75 or 0.84 um each, the channel router found no assignment. A trial version of the generator that also jogs from a left NMOS half to a right PMOS half, so that either gate of a pair can be the wide one, drew 192 arrangements of the three strips (both clock inverter orders, four orientations of each latch, and the six orders of the strips) with the master's forward inverter at 0.55, 0.64 or 0.84 um and the slave's at 0.75 um, and none was routed. That trial version is not committed.
+
+The output inverter's 0.84 um PMOS leaves the middle contact row over a 0.52 um NMOS, where a 1.0 um PMOS leaves none. Each 0.18 um gate column adds 30 nm to the cell, and the chosen sizes have seven, which take the cell to 20 sites. At 19 sites the generator routed no more than two such columns.
+
+Trials
+~~~~~~
+
+Each trial drew the cell with one sizing, extracted it with ``signoff extract`` beside sky130_fd_sc_hd__dfxtp_1, and ran the setup, energy and leakage benches with ``signoff sim`` at tt and ss, on 2026-12-21 in scratch clones of the project, the first four at commit 7b16d94, the next four at commit f2efcf9 and the last five at commit bca6b77. The scripts that ran them are not committed. Ratios are the kh_lp figure over the kit's, tt / ss, and a trial names only the sizes that differ from the row above it or from the row it names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 7 11 11 11 11 11 8
+
+   * - Trial
+     - sites
+     - leakage
+     - CLK to Q rise
+     - CLK to Q fall
+     - setup plus CLK to Q rise
+     - setup plus CLK to Q fall
+     - energy
+   * - A: first sizes, every device 0.42/0.15 um, q 0.84 over 0.65
+     - 19
+     - 0.747 / 0.851
+     - 1.157 / 1.216
+     - 1.433 / 1.492
+     - 1.169 / 1.213
+     - 1.542 / 1.606
+     - 0.964 / 0.965
+   * - B: the TG cell's method, clkb, clkp and q PMOS 1.0/0.18, slave_b 1.0/0.15, master_b and the hold clock PMOS 0.42/0.18, q NMOS 0.42
+     - 20
+     - 0.437 / 0.738
+     - 1.292 / 1.383
+     - 1.128 / 1.124
+     - 1.271 / 1.320
+     - 1.399 / 1.450
+     - 1.142 / 1.148
+   * - C: B with clkb PMOS 0.75/0.18
+     - 20
+     - 0.446 / 0.738
+     - 1.289 / 1.378
+     - 1.124 / 1.119
+     - 1.269 / 1.321
+     - 1.400 / 1.449
+     - 1.110 / 1.115
+   * - D: C with slave_b PMOS 0.42/0.15
+     - 20
+     - 0.495 / 0.719
+     - 1.183 / 1.262
+     - 1.321 / 1.359
+     - 1.174 / 1.219
+     - 1.542 / 1.617
+     - 1.110 / 1.114
+   * - E: C with slave_pass 0.84
+     - 20
+     - 0.445 / 0.744
+     - 1.051 / 1.044
+     - 1.135 / 1.130
+     - 1.075 / 1.067
+     - 1.405 / 1.451
+     - 1.119 / 1.124
+   * - F: clkb and master_b 0.55/0.15, clkp and q 1.0/0.18, slave_b 1.0/0.15, every clocked inverter 0.42/0.15 but master_pass 0.84
+     - 19
+     - 0.496 / 0.756
+     - 1.270 / 1.356
+     - 1.117 / 1.107
+     - 1.285 / 1.345
+     - 1.027 / 0.981
+     - 1.064 / 1.066
+   * - G: F with master_pass 0.42 and slave_pass 0.84
+     - 19
+     - 0.495 / 0.774
+     - 1.046 / 1.037
+     - 1.138 / 1.134
+     - 1.066 / 1.053
+     - 1.425 / 1.474
+     - 1.108 / 1.111
+   * - H: G with slave_pass 0.75
+     - 19
+     - 0.495 / 0.768
+     - 1.080 / 1.075
+     - 1.133 / 1.128
+     - 1.091 / 1.079
+     - 1.412 / 1.461
+     - 1.104 / 1.107
+   * - I: H with master_b 0.42/0.15, slave_b 1.0/0.18 and clkp 1.0/0.15
+     - 19
+     - 0.568 / 0.765
+     - 1.097 / 1.093
+     - 1.134 / 1.128
+     - 1.112 / 1.097
+     - 1.417 / 1.467
+     - 1.091 / 1.094
+   * - J: E with slave_pass 0.75 and slave_b 1.0/0.18
+     - 20
+     - 0.445 / 0.740
+     - 1.104 / 1.101
+     - 1.164 / 1.168
+     - 1.118 / 1.113
+     - 1.414 / 1.470
+     - 1.118 / 1.122
+   * - K: J with q 0.84/0.18 over 0.52
+     - 20
+     - 0.479 / 0.769
+     - 1.134 / 1.133
+     - 1.134 / 1.130
+     - 1.144 / 1.140
+     - 1.395 / 1.442
+     - 1.117 / 1.121
+   * - L: K with slave_pass 0.84 (chosen)
+     - 20
+     - 0.479 / 0.769
+     - 1.097 / 1.092
+     - 1.139 / 1.136
+     - 1.116 / 1.108
+     - 1.408 / 1.458
+     - 1.120 / 1.125
+   * - M: L with q NMOS 0.65
+     - 20
+     - 0.479 / 0.877
+     - 1.107 / 1.102
+     - 1.122 / 1.116
+     - 1.125 / 1.114
+     - 1.394 / 1.443
+     - 1.120 / 1.125
+
+Trials B to D are the method of the TG cell. The 1.0 um clock and output PMOS and the 0.18 um clock gates met the leakage row at tt, and slave_b's PMOS traded the two Q edges. At 0.42 um it left CLK to Q falling at 1.321 and 1.359, and at 1.0 um it met the falling edge and took the rising one to 1.289 and 1.378, because both rising paths then pass two 0.42 um PMOS in series and the wide slave_b gate loads ``slave``. Trials E to H use the wide forward clocked inverter. In the slave it meets both CLK to Q rows and setup plus CLK to Q rising. In the master (F) it meets setup plus CLK to Q falling (1.027 and 0.981) and loses CLK to Q rising (1.270 and 1.356). One latch only can take it, so setup plus CLK to Q falling stays at about 1.41 and 1.46 in every trial with the slave's. Setup with D falling is then 212 to 226 ps at tt and 418 to 442 ps at ss, against the kit's 86 and 166 ps, because ``master`` rises through two 0.42 um PMOS in series.
+
+Trials G and H kept 19 sites with a 0.55/0.15 um master_b and a 1.0/0.15 um slave_b. Both leak more than 0.42/0.15 um at ss and ff in the sweep (0.714 and 0.709 pA bare at ss against 0.673 pA), so the storage-loop rule excludes them. With sizes that the rule allows, 19 sites routed only two 0.18 um columns, and the worst state at tt came to 0.568 (I) or 0.671 (with clkp 1.0/0.18 and q 1.0/0.15) of the kit's. The chosen sizes meet the leakage row at tt at 20 sites. In J the 0.18 um slave_b missed CLK to Q falling (1.164 and 1.168), and the 0.52 um output NMOS of K brought it back at 0.89 pA more off current at ss whenever Q is high (0.989 against 0.107 pA bare). A 0.65 um output NMOS (M) gains a little more on the falling edge and takes the worst ss state from 0.769 to 0.877 of the kit's.
+
+The hold and race and the retention benches were run on trial H at tt and ss (2026-12-21, 01:19, at commit f2efcf9), and every row passed. The signoff run below covers them on the chosen sizes.
+
+Before and after
+~~~~~~~~~~~~~~~~
+
+Before is the signoff run at commit f197501, with the first sizes at 19 sites, whose figures doc/comparison.rst held until this resizing. After is the signoff run of doc/comparison.rst, on 2026-12-21 in the working tree of the commit that resized the cell. Both set the cell beside sky130_fd_sc_hd__dfxtp_1 extracted in the same run. Bars are the specification's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 10 11 11 11 11 12
+
+   * - Ratio to sky130_fd_sc_hd__dfxtp_1
+     - bar
+     - before, tt
+     - before, ss
+     - after, tt
+     - after, ss
+     - after, met
+   * - width (sites, 16 for the kit)
+     - 17
+     - 19
+     - 19
+     - 20
+     - 20
+     - no
+   * - worst-state sleep leakage
+     - 0.5
+     - 0.747
+     - 0.851
+     - 0.479
+     - 0.769
+     - at tt
+   * - CLK to Q, Q rising
+     - 1.15
+     - 1.157
+     - 1.216
+     - 1.097
+     - 1.092
+     - yes
+   * - CLK to Q, Q falling
+     - 1.15
+     - 1.433
+     - 1.492
+     - 1.139
+     - 1.136
+     - yes
+   * - setup plus CLK to Q, D rising
+     - 1.15
+     - 1.169
+     - 1.213
+     - 1.116
+     - 1.108
+     - yes
+   * - setup plus CLK to Q, D falling
+     - 1.15
+     - 1.542
+     - 1.606
+     - 1.408
+     - 1.458
+     - no
+   * - clock energy per cycle
+     - 1.15
+     - 0.964
+     - 0.965
+     - 1.120
+     - 1.125
+     - yes
+
+In figures, the worst state went from 15.3 to 9.8 pW at tt and from 25.8 to 23.3 pW at ss (kit 20.5 and 30.3 pW), and CLK to Q at the falling Q edge from 517 to 411 ps at tt. In the same run the hold and race rows held at both corners: the race lag margin was 88.9 ps at tt and 193.1 ps at ss, 39.6 and 66.7 ps over the kit's, and hold less the kit's was -26.6 and -40.6 ps with D rising and -107.0 and -213.3 ps with D falling. The cell is one site wider than before, which the width row already missed, and the leakage row at ss and setup plus CLK to Q with D falling stay open in signoff/pending with the reasons above.

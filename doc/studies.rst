@@ -316,7 +316,7 @@ Second figures
 
 Each paragraph names the run that it was worked from.
 
-Setup. For kh_lp__dfxtp_c2mos_1 at ss (``signoff sim signoff/kh_lp.toml setup_dfxtp_c2mos_1 --corner ss``), D rising, CLK to Q was 688.945 ps with D 1000 ps early, so a trial works up to 757.840 ps. The first pass found 192 ps working (700.939 ps) and -64 ps failing. The midpoints 64, 128, 96, 112, 120, 116 and 118 ps followed, and the last two gave 764.971 ps and 759.023 ps, both failing, against 756.848 ps at 120 ps. The bracket is 118 ps to 120 ps, and setup_rise_ps is 120. A plain ``ngspice -b`` sweep of D arrival in 5 ps steps at a 5 ps maximum step (tests/test_characterise_runs.py) has 115 ps failing and 120 ps working for D rising, and 335 ps failing and 340 ps working for D falling, where the study gives 336 ps.
+Setup. In the signoff run at commit f197501, before kh_lp__dfxtp_c2mos_1 was resized, for that cell at ss (``signoff sim signoff/kh_lp.toml setup_dfxtp_c2mos_1 --corner ss``), D rising, CLK to Q was 688.945 ps with D 1000 ps early, so a trial works up to 757.840 ps. The first pass found 192 ps working (700.939 ps) and -64 ps failing. The midpoints 64, 128, 96, 112, 120, 116 and 118 ps followed, and the last two gave 764.971 ps and 759.023 ps, both failing, against 756.848 ps at 120 ps. The bracket is 118 ps to 120 ps, and setup_rise_ps is 120. A plain ``ngspice -b`` sweep of D arrival in 5 ps steps at a 5 ps maximum step (tests/test_characterise_runs.py) has 115 ps failing and 120 ps working for D rising, and 335 ps failing and 340 ps working for D falling, where the study gives 336 ps.
 
 Clock energy. These figures come from the run of ``signoff run signoff/kh_lp.toml --only spec`` at commit 2a4ef65, before kh_lp__dfxtp_tg_1 was resized. For kh_lp__dfxtp_tg_1 at tt, the extracted netlist has 6.02 fF of wiring on CLK, ``clkb`` and ``clkp`` together, and twelve gates of 0.42 um by 0.15 um on them. The Liberty's CLK capacitance (1.642 fF) less the 0.48 fF of wiring on CLK leaves 0.58 fF for each of the two gates that CLK drives, so the twelve gates hold about 7.0 fF. The 13.0 fF, switched once per cycle, take C V squared = 13.0 fF x 1.8 V x 1.8 V = 42.1 fJ, 9% under the study's 46.1 fJ. The rest was not estimated, and includes the drain junctions of the two clock inverters and their crossing current. Without the CLK source the study gives 40.81 fJ, so the pin's share is 5.33 fJ per cycle, against 1.642 fF x 1.8 V x 1.8 V = 5.32 fJ for the Liberty's pin capacitance.
 

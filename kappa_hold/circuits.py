@@ -33,17 +33,23 @@ WIDTHS = {
             "q": ((1.0, 0.18), 0.42),
         },
     },
+    # The C2MOS cell (doc/sizing.rst): the PMOS that sleep beside a low node take 0.18 um lengths from
+    # the sweep, 0.42/0.18 at the hold inverters' split clock gates; the slave's forward clocked
+    # inverter takes a 0.84 um PMOS stack for the rising Q edge, which the jog lets its clock gate have,
+    # and the output NMOS 0.52 um for the falling one; every other NMOS is 0.42/0.15.
     "c2mos": {
         1: {
-            "clkb": (0.42, 0.42),
-            "clkp": (0.42, 0.42),
+            "clkb": ((0.75, 0.18), 0.42),
+            "clkp": ((1.0, 0.18), 0.42),
             "master_pass": (0.42, 0.42),
-            "master_hold": (0.42, 0.42),
-            "master_b": (0.42, 0.42),
-            "slave_pass": (0.42, 0.42),
-            "slave_hold": (0.42, 0.42),
-            "slave_b": (0.42, 0.42),
-            "q": (0.84, 0.65),
+            "master_hold_in": (0.42, 0.42),
+            "master_hold_clk": ((0.42, 0.18), 0.42),
+            "master_b": ((0.42, 0.18), 0.42),
+            "slave_pass": (0.84, 0.42),
+            "slave_hold_in": (0.42, 0.42),
+            "slave_hold_clk": ((0.42, 0.18), 0.42),
+            "slave_b": ((1.0, 0.18), 0.42),
+            "q": ((0.84, 0.18), 0.52),
         },
     },
 }
