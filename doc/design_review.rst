@@ -174,7 +174,7 @@ Findings DR21 to DR24 come from Design review of the architecture, section Revie
      - ``out_of_reach`` is a key of a ``[[spec]]`` row, and a locked row cannot be changed by the project, so a sizing issue cannot add the records to a locked ratio row.
      - medium
      - The project records three attempts with their runs in its documents and keeps the row pending, and the review adds the records to the locked row. Ratio rows move into the lock only after the study benches have their final names.
-     - open: no row has been shown out of reach yet, and the study rows are still in signoff/kh_lp.toml.
+     - open: doc/leakage.rst, section Floor at ss, puts the least ss leakage of kh_lp__dfxtp_tg_1 and kh_lp__dfxtp_c2mos_1 within the row template under the bar, at 0.73 and 0.70 of it, so no row has been shown out of reach and none carries ``out_of_reach``. The three ss attempts on kh_lp__dfxtp_tg_1 are recorded in doc/leakage.rst, section Attempts at ss, and the C2MOS cell's trials in doc/sizing.rst, each with its run, for the review. The study rows are still in signoff/kh_lp.toml.
    * - DR24
      - A hold 30 ps earlier than the counterpart's prints -30 against a row of at most 20 ps, and signoff fails a figure that meets a lone maximum only by its sign.
      - medium

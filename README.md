@@ -34,7 +34,7 @@ The machine must provide Python 3.11, make, GNU time, ngspice, Magic, Netgen, KL
 make
 ```
 
-creates the virtual environment, builds every drawn cell into build/, has `signoff extract` write each drawn cell's netlist with parasitics, characterises those netlists into the Liberty files build/lib/kh_lp__tt_025C_1v80.lib and build/lib/kh_lp__ss_100C_1v60.lib and the Verilog models whose specify block takes its delays from the tt Liberty, places and routes the block flop_chain with OpenROAD-flow-scripts from `$FLOW_HOME` (doc/block.rst), and runs `signoff run signoff/kh_lp.toml`, then prints signoff/pending. The signoff run includes the studies, which set each drawn central cell beside its extracted sky130_fd_sc_hd counterpart in setup, clock energy, sleep leakage, hold, the race test at both clock edges and retention for 1 ms with the clock stopped (doc/studies.rst), and the faults check, which plants each patch of tests/faults in a copy of the project and must see the row that it names fail; `python -m kappa_hold.comparison RUN > doc/comparison.rst` writes their figures into doc/comparison.rst, and `make plots` draws the setup sweeps into build/doc. `python -m kappa_hold.sweep run` and `python -m kappa_hold.first_figure report RUN SIMULATION > doc/leakage_sweep.rst` remake the leakage sweep and its report. The characteriser and the flow run on as many workers as the machine has cores; `make NPROC=2` sets fewer. Each stage prints its wall and CPU time. doc/characterisation.rst gives its method and profile, and doc/ci.rst the stage times of CI on eight and two cores and the projection for nine cells. A run is signed off only when the last line that signoff prints is SIGNOFF PASS. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which holds the items not built or not met yet with their reasons.
+creates the virtual environment, builds every drawn cell into build/, has `signoff extract` write each drawn cell's netlist with parasitics, characterises those netlists into the Liberty files build/lib/kh_lp__tt_025C_1v80.lib and build/lib/kh_lp__ss_100C_1v60.lib and the Verilog models whose specify block takes its delays from the tt Liberty, places and routes the block flop_chain with OpenROAD-flow-scripts from `$FLOW_HOME` (doc/block.rst), and runs `signoff run signoff/kh_lp.toml`, then prints signoff/pending. The signoff run includes the studies, which set each drawn central cell beside its extracted sky130_fd_sc_hd counterpart in setup, clock energy, sleep leakage, hold, the race test at both clock edges and retention for 1 ms with the clock stopped (doc/studies.rst), and the faults check, which plants each patch of tests/faults in a copy of the project and must see the row that it names fail; `python -m kappa_hold.comparison RUN > doc/comparison.rst` writes their figures into doc/comparison.rst, and `make plots` draws the setup sweeps into build/doc. `python -m kappa_hold.sweep run` and `python -m kappa_hold.first_figure report RUN SIMULATION > doc/leakage_sweep.rst` remake the leakage sweep and its report, and `python -m kappa_hold.first_figure floor CELL CORNER` prints the least leakage of each state within the row template (doc/leakage.rst). The characteriser and the flow run on as many workers as the machine has cores; `make NPROC=2` sets fewer. Each stage prints its wall and CPU time. doc/characterisation.rst gives its method and profile, and doc/ci.rst the stage times of CI on eight and two cores and the projection for nine cells. A run is signed off only when the last line that signoff prints is SIGNOFF PASS. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which holds the items not built or not met yet with their reasons.
 
 ```
 make test
