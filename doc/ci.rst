@@ -133,6 +133,8 @@ At two corners the projection comes to 50 minutes, within the 60 that CI must ke
 History
 -------
 
+kh_lp__dfxtp_c2mos_1 was resized for sleep leakage at commit 720801f, and the CLK to Q deck of the characteriser now opens the master before D moves (f4eee8e), which lengthens each CLK to Q transient by about 0.34 ns. The clean-clone run of .ci/run at commit 22bc50c on eight cores took 642 s and 1929 CPU-seconds, against 632 s and 1784 CPU-seconds at c717329. Its characterisation took 141 s and 1056 CPU-seconds, with 124 to 141 CPU-seconds per cell and corner for the cells without a clear pin and 263 to 265 for kh_lp__dfrtp_tg_1, a mean of 2.97 CPU-minutes against 2.53 at c717329. The host's speed was not gauged in this run, and the two-core run was not repeated. The signoff stage took 87 s and the tests marked built 208 s.
+
 The retention study and the fault removed_feedback_gate came in at commit 3e32ad3. By their cpu_s the six retention runs took 33.8 CPU-seconds on eight cores and 36.8 on two, and the four bench runs of the fault's two entries 27.1 and 28.1. Each entry also builds the cells in its copy of the project, which took 8 to 9 CPU-seconds in the cells stage of these runs, and extracts the faulted cell. Together the study and the fault add about 80 CPU-seconds to ``make test``. The faults check, with its three entries, took 33 s of wall time on eight cores and 65 s on two, against 42 s on two cores with lagging_clkb alone at d8a607b. On two cores the signoff run took 277 s and 500 CPU-seconds, against 216 s and 382 CPU-seconds at d8a607b. On eight cores it took 90 s and 457 CPU-seconds, against 110 s and 506 CPU-seconds at e47643c, a spread between runs larger than what was added. The tests marked built gained tests/test_retention_runs.py, which reads the logs of the signoff run and simulates nothing.
 
 The hold and race study, the faults check with the fault lagging_clkb, and the setup study's bisection changed the signoff stage and the tests marked built. On two cores the signoff run took 216 s and 382 CPU-seconds at d8a607b, against 371 s and 712 CPU-seconds at a040290 before these changes. Within it the six runs of the hold and race study took 120 CPU-seconds, the six setup runs 29 CPU-seconds where the setup sweep had taken about 90 each, and the faults check 42 s of wall time. On eight cores the signoff run took 110 s and 506 CPU-seconds, against 124 s and 697 CPU-seconds at bd14eff. The tests marked built gained the plain setup sweep of kh_lp__dfxtp_c2mos_1 at ss and the three hold and race tests, and took 399 s on two cores against 192 s before.
