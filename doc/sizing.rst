@@ -233,9 +233,9 @@ The storage loops are the master_b and slave_b inverters and the two hold clocke
      - 0.84, 0.42
      - the rising edge of ``slave``, which sets CLK to Q with Q rising
 
-The row template sets the widths of the clocked inverters. A split clock gate takes its PMOS poly contact in the high row, so its PMOS, and its stack partner's, which must be as wide, are 0.42 um. The PMOS half of the left clock gate of a jogged pair has no contact of its own, because its net takes the jog's contact, and the generator now lets that gate take a PMOS wider than the high row allows, in which case the jog's net keeps only the low contact at the right gate. This frees the forward clocked inverter of one latch. With both forward inverters wide, at 0.55, 0.64, 0.75 or 0.84 um each, the channel router found no assignment. A trial version of the generator that also jogs from a left NMOS half to a right PMOS half, so that either gate of a pair can be the wide one, drew 192 arrangements of the three strips (both clock inverter orders, four orientations of each latch, and the six orders of the strips) with the master's forward inverter at 0.55, 0.64 or 0.84 um and the slave's at 0.75 um, and none was routed. That trial version is not committed.
+The row template sets the widths of the clocked inverters. A split clock gate takes its PMOS poly contact in the high row, so its PMOS, and its stack partner's, which must be as wide, are 0.42 um. The PMOS half of the left clock gate of a jogged pair has no contact of its own, because its net takes the jog's contact, and the generator now lets that gate take a PMOS wider than the high row allows, in which case the jog's net keeps only the low contact at the right gate. This frees the forward clocked inverter of one latch. With both forward inverters wider than 0.42 um (the master's at 0.55 to 0.84 um and the slave's at 0.64 to 0.84 um, twelve pairs), the channel router found no assignment. A trial version of the generator that also jogs from a left NMOS half to a right PMOS half, so that either gate of a pair can be the wide one, drew 192 arrangements of the three strips (both clock inverter orders, four orientations of each latch, and the six orders of the strips) with the master's forward inverter at 0.55, 0.64 or 0.84 um and the slave's at 0.75 um, and none was routed. That trial version is not committed.
 
-The output inverter's 0.84 um PMOS leaves the middle contact row over a 0.52 um NMOS, where a 1.0 um PMOS leaves none. Each 0.18 um gate column adds 30 nm to the cell, and the chosen sizes have seven, which take the cell to 20 sites. At 19 sites the generator routed no more than two such columns.
+The output inverter's 0.84 um PMOS leaves the middle contact row over a 0.52 um NMOS, where a 1.0 um PMOS leaves none. Each 0.18 um gate column adds 30 nm to the cell, and the chosen sizes have seven, which take the cell to 20 sites. At 19 sites the generator routed no more than two such columns in the combinations tried.
 
 Trials
 ~~~~~~
