@@ -141,6 +141,17 @@ def seeds(cell, state):
     return fixed
 
 
+def sweep_size(key):
+    """Kind, width and length (um) of a sweep entry, whose key is "kind w l"."""
+    words = key.split()
+    if len(words) != 3:
+        raise FigureError(f"unread sweep entry {key!r}")
+    try:
+        return words[0], float(words[1]), float(words[2])
+    except ValueError:
+        raise FigureError(f"unread sweep entry {key!r}")
+
+
 def junction(sweep, kind, corner):
     """Leakage of a reverse-biased drain per um2 of area and per um of perimeter less the gate
     edge, which the models leave out of the junction (permod=1): the drawn device's off current
@@ -148,14 +159,8 @@ def junction(sweep, kind, corner):
     zero is held at zero and the other is fitted again."""
     rows, currents = [], []
     for key, by_corner in sweep.items():
-        words = key.split()
-        if len(words) != 3:
-            raise FigureError(f"unread sweep entry {key!r}")
-        try:
-            w, l = float(words[1]), float(words[2])
-        except ValueError:
-            raise FigureError(f"unread sweep entry {key!r}")
-        if words[0] != kind or l != 0.15:
+        k, w, l = sweep_size(key)
+        if k != kind or l != 0.15:
             continue
         try:
             drawn, bare = float(by_corner[corner]["drawn"]), float(by_corner[corner]["bare"])
@@ -239,13 +244,10 @@ def least_bare(sweep, kind, corner):
     width and length in um."""
     found = []
     for key, by_corner in sweep.items():
-        words = key.split()
-        if len(words) != 3:
-            raise FigureError(f"unread sweep entry {key!r}")
-        if words[0] != kind:
+        k, w, l = sweep_size(key)
+        if k != kind:
             continue
         try:
-            w, l = float(words[1]), float(words[2])
             current = float(by_corner[corner]["bare"])
         except (KeyError, TypeError, ValueError):
             raise FigureError(f"the sweep has no bare current of {key} at {corner}")
@@ -334,34 +336,39 @@ def inputs(cell_name, corner):
     return cell, parse(path.read_text()), sweep, CORNERS[corner][0]
 
 
+def evaluated(cell, devices):
+    """Each leakage state of the cell with the levels of its nets and the nets reached at full strength."""
+    for state in leakage_states(cell):
+        strong = {}
+        values = evaluate(devices, seeds(cell, state), strong)
+        yield when(state, cell.pins), values, strong
+
+
 def states(cell_name, corner):
     cell, devices, sweep, vdd = inputs(cell_name, corner)
     out = []
-    for state in leakage_states(cell):
-        strong = {}
-        values = evaluate(devices, seeds(cell, state), strong)
+    for name, values, strong in evaluated(cell, devices):
         channel, diffusion, floating = figure(devices, values, sweep, corner, strong)
-        out.append((when(state, cell.pins), channel * vdd, diffusion * vdd, floating))
+        out.append((name, channel * vdd, diffusion * vdd, floating))
     return out
 
 
-def floors(cell_name, corner):
+def floors(cell_name, corner, read=None):
     """The floor of each state as (when, channel power, junction power, off terminals, junctions
-    counted), in W."""
-    cell, devices, sweep, vdd = inputs(cell_name, corner)
+    counted), in W. read: what inputs() returned, where the caller has it."""
+    cell, devices, sweep, vdd = read or inputs(cell_name, corner)
     out = []
-    for state in leakage_states(cell):
-        strong = {}
-        values = evaluate(devices, seeds(cell, state), strong)
+    for name, values, strong in evaluated(cell, devices):
         channel, diffusion, terminals, nodes = floor(devices, values, sweep, corner, catalogue.ports(cell), strong)
-        out.append((when(state, cell.pins), channel * vdd, diffusion * vdd, terminals, nodes))
+        out.append((name, channel * vdd, diffusion * vdd, terminals, nodes))
     return out
 
 
 def floor_report(cell_name, corner):
     """The lines that the floor command prints: the least sizes and regions taken, each state's
     floor and the worst, in pW."""
-    _, _, sweep, vdd = inputs(cell_name, corner)
+    read = inputs(cell_name, corner)
+    _, _, sweep, vdd = read
     lines = []
     for kind in ("nfet", "pfet"):
         current, w, l = least_bare(sweep, kind, corner)
@@ -371,7 +378,7 @@ def floor_report(cell_name, corner):
                             for length, form in FORMS.items())
         lines += [f"{MODELS[kind]} at {corner}: least bare off current {current * 1e12:.3g} pA at {w:g}/{l:g} um;"
                   f" junction of a region {width:g} um wide {regions}"]
-    rows = floors(cell_name, corner)
+    rows = floors(cell_name, corner, read)
     for name, channel, diffusion, terminals, nodes in rows:
         lines.append(f"{name}: {(channel + diffusion) * 1e12:.2f} pW ({channel * 1e12:.2f} channels from {terminals}"
                      f" off terminals, {diffusion * 1e12:.2f} junctions from {len(nodes)} nets)")
