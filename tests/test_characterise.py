@@ -243,3 +243,18 @@ def test_each_clk_to_q_edge_comes_early_after_its_data_with_the_master_open(slew
         assert (rise[0] + rise[1]) / 2 - (data[0] + data[1]) / 2 >= run.EARLY - run.GRID
     # Q rises and settles before CLK falls again
     assert times["settled"] <= falls[1][0] + run.GRID
+
+
+@pytest.mark.parametrize("recovery, removal", [([0.1e-9, 0.3e-9], [-3e-9, 0.2e-9]),
+                                               ([-2e-9, 0.1e-9], [-0.1e-9, 0.2e-9])])
+def test_each_reset_release_lies_within_the_recovery_and_removal_deck(recovery, removal):
+    # a removal candidate far before the edge, and a recovery candidate after it
+    rc, rr = ramp(SLEWS[-1]), ramp(SLEWS[-1])
+    wait = run.settle(0.0005)
+    t_edge, stop = constraint.recovery_removal_times(rc, rr, recovery, removal, wait)
+    releases = [t_edge - v for v in recovery] + [t_edge + v for v in removal]
+    for release in releases:
+        wave = run.Wave(0.0).edge(release, SLEWS[-1], 1.0)
+        assert wave.points[1][0] >= 0.2e-9 + run.QUIET - run.GRID
+        assert stop >= wave.end() + wait - run.GRID
+    assert t_edge - rc / 2 >= 0.2e-9 + run.QUIET - run.GRID

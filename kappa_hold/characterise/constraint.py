@@ -181,6 +181,17 @@ def table_hold(run, load):
     return _run_search(run, ("rise", "fall"), start, SEARCH_SPAN, trial, "hold")
 
 
+def recovery_removal_times(rc, rr, recovery, removal, wait):
+    """The CLK edge and the stop of a recovery and removal transient. A recovery candidate releases
+    RESET_B that long before the edge and a removal candidate that long after it, and either may lie
+    on the other side of the edge, so the edge leaves room for the earliest release and the stop
+    waits for the latest."""
+    releases = [-v for v in recovery] + list(removal)
+    t_edge = 0.2 * NS + max([0.0] + [-r for r in releases]) + rr / 2 + rc / 2 + QUIET
+    stop = t_edge + rc / 2 + max([0.0] + releases) + rr / 2 + wait
+    return t_edge, stop
+
+
 def table_recovery_removal(run, load):
     """recovery_rising and removal_rising of RESET_B against CLK. Recovery: the least time from
     the release of RESET_B to the CLK edge at which CLK to Q (D high) grows by no more than 10%
@@ -194,11 +205,8 @@ def table_recovery_removal(run, load):
         rc, rr = ramp(sc), ramp(sr)
         early = EARLY + rr / 2 + rc / 2
         references = [early] if limits is None else []
-        latest = max(candidates["recovery"] + references)
-        late_release = max(0.0, max(candidates["removal"]))
-        t_edge = 0.2 * NS + latest + rr / 2 + rc / 2 + QUIET
-        wait = settle(LOADS[1][load])
-        stop = t_edge + rc / 2 + late_release + rr / 2 + wait
+        t_edge, stop = recovery_removal_times(rc, rr, candidates["recovery"] + references, candidates["removal"],
+                                              settle(LOADS[1][load]))
         copies = []
         for kind in ("recovery", "removal"):
             values = (references + candidates[kind]) if kind == "recovery" else candidates[kind]
