@@ -53,20 +53,24 @@ WIDTHS = {
         },
     },
 }
+# The clear cell takes the TG cell's method (doc/sizing.rst). The D input inverter's 0.84/0.25 PMOS
+# and 0.18 um NMOS slow the D path for the race and hold rows, the slave pass gate, the left gate of
+# its jogged pair, takes a 0.84 um PMOS for the rising Q edge, and the clocked NAND's 1.0 um RESET_B
+# PMOS forces master high within a short RESET_B pulse while CLK is high.
 WIDTHS["tg_reset"] = {
     1: {
-        "clkb": (0.42, 0.42),
-        "clkp": (0.42, 0.42),
-        "data_b": (0.42, 0.42),
-        "master_pass": (0.42, 0.42),
-        "master_hold": (0.42, 0.42),
-        "master_b": (0.42, 0.42),
-        "master_fb": (0.42, 0.42),
-        "slave_pass": (0.42, 0.42),
-        "slave_hold": (0.42, 0.42),
-        "slave_b": (0.42, 0.42),
-        "slave_fb": (0.42, 0.42),
-        "q": (0.84, 0.65),
+        "clkb": ((0.84, 0.18), 0.42),
+        "clkp": ((1.0, 0.18), 0.42),
+        "data_b": ((0.84, 0.25), (0.42, 0.18)),
+        "master_pass": ((0.42, 0.18), 0.42),
+        "master_b": ((1.0, 0.18), 0.42),
+        "master_fb": ((0.42, 0.18), 0.42),
+        "master_fb_b": ((1.0, 0.18), 0.42),
+        "master_fb_clk": ((0.42, 0.18), 0.42),
+        "slave_pass": ((0.84, 0.18), 0.42),
+        "slave_b": ((0.84, 0.18), 0.42),
+        "slave_fb": ((0.42, 0.18), 0.42),
+        "q": ((1.0, 0.18), 0.42),
     },
 }
 
@@ -126,6 +130,25 @@ def _nand(m, name, widths, a, b, y):
     m.add(_device("nfet", wn, mid, b, m.VGND, m.VNB), name=f"{name}_b_n")
 
 
+def _clocked_nand(m, name, widths, a, b, y, ngate, pgate):
+    """NAND2 of a and b onto y that drives while ngate is high and pgate is low: the clock devices
+    next to the output, as in the clocked inverter, then the two parallel PMOS and the series NMOS
+    with input a next to the clock NMOS. The clock devices take the sizes of NAME_clk and the b
+    devices those of NAME_b where the table gives them, else those of NAME."""
+    wp, wn = widths[name]
+    bp, bn = widths.get(f"{name}_b", widths[name])
+    clk_p, clk_n = widths.get(f"{name}_clk", widths[name])
+    p_mid = m.add(h.Signal(name=f"{name}_pm"))
+    n_mid = m.add(h.Signal(name=f"{name}_nm"))
+    n_low = m.add(h.Signal(name=f"{name}_nl"))
+    m.add(_device("pfet", clk_p, y, pgate, p_mid, m.VPB), name=f"{name}_clk_p")
+    m.add(_device("pfet", wp, p_mid, a, m.VPWR, m.VPB), name=f"{name}_a_p")
+    m.add(_device("pfet", bp, p_mid, b, m.VPWR, m.VPB), name=f"{name}_b_p")
+    m.add(_device("nfet", clk_n, y, ngate, n_mid, m.VNB), name=f"{name}_clk_n")
+    m.add(_device("nfet", wn, n_mid, a, n_low, m.VNB), name=f"{name}_a_n")
+    m.add(_device("nfet", bn, n_low, b, m.VGND, m.VNB), name=f"{name}_b_n")
+
+
 def _ports(cell, nets):
     m = h.Module(name=cell.name)
     for pin in cell.pins:
@@ -140,8 +163,7 @@ def _ports(cell, nets):
 def tg_flop(cell):
     widths = WIDTHS[cell.family][cell.drive]
     reset = cell.family == "tg_reset"
-    feedback = ("master_fb", "slave_fb") if reset else ()
-    m = _ports(cell, ("clkb", "clkp", "data_b", "master", "master_b", "slave", "slave_b") + feedback)
+    m = _ports(cell, ("clkb", "clkp", "data_b", "master", "master_b", "slave", "slave_b"))
 
     # clock phases
     _inverter(m, "clkb", widths, m.CLK, m.clkb)
@@ -151,11 +173,10 @@ def tg_flop(cell):
     _inverter(m, "data_b", widths, m.D, m.data_b)
     _gate(m, "master_pass", widths, m.data_b, m.master, ngate=m.clkb, pgate=m.clkp)
     _inverter(m, "master_b", widths, m.master, m.master_b)
-    # clear forces master high through the master feedback gate; without clear the feedback is
-    # one clocked inverter, its two PMOS and two NMOS in series
+    # the master feedback is one clocked inverter, its two PMOS and two NMOS in series; clear
+    # makes it a clocked NAND, which forces master high while the master is opaque
     if reset:
-        _nand(m, "master_fb", widths, m.master_b, m.RESET_B, m.master_fb)
-        _gate(m, "master_hold", widths, m.master_fb, m.master, ngate=m.clkp, pgate=m.clkb)
+        _clocked_nand(m, "master_fb", widths, m.master_b, m.RESET_B, m.master, ngate=m.clkp, pgate=m.clkb)
     else:
         _clocked_inverter(m, "master_fb", widths, m.master_b, m.master, ngate=m.clkp, pgate=m.clkb)
 
@@ -166,11 +187,7 @@ def tg_flop(cell):
         _nand(m, "slave_b", widths, m.slave, m.RESET_B, m.slave_b)
     else:
         _inverter(m, "slave_b", widths, m.slave, m.slave_b)
-    if reset:
-        _inverter(m, "slave_fb", widths, m.slave_b, m.slave_fb)
-        _gate(m, "slave_hold", widths, m.slave_fb, m.slave, ngate=m.clkb, pgate=m.clkp)
-    else:
-        _clocked_inverter(m, "slave_fb", widths, m.slave_b, m.slave, ngate=m.clkb, pgate=m.clkp)
+    _clocked_inverter(m, "slave_fb", widths, m.slave_b, m.slave, ngate=m.clkb, pgate=m.clkp)
 
     _inverter(m, "q", widths, m.slave_b, m.Q)
     return m

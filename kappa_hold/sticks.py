@@ -56,8 +56,8 @@ TG = Stick(
     ),
 )
 
-# the slave of the clear cell, a latch closed by an inverter and a transmission gate
-TG_SLAVE = (_g("slave_pass", split=True), _g("slave_hold", split=True), _g("slave_fb"))
+# the slave of the clear cell, its pass gate jogged to its feedback clocked inverter as in the TG cell
+TG_SLAVE = (_g("slave_pass", split=True),) + _clocked("slave_fb")[::-1]
 
 # Each latch is its forward and feedback clocked inverters back to back on one output contact,
 # with the clock pairs jogged as in the TG pairs. The two clock inverters share a strip at the
@@ -82,16 +82,21 @@ def _nand(name):
     return Gate(f"{name}_a_p", f"{name}_a_n"), Gate(f"{name}_b_p", f"{name}_b_n")
 
 
-# The clear cell has the TG latches with the two clear NANDs in the places of the master feedback
-# inverter and the slave forward inverter. A NAND ends on its output in one diffusion and on a
-# supply in the other, so each NAND ends a strip. The master_b inverter shares a supply contact
+def _clocked_nand(name):
+    """The three gate columns of a clocked NAND: its clock pair at the output, then inputs a and b."""
+    return (Gate(f"{name}_clk_p", f"{name}_clk_n", split=True),) + _nand(name)
+
+
+# The clear cell has the TG latches with a clocked NAND in place of the master feedback clocked
+# inverter and a NAND in place of the slave forward inverter. A NAND ends on its output in one
+# diffusion and on a supply in the other, and the clocked NAND on its PMOS stack node, so each ends
+# a strip. The master_b inverter shares a supply contact
 # with the data inverter, and the clkp inverter stands alone between the latches, so that no
 # column is crossed by more nets than the channel has rows. The joins on either side of the last
 # break stay in their columns, which leaves the channel room for the trunks that cross there.
 TG_RESET = Stick(
     strips=(
-        Strip((_g("master_b"), _g("data_b"), _g("master_pass", split=True), _g("master_hold", split=True))
-              + _nand("master_fb"), jogs=(2,)),
+        Strip((_g("master_b"), _g("data_b"), _g("master_pass", split=True)) + _clocked_nand("master_fb"), jogs=(2,)),
         Strip((_g("clkp"),)),
         Strip(TG_SLAVE + _nand("slave_b")[::-1], jogs=(0,), unshifted=("right",)),
         Strip((_g("q"), _g("clkb")), unshifted=("left",)),

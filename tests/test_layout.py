@@ -205,13 +205,17 @@ def test_single_device_strip_turns_either_way():
     assert chains == [["VPWR", "Q"], ["Q", "VPWR"]]
 
 
-def test_nand_strip_ends_on_its_output_in_one_diffusion_only():
+def test_nand_strips_end_on_a_signal_in_one_diffusion_only():
     cell = catalogue.get("kh_lp__dfrtp_tg_1")
     devices = {d.name: d for d in netlist.devices(circuits.module(cell.name))}
-    strip = sticks.TG_RESET.strips[0]
-    p_nets, n_nets = layout._orient(devices, strip, layout._stack_nets(cell, devices))
-    assert p_nets[-3:] == ["master_fb", "VPWR", "master_fb"]
-    assert n_nets[-3:] == ["master_fb", None, "VGND"]
+    stacks = layout._stack_nets(cell, devices)
+    # the clocked NAND's parallel PMOS end on its stack node, and its three NMOS run in series
+    p_nets, n_nets = layout._orient(devices, sticks.TG_RESET.strips[0], stacks)
+    assert p_nets[-4:] == ["master", "master_fb_pm", "VPWR", "master_fb_pm"]
+    assert n_nets[-4:] == ["master", None, None, "VGND"]
+    p_nets, n_nets = layout._orient(devices, sticks.TG_RESET.strips[2], stacks)
+    assert p_nets[-3:] == ["VPWR", "slave_b", "VPWR"]
+    assert n_nets[-3:] == ["VGND", None, "slave_b"]
 
 
 def clashing(offset):

@@ -125,8 +125,30 @@ def test_clear_gates_drive_the_nodes_that_go_high():
     assert len(devices) == 28
     # clear forces master high through the master feedback NAND and slave_b high through the
     # slave forward NAND, so that both latches agree on Q low
-    for output, inputs in (("master_fb", {"master_b", "RESET_B"}), ("slave_b", {"slave", "RESET_B"})):
-        pull_up = [d for d in devices.values() if d.kind == "pfet" and output in (d.d, d.s)
+    for node, inputs in (("master_fb_pm", {"master_b", "RESET_B"}), ("slave_b", {"slave", "RESET_B"})):
+        pull_up = [d for d in devices.values() if d.kind == "pfet" and node in (d.d, d.s)
                    and "VPWR" in (d.d, d.s)]
         assert {d.g for d in pull_up} == inputs
-    assert "master_b_p" in devices and "slave_fb_p" in devices
+    assert "master_b_p" in devices and "slave_fb_in_p" in devices
+
+
+def path(devices, kind, start, gates, end):
+    """Whether one series chain of devices of a kind runs from start to end, one for each gate in order."""
+    node = start
+    for gate in gates:
+        step = [d for d in devices.values() if d.kind == kind and d.g == gate and node in (d.d, d.s)]
+        assert len(step) == 1, (node, gate)
+        node = step[0].s if step[0].d == node else step[0].d
+    return node == end
+
+
+def test_clear_feedback_is_a_clocked_nand_and_the_slave_a_clocked_inverter():
+    devices = device_table("kh_lp__dfrtp_tg_1")
+    # the master feedback drives master only while CLK is high, its clock devices next to master
+    assert path(devices, "pfet", "master", ("clkb",), "master_fb_pm")
+    assert path(devices, "nfet", "master", ("clkp", "master_b", "RESET_B"), "VGND")
+    # the slave feedback drives slave only while CLK is low, as in the cell without clear
+    assert devices["slave_fb_clk_n"].g == "clkb" and devices["slave_fb_clk_p"].g == "clkp"
+    assert path(devices, "pfet", "slave", ("clkp", "slave_b"), "VPWR")
+    assert path(devices, "nfet", "slave", ("clkb", "slave_b"), "VGND")
+    assert not any("slave_fb" == net for d in devices.values() for net in (d.d, d.s))
