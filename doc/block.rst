@@ -33,7 +33,7 @@ After the flow, ``python -m kappa_hold.block orientations`` reads the final DEF 
 Results
 -------
 
-The figures are from ``make cells liberty views block signoff`` on 2026-12-20 after the resizing of kh_lp__dfxtp_tg_1 (doc/sizing.rst), the 48-stage block, in the working tree on eight cores. The area and instance figures are those of logs/sky130hd/flop_chain/base/6_report.json under build/block/work; the slacks come from OpenROAD on 6_final.odb with 6_final.sdc, 6_final.spef, the platform's tt Liberty and build/lib/kh_lp__tt_025C_1v80.lib, with propagated clocks (report_worst_slack, report_checks and report_check_types -violators).
+The figures are from ``make cells liberty views block signoff`` on 2026-12-20 after the resizing of kh_lp__dfxtp_tg_1 (doc/sizing.rst), the 48-stage block, in the working tree on eight cores. The block was placed and routed again with the resized kh_lp__dfxtp_c2mos_1 and kh_lp__dfrtp_tg_1 in the run of the same command on 2026-12-21 that resized the clear cell, where the orientations check and signoff's routed check passed, but the figures below were not read again. The area and instance figures are those of logs/sky130hd/flop_chain/base/6_report.json under build/block/work; the slacks come from OpenROAD on 6_final.odb with 6_final.sdc, 6_final.spef, the platform's tt Liberty and build/lib/kh_lp__tt_025C_1v80.lib, with propagated clocks (report_worst_slack, report_checks and report_check_types -violators).
 
 .. list-table::
    :header-rows: 1

@@ -80,7 +80,7 @@ tests/test_liberty.py compares each figure of each committed Verilog model's ``s
 Results
 -------
 
-The figures below come from the run of ``python -m kappa_hold.characterise`` at commit 73f423e on 2026-12-20, with two workers pinned to two cores of the build machine (``NPROC=2 taskset -c 0,1``), on the netlists that ``signoff extract`` wrote in the same working tree. Its Liberty and Verilog were the ones committed in lib/ and verilog/ at that commit, and equal byte for byte those of the run at commit 500ecef. Delays are at the CLK slew 0.0531 ns and load 3.4 fF, constraints and CLK pulse widths at CLK and D slew 0.01 ns; leakage is ``cell_leakage_power``, the mean of the states; CLK energy is rise plus fall power at the 0.0531 ns slew. kh_lp__dfxtp_c2mos_1 was resized after this run (doc/sizing.rst), and the CLK to Q deck changed (section Figures that signoff checks), so the committed Liberty now differs from these rows.
+The figures below come from the run of ``python -m kappa_hold.characterise`` at commit 73f423e on 2026-12-20, with two workers pinned to two cores of the build machine (``NPROC=2 taskset -c 0,1``), on the netlists that ``signoff extract`` wrote in the same working tree. Its Liberty and Verilog were the ones committed in lib/ and verilog/ at that commit, and equal byte for byte those of the run at commit 500ecef. Delays are at the CLK slew 0.0531 ns and load 3.4 fF, constraints and CLK pulse widths at CLK and D slew 0.01 ns; leakage is ``cell_leakage_power``, the mean of the states; CLK energy is rise plus fall power at the 0.0531 ns slew. kh_lp__dfxtp_c2mos_1 and kh_lp__dfrtp_tg_1 were resized after this run (doc/sizing.rst), and the CLK to Q and the recovery and removal decks changed (section Figures that signoff checks), so the committed Liberty now differs from these rows.
 
 .. list-table::
    :header-rows: 1
@@ -329,6 +329,8 @@ signoff's logic, liberty and arcs checks passed on these files in ``signoff run 
 The transient hold that stands beside the leakage operating point ran first for 40 us, as the architecture names: the state ``!CLK&D&!Q`` of kh_lp__dfxtp_tg_1 at tt still drew 19.7 pA there against 17.4 pA at the operating point, and 18.8, 18.2, 17.9 and 17.7 pA after 80, 120, 160 and 199 us. The test held for 120 us until kh_lp__dfxtp_tg_1 was resized for leakage (doc/sizing.rst). The resized cell's state drew 10.3, 5.83, 5.03, 4.85 and 4.81 pA after 40, 120, 200, 300 and 400 us against 4.79 pA at the operating point (a run of the test's deck on 2026-12-20 in the working tree), because its clocked-inverter stack nodes settle through off currents of a few pA, so the test holds for 400 us. The 120 us case stays in tests/test_characterise_runs.py as a listed miss, marked to fail, so that a pass would stop the run.
 
 The second D edge of the CLK to Q transient first came while CLK was high, and CLK fell 0.3 ns after it, so the master had only about 0.8 ns before the measured edge to settle after it opened. The resized kh_lp__dfxtp_c2mos_1, whose master takes a D fall through two 0.42 um PMOS in series, then gave a CLK to Q fall at ss of 616.9 ps at the 0.0531 ns slew and 0.5 fF, where signoff's arcs check simulated 575.9 ps from a settled state. With a CLK low phase of 2.4 ns a transient of the same cell gave 572.8 ps, and the table now gives 573.3 ps. tests/test_characterise.py holds each measured edge of the deck 1 ns after its D edge, with the CLK fall that opens the master before D moves.
+
+The recovery and removal transient first set its CLK edge from the recovery candidates alone and its stop from the removal candidates alone. The resized kh_lp__dfrtp_tg_1 at ss moved a removal search at the 1.5 ns RESET_B slew to releases so far before the edge that a release's ramp began before the transient did, and the characteriser stopped on the overlapping edge. The edge now leaves room for the earliest release of either search and the stop waits for the latest. tests/test_characterise.py holds a removal candidate 3 ns before the edge and a recovery candidate 2 ns after it, and fails on the old times. The two cells without a clear pin have no such table, and their Liberty did not change.
 
 The internal power of D with CLK high was first read 0.3 ns after a CLK edge, whose own current then fell in the window: the rising edge came to 1.04 fJ at tt against 0.27 fJ in a plain transient. Each input edge now comes 1 ns after the cell's last clock edge, and the test marked built holds both D groups to a plain transient.
 

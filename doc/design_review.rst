@@ -21,7 +21,7 @@ Findings DR1 to DR12 come from Design review of the architecture.
      - With a forward NAND in both latches, clear forces Q high through the master and low through the slave. Releasing RESET_B while CLK is high then moves Q without a clock edge, and a slave NAND on SET_B drives Q low.
      - high
      - Each forcing gate drives the node that must go high. Clear uses the master feedback gate and the slave forward gate, preset the mirror, and set-plus-reset uses three-input gates with preset winning.
-     - signoff logic at tt and ss on the extracted kh_lp__dfrtp_tg_1, through every vector and state, and signoff arcs at the recovery and removal points, in the whole signoff run of ``make`` (see Characterisation for the run). tests/test_netlist.py checks that the pull-up devices of the two clear NANDs drive ``master_fb`` and ``slave_b``. The probe deck tests/cases/probe/dfrtp_clear_release_ss.sp was run once on the cell extracted by signoff extract, at ss: Q stayed low after RESET_B was released with CLK low and with CLK high, and rose at the next rising edge with D high.
+     - signoff logic at tt and ss on the extracted kh_lp__dfrtp_tg_1, through every vector and state, and signoff arcs at the recovery and removal points, in the whole signoff run of ``make`` (see Characterisation for the run). tests/test_netlist.py checks that the pull-up devices of the two clear NANDs drive ``master_fb_pm`` and ``slave_b``, and the series paths of the master's clocked NAND and the slave's clocked inverter. The probe deck tests/cases/probe/dfrtp_clear_release_ss.sp was run at ss on the cell extracted by signoff extract, first on the cell with its first sizes and again on the resized cell (``ngspice -b tests/cases/probe/dfrtp_clear_release_ss.sp`` on 2026-12-21, on the netlist of ``make liberty`` in the working tree of the commit that resized it). Both times Q stayed low after RESET_B was released with CLK low and with CLK high (5 mV at 14.9 ns on the resized cell), and rose at the next rising edge with D high. A trial sizing of the resized cell with 0.42 um PMOS in the clocked NAND failed it (Q at 1.31 V at 14.9 ns), and the NAND's RESET_B PMOS is 1.0 um for that reason (doc/sizing.rst).
    * - DR2
      - At the default gmin of 1e-12 S each reverse-biased junction shunts about 1.8 pA, which is more than the cell leaks.
      - high
@@ -174,7 +174,7 @@ Findings DR21 to DR24 come from Design review of the architecture, section Revie
      - ``out_of_reach`` is a key of a ``[[spec]]`` row, and a locked row cannot be changed by the project, so a sizing issue cannot add the records to a locked ratio row.
      - medium
      - The project records three attempts with their runs in its documents and keeps the row pending, and the review adds the records to the locked row. Ratio rows move into the lock only after the study benches have their final names.
-     - open: doc/leakage.rst, section Floor at ss, puts the least ss leakage of kh_lp__dfxtp_tg_1 and kh_lp__dfxtp_c2mos_1 within the row template under the bar, at 0.73 and 0.70 of it, so no row has been shown out of reach and none carries ``out_of_reach``. The three ss attempts on kh_lp__dfxtp_tg_1 are recorded in doc/leakage.rst, section Attempts at ss, and the C2MOS cell's trials in doc/sizing.rst, each with its run, for the review. The study rows are still in signoff/kh_lp.toml.
+     - open: doc/leakage.rst, section Floor at ss, puts the least ss leakage of kh_lp__dfxtp_tg_1, kh_lp__dfxtp_c2mos_1 and kh_lp__dfrtp_tg_1 within the row template under the bar, at 0.73, 0.70 and 0.68 of it, so no row has been shown out of reach and none carries ``out_of_reach``. The three ss attempts on kh_lp__dfxtp_tg_1 are recorded in doc/leakage.rst, section Attempts at ss, and the trials of the C2MOS and clear cells in doc/sizing.rst, each with its run, for the review. The clear cell's floor lies under the bar, so it has no attempts recorded as out of reach. The study rows are still in signoff/kh_lp.toml.
    * - DR24
      - A hold 30 ps earlier than the counterpart's prints -30 against a row of at most 20 ps, and signoff fails a figure that meets a lone maximum only by its sign.
      - medium

@@ -116,7 +116,7 @@ The third and fourth trials drew 19 sites, before the generator took the narrow 
 Before and after
 ~~~~~~~~~~~~~~~~
 
-Before is the run of ``make block signoff`` on 2026-12-20 at commit a901633, with the cell as it stood before this sizing (24 devices, each latch closed by an inverter and a transmission gate, every device 0.42/0.15 um but the output inverter at 0.84/0.15 over 0.65/0.15) at 18 sites. After is the run of ``make cells liberty views block signoff`` on 2026-12-20 after the resizing, in the working tree on eight cores, whose figures doc/comparison.rst gives in full. Both set the cell beside sky130_fd_sc_hd__dfxtp_1 extracted in the same run; the kit's figures did not change between them. Bars are the specification's.
+Before is the run of ``make block signoff`` on 2026-12-20 at commit a901633, with the cell as it stood before this sizing (24 devices, each latch closed by an inverter and a transmission gate, every device 0.42/0.15 um but the output inverter at 0.84/0.15 over 0.65/0.15) at 18 sites. After is the run of ``make cells liberty views block signoff`` on 2026-12-20 after the resizing, in the working tree on eight cores, whose figures doc/comparison.rst gave in full until later runs replaced them. Both set the cell beside sky130_fd_sc_hd__dfxtp_1 extracted in the same run; the kit's figures did not change between them. Bars are the specification's.
 
 .. list-table::
    :header-rows: 1
@@ -368,7 +368,7 @@ The hold and race and the retention benches were run on trial H at tt and ss (20
 Before and after
 ~~~~~~~~~~~~~~~~
 
-Before is the signoff run at commit f197501, with the first sizes at 19 sites, whose figures doc/comparison.rst held until this resizing. After is the signoff run of doc/comparison.rst, on 2026-12-21 in the working tree of the commit that resized the cell. Both set the cell beside sky130_fd_sc_hd__dfxtp_1 extracted in the same run. Bars are the specification's.
+Before is the signoff run at commit f197501, with the first sizes at 19 sites, whose figures doc/comparison.rst held until this resizing. After is the signoff run on 2026-12-21 in the working tree of the commit that resized the cell. The later signoff run of doc/comparison.rst, after the resizing of kh_lp__dfrtp_tg_1, gave this cell the same figures. Both set the cell beside sky130_fd_sc_hd__dfxtp_1 extracted in the same run. Bars are the specification's.
 
 .. list-table::
    :header-rows: 1
@@ -432,3 +432,295 @@ Before is the signoff run at commit f197501, with the first sizes at 19 sites, w
      - yes
 
 In figures, the worst state went from 15.3 to 9.8 pW at tt and from 25.8 to 23.3 pW at ss (kit 20.5 and 30.3 pW), and CLK to Q at the falling Q edge from 517 to 411 ps at tt. In the same run the hold and race rows held at both corners: the race lag margin was 88.9 ps at tt and 193.1 ps at ss, 39.6 and 66.7 ps over the kit's, and hold less the kit's was -26.6 and -40.6 ps with D rising and -107.0 and -213.3 ps with D falling. The cell is one site wider than before, which the width row already missed, and the leakage row at ss and setup plus CLK to Q with D falling stay open in signoff/pending with the reasons above.
+
+kh_lp__dfrtp_tg_1
+-----------------
+
+Shape
+~~~~~
+
+The clear cell takes the latches of the TG cell wherever the clear NANDs allow. The clear NANDs stay where the architecture's section Clear and preset puts them (DR1), on the master's feedback and the slave's forward gate. The slave's feedback, an inverter and a transmission gate before, is now the TG cell's clocked inverter ``slave_fb``, its clock devices next to ``slave``. The master's feedback NAND and its transmission gate are merged in the same way into one clocked NAND. Its clock devices (``master_fb_clk``) sit next to ``master`` and conduct while CLK is high, its two PMOS (gated by ``master_b`` and RESET_B) join VPWR in parallel to the node ``master_fb_pm``, and its three NMOS run in series from ``master`` to VGND. While CLK is high and RESET_B is low it drives ``master`` high, as the NAND and its gate did. The cell keeps 28 devices, and the nets ``master_fb`` and ``slave_fb`` are gone. tests/test_netlist.py holds both feedback paths.
+
+The stick keeps its four strips: the master strip (master_b, data_b, the master pass gate and the clocked NAND), the clkp inverter, the slave strip (the slave pass gate, the clocked inverter and the slave NAND) and the output and clkb inverters. The clocked NAND ends its strip on ``master_fb_pm`` in the PMOS diffusion, whose two contacts are joined in the channel as ``master_fb`` was.
+
+Where the PMOS off current flows
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the cell as it stood, the node ``master_fb`` between the NAND and its transmission gate was driven at full strength by the NAND, so in the states with ``master`` low each off PMOS of the NAND had a low drain, and the gate's PMOS, off whenever CLK is low, had both of its terminals low and drew its off current twice, by the finding of the TG cell. The slave's feedback inverter likewise drove ``slave_fb`` at full strength. In the clocked NAND and the clocked inverter the clock PMOS has a stack node on its other side, which reaches a low level only weakly through the clock PMOS, so only the clock PMOS counts, once. With the sizes of trial A below, the first figure of the schematic came to 21.71 pW in the worst state at tt with the NAND and gate in the master and the inverter and gate in the slave, 9.06 pA of it in the NAND's two PMOS, the gate's PMOS counted twice and the slave inverter's PMOS, each 0.42/0.18 um, and to 10.65 pW with the clocked NAND and the clocked inverter, against the bar of 11.80 pW (half of the kit's 23.60 pW). Both figures come from a script that is not committed and that adds the first figure's terms on the schematic netlist.
+
+Sizes
+~~~~~
+
+The storage loops are the master_b inverter and the clocked NAND, and the slave NAND and the slave's clocked inverter. Their PMOS take 0.18 um lengths, which the sweep shows to leak less than 0.42/0.15 um at every corner, and their NMOS stay 0.42/0.15 um.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 22 52
+
+   * - Devices
+     - PMOS, NMOS (W/L um)
+     - Reason
+   * - clkb inverter
+     - 0.84/0.18, 0.42
+     - its PMOS sleeps whenever CLK is high, and a 1.0 um PMOS took the clock energy to 1.142 and 1.148 of the kit's
+   * - clkp inverter
+     - 1.0/0.18, 0.42
+     - a sharp clkp edge, which closes the master and sets the race margin
+   * - data_b inverter
+     - 0.84/0.25, 0.42/0.18
+     - slows D into the master, so that the race and hold rows hold, and leaks 0.144 pA at tt when D is high
+   * - master_b inverter
+     - 1.0/0.18, 0.42
+     - in the master loop, and the D path into the slave
+   * - master_fb clocked NAND, clock and master_b input devices
+     - 0.42/0.18, 0.42
+     - in the master loop. The split clock gate takes its PMOS poly contact in the high row, and a wider master_b input PMOS holds ``master`` harder against a late D (trial M)
+   * - master_fb clocked NAND, RESET_B devices
+     - 1.0/0.18, 0.42
+     - forces ``master`` high within a short RESET_B pulse while CLK is high (trial L)
+   * - slave_pass
+     - 0.84/0.18, 0.42
+     - the rising edge of ``slave``. As the left gate of its jogged pair it may take a PMOS wider than the high row allows
+   * - master_pass, slave_fb clocked inverter
+     - 0.42/0.18, 0.42
+     - the split gates' PMOS poly contact sits in the high row
+   * - slave_b NAND
+     - 0.84/0.18, 0.42
+     - in the slave loop, and the falling edge of Q
+   * - output inverter q
+     - 1.0/0.18, 0.42
+     - drive of Q, whose PMOS sleeps whenever Q is low
+
+Each 0.18 um gate column stands 30 nm farther from its neighbours than a 0.15 um one, and the 0.25 um data_b column 100 nm, which takes the four-strip stick from 23 to 24 sites (10.77 um of span against 10.28 um). The split gates' PMOS are 0.42 um wide, as in the TG cell, but for slave_pass, the left gate of its jogged pair. With the other sizes of trial A, a 1.0 um PMOS in slave_b found no channel assignment.
+
+Width
+~~~~~
+
+The bar is 21 sites and the kit's cell is 20. The stick needs four strips, because the five inverter outputs and the two NAND outputs each end a strip, and only the supply sides of data_b and master_b, and of q and clkb, can share a contact. A helper examined the generator for a narrower cell on 2026-12-21, with ``layout.build`` only and no DRC:
+
+- Every stick of two and three strips that it enumerated, including columns that pair the PMOS of one gate with the NMOS of another, placed at 22 sites or more with the generator's spacing. The 24 sticks whose placement fits 21 sites with a tighter spacing have six to eight nets crossing one column on met1, against the channel's five rows, and the 64 three-strip orders at 22 sites with a peak of five found no channel assignment, with D, clkp, clkb, master and master_b the nets in conflict.
+- A trial spacing that adds a long gate's extra length only inside a jogged pair, and elsewhere keeps only licon.11 to a contact and poly.2 to the next gate of a stack, drew the sizes of trial A at 23 sites on the four-strip stick. It found no channel assignment with a 0.25 um data_b or with a master_pass wider than 0.42 um. With a 0.18 um data_b the race and hold rows fail at 1.0 um (trial A), and at 0.75 and 0.64 um, with a 1.0 um clkb PMOS, the first figure of the schematic puts the worst tt state at 11.72 and 12.20 pW, 0.497 and 0.517 of the kit's. The trial spacing is not committed. With it the C2MOS cell placed and routed at 19 sites and the TG cell at 18.
+
+Trials
+~~~~~~
+
+Each trial drew the cell with one sizing, extracted it with ``signoff extract`` beside sky130_fd_sc_hd__dfrtp_1, and ran the setup, energy, leakage and hold and race benches with ``signoff sim`` at tt and ss, on 2026-12-21 in scratch clones of the project at commit ff48b9d with the clocked NAND and clocked inverter above. The scripts that ran them are not committed. Trial A ran on a stick of five strips, with clkb and q each alone, because the four-strip stick found no channel assignment at its sizes, and the others on the four-strip stick. Trial M is the signoff run of ``make cells liberty views block signoff`` in the working tree on 2026-12-21. Ratios are the kh_lp figure over the kit's, tt / ss, and a trial names only the sizes that differ from the row that it names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 6 9 9 9 9 9 9 9 9
+
+   * - Trial
+     - sites
+     - leakage
+     - CLK to Q rise
+     - CLK to Q fall
+     - setup plus CLK to Q rise
+     - setup plus CLK to Q fall
+     - energy
+     - race margin less the kit's (ps)
+     - hold, D falling, less the kit's (ps)
+   * - A: the TG cell's method, clkb, clkp, data_b, master_b and q PMOS 1.0/0.18, slave_b PMOS 0.84/0.18, every other PMOS 0.42/0.18, every NMOS 0.42/0.15 (a five-strip stick with clkb and q each alone)
+     - 25
+     - 0.449 / 0.864
+     - 1.157 / 1.202
+     - 0.967 / 0.948
+     - 1.154 / 1.165
+     - 0.926 / 0.939
+     - 1.103 / 1.109
+     - -5.0 / -38.8
+     - 25.0 / 44.5
+   * - B: A with data_b 1.0/0.25 over 0.42/0.18 and slave_pass PMOS 0.84/0.18, on the four-strip stick
+     - 24
+     - 0.426 / 0.914
+     - 1.090 / 1.085
+     - 1.000 / 0.979
+     - 1.135 / 1.123
+     - 1.023 / 1.040
+     - 1.142 / 1.148
+     - 19.2 / 6.7
+     - 2.3 / 1.6
+   * - C: B with slave_b NMOS 0.52
+     - 24
+     - 0.426 / 0.967
+     - 1.049 / 1.018
+     - 1.008 / 0.987
+     - 1.098 / 1.068
+     - 1.030 / 1.046
+     - 1.142 / 1.148
+     - 19.2 / 6.7
+     - 2.3 / 1.6
+   * - D: B with clkp PMOS 0.75/0.18
+     - 24
+     - 0.426 / 0.914
+     - 1.086 / 1.077
+     - 1.047 / 1.024
+     - 1.136 / 1.125
+     - 1.043 / 1.049
+     - 1.107 / 1.113
+     - 14.8 / -7.7
+     - 8.6 / 15.6
+   * - E: D with clkb PMOS 0.75/0.18
+     - 24
+     - 0.471 / 0.904
+     - 1.082 / 1.073
+     - 1.043 / 1.020
+     - 1.137 / 1.126
+     - 1.043 / 1.050
+     - 1.076 / 1.080
+     - 15.9 / -6.4
+     - 5.5 / 11.7
+   * - F: B with data_b PMOS 1.0/0.35
+     - 24
+     - 0.431 / 0.914
+     - 1.091 / 1.085
+     - 1.000 / 0.979
+     - 1.141 / 1.128
+     - 1.132 / 1.143
+     - 1.142 / 1.148
+     - 23.0 / 49.4
+     - -43.8 / -69.5
+   * - G: F with clkp PMOS 0.75/0.18
+     - 24
+     - 0.431 / 0.914
+     - 1.086 / 1.077
+     - 1.047 / 1.024
+     - 1.145 / 1.130
+     - 1.151 / 1.157
+     - 1.108 / 1.113
+     - 22.5 / 54.2
+     - -33.6 / -53.9
+   * - H: B with data_b PMOS 0.84/0.25
+     - 24
+     - 0.434 / 0.906
+     - 1.091 / 1.085
+     - 1.000 / 0.979
+     - 1.132 / 1.118
+     - 1.066 / 1.072
+     - 1.142 / 1.148
+     - 17.3 / 23.3
+     - -13.3 / -16.4
+   * - J: H with clkb PMOS 0.75/0.18
+     - 24
+     - 0.480 / 0.897
+     - 1.087 / 1.080
+     - 0.996 / 0.975
+     - 1.133 / 1.119
+     - 1.066 / 1.071
+     - 1.110 / 1.115
+     - 19.3 / 26.2
+     - -16.4 / -18.8
+   * - K: H with slave_pass PMOS 0.75/0.18
+     - 24
+     - 0.434 / 0.896
+     - 1.106 / 1.099
+     - 0.999 / 0.978
+     - 1.140 / 1.127
+     - 1.065 / 1.069
+     - 1.138 / 1.144
+     - 17.4 / 23.3
+     - -14.1 / -17.2
+   * - L: H with clkb PMOS 0.84/0.18
+     - 24
+     - 0.463 / 0.899
+     - 1.089 / 1.082
+     - 0.998 / 0.976
+     - 1.129 / 1.121
+     - 1.064 / 1.070
+     - 1.122 / 1.127
+     - 19.2 / 26.4
+     - -15.6 / -17.2
+   * - M: L with both parallel PMOS of the clocked NAND 1.0/0.18
+     - 24
+     - 0.458 / 0.899
+     - 1.093 / 1.088
+     - 0.998 / 0.977
+     - 1.161 / 1.144
+     - 1.072 / 1.072
+     - 1.123 / 1.128
+     - 24.2 / 26.4
+     - -8.6 / -4.7
+   * - N: L with the RESET_B PMOS of the clocked NAND 1.0/0.18 (chosen)
+     - 24
+     - 0.461 / 0.899
+     - 1.090 / 1.084
+     - 0.998 / 0.976
+     - 1.135 / 1.122
+     - 1.068 / 1.072
+     - 1.122 / 1.127
+     - 19.2 / 26.4
+     - -12.5 / -12.5
+
+Trial A, the method of the TG cell as it stands, met the leakage row at tt and the energy row, and missed CLK to Q rising, setup plus CLK to Q rising, the race margin against the kit's and hold with D falling. The 0.84 um PMOS of the slave pass gate (B) met both rising rows, as in the C2MOS cell. The D input inverter sets the race and hold rows. With D falling after the rising edge, ``data_b`` rises through its PMOS and reaches ``master`` through the master pass gate's PMOS half, which clkp closes last. A 1.0/0.25 um PMOS (B) left the race margin at ss 6.7 ps over the kit's, 1.0/0.35 um (F) 49.4 ps with setup plus CLK to Q falling at 1.132 and 1.143, and 0.84/0.25 um (H) 23.3 ps with 1.066 and 1.072. A 0.75 um clkp PMOS (D, G) saved clock energy but closed the master later, which cost the race margin at ss or setup with D falling. The 0.52 um NMOS in slave_b (C) gained 0.04 to 0.07 on CLK to Q rising, but it leaks more than 0.42/0.15 um at ss (0.989 against 0.107 pA bare), so the storage-loop rule of the architecture's Sizing section excludes it. From B to H the clock energy lay within 1% of the bar, and the clkb PMOS traded it against the leakage at tt: 1.142 and 0.434 at 1.0 um (H), 1.110 and 0.480 at 0.75 um (J), and 1.122 and 0.463 at 0.84 um (L).
+
+Trial L failed the probe deck of DR1 (tests/cases/probe/dfrtp_clear_release_ss.sp) at ss. After a RESET_B pulse of 0.45 ns with CLK high, Q rose to 1.31 V at 14.9 ns, 2.1 ns before the next rising edge. During the pulse ``master`` rose only through the clocked NAND's RESET_B PMOS and clock PMOS, two 0.42/0.18 um devices in series, and ``master_b`` had not fallen when RESET_B rose, so the NAND drove ``master`` low again. With both parallel PMOS at 1.0/0.18 um (M) Q stayed at 9 mV, but the wide master_b input PMOS also strengthened the feedback against a late D and took setup plus CLK to Q rising to 1.161 at tt. With only the RESET_B PMOS at 1.0/0.18 um (N), Q stayed at 5 mV and the setup rows came back to those of L. The hold and race figures of L and N come from ``signoff sim``, and those of M from the signoff run.
+
+Before and after
+~~~~~~~~~~~~~~~~
+
+Before is the signoff run of 2026-12-21 in the working tree of the commit that resized kh_lp__dfxtp_c2mos_1, with the cell's first sizes (every device 0.42/0.15 um but the output inverter at 0.84/0.15 over 0.65/0.15 um) at 23 sites. After is the signoff run of doc/comparison.rst, on 2026-12-21 in the working tree of the commit that resized the cell, on eight cores. Both set the cell beside sky130_fd_sc_hd__dfrtp_1 extracted in the same run. Bars are the specification's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 10 11 11 11 11 12
+
+   * - Ratio to sky130_fd_sc_hd__dfrtp_1
+     - bar
+     - before, tt
+     - before, ss
+     - after, tt
+     - after, ss
+     - after, met
+   * - width (sites, 20 for the kit)
+     - 21
+     - 23
+     - 23
+     - 24
+     - 24
+     - no
+   * - worst-state sleep leakage
+     - 0.5
+     - 1.497
+     - 1.151
+     - 0.461
+     - 0.899
+     - at tt
+   * - CLK to Q, Q rising
+     - 1.15
+     - 1.141
+     - 1.169
+     - 1.090
+     - 1.084
+     - yes
+   * - CLK to Q, Q falling
+     - 1.15
+     - 1.134
+     - 1.150
+     - 0.998
+     - 0.976
+     - yes
+   * - setup plus CLK to Q, D rising
+     - 1.15
+     - 1.297
+     - 1.320
+     - 1.135
+     - 1.122
+     - yes
+   * - setup plus CLK to Q, D falling
+     - 1.15
+     - 1.131
+     - 1.170
+     - 1.068
+     - 1.072
+     - yes
+   * - clock energy per cycle
+     - 1.15
+     - 0.943
+     - 0.943
+     - 1.122
+     - 1.127
+     - yes
+
+In figures, the worst state went from 35.3 to 10.9 pW at tt and from 37.1 to 29.0 pW at ss (kit 23.6 and 32.2 pW), and CLK to Q at the rising Q edge from 449.6 to 429.7 ps at tt. In the after run the race lag margin was 76.1 ps at tt and 155.6 ps at ss, 19.2 and 26.4 ps over the kit's, where the run at commit f197501 of doc/studies.rst gave 11.9 and -6.7 ps with the first sizes. Hold less the kit's was -9.4 and -10.9 ps with D rising and -12.5 ps at both corners with D falling. signoff's logic, liberty and arcs checks passed on the resized cell in the same run, the arcs check with the clear arc, recovery and removal. In the Liberty of that run the narrowest RESET_B pulse at ss is 0.4625 ns at the 0.01 ns slew, against 0.3917 ns with the first sizes and 0.3719 ns for sky130_fd_sc_hd__dfrtp_1, and the removal time at ss grew from 0.366 to 0.520 ns at its largest. The output NMOS is 0.42 um where it was 0.65 um, so Q falls more slowly into a large load: CLK to Q falling at ss is 1.985 ns at the largest load of the table, against 1.565 ns.
+
+The width and the leakage row at ss stay open in signoff/pending with the reasons above. The floor at ss (doc/leakage.rst) lies under the bar, so the row is not out of reach, and the junctions of the drawn diffusion carry the gap, as in the other two cells.

@@ -40,7 +40,7 @@ The race test has four cases. At the rising edge D holds the value clocked in at
 
 Each part has six copies in the deck, one for each hold sense and each race case, which run the later passes in one transient. The first pass runs in five rounds of the same deck. A run writes trials.csv into its folder with every trial, its verdict and its lag.
 
-The tables below come from the signoff run at commit f197501 in the working tree on eight cores. The falling-edge margins are lower bounds in every cell and counterpart at both corners: Q kept its value at every lag that let ``clkp`` settle in the 3 ns before F0, so the rising edge sets each race lag margin. With ideal clocks, Latches and Flip-Flops in Transistors finds a hold of about -35 ps (section Where Setup, Hold and Clock-to-Q Come From) and a race at 100 ps of ``clkb`` lag (section Clock Overlap and the C2MOS Latch). Those figures are context only.
+The tables below come from the signoff run at commit f197501 in the working tree on eight cores, before kh_lp__dfxtp_c2mos_1 and kh_lp__dfrtp_tg_1 were resized (doc/sizing.rst gives the resized clear cell's hold and race figures). The falling-edge margins are lower bounds in every cell and counterpart at both corners: Q kept its value at every lag that let ``clkp`` settle in the 3 ns before F0, so the rising edge sets each race lag margin. With ideal clocks, Latches and Flip-Flops in Transistors finds a hold of about -35 ps (section Where Setup, Hold and Clock-to-Q Come From) and a race at 100 ps of ``clkb`` lag (section Clock Overlap and the C2MOS Latch). Those figures are context only.
 
 .. list-table:: kh_lp__dfxtp_tg_1 beside sky130_fd_sc_hd__dfxtp_1 (ps)
    :header-rows: 1
@@ -204,7 +204,7 @@ Q and both nodes of the opaque latch (``slave`` and ``slave_b`` with CLK low, ``
 
 retention_CASE_current_pa is the mean supply current over the last 100 us of the hold. After the transient the run sets the storage nodes of each copy by ``.nodeset`` to their levels at the end, holds the inputs at their final levels, and prints the supply current of the DC operating point as retention_CASE_op_pa, as the leakage study reads the state with the same CLK and Q and the other D.
 
-The run prints its counts and cpu_s. The tables below come from the clean-clone run of .ci/run at commit 3e32ad3 on eight cores. Every case of every cell and counterpart held at both corners. The stray is the greatest distance of a judged node from its rail over the hold, and the two currents are the mean over the last 100 us of the hold and the operating point of the same state.
+The run prints its counts and cpu_s. The tables below come from the clean-clone run of .ci/run at commit 3e32ad3 on eight cores, before kh_lp__dfxtp_c2mos_1 and kh_lp__dfrtp_tg_1 were resized. Every case of every cell and counterpart held at both corners. The stray is the greatest distance of a judged node from its rail over the hold, and the two currents are the mean over the last 100 us of the hold and the operating point of the same state.
 
 .. csv-table:: kh_lp__dfxtp_tg_1 beside sky130_fd_sc_hd__dfxtp_1
    :header: "Corner", "Case", "Cell", "Q (V)", "opaque latch (V)", "stray (mV)", "current (pA)", "operating point (pA)"

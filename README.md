@@ -1,6 +1,6 @@
 # kh_lp
 
-kh_lp is a library of static, positive-edge D flip-flops for SKY130 whose aim is low sleep leakage. The cells drop into rows of sky130_fd_sc_hd (2.72 um high on the 0.46 um unithd site, met1 rails, signal pins on li1) and rely on the row's sky130_fd_sc_hd__tapvpwrvgnd_1 tap cells. All PMOS are sky130_fd_pr__pfet_01v8_hvt and all NMOS are sky130_fd_pr__nfet_01v8. The first three cells meet the aim only in part. In the studies' last run kh_lp__dfxtp_tg_1, sized for leakage, leaks 0.445 times its sky130_fd_sc_hd counterpart's worst state at tt, within the bar of half, but 0.83 times at ss; kh_lp__dfxtp_c2mos_1 leaks 0.75 and 0.85 times, and kh_lp__dfrtp_tg_1, not yet resized, more than its counterpart (doc/comparison.rst, signoff/pending). doc/leakage.rst gives the sweep and the first figure, and doc/sizing.rst the sizing of kh_lp__dfxtp_tg_1.
+kh_lp is a library of static, positive-edge D flip-flops for SKY130 whose aim is low sleep leakage. The cells drop into rows of sky130_fd_sc_hd (2.72 um high on the 0.46 um unithd site, met1 rails, signal pins on li1) and rely on the row's sky130_fd_sc_hd__tapvpwrvgnd_1 tap cells. All PMOS are sky130_fd_pr__pfet_01v8_hvt and all NMOS are sky130_fd_pr__nfet_01v8. The first three cells meet the aim only in part. All three are sized for leakage. In the studies' last run each leaks less than half of its sky130_fd_sc_hd counterpart's worst state at tt (0.445 for kh_lp__dfxtp_tg_1, 0.479 for kh_lp__dfxtp_c2mos_1 and 0.461 for kh_lp__dfrtp_tg_1), within the bar of half, but 0.83, 0.77 and 0.90 times at ss (doc/comparison.rst, signoff/pending). doc/leakage.rst gives the sweep and the first figure, and doc/sizing.rst the sizing of each cell.
 
 Both clock phases are made inside each cell. CLK drives an inverter to `clkb`, and `clkb` drives a second inverter to `clkp`. Each cell is a master latch, transparent while CLK is low, followed by a slave latch, transparent while CLK is high. The master holds its value in `master` and `master_b`, the slave in `slave` and `slave_b`, and an output inverter drives Q from `slave_b`. These internal net names are the same in every cell. In kh_lp__dfxtp_tg_1 each latch is a transmission gate into the storage node and an inverter, with the loop closed by a clocked inverter whose clock devices sit next to the storage node; in the clear cell the loop is closed by an inverter or NAND2 and a second transmission gate. In the C2MOS cells each latch is two clocked inverters on one output node, one forward and one feedback, with the clock devices next to the output. The clear cell replaces the master feedback inverter and the slave forward inverter with NAND2 gates on RESET_B, so that both latches are forced towards Q low.
 
