@@ -133,6 +133,8 @@ At two corners the projection comes to 50 minutes, within the 60 that CI must ke
 History
 -------
 
+kh_lp__dfrtp_tg_1 was resized for sleep leakage at commit 834085c, and the characteriser's recovery and removal deck changed with it (98f4dcf). The clean-clone run of .ci/run at commit adb8ae2 on eight cores took 1163 s and 2894 CPU-seconds. Its characterisation took 290 s and 1506 CPU-seconds in ngspice, with 176 to 207 CPU-seconds per cell and corner for the cells without a clear pin and 366 to 373 for kh_lp__dfrtp_tg_1, a mean of 4.18 CPU-minutes. The two cells without a clear pin kept their circuits and their Liberty to the last digit, and took 124 to 141 CPU-seconds at 22bc50c, so the host ran about 40% slower in this run than in that one. Its speed was not gauged otherwise. The block took 155 s, the signoff stage 180 s and the tests marked built 356 s. The two-core run was not repeated.
+
 kh_lp__dfxtp_c2mos_1 was resized for sleep leakage at commit 720801f, and the CLK to Q deck of the characteriser now opens the master before D moves (f4eee8e), which lengthens each CLK to Q transient by about 0.34 ns. The clean-clone run of .ci/run at commit 22bc50c on eight cores took 642 s and 1929 CPU-seconds, against 632 s and 1784 CPU-seconds at c717329. Its characterisation took 141 s and 1056 CPU-seconds, with 124 to 141 CPU-seconds per cell and corner for the cells without a clear pin and 263 to 265 for kh_lp__dfrtp_tg_1, a mean of 2.97 CPU-minutes against 2.53 at c717329. The host's speed was not gauged in this run, and the two-core run was not repeated. The signoff stage took 87 s and the tests marked built 208 s.
 
 The retention study and the fault removed_feedback_gate came in at commit 3e32ad3. By their cpu_s the six retention runs took 33.8 CPU-seconds on eight cores and 36.8 on two, and the four bench runs of the fault's two entries 27.1 and 28.1. Each entry also builds the cells in its copy of the project, which took 8 to 9 CPU-seconds in the cells stage of these runs, and extracts the faulted cell. Together the study and the fault add about 80 CPU-seconds to ``make test``. The faults check, with its three entries, took 33 s of wall time on eight cores and 65 s on two, against 42 s on two cores with lagging_clkb alone at d8a607b. On two cores the signoff run took 277 s and 500 CPU-seconds, against 216 s and 382 CPU-seconds at d8a607b. On eight cores it took 90 s and 457 CPU-seconds, against 110 s and 506 CPU-seconds at e47643c, a spread between runs larger than what was added. The tests marked built gained tests/test_retention_runs.py, which reads the logs of the signoff run and simulates nothing.
