@@ -173,8 +173,8 @@ def tg_flop(cell):
     _inverter(m, "data_b", widths, m.D, m.data_b)
     _gate(m, "master_pass", widths, m.data_b, m.master, ngate=m.clkb, pgate=m.clkp)
     _inverter(m, "master_b", widths, m.master, m.master_b)
-    # the master feedback is one clocked inverter, its two PMOS and two NMOS in series; clear
-    # makes it a clocked NAND, which forces master high while the master is opaque
+    # the master feedback is one clocked inverter, its two PMOS and two NMOS in series, and with
+    # clear a clocked NAND, which forces master high while the master is opaque
     if reset:
         _clocked_nand(m, "master_fb", widths, m.master_b, m.RESET_B, m.master, ngate=m.clkp, pgate=m.clkb)
     else:

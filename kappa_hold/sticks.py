@@ -89,10 +89,10 @@ def _clocked_nand(name):
 
 # The clear cell has the TG latches with a clocked NAND in place of the master feedback clocked
 # inverter and a NAND in place of the slave forward inverter. A NAND ends on its output in one
-# diffusion and on a supply in the other, and the clocked NAND on its PMOS stack node, so each ends
-# a strip. The master_b inverter shares a supply contact
-# with the data inverter, and the clkp inverter stands alone between the latches, so that no
-# column is crossed by more nets than the channel has rows. The joins on either side of the last
+# diffusion and on a supply in the other, and the clocked NAND on master_fb_pm in its PMOS, so each
+# ends a strip. The master_b inverter shares a supply contact with the data inverter, and the clkp
+# inverter stands alone between the latches, so that no column is crossed by more nets than the
+# channel has rows. The joins on either side of the last
 # break stay in their columns, which leaves the channel room for the trunks that cross there.
 TG_RESET = Stick(
     strips=(
