@@ -209,7 +209,7 @@ def test_nand_strips_end_on_a_signal_in_one_diffusion_only():
     cell = catalogue.get("kh_lp__dfrtp_tg_1")
     devices = {d.name: d for d in netlist.devices(circuits.module(cell.name))}
     stacks = layout._stack_nets(cell, devices)
-    # the clocked NAND's parallel PMOS end on its stack node, and its three NMOS run in series
+    # the clocked NAND's parallel PMOS end on master_fb_pm, and its three NMOS run in series
     p_nets, n_nets = layout._orient(devices, sticks.TG_RESET.strips[0], stacks)
     assert p_nets[-4:] == ["master", "master_fb_pm", "VPWR", "master_fb_pm"]
     assert n_nets[-4:] == ["master", None, None, "VGND"]
