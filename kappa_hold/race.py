@@ -4,7 +4,7 @@ from dataclasses import replace
 from pathlib import Path
 
 from .characterise.run import NS, RAIL_SHARE, Copy, Wave, held_waves, ramp
-from .measure import Bisection, MeasureError, captured, crossing, level_at, off_rail, window
+from .measure import Bisection, MeasureError, captured, crosses, crossing, level_at, off_rail, window
 
 CLK_SLEW = 0.15
 D_SLEW = 0.05
@@ -37,6 +37,9 @@ RACE_CASES = {
 # the hold senses: the sense of the late D change, and the value clocked in before it
 HOLD_CASES = {"rise": 0.0, "fall": 1.0}
 LOADED = ("clkb", "clkp")
+# the storage nodes whose first 50% crossing each race trial records, which shows the latch that
+# let the D change through first
+PATH_NODES = ("master", "slave")
 
 
 class RaceError(RuntimeError):
@@ -132,6 +135,29 @@ def phase_fall(t, phase, vdd, case):
         return None
 
 
+def path_crossings(t, nodes, phase, vdd, case):
+    """(master, slave, level): the first 50% crossing of master and of slave, in either sense,
+    between the start of the edge under test and the start of the next edge, as a time after the
+    CLK edge's 50% time, or None where the node did not cross; and the loaded phase's level when
+    master crossed, or None."""
+    edge = RACE_CASES[case][0]
+    _, f0, r1, _ = timeline()
+    at_edge = r1 if edge == "rise" else f0
+    start, stop = race_window(edge)
+    found = {}
+    for role in PATH_NODES:
+        wave = nodes.get(role)
+        if wave is None or len(wave) != len(t):
+            raise RaceError(f"race {case}: no wave of {role} beside the {len(t)} times")
+        times = [crossing(t, wave, 0.5 * vdd, rising, start, stop, role)
+                 for rising in (True, False) if crosses(t, wave, 0.5 * vdd, rising, start, stop)]
+        found[role] = min(times) - at_edge if times else None
+    if phase is None or len(phase) != len(t):
+        raise RaceError(f"race {case}: no wave of the loaded phase beside the {len(t)} times")
+    level = None if found["master"] is None else level_at(t, phase, found["master"] + at_edge)
+    return found["master"], found["slave"], level
+
+
 class Pool:
     """Copy numbers of a deck by part. Each round of a pass places as many trials of each part
     as the part has copies; the trials left wait for the next round."""
@@ -178,6 +204,8 @@ class HoldRace:
         self.raced_unloaded = set()
         # race trials whose loaded phase had not settled, by (part, case, capacitance)
         self.unsettled = set()
+        # the path_crossings of each race trial, by (part, case, capacitance)
+        self.paths = {}
         self.trials = []
 
     def plan(self):
@@ -189,14 +217,17 @@ class HoldRace:
                 for c in search.candidates()]
         return out
 
-    def judge(self, trial, t, q, phase=None):
-        """The verdict of one trial from its Q and, for a race, its loaded phase."""
+    def judge(self, trial, t, q, phase=None, nodes=None):
+        """The verdict of one trial from its Q and, for a race, its loaded phase. nodes, for a
+        race, holds the waves of PATH_NODES, whose crossings are recorded where given."""
         p, kind, name, value = trial
         label = f"{self.parts[p].name} {kind} {name} at {value:.4g}"
         _, _, r1, stop = timeline()
         if kind == "hold":
             return captured(t, q, self.vdd, HOLD_CASES[name], r1 - ramp(CLK_SLEW) / 2, stop, RAIL_SHARE)
         works, settled = race_verdict(t, q, self.vdd, name)
+        if nodes is not None:
+            self.paths[(p, name, value)] = path_crossings(t, nodes, phase, self.vdd, name)
         if value == 0.0 and not settled:
             raise RaceError(f"{label}: Q did not hold the value clocked in before the edge under test")
         at = phase_fall(t, phase, self.vdd, name)
@@ -218,7 +249,8 @@ class HoldRace:
         for (p, kind, name, value), works in judged:
             verdicts.setdefault((p, kind, name), []).append((value, works))
             lag = self.lag(p, name, value) if kind == "race" else None
-            self.trials.append((self.parts[p].name, kind, name, value, works, lag))
+            path = self.paths.get((p, name, value), (None, None, None))
+            self.trials.append((self.parts[p].name, kind, name, value, works, lag) + path)
         for (p, kind, name), pairs in verdicts.items():
             if kind == "race" and (p, name) in self.raced_unloaded:
                 continue
@@ -252,7 +284,8 @@ class HoldRace:
 
     def notes(self):
         """A line for each race case whose search ended at a trial that measured no lag, so
-        that its margin is a lower bound, and for each case lost with no added lag."""
+        that its margin is a lower bound, and for each case lost with no added lag; and for each
+        case whose first lost trial recorded its path, which node crossed 50% first."""
         out = []
         for (p, case), search in self.races.items():
             name = self.parts[p].name
@@ -261,7 +294,25 @@ class HoldRace:
             elif (p, case, search.fail) in self.unsettled:
                 out.append(f"{name} race {case}: Q kept its value at every lag that let the loaded phase settle "
                            "before the edge, so the margin is a lower bound")
+            elif (p, case, search.fail) in self.paths:
+                out.append(f"{name} race {case}: " + path_note(self.paths[(p, case, search.fail)], case))
         return out
+
+
+def path_note(path, case):
+    """Which node crossed 50% first in a lost race trial, when, and the loaded phase's level then."""
+    master, slave, level = path
+    phase = RACE_CASES[case][1]
+    if master is None and slave is None:
+        return "in the first lost trial neither master nor slave crossed 50%"
+    if slave is None or (master is not None and master <= slave):
+        first, at, other, later = "master", master, "slave", slave
+    else:
+        first, at, other, later = "slave", slave, "master", master
+    line = f"in the first lost trial {first} crossed 50% first, {at * 1e12:.1f} ps after the CLK edge"
+    if first == "master":
+        line += f", with {phase} at {level:.3f} V"
+    return line + (f", and {other} at {later * 1e12:.1f} ps" if later is not None else f", and {other} did not cross")
 
 
 def hold_and_race(parts, corner, folder, open_run):
@@ -301,17 +352,19 @@ def _round(run, searches, placed):
             copies[k] = Copy(race_waves(parts[p], name), LOAD_PF)
             phase = RACE_CASES[name][1]
             caps = tuple(value if role == phase else 0.0 for role in LOADED)
-            probes.append((k, phase))
+            probes += [(k, phase)] + [(k, role) for role in PATH_NODES]
         for role, cap in zip(LOADED, caps):
             run.sim.alter(f"c.x{k}.crace_{role}", cap)
     _, _, _, stop = timeline()
     data = run.transient(copies, stop, STEP, probes=probes)
     judged = []
     for k, trial in placed:
-        phase = None
+        phase, nodes = None, None
         if trial[1] == "race":
-            phase = data[f"v(x{k}.{run.parts[k].roles[RACE_CASES[trial[2]][1]]})"]
-        judged.append((trial, searches.judge(trial, data["time"], data[f"v(q{k})"], phase)))
+            roles = run.parts[k].roles
+            phase = data[f"v(x{k}.{roles[RACE_CASES[trial[2]][1]]})"]
+            nodes = {role: data[f"v(x{k}.{roles[role]})"] for role in PATH_NODES}
+        judged.append((trial, searches.judge(trial, data["time"], data[f"v(q{k})"], phase, nodes)))
     return judged
 
 

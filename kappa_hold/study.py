@@ -329,9 +329,11 @@ def hold_race(parts, corner, head, init, folder):
     print(f"note: {counts['transients']} transients and {counts['loads']} model load")
     for line in searches.notes():
         print(f"note: {line}")
-    rows = ["cell,kind,case,value,works,lag_ps"]
-    for name, kind, case, value, works, lag in searches.trials:
-        rows.append(f"{name},{kind},{case},{value:.6g},{int(works)},{'' if lag is None else f'{lag * 1e12:.3f}'}")
+    rows = ["cell,kind,case,value,works,lag_ps,master_ps,slave_ps,phase_at_master_v"]
+    for name, kind, case, value, works, lag, master, slave, level in searches.trials:
+        cells = [f"{x * 1e12:.3f}" if x is not None else "" for x in (lag, master, slave)]
+        cells.append(f"{level:.4f}" if level is not None else "")
+        rows.append(f"{name},{kind},{case},{value:.6g},{int(works)}," + ",".join(cells))
     (Path(folder) / "trials.csv").write_text("\n".join(rows) + "\n")
     return searches.figures()
 

@@ -172,3 +172,87 @@ def test_a_netlist_with_no_single_ends_line_fails(tmp_path):
     loaded = race.race_part(each, tmp_path / "out")
     lines = loaded.netlist.read_text().splitlines()
     assert lines[-3:] == ["Crace_clkb clkb VGND 0", "Crace_clkp clkp VGND 0", ".ends"]
+
+
+def test_the_path_records_the_first_crossing_of_each_storage_node_and_the_phase_then():
+    _, _, r1, _ = race.timeline()
+    phase = np.interp(TIME, [r1, r1 + 400 * PS], [VDD, 0.0])
+    # master crosses 50% upward 200 ps after the edge and comes back; slave falls 300 ps after it
+    master = step(r1 + 200 * PS, 0.0, VDD) + step(r1 + 600 * PS, 0.0, -VDD)
+    slave = step(r1 + 300 * PS, VDD, 0.0)
+    first, second, level = race.path_crossings(TIME, {"master": master, "slave": slave}, phase, VDD, "rise_d_fall")
+    assert first == pytest.approx(200 * PS, abs=0.1 * PS)
+    assert second == pytest.approx(300 * PS, abs=0.1 * PS)
+    assert level == pytest.approx(0.5 * VDD, abs=0.01)
+    still = np.zeros_like(TIME)
+    assert race.path_crossings(TIME, {"master": still, "slave": still}, phase, VDD, "rise_d_fall") == (None, None, None)
+
+
+def test_the_path_note_names_the_earlier_node_in_either_order():
+    assert race.path_note((200 * PS, 300 * PS, 0.9), "rise_d_fall").startswith(
+        "in the first lost trial master crossed 50% first, 200.0 ps after the CLK edge, with clkb at 0.900 V, and slave at 300.0 ps")
+    assert race.path_note((300 * PS, 200 * PS, 0.9), "rise_d_rise").startswith(
+        "in the first lost trial slave crossed 50% first, 200.0 ps after the CLK edge, and master at 300.0 ps")
+    assert race.path_note((None, 200 * PS, None), "fall_d_rise").endswith("and master did not cross")
+    assert race.path_note((None, None, None), "rise_d_fall").endswith("neither master nor slave crossed 50%")
+
+
+def test_a_race_trial_without_a_storage_node_wave_or_with_a_short_one_fails():
+    phase = np.full_like(TIME, VDD)
+    with pytest.raises(RaceError, match="no wave of slave"):
+        race.path_crossings(TIME, {"master": np.zeros_like(TIME)}, phase, VDD, "rise_d_fall")
+    with pytest.raises(RaceError, match="no wave of master"):
+        race.path_crossings(TIME, {"master": np.zeros(10), "slave": np.zeros_like(TIME)}, phase, VDD, "rise_d_fall")
+    with pytest.raises(RaceError, match="loaded phase"):
+        race.path_crossings(TIME, {"master": np.zeros_like(TIME), "slave": np.zeros_like(TIME)}, None, VDD, "rise_d_fall")
+
+
+def test_the_search_notes_the_path_of_each_case_at_its_first_lost_trial():
+    """The Cell above with storage nodes: master moves 100 ps before Q would, slave 50 ps before."""
+    cell = Cell(HOLDS, dict(MARGINS, rise_d_fall=60 * PS, rise_d_rise=60 * PS))
+    searches = HoldRace([part("kh_lp__dfxtp_tg_1")], VDD)
+    while True:
+        plan = searches.plan()
+        if not plan:
+            break
+        judged = []
+        for trial in plan:
+            q, phase = cell.waves(trial)
+            nodes = None
+            if trial[1] == "race":
+                level = RACE_CASES[trial[2]][2]
+                at = race.timeline()[2 if RACE_CASES[trial[2]][0] == "rise" else 1] + cell.base + cell.slope * trial[3]
+                lost = cell.slope * trial[3] > cell.margin[trial[2]]
+                nodes = {role: step(at + shift, level * VDD, (1.0 - level) * VDD) if lost else np.full_like(TIME, level * VDD)
+                         for role, shift in (("master", 0.1e-9), ("slave", 0.15e-9))}
+            judged.append((trial, searches.judge(trial, TIME, q, phase, nodes)))
+        searches.record(judged)
+    notes = {line.split(":")[0].split()[-1]: line for line in searches.notes() if "first lost trial" in line}
+    assert set(notes) == set(RACE_CASES), searches.notes()
+    for case, line in notes.items():
+        assert "master crossed 50% first" in line and f"with {RACE_CASES[case][1]} at 0.000 V" in line, line
+    rows = [t for t in searches.trials if t[1] == "race" and not t[4]]
+    assert rows and all(t[6] is not None and t[7] is not None and t[6] < t[7] for t in rows if t[5] is not None)
+
+
+def test_a_storage_node_just_short_of_half_the_rail_has_not_crossed_and_one_just_past_has():
+    _, _, r1, _ = race.timeline()
+    phase = np.full_like(TIME, VDD)
+    still = np.zeros_like(TIME)
+    short = step(r1 + 200 * PS, 0.0, 0.49 * VDD)
+    past = step(r1 + 200 * PS, 0.0, 0.51 * VDD)
+    assert race.path_crossings(TIME, {"master": short, "slave": still}, phase, VDD, "rise_d_fall")[0] is None
+    # the 1 ps ramp reaches half the rail near its top, within one step of the time grid
+    assert race.path_crossings(TIME, {"master": past, "slave": still}, phase, VDD, "rise_d_fall")[0] == pytest.approx(
+        200 * PS, abs=1 * PS)
+
+
+def test_the_first_crossing_is_the_earlier_sense_in_either_order():
+    _, _, r1, _ = race.timeline()
+    phase = np.full_like(TIME, VDD)
+    still = np.zeros_like(TIME)
+    up_first = step(r1 + 100 * PS, 0.0, VDD) + step(r1 + 300 * PS, 0.0, -VDD)
+    down_first = step(r1 + 100 * PS, VDD, 0.0) + step(r1 + 300 * PS, 0.0, VDD)
+    for wave in (up_first, down_first):
+        got = race.path_crossings(TIME, {"master": wave, "slave": still}, phase, VDD, "rise_d_rise")[0]
+        assert got == pytest.approx(100 * PS, abs=0.1 * PS)
