@@ -15,18 +15,25 @@ DEVICES = {
 # The TG cell is sized for sleep leakage (doc/sizing.rst): each PMOS that can sleep with its gate high
 # and a drain low takes a size of low off current from the leakage sweep, 1.0/0.18 where the
 # template's contact rows allow it and 0.42/0.18 at and beside the split clock gates, whose PMOS
-# poly contacts need a 0.42 um diffusion; every NMOS is 0.42/0.15, the size that leaks least at ss.
+# poly contacts need a 0.42 um diffusion; the NMOS are 0.42/0.15, the size that leaks least at ss
+# of those 0.15 um long. Then sized for timing (doc/sizing.rst, section Timing closure of the TG
+# cell): the D input inverter's 1.0/0.25 PMOS and 0.18 um NMOS and the master pass gate's 0.18 um
+# NMOS slow a late D into master for the race and hold rows; the slave pass gate, the left gate of
+# its jogged pair, takes a 0.84 um PMOS for the rising Q edge, which also halves the off current
+# of that gate with both terminals low while CLK is low; the clkp PMOS is 1.0/0.15, which closes the
+# master sooner and gives back the width of the longer data_b gate, and leaks more only while CLK
+# is low, in states that stay under the worst one.
 WIDTHS = {
     "tg": {
         1: {
             "clkb": ((1.0, 0.18), 0.42),
-            "clkp": ((1.0, 0.18), 0.42),
-            "data_b": ((1.0, 0.18), 0.42),
-            "master_pass": ((0.42, 0.18), 0.42),
+            "clkp": (1.0, 0.42),
+            "data_b": ((1.0, 0.25), (0.42, 0.18)),
+            "master_pass": ((0.42, 0.18), (0.42, 0.18)),
             "master_fb_in": ((0.42, 0.18), 0.42),
             "master_fb_clk": ((0.42, 0.18), 0.42),
             "master_b": ((1.0, 0.18), 0.42),
-            "slave_pass": ((0.42, 0.18), 0.42),
+            "slave_pass": ((0.84, 0.18), 0.42),
             "slave_fb_in": ((0.42, 0.18), 0.42),
             "slave_fb_clk": ((0.42, 0.18), 0.42),
             "slave_b": ((1.0, 0.18), 0.42),
