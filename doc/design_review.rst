@@ -46,7 +46,7 @@ Findings DR1 to DR12 come from Design review of the architecture.
      - The race margin depends on CLK slew, and a fixed capacitor list can step past the failing point.
      - medium
      - The race bench drives CLK with a 0.15 ns slew, bisects the added capacitance over a fixed number of passes, prints the CLK-to-``clkb`` delay and runs the kit's dfxtp_1 in the same bench.
-     - The race test of ``python -m kappa_hold.study hold_race`` (doc/studies.rst, section Hold and race) for each central cell and its counterpart at tt and ss, in the signoff run at commit f197501 on eight cores. tests/test_race.py holds the search to a margin just past 40 ps in each case, and tests/test_race_runs.py repeats the least case of kh_lp__dfxtp_tg_1 at tt in plain decks at the margin less and plus 5 ps of lag. In the same run signoff's faults check caught the fault lagging_clkb (tests/faults/lagging_clkb.patch), whose ``clkb`` falls 128.4 ps late at tt and 212.7 ps late at ss: the race margin row read 0 ps and race_kept 0 at both corners.
+     - The race test of ``python -m kappa_hold.study hold_race`` (doc/studies.rst, section Hold and race) for each central cell and its counterpart at tt and ss, in the signoff run of 2026-12-21 in the working tree of the commit that closed the timing rows of kh_lp__dfxtp_tg_1, on eight cores. There kh_lp__dfxtp_tg_1's race lag margin is 73.6 ps at tt and 155.2 ps at ss, 23.3 and 28.7 ps over sky130_fd_sc_hd__dfxtp_1's, and each race trial records when ``master`` and ``slave`` cross (doc/studies.rst, section Which path sets the margin). tests/test_race.py holds the search to a margin just past 40 ps in each case, and tests/test_race_runs.py repeats the least case of kh_lp__dfxtp_tg_1 at tt in plain decks at the margin less and plus 5 ps of lag, and the first lost trial of each rising-edge case at ss. In the same run signoff's faults check caught the fault lagging_clkb (tests/faults/lagging_clkb.patch), whose ``clkb`` falls 154.2 ps late at tt and 258.4 ps late at ss: the race margin row read 0 ps and race_kept 0 at both corners. The signoff run at commit f197501 had covered the row before the timing closure, with margins of 48.3 and 85.7 ps.
    * - DR7
      - A plain operating point leaves the held latch metastable, and leakage read soon after the last edge is high.
      - medium
@@ -180,3 +180,43 @@ Findings DR21 to DR24 come from Design review of the architecture, section Revie
      - medium
      - The hold and race bench lists the hold differences in its ``as_printed``.
      - tests/test_race_runs.py: each hold row of signoff/kh_lp.toml, with its bench's ``as_printed``, meets -30 ps in ``signoff sim`` on a deck that prints it.
+
+TG timing closure
+-----------------
+
+Findings DR25 to DR29 come from Design review of the architecture, section Review of the TG cell's timing closure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR25
+     - Counting a row with three recorded attempts as passed for the order of the cells would let the x2 and x4 cells be drawn on a central cell that fails its specification.
+     - high
+     - The sentence was withdrawn before filing. The central cells pass when every row of theirs is met; a row that no sizing in the template meets calls for a change of the design, not of the order.
+     - signoff/pending, which keeps the six cells that are not drawn and every open row of the central cells, and tests/test_catalogue.py, which holds the drawn cells to the three central ones. ``make signoff`` after the timing closure (doc/sizing.rst, section Timing closure) ended SIGNOFF OPEN with the width and leakage rows of the central cells and setup plus CLK to Q with D falling of kh_lp__dfxtp_c2mos_1 open; no further cell is drawn.
+   * - DR26
+     - A sizing step can raise the leakage at one corner while the leakage row is already pending for the other, so the pending list looks the same.
+     - high
+     - A sizing work item asks that the leakage ratio be no higher at tt or ss than at its start and that no row met at its start end pending, and its before and after table gives both.
+     - doc/sizing.rst, section Timing closure: the worst state went from 0.445 to 0.415 of the kit's at tt and from 0.829 to 0.809 at ss in the signoff run of the timing closure. The trials that cost leakage at tt (D and F, at 0.478 and 0.497) are recorded and were not taken, and signoff/pending lost four rows of kh_lp__dfxtp_tg_1 and gained none.
+   * - DR27
+     - A row that the trials show reachable could be recorded as out of reach after three attempts aimed elsewhere.
+     - high
+     - The race and hold rows must be met; only CLK to Q rising could have stood pending with three recorded attempts.
+     - The signoff run of the timing closure: race_lag_margin_kit_dfxtp_tg_1, hold_fall_kit_dfxtp_tg_1, clk_to_q_rise_dfxtp_tg_1 and setup_clk_to_q_rise_dfxtp_tg_1 are met at tt and ss and their pending rows are removed; no row carries out_of_reach.
+   * - DR28
+     - The slave_b trade-off on the rising Q edge was stated without its cost on the falling edge.
+     - medium
+     - The work item states both costs of the 0.65 um slave_b NMOS: CLK to Q falling at 1.154 and 1.158, and the worst ss state at 0.992 of the kit's.
+     - doc/sizing.rst, section Timing closure: the slave pass gate's 0.84 um PMOS (trial E) met CLK to Q rising with CLK to Q falling at 1.109 and 1.106, and the signoff run gives 1.032 and 1.041 rising and 1.081 and 1.070 falling.
+   * - DR29
+     - At ss the race row turned on the rising edge with D rising, which the D path PMOS hardly moves, and the best trial passed by less than the study's bisection resolves.
+     - medium
+     - The work item names the D-rising case and the data_b NMOS, and asks that the least case have room over the kit's least of at least the study's resolution at that corner.
+     - doc/sizing.rst, section Timing closure: the 0.18 um NMOS of data_b and master_pass took the D-rising margin at ss from 127.0 to 173.1 ps. In the signoff run of the timing closure the least case is 23.3 ps over the kit's least at tt and 28.7 ps at ss, against last brackets of 1.0 ps and 1.6 ps in those cases and at most 5.1 ps in any rising-edge case.

@@ -26,7 +26,7 @@ The first figure counts accordingly: an off device adds its bare off current for
 Sizes
 ~~~~~
 
-Every NMOS is nfet_01v8 0.42/0.15 um. The sweep gives nfet_01v8 at ss 0.107 pA at 0.42/0.15 um but 2.83 pA at 0.65/0.15 um and 1.57 pA at 0.55/0.15 um, because the models are binned in width, so a wider NMOS costs at ss more than it saves in delay. Every PMOS is 0.18 um long: pfet_01v8_hvt 0.42/0.18 um leaks 1.81 pA at tt against 2.26 pA at 0.15 um, and 1.0/0.18 um 0.341 pA, with 0.255 pA bare at ss and 1.57 pA at ff, less than 0.42/0.15 um at every corner.
+The leakage sizing gave every NMOS nfet_01v8 0.42/0.15 um and every PMOS a 0.18 um length; the timing closure below changed five devices, and the table gives the sizes as they stand. The sweep gives nfet_01v8 at ss 0.107 pA at 0.42/0.15 um but 2.83 pA at 0.65/0.15 um and 1.57 pA at 0.55/0.15 um, because the models are binned in width, so a wider NMOS costs at ss more than it saves in delay. A PMOS 0.18 um long leaks less: pfet_01v8_hvt 0.42/0.18 um leaks 1.81 pA at tt against 2.26 pA at 0.15 um, and 1.0/0.18 um 0.341 pA, with 0.255 pA bare at ss and 1.57 pA at ff, less than 0.42/0.15 um at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -35,21 +35,30 @@ Every NMOS is nfet_01v8 0.42/0.15 um. The sweep gives nfet_01v8 at ss 0.107 pA a
    * - Devices
      - PMOS, NMOS (W/L um)
      - Reason
-   * - clkb, clkp inverters
+   * - clkb inverter
      - 1.0/0.18, 0.42/0.15
-     - one of them sleeps with its PMOS off in every state; a sharp clock edge
+     - its PMOS sleeps whenever CLK is high; a sharp clock edge
+   * - clkp inverter
+     - 1.0/0.15, 0.42/0.15
+     - a sharp ``clkp`` edge, which turns off the master pass gate's PMOS half; its PMOS sleeps only while CLK is low, in states that stay under the worst one, and its shorter gate gives back width (section Timing closure)
    * - data_b inverter
-     - 1.0/0.18, 0.42/0.15
-     - its PMOS sleeps whenever D is high
+     - 1.0/0.25, 0.42/0.18
+     - slows a late D into the master for the race and hold rows; its PMOS sleeps whenever D is high, and leaks 0.033 pA at tt
    * - master_b, slave_b inverters
      - 1.0/0.18, 0.42/0.15
      - the forward path of CLK to Q, and a PMOS off in half the states
    * - output inverter q
      - 1.0/0.18, 0.42/0.15
      - drive of Q; its PMOS sleeps whenever Q is low
-   * - pass gates, clocked inverters
+   * - master_pass
+     - 0.42/0.18, 0.42/0.18
+     - the PMOS poly contact of a split clock gate sits in the high contact row, which a PMOS diffusion wider than 0.42 um covers; the 0.18 um NMOS slows a late rising D
+   * - slave_pass
+     - 0.84/0.18, 0.42/0.15
+     - the rising edge of ``slave``; as the left gate of its jogged pair it may take a PMOS wider than the high row allows
+   * - clocked inverters
      - 0.42/0.18, 0.42/0.15
-     - the PMOS poly contact of a split clock gate sits in the high contact row, which a PMOS diffusion wider than 0.42 um covers
+     - the PMOS poly contact of a split clock gate sits in the high contact row
 
 The row template sets the last row. A split gate's PMOS half takes its poly contact in the high row (1.745 um), which licon.9 with psdm.5a keeps 0.235 um below the PMOS diffusion, so the split gates' own PMOS and the PMOS of a neighbour within that reach are 0.42 um wide. A neighbour across a signal contact, 0.34 um away, is out of reach; the generator now measures that reach for each neighbour, where it counted every neighbour before, and lets neighbours of unequal width share a signal contact, where the diffusion steps. A 1.0 um PMOS over an NMOS wider than 0.42 um leaves no contact row at all, and 0.84 um leaves only the middle row over 0.65 um.
 
@@ -181,7 +190,337 @@ Before is the run of ``make block signoff`` on 2026-12-20 at commit a901633, wit
 
 In figures, the worst state went from 31.3 to 9.1 pW at tt and from 31.6 to 25.1 pW at ss (kit 20.5 and 30.3 pW), CLK to Q at the falling Q edge from 480 to 398 ps at tt, and the clock energy from 45.5 to 53.3 fJ per cycle at tt (kit 47.7 fJ): the 1.0 um clock PMOS and the 0.18 um clock gates cost clock charge, which the bar still allows. In the after run the characterisation of the three cells at two corners took 420 s of wall time and 2299 s of CPU time on eight cores.
 
-Still open, with the measured values in signoff/pending: the width, CLK to Q rising and setup plus CLK to Q rising at ss (the trade-off of the last trial above), and the worst-state leakage at ss, where the junctions of the internal nodes' drains carry most of the current: the first figure puts from 22.6 to 28.8 pW of each ss state in junctions, against 22.4 to 25.1 pW simulated, so its junction fit runs high (doc/leakage_sweep.rst).
+Still open, with the measured values in signoff/pending: the width, CLK to Q rising and setup plus CLK to Q rising at ss (the trade-off of the last trial above), and the worst-state leakage at ss, where the junctions of the internal nodes' drains carry most of the current: the first figure puts from 22.6 to 28.8 pW of each ss state in junctions, against 22.4 to 25.1 pW simulated, so its junction fit runs high (doc/leakage_sweep.rst). The timing closure below met the two rising rows and the race and hold rows, and lowered the worst state at both corners.
+
+
+Timing closure
+~~~~~~~~~~~~~~
+
+After the leakage sizing the cell missed five rows that it had not aimed at: CLK to Q and setup plus CLK to Q with Q rising, the race lag margin against the kit's at tt and ss, and hold with D falling against the kit's. The timing closure sized the D input inverter, the pass gates, slave_b, the output inverter and the clkp inverter for them, with the leakage ratio held at or under its starting figures at both corners (DR26) and the width at 18 sites.
+
+Each trial drew the cell with one sizing, extracted it with ``signoff extract`` beside sky130_fd_sc_hd__dfxtp_1, and ran the setup, energy, leakage and hold and race benches with ``signoff sim`` at tt and ss, on 2026-12-21 in scratch clones of the project at commit 40798eb. The scripts that ran them are not committed. The start row is the signoff run of ``make cells liberty views block signoff`` at commit 40798eb in the working tree on eight cores. Ratios are the kh_lp figure over the kit's, tt / ss; a hold less the kit's is at most 20 ps under the specification's row, and the least race margin less the kit's least at least 0. A trial names only the sizes that differ from the start or from the trial that it names. Every size is in the size table, whose tests cover tt, ss and ff.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 5 7 7 7 7 7 7 7 7 7 7 7
+
+   * - Trial
+     - sites
+     - leakage
+     - energy
+     - CLK to Q rise
+     - CLK to Q fall
+     - setup plus CLK to Q rise
+     - setup plus CLK to Q fall
+     - hold less kit's, D rising (ps)
+     - hold less kit's, D falling (ps)
+     - race, D falling (ps)
+     - race, D rising (ps)
+     - least race less kit's least (ps)
+   * - start: the leakage sizing (signoff run at commit 40798eb)
+     - 18
+     - 0.445 / 0.829
+     - 1.117 / 1.122
+     - 1.146 / 1.218
+     - 1.104 / 1.104
+     - 1.120 / 1.159
+     - 1.003 / 1.009
+     - -4.7 / 1.6
+     - 35.2 / 59.4
+     - 48.3 / 85.7
+     - 59.4 / 126.9
+     - -1.0 / -42.5
+   * - A: data_b PMOS 1.0/0.25
+     - 19
+     - 0.418 / 0.817
+     - 1.137 / 1.143
+     - 1.148 / 1.222
+     - 1.107 / 1.108
+     - 1.127 / 1.161
+     - 1.087 / 1.100
+     - -5.5 / 1.6
+     - 6.2 / 8.6
+     - 77.7 / 133.9
+     - 59.5 / 127.0
+     - 9.2 / 0.6
+   * - B: data_b 1.0/0.25 over 0.42/0.18
+     - 19
+     - 0.418 / 0.817
+     - 1.137 / 1.143
+     - 1.148 / 1.221
+     - 1.107 / 1.108
+     - 1.148 / 1.188
+     - 1.086 / 1.102
+     - -10.9 / -13.3
+     - 5.5 / 8.6
+     - 77.5 / 134.1
+     - 68.2 / 152.3
+     - 18.8 / 7.6
+   * - C: data_b and master_b NMOS 0.42/0.18
+     - 18
+     - 0.445 / 0.829
+     - 1.117 / 1.122
+     - 1.145 / 1.218
+     - 1.114 / 1.126
+     - 1.145 / 1.188
+     - 1.025 / 1.061
+     - -10.9 / -14.1
+     - 32.0 / 54.7
+     - 54.3 / 95.6
+     - 68.9 / 152.4
+     - 4.0 / -30.8
+   * - D: data_b 0.84/0.18 over 0.42/0.18
+     - 18
+     - 0.478 / 0.821
+     - 1.117 / 1.122
+     - 1.145 / 1.218
+     - 1.104 / 1.104
+     - 1.140 / 1.179
+     - 1.034 / 1.046
+     - -9.4 / -10.2
+     - 23.4 / 39.8
+     - 61.4 / 103.6
+     - 65.1 / 147.5
+     - 11.1 / -22.9
+   * - F: data_b 0.75/0.18 over 0.42/0.18
+     - 18
+     - 0.497 / 0.818
+     - 1.117 / 1.122
+     - 1.145 / 1.218
+     - 1.104 / 1.105
+     - 1.140 / 1.179
+     - 1.062 / 1.071
+     - -7.8 / -8.6
+     - 15.6 / 26.6
+     - 67.5 / 117.1
+     - 64.2 / 145.9
+     - 13.9 / -9.4
+   * - E: slave_pass PMOS 0.84/0.18
+     - 18
+     - 0.445 / 0.829
+     - 1.137 / 1.141
+     - 1.035 / 1.044
+     - 1.109 / 1.106
+     - 1.041 / 1.037
+     - 1.007 / 1.015
+     - -2.3 / 6.2
+     - 39.1 / 63.3
+     - 49.8 / 87.3
+     - 58.1 / 127.0
+     - 0.5 / -41.0
+   * - J: E with data_b and clkp NMOS 0.42/0.18
+     - 18
+     - 0.442 / 0.822
+     - 1.144 / 1.149
+     - 1.037 / 1.045
+     - 1.112 / 1.110
+     - 1.057 / 1.065
+     - 1.010 / 1.013
+     - -7.8 / -8.6
+     - 37.5 / 64.8
+     - 47.7 / 85.8
+     - 65.6 / 152.7
+     - -1.6 / -40.6
+   * - G: E with data_b 1.0/0.25 over 0.42/0.18 and clkp PMOS 1.0/0.15
+     - 18
+     - 0.418 / 0.816
+     - 1.122 / 1.125
+     - 1.031 / 1.041
+     - 1.080 / 1.069
+     - 1.057 / 1.065
+     - 1.087 / 1.101
+     - -10.2 / -11.7
+     - -1.6 / -3.1
+     - 89.4 / 151.7
+     - 69.8 / 153.4
+     - 19.5 / 25.2
+   * - H: G with data_b NMOS 0.42/0.15
+     - 18
+     - 0.418 / 0.816
+     - 1.122 / 1.125
+     - 1.031 / 1.042
+     - 1.080 / 1.069
+     - 1.038 / 1.035
+     - 1.087 / 1.101
+     - -3.9 / 3.9
+     - -1.6 / -3.1
+     - 87.6 / 150.1
+     - 61.1 / 131.8
+     - 11.8 / 5.3
+   * - I (chosen): G with master_pass NMOS 0.42/0.18
+     - 18
+     - 0.415 / 0.809
+     - 1.125 / 1.129
+     - 1.032 / 1.041
+     - 1.081 / 1.070
+     - 1.069 / 1.080
+     - 1.092 / 1.110
+     - -12.5 / -18.0
+     - -3.9 / -7.8
+     - 90.5 / 155.2
+     - 73.6 / 173.1
+     - 23.3 / 28.7
+   * - K: G with slave_b NMOS 0.42/0.18
+     - 18
+     - 0.415 / 0.809
+     - 1.121 / 1.125
+     - 1.064 / 1.090
+     - 1.085 / 1.073
+     - 1.087 / 1.104
+     - 1.091 / 1.105
+     - -10.2 / -10.9
+     - -1.6 / -3.1
+     - 89.4 / 151.7
+     - 69.8 / 158.6
+     - 19.5 / 25.2
+   * - L: G with q NMOS 0.42/0.18
+     - 18
+     - 0.418 / 0.816
+     - 1.122 / 1.125
+     - 1.035 / 1.046
+     - 1.101 / 1.097
+     - 1.061 / 1.069
+     - 1.104 / 1.123
+     - -10.2 / -11.7
+     - -1.6 / -3.1
+     - 89.4 / 151.7
+     - 69.8 / 153.4
+     - 19.5 / 25.2
+   * - M: I with slave_b and q NMOS 0.42/0.18
+     - 18
+     - 0.413 / 0.802
+     - 1.125 / 1.130
+     - 1.070 / 1.095
+     - 1.106 / 1.101
+     - 1.097 / 1.123
+     - 1.113 / 1.135
+     - -12.5 / -17.2
+     - -3.9 / -7.0
+     - 90.5 / 155.2
+     - 73.6 / 173.1
+     - 23.3 / 28.8
+
+The cell spanned 8.23 um of its 18 sites (8.28 um). A 0.25 um gate stands 0.07 um farther from its neighbours than a 0.18 um one, so the 0.25 um data_b PMOS of A and B took the cell to 19 sites. A clkp PMOS 0.15 um long gives back 0.03 um, and G to M draw 18 sites at 8.27 um of span.
+
+The D input inverter's PMOS sets hold with D falling and the race with D falling. At 1.0/0.25 um (A) it brought hold with D falling within 6.2 and 8.6 ps of the kit's, and the D-falling race margin from 48.3 and 85.7 ps to 77.7 and 133.9 ps, and it leaks 0.033 pA at tt where 1.0/0.18 um leaks 0.341 pA, so the worst state fell to 0.418 and 0.817 of the kit's. The narrower 0.18 um PMOS that keep 18 sites without the clkp change, 0.84 um (D) and 0.75 um (F), leak more than 1.0/0.18 um in these models and took the worst state at tt to 0.478 and 0.497 of the kit's, over the 0.445 at the start, and still left hold with D falling 23.4 and 39.8 ps (D) and 15.6 and 26.6 ps (F) over the kit's. 0.18 um NMOS in data_b and master_b (C) moved hold with D falling by 3 to 5 ps.
+
+The race with D rising at ss stood at 127.0 ps in A, within 1 ps of the kit's least of 126.4 ps. The data_b NMOS at 0.42/0.18 um (B) raised it to 152.3 ps, and with the master pass gate's NMOS at 0.42/0.18 um as well (I) to 173.1 ps, at a cost in setup plus CLK to Q rising of 0.01 to 0.03, since the same devices carry a rising D into ``master`` (doc/studies.rst, section Which path sets the margin).
+
+The slave pass gate's PMOS at 0.84/0.18 um (E) met both rising rows: CLK to Q rising 1.035 and 1.044 and setup plus CLK to Q rising 1.041 and 1.037, with CLK to Q falling at 1.109 and 1.106 against 1.104 at the start. It is the left gate of its jogged pair, which may take a PMOS wider than the high row allows, as in the clear cell. This avoids the trade-off of the last trial of the leakage sizing, where a 0.65/0.15 um NMOS in slave_b met CLK to Q rising at ss only by taking CLK to Q falling to 1.154 and 1.158 and the worst ss state to 0.992 of the kit's (DR28). The wider PMOS also halves the off current of that gate in the states with CLK low, where both of its terminals can be low: 2 x 0.722 pA at tt in place of 2 x 1.81 pA.
+
+The clkp PMOS at 1.0/0.15 um (G) leaks 1.52 pA at tt where 1.0/0.18 um leaks 0.341 pA, but only while CLK is low, and E had left those states 2.5 pW under the worst state, which has CLK high. In I the worst state with CLK low is 8.22 pW at tt and 24.23 pW at ss, against the worst state of 8.50 pW and 24.53 pW (the signoff run below). The sharper ``clkp`` edge turns the master pass gate's PMOS half off sooner, and with it the D-falling race margin at ss rose from 134.1 ps (B) to 151.7 ps (G), which differs from B by the clkp PMOS and by E's slave pass gate, which alone moved that margin by 1.6 ps. Without the data_b NMOS change (H) the race with D rising at ss was 131.8 ps, 5.3 ps over the kit's least, about the study's resolution at that corner; J, with the 0.18 um PMOS of the start, left hold with D falling 37.5 and 64.8 ps over the kit's.
+
+I is chosen. Its least race case has 23.3 ps over the kit's least at tt (the D-rising case, 73.6 against 50.3 ps) and 28.7 ps at ss (the D-falling case, 155.2 against 126.4 ps), against the study's last bracket of 1.0 ps and 1.6 ps in those cases and 5.1 ps in the D-rising case at ss. Every ratio row of the cell but the width and the leakage at ss is met, the timing rows with 0.04 or more to spare and the clock energy with 0.02. K, L and M give slave_b and the output inverter 0.18 um NMOS, which lower the worst state to 0.413 and 0.802 at best (M) and take the rising or falling Q edge 0.02 to 0.06 closer to the bar; the ss leakage row stays far from 0.5 in all three, so they were not taken.
+
+Before and after
+^^^^^^^^^^^^^^^^
+
+Before is the start row above. After is the signoff run of ``make cells liberty views block signoff`` on 2026-12-21 in the working tree of the commit that closed the timing rows, on eight cores, whose figures doc/comparison.rst and doc/studies.rst give; its figures equal trial I's to the printed digits. Its signoff stage failed only on the four pending rows of kh_lp__dfxtp_tg_1 under which nothing failed any more; ``make signoff`` run again after their removal ended SIGNOFF OPEN, with every figure the same but the CPU times. Bars are the specification's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 10 11 11 11 11 12
+
+   * - Figure of kh_lp__dfxtp_tg_1 beside sky130_fd_sc_hd__dfxtp_1
+     - bar
+     - before, tt
+     - before, ss
+     - after, tt
+     - after, ss
+     - after, met
+   * - width (sites, 16 for the kit)
+     - 17
+     - 18
+     - 18
+     - 18
+     - 18
+     - no
+   * - worst-state sleep leakage (ratio)
+     - 0.5
+     - 0.445
+     - 0.829
+     - 0.415
+     - 0.809
+     - at tt
+   * - CLK to Q, Q rising (ratio)
+     - 1.15
+     - 1.146
+     - 1.218
+     - 1.032
+     - 1.041
+     - yes
+   * - CLK to Q, Q falling (ratio)
+     - 1.15
+     - 1.104
+     - 1.104
+     - 1.081
+     - 1.070
+     - yes
+   * - setup plus CLK to Q, D rising (ratio)
+     - 1.15
+     - 1.120
+     - 1.159
+     - 1.069
+     - 1.080
+     - yes
+   * - setup plus CLK to Q, D falling (ratio)
+     - 1.15
+     - 1.003
+     - 1.009
+     - 1.092
+     - 1.110
+     - yes
+   * - clock energy per cycle (ratio)
+     - 1.15
+     - 1.117
+     - 1.122
+     - 1.125
+     - 1.129
+     - yes
+   * - hold less the kit's, D rising (ps)
+     - 20
+     - -4.7
+     - 1.6
+     - -12.5
+     - -18.0
+     - yes
+   * - hold less the kit's, D falling (ps)
+     - 20
+     - 35.2
+     - 59.4
+     - -3.9
+     - -7.8
+     - yes
+   * - race margin, rising edge, D falling (ps)
+     -
+     - 48.3
+     - 85.7
+     - 90.5
+     - 155.2
+     -
+   * - race margin, rising edge, D rising (ps)
+     -
+     - 59.4
+     - 126.9
+     - 73.6
+     - 173.1
+     -
+   * - race lag margin, least of the four (ps)
+     - 40
+     - 48.3
+     - 85.7
+     - 73.6
+     - 155.2
+     - yes
+   * - race lag margin less the kit's (ps)
+     - 0
+     - -1.0
+     - -42.5
+     - 23.3
+     - 28.7
+     - yes
+
+In figures, the worst state went from 9.11 to 8.50 pW at tt and from 25.13 to 24.53 pW at ss (kit 20.48 and 30.33 pW), CLK to Q at the rising Q edge from 412.1 to 371.4 ps at tt, and the clock energy from 53.3 to 53.7 fJ per cycle at tt. Hold with D falling is -53.1 and -101.6 ps against the kit's -49.2 and -93.8 ps. The planted fault lagging_clkb still fails the race margin row at both corners in the same run's faults check: its ``clkb`` now falls 154.2 ps late at tt and 258.4 ps at ss (tests/faults/lagging_clkb.patch), beyond the healthy margins of 73.6 and 155.2 ps. The width and the leakage row at ss stay open in signoff/pending.
 
 kh_lp__dfxtp_c2mos_1
 --------------------

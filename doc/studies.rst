@@ -36,11 +36,45 @@ Hold and race
 
 The hold search clocks the late value in at R0, moves D to the other value in the middle of the low phase, and moves it back th after R1 (50% to 50%). The copy works when Q crosses to the value clocked in, does not cross back, and ends within 10% of its rail, as in the characteriser's hold table. D rising after the edge gives hold_rise_ps and D falling hold_fall_ps. The first pass tries th from -150 ps to +50 ps in steps of 50 ps, and six more passes each try the midpoint of the bracket, so the hold is the earliest working th within 0.8 ps. A bracket that the list misses moves 200 ps a pass toward it.
 
-The race test has four cases. At the rising edge D holds the value clocked in at R0 and moves to the other value 20 ps after R1, and a capacitor on ``clkb`` delays that phase. At the falling edge D moves to the other value in the middle of the high phase, so it is settled opposite to Q when CLK falls at F0, and a capacitor on ``clkp`` delays that phase. Each case is run with D rising and with D falling. Q keeps its value when it stays within 10% of the rail of the value clocked in from the start of the edge under test to the start of the next edge, so a glitch counts as a race. The capacitor is searched like the hold: 0, 6, 18 and 54 fF, then six midpoints. The lag of a trial is the time by which the loaded phase crosses 50% later than in the same case with no capacitor, and the margin of a case is the lag of the largest capacitor at which Q kept its value. A trial whose loaded phase has not settled within 10% of its rail by the edge under test, because the capacitor is too large for the 3 ns before the edge, measures no lag and counts with the races, so the margin of such a case is a lower bound and the run prints a note. race_kept is 1 when Q kept its value in all four cases with no capacitor, race_lag_margin_ps is the least margin of the four, and clk_to_clkb_ps is the delay from CLK to ``clkb`` at R1 with no capacitor. The kh_lp figure less the counterpart's is printed for each hold and for the margin, and the hold differences are listed in the bench's ``as_printed``, because an earlier hold than the kit's gives a negative figure under a row of at most 20 ps.
+The race test has four cases, each run in a copy of its own. D moves at a time when the cell must keep the value clocked in, and a capacitor on one clock phase delays that phase until Q takes the new value.
 
-Each part has six copies in the deck, one for each hold sense and each race case, which run the later passes in one transient. The first pass runs in five rounds of the same deck. A run writes trials.csv into its folder with every trial, its verdict and its lag.
+.. list-table:: The four race cases
+   :header-rows: 1
+   :widths: 16 14 26 12 32
 
-The tables below come from the signoff run at commit f197501 in the working tree on eight cores, before kh_lp__dfxtp_c2mos_1 and kh_lp__dfrtp_tg_1 were resized (doc/sizing.rst gives the resized clear cell's hold and race figures). The falling-edge margins are lower bounds in every cell and counterpart at both corners: Q kept its value at every lag that let ``clkp`` settle in the 3 ns before F0, so the rising edge sets each race lag margin. With ideal clocks, Latches and Flip-Flops in Transistors finds a hold of about -35 ps (section Where Setup, Hold and Clock-to-Q Come From) and a race at 100 ps of ``clkb`` lag (section Clock Overlap and the C2MOS Latch). Those figures are context only.
+   * - Case
+     - CLK edge
+     - D
+     - Loaded phase
+     - Counts as kept when Q stays within 10% of the rail of the value clocked in
+   * - rise_d_fall
+     - rising, R1
+     - high from the start, clocked in at R0 and R1; falls 20 ps after R1
+     - ``clkb``
+     - from the start of R1 to the stop, 1.5 ns after R1
+   * - rise_d_rise
+     - rising, R1
+     - low from the start, clocked in at R0 and R1; rises 20 ps after R1
+     - ``clkb``
+     - from the start of R1 to the stop, 1.5 ns after R1
+   * - fall_d_fall
+     - falling, F0
+     - high from the start, clocked in at R0; falls in the middle of the high phase, so it is settled opposite to Q when CLK falls at F0
+     - ``clkp``
+     - from the start of F0 to the start of R1
+   * - fall_d_rise
+     - falling, F0
+     - low from the start, clocked in at R0; rises in the middle of the high phase
+     - ``clkp``
+     - from the start of F0 to the start of R1
+
+A glitch past 10% of the rail counts as a race. The capacitor is searched like the hold: 0, 6, 18 and 54 fF, then six midpoints. The lag of a trial is the time by which the loaded phase crosses 50% later than in the same case with no capacitor, and the margin of a case is the lag of the largest capacitor at which Q kept its value. A trial whose loaded phase has not settled within 10% of its rail by the edge under test, because the capacitor is too large for the 3 ns before the edge, measures no lag and counts with the races, so the margin of such a case is a lower bound and the run prints a note. race_kept is 1 when Q kept its value in all four cases with no capacitor, race_lag_margin_ps is the least margin of the four, and clk_to_clkb_ps is the delay from CLK to ``clkb`` at R1 with no capacitor. The kh_lp figure less the counterpart's is printed for each hold and for the margin, and the hold differences are listed in the bench's ``as_printed``, because an earlier hold than the kit's gives a negative figure under a row of at most 20 ps.
+
+Each race trial also records when ``master`` and ``slave`` first cross 50% after the start of the edge under test, in either sense, and the level of the loaded phase when ``master`` crosses. For each case whose search ends at a lost trial the run prints a note naming the node that crossed first in that trial.
+
+Each part has six copies in the deck, one for each hold sense and each race case, which run the later passes in one transient. The first pass runs in five rounds of the same deck. A run writes trials.csv into its folder with every trial, its verdict, its lag and, for a race trial, the two crossings and the phase's level.
+
+The tables below come from the signoff run of 2026-12-21 in the working tree of the commit that closed the timing rows of kh_lp__dfxtp_tg_1 (doc/sizing.rst, section Timing closure of the TG cell), on eight cores. The falling-edge margins are lower bounds in every cell and counterpart at both corners: Q kept its value at every lag that let ``clkp`` settle in the 3 ns before F0, so the rising edge sets each race lag margin. With ideal clocks, Latches and Flip-Flops in Transistors finds a hold of about -35 ps (section Where Setup, Hold and Clock-to-Q Come From) and a race at 100 ps of ``clkb`` lag (section Clock Overlap and the C2MOS Latch). Those figures are context only.
 
 .. list-table:: kh_lp__dfxtp_tg_1 beside sky130_fd_sc_hd__dfxtp_1 (ps)
    :header-rows: 1
@@ -52,44 +86,44 @@ The tables below come from the signoff run at commit f197501 in the working tree
      - ss kh_lp
      - ss kit
    * - hold, D rising after the edge
-     - -21.9
+     - -29.7
      - -17.2
-     - -46.1
-     - -47.7
+     - -66.4
+     - -48.4
    * - hold, D falling after the edge
-     - -14.1
+     - -53.1
      - -49.2
-     - -34.4
+     - -101.6
      - -93.8
    * - race margin, rising edge, D falling
-     - 48.3
+     - 90.5
      - 78.7
-     - 85.7
-     - 128.4
+     - 155.2
+     - 128.3
    * - race margin, rising edge, D rising
-     - 59.4
-     - 49.3
-     - 126.9
-     - 128.2
+     - 73.6
+     - 50.3
+     - 173.1
+     - 126.4
    * - race margin, falling edge, D falling
-     - 647.1
+     - 696.6
      - 453.3
-     - 703.8
+     - 818.3
      - 505.7
    * - race margin, falling edge, D rising
-     - 653.3
+     - 701.6
      - 456.9
-     - 706.6
+     - 827.5
      - 517.1
    * - race lag margin, least of the four
-     - 48.3
-     - 49.3
-     - 85.7
-     - 128.2
+     - 73.6
+     - 50.3
+     - 155.2
+     - 126.4
    * - CLK to clkb
-     - 95.4
+     - 95.7
      - 86.7
-     - 136.1
+     - 136.6
      - 124.5
 
 .. list-table:: kh_lp__dfxtp_c2mos_1 beside sky130_fd_sc_hd__dfxtp_1 (ps)
@@ -102,44 +136,44 @@ The tables below come from the signoff run at commit f197501 in the working tree
      - ss kh_lp
      - ss kit
    * - hold, D rising after the edge
-     - -39.8
+     - -43.8
      - -17.2
-     - -77.3
+     - -89.1
      - -48.4
    * - hold, D falling after the edge
-     - -134.4
+     - -156.2
      - -49.2
-     - -243.8
+     - -306.2
      - -93.0
    * - race margin, rising edge, D falling
-     - 113.8
+     - 134.4
      - 78.7
-     - 183.3
-     - 128.3
+     - 245.0
+     - 128.0
    * - race margin, rising edge, D rising
-     - 76.5
-     - 50.3
-     - 167.5
-     - 126.5
+     - 88.9
+     - 49.3
+     - 193.1
+     - 126.3
    * - race margin, falling edge, D falling
-     - 309.0
+     - 660.6
      - 453.3
-     - 317.3
+     - 713.8
      - 505.7
    * - race margin, falling edge, D rising
-     - 323.2
+     - 662.7
      - 456.9
-     - 339.4
+     - 713.5
      - 517.1
    * - race lag margin, least of the four
-     - 76.5
-     - 50.3
-     - 167.5
-     - 126.5
+     - 88.9
+     - 49.3
+     - 193.1
+     - 126.3
    * - CLK to clkb
-     - 85.4
+     - 94.6
      - 86.7
-     - 123.5
+     - 135.2
      - 124.5
 
 .. list-table:: kh_lp__dfrtp_tg_1 beside sky130_fd_sc_hd__dfrtp_1 (ps)
@@ -152,46 +186,89 @@ The tables below come from the signoff run at commit f197501 in the working tree
      - ss kh_lp
      - ss kit
    * - hold, D rising after the edge
-     - -32.8
+     - -32.0
      - -22.7
-     - -65.6
-     - -59.4
+     - -68.8
+     - -57.8
    * - hold, D falling after the edge
-     - -52.3
-     - -34.4
-     - -97.7
-     - -68.0
+     - -45.3
+     - -32.8
+     - -79.7
+     - -67.2
    * - race margin, rising edge, D falling
-     - 73.6
-     - 78.3
-     - 122.5
+     - 94.1
+     - 79.3
+     - 155.6
      - 129.2
    * - race margin, rising edge, D rising
-     - 68.8
+     - 76.1
      - 56.9
-     - 146.0
-     - 146.1
+     - 173.5
+     - 147.6
    * - race margin, falling edge, D falling
-     - 309.4
+     - 659.1
      - 449.5
-     - 317.3
+     - 710.6
      - 505.1
    * - race margin, falling edge, D rising
-     - 324.3
+     - 667.2
      - 455.7
-     - 340.4
+     - 720.6
      - 513.9
    * - race lag margin, least of the four
-     - 68.8
+     - 76.1
      - 56.9
-     - 122.5
+     - 155.6
      - 129.2
    * - CLK to clkb
-     - 88.5
+     - 97.8
      - 87.0
-     - 126.6
+     - 139.1
      - 125.4
 
+Which path sets the margin
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the same run, the notes of the study at ss give, for the first lost trial of each rising-edge case of kh_lp__dfxtp_tg_1, the node that crossed 50% first, read from trials.csv:
+
+.. list-table:: First lost rising-edge race trials at ss (times after the 50% point of R1)
+   :header-rows: 1
+   :widths: 22 14 16 16 16 16
+
+   * - Part, case
+     - ``clkb`` load (fF)
+     - ``master`` crosses 50% (ps)
+     - ``clkb`` then (V)
+     - ``slave`` crosses 50% (ps)
+     - lag (ps)
+   * - kh_lp__dfxtp_tg_1, D falling
+     - 17.625
+     - 332.8
+     - 0.666
+     - 884.9
+     - 156.8
+   * - kh_lp__dfxtp_tg_1, D rising
+     - 20.8125
+     - 179.8
+     - 1.215
+     - 884.4
+     - 178.2
+   * - sky130_fd_sc_hd__dfxtp_1, D falling
+     - 14.625
+     - 355.6
+     - 0.417
+     - 944.5
+     - 129.9
+   * - sky130_fd_sc_hd__dfxtp_1, D rising
+     - 14.8125
+     - 139.9
+     - 1.271
+     - 934.0
+     - 128.1
+
+In both cases ``master`` moves first and ``slave``, already open, follows some 550 to 800 ps later, so the race is lost in the master: the late D reaches ``master`` through the master pass gate before the gate closes, and the master keeps the new value. With D falling, ``master`` rises through the pass gate's PMOS half: it crosses 50% while ``clkb`` is at 0.67 V and ``clkp``, which turns that half off, has not yet risen. With D rising, ``master`` falls through the NMOS half, and crosses while ``clkb`` is still at 1.2 V. The D-falling margin is therefore set by the PMOS of the D input inverter and of the master pass gate against the rise of ``clkp``, and the D-rising margin by their NMOS against the fall of ``clkb``; the x2, x4 and preset cells, which keep this D path, can size it from that. The kit's cell shows the same order, with ``clkb`` at 0.42 V and 1.27 V. At tt the same notes give ``clkb`` at 0.661 V (D falling) and 1.323 V (D rising) for kh_lp__dfxtp_tg_1.
+
+tests/test_race_runs.py repeats the reading at one point for each case, in a plain ``ngspice -b`` deck of the extracted cell at ss with the load of the first lost trial. It holds the time at which ``master`` crosses within 10 ps of the study's and the level of ``clkb`` then within 0.1 V, and finds ``slave`` crossing after ``master`` and Q lost, while a copy without the load keeps Q. The two ``clkb`` levels lie 0.55 V apart, so a swapped edge or D sense would fall outside the bound.
 
 Retention
 ---------
@@ -320,9 +397,9 @@ Setup. In the signoff run at commit f197501, before kh_lp__dfxtp_c2mos_1 was res
 
 Clock energy. These figures come from the run of ``signoff run signoff/kh_lp.toml --only spec`` at commit 2a4ef65, before kh_lp__dfxtp_tg_1 was resized. For kh_lp__dfxtp_tg_1 at tt, the extracted netlist has 6.02 fF of wiring on CLK, ``clkb`` and ``clkp`` together, and twelve gates of 0.42 um by 0.15 um on them. The Liberty's CLK capacitance (1.642 fF) less the 0.48 fF of wiring on CLK leaves 0.58 fF for each of the two gates that CLK drives, so the twelve gates hold about 7.0 fF. The 13.0 fF, switched once per cycle, take C V squared = 13.0 fF x 1.8 V x 1.8 V = 42.1 fJ, 9% under the study's 46.1 fJ. The rest was not estimated, and includes the drain junctions of the two clock inverters and their crossing current. Without the CLK source the study gives 40.81 fJ, so the pin's share is 5.33 fJ per cycle, against 1.642 fF x 1.8 V x 1.8 V = 5.32 fJ for the Liberty's pin capacitance.
 
-Hold. In the run at commit f197501 the study gives kh_lp__dfxtp_tg_1 at tt a hold of -21.9 ps with D rising and -14.1 ps with D falling. tests/test_race_runs.py runs both in a plain ``ngspice -b`` deck at a 1 ps step: a D change 2 ps after each hold keeps Q, and one 5 ps before it loses Q. The same test reads the Liberty's hold table between its points at 0.01 and 0.5 ns for CLK slew 0.15 ns and D slew 0.05 ns, which gives -29.4 ps with D rising and -22.4 ps with D falling, and holds each within 12 ps of the study. The grid is too coarse for a closer bound.
+Hold. In the signoff run of the timing closure of kh_lp__dfxtp_tg_1 (the run of the tables above) the study gives that cell at tt a hold of -29.7 ps with D rising and -53.1 ps with D falling. tests/test_race_runs.py runs both in a plain ``ngspice -b`` deck at a 1 ps step: a D change 2 ps after each hold keeps Q, and one 5 ps before it loses Q. A second test reads the Liberty's hold table between its points at 0.01 and 0.5 ns for CLK slew 0.15 ns and D slew 0.05 ns and holds each sense within 12 ps of the study, the bound that the coarse grid allowed when the test was written (-29.4 and -22.4 ps against -21.9 and -14.1 ps in the run at commit f197501). With the sizes of the timing closure the table gives -37.7 ps with D rising, within the bound, and -67.1 ps with D falling, 13.9 ps from the study: the case with D falling stays in as a listed miss, marked to fail. The table's hold with D falling runs from -79.2 ps at the 0.01 ns D slew to -316.7 ps at 0.5 ns with CLK at 0.01 ns, and from -79.2 to +31.3 ps over the CLK slews, so the straight line between the points is a poor guide at 0.05 ns.
 
-Race margin. In the same run the least case of kh_lp__dfxtp_tg_1 at tt is the rising edge with D falling, 48.3 ps. tests/test_race_runs.py loads ``clkb`` in a plain deck with the capacitance that the study's trials give for 43.3 ps and 53.3 ps of lag, found on the line between the trials around each, reads each lag against an unloaded copy in the same deck within 2 ps, and finds Q kept at the first and lost at the second.
+Race margin. In the same run the least case of kh_lp__dfxtp_tg_1 at tt is the rising edge with D rising, 73.6 ps. tests/test_race_runs.py loads ``clkb`` in a plain deck with the capacitance that the study's trials give for the margin less and plus 5 ps of lag, found on the line between the trials around each, reads each lag against an unloaded copy in the same deck within 2 ps, and finds Q kept at the first and lost at the second. The section Which path sets the margin gives the second simulation of the race path at ss.
 
 Retention current. tests/test_retention_runs.py reads the retention and leakage runs of the last signoff run. In the clean-clone run at commit 3e32ad3, kh_lp__dfxtp_tg_1 at tt with the clock stopped low and Q at 1 drew 2.986 pA over the last 100 us of the 1 ms hold, and the leakage study gave the state ``!CLK&!D&Q`` 5.338 pW, which is 2.966 pA at 1.8 V. The two lie 0.7% apart, within the test's 10%.
 
