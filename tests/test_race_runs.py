@@ -204,24 +204,25 @@ def test_master_crosses_first_in_the_first_lost_rising_edge_races_at_ss(tmp_path
         for load in (0.0, float(lost["value"])):
             k = len(copies)
             copies.append((d, load))
-            sense = "rise" if value == 0.0 else "fall"
-            back = "fall" if value == 0.0 else "rise"
+            # master takes the inverse of the new D, down for D rising and up for D falling, and
+            # slave, which follows master_b, the new D itself
+            master_sense = "fall" if value == 0.0 else "rise"
+            slave_sense = "rise" if value == 0.0 else "fall"
             measures += [f"meas tran qmax{k} max v(q{k}) from={start:.6g} to={stop:.6g}",
                          f"meas tran qmin{k} min v(q{k}) from={start:.6g} to={stop:.6g}"]
             if load:
-                # master moves toward the new D: down for D rising, up for D falling
-                measures += [f"meas tran master{k} when v(x{k}.master)={0.5 * vdd:g} {back}=1 td={start:.6g}",
-                             f"meas tran slave{k} when v(x{k}.slave)={0.5 * vdd:g} {sense}=1 td={start:.6g}",
-                             f"meas tran clkb{k} find v(x{k}.clkb) when v(x{k}.master)={0.5 * vdd:g} {back}=1 td={start:.6g}"]
+                measures += [f"meas tran master{k} when v(x{k}.master)={0.5 * vdd:g} {master_sense}=1 td={start:.6g}",
+                             f"meas tran slave{k} when v(x{k}.slave)={0.5 * vdd:g} {slave_sense}=1 td={start:.6g}",
+                             f"meas tran clkb{k} find v(x{k}.clkb) when v(x{k}.master)={0.5 * vdd:g} {master_sense}=1 td={start:.6g}"]
     found = plain(tmp_path, copies, measures, corner="ss")
     for n, case in enumerate(cases):
         value = race.RACE_CASES[case][2]
         rail = value * vdd
-        held, lost = 2 * n, 2 * n + 1
-        assert max(abs(found[f"qmax{held}"] - rail), abs(found[f"qmin{held}"] - rail)) <= 0.1 * vdd, (case, found)
-        assert max(abs(found[f"qmax{lost}"] - rail), abs(found[f"qmin{lost}"] - rail)) > 0.1 * vdd, (case, found)
-        master = found[f"master{lost}"] - r1
+        unloaded, loaded = 2 * n, 2 * n + 1
+        assert max(abs(found[f"qmax{unloaded}"] - rail), abs(found[f"qmin{unloaded}"] - rail)) <= 0.1 * vdd, (case, found)
+        assert max(abs(found[f"qmax{loaded}"] - rail), abs(found[f"qmin{loaded}"] - rail)) > 0.1 * vdd, (case, found)
+        master = found[f"master{loaded}"] - r1
         assert abs(master / PS - float(read[case]["master_ps"])) < 10, (case, master / PS, read[case])
-        assert found[f"slave{lost}"] - r1 > master, (case, found)
-        assert abs(found[f"clkb{lost}"] - float(read[case]["phase_at_master_v"])) < 0.1, (case, found, read[case])
+        assert found[f"slave{loaded}"] - r1 > master, (case, found)
+        assert abs(found[f"clkb{loaded}"] - float(read[case]["phase_at_master_v"])) < 0.1, (case, found, read[case])
 
