@@ -94,8 +94,20 @@ class Cell:
             q = step(start + self.base + lag + 0.2e-9, level * VDD, (1.0 - level) * VDD)
         return q, phase
 
+    def nodes(self, trial):
+        """The storage nodes of a race trial: where Q is lost, master moves 100 ps before Q and
+        slave 50 ps before it; else both hold."""
+        _, _, name, value = trial
+        _, f0, r1, _ = race.timeline()
+        edge, _, level = RACE_CASES[name]
+        at = (r1 if edge == "rise" else f0) + self.base + self.slope * value
+        lost = self.slope * value > self.margin[name]
+        return {role: step(at + shift, level * VDD, (1.0 - level) * VDD) if lost else np.full_like(TIME, level * VDD)
+                for role, shift in (("master", 0.1e-9), ("slave", 0.15e-9))}
 
-def searched(cell):
+
+def searched(cell, with_nodes=False):
+    """The figures and searches of a Cell; with_nodes hands each race trial its storage nodes."""
     searches = HoldRace([part("kh_lp__dfxtp_tg_1")], VDD)
     while True:
         plan = searches.plan()
@@ -104,7 +116,8 @@ def searched(cell):
         judged = []
         for trial in plan:
             q, phase = cell.waves(trial)
-            judged.append((trial, searches.judge(trial, TIME, q, phase)))
+            nodes = cell.nodes(trial) if with_nodes and trial[1] == "race" else None
+            judged.append((trial, searches.judge(trial, TIME, q, phase, nodes)))
         searches.record(judged)
     return dict((name, value) for _, name, value in searches.figures()), searches
 
@@ -208,25 +221,8 @@ def test_a_race_trial_without_a_storage_node_wave_or_with_a_short_one_fails():
 
 
 def test_the_search_notes_the_path_of_each_case_at_its_first_lost_trial():
-    """The Cell above with storage nodes: master moves 100 ps before Q would, slave 50 ps before."""
-    cell = Cell(HOLDS, dict(MARGINS, rise_d_fall=60 * PS, rise_d_rise=60 * PS))
-    searches = HoldRace([part("kh_lp__dfxtp_tg_1")], VDD)
-    while True:
-        plan = searches.plan()
-        if not plan:
-            break
-        judged = []
-        for trial in plan:
-            q, phase = cell.waves(trial)
-            nodes = None
-            if trial[1] == "race":
-                level = RACE_CASES[trial[2]][2]
-                at = race.timeline()[2 if RACE_CASES[trial[2]][0] == "rise" else 1] + cell.base + cell.slope * trial[3]
-                lost = cell.slope * trial[3] > cell.margin[trial[2]]
-                nodes = {role: step(at + shift, level * VDD, (1.0 - level) * VDD) if lost else np.full_like(TIME, level * VDD)
-                         for role, shift in (("master", 0.1e-9), ("slave", 0.15e-9))}
-            judged.append((trial, searches.judge(trial, TIME, q, phase, nodes)))
-        searches.record(judged)
+    """The Cell above with its storage nodes, master moving first."""
+    _, searches = searched(Cell(HOLDS, dict(MARGINS, rise_d_fall=60 * PS, rise_d_rise=60 * PS)), with_nodes=True)
     notes = {line.split(":")[0].split()[-1]: line for line in searches.notes() if "first lost trial" in line}
     assert set(notes) == set(RACE_CASES), searches.notes()
     for case, line in notes.items():
