@@ -133,6 +133,8 @@ At two corners the projection comes to 50 minutes, within the 60 that CI must ke
 History
 -------
 
+kh_lp__dfxtp_tg_1 was sized for its timing rows at commit 64da5c9, and the race study records each race trial's path (98512fc). The clean-clone run of .ci/run at commit 1425a32 on eight cores took 895 s and 2505 CPU-seconds. Its characterisation took 179 s and 1341 CPU-seconds in ngspice, with 151 to 182 CPU-seconds per cell and corner for the cells without a clear pin and 331 to 340 for kh_lp__dfrtp_tg_1, a mean of 3.73 CPU-minutes. kh_lp__dfxtp_c2mos_1, whose circuit did not change, took 179 and 182 CPU-seconds against 176 to 207 at adb8ae2. The block took 95 s, the signoff stage 111 s and the tests marked built 344 s, with 14 passed and 2 listed misses. The two-core run was not repeated.
+
 kh_lp__dfrtp_tg_1 was resized for sleep leakage at commit 834085c, and the characteriser's recovery and removal deck changed with it (98f4dcf). The clean-clone run of .ci/run at commit adb8ae2 on eight cores took 1163 s and 2894 CPU-seconds. Its characterisation took 290 s and 1506 CPU-seconds in ngspice, with 176 to 207 CPU-seconds per cell and corner for the cells without a clear pin and 366 to 373 for kh_lp__dfrtp_tg_1, a mean of 4.18 CPU-minutes. The two cells without a clear pin kept their circuits and their Liberty to the last digit, and took 124 to 141 CPU-seconds at 22bc50c, so the host ran about 40% slower in this run than in that one. Its speed was not gauged otherwise. The block took 155 s, the signoff stage 180 s and the tests marked built 356 s. The two-core run was not repeated.
 
 kh_lp__dfxtp_c2mos_1 was resized for sleep leakage at commit 720801f, and the CLK to Q deck of the characteriser now opens the master before D moves (f4eee8e), which lengthens each CLK to Q transient by about 0.34 ns. The clean-clone run of .ci/run at commit 22bc50c on eight cores took 642 s and 1929 CPU-seconds, against 632 s and 1784 CPU-seconds at c717329. Its characterisation took 141 s and 1056 CPU-seconds, with 124 to 141 CPU-seconds per cell and corner for the cells without a clear pin and 263 to 265 for kh_lp__dfrtp_tg_1, a mean of 2.97 CPU-minutes against 2.53 at c717329. The host's speed was not gauged in this run, and the two-core run was not repeated. The signoff stage took 87 s and the tests marked built 208 s.
