@@ -196,7 +196,7 @@ Still open, with the measured values in signoff/pending: the width, CLK to Q ris
 Timing closure
 ~~~~~~~~~~~~~~
 
-After the leakage sizing the cell missed five rows that it had not aimed at: CLK to Q and setup plus CLK to Q with Q rising, the race lag margin against the kit's at tt and ss, and hold with D falling against the kit's. The timing closure sized the D input inverter, the pass gates, slave_b, the output inverter and the clkp inverter for them, with the leakage ratio held at or under its starting figures at both corners (DR26) and the width at 18 sites.
+After the leakage sizing the cell missed four rows that it had not aimed at: CLK to Q and setup plus CLK to Q with Q rising, the race lag margin against the kit's at tt and ss, and hold with D falling against the kit's. The trials below size the D input inverter, the pass gates, slave_b, the output inverter and the clkp inverter for them, with the leakage ratio held at or under its starting figures at both corners (DR26) and the width at 18 sites.
 
 Each trial drew the cell with one sizing, extracted it with ``signoff extract`` beside sky130_fd_sc_hd__dfxtp_1, and ran the setup, energy, leakage and hold and race benches with ``signoff sim`` at tt and ss, on 2026-12-21 in scratch clones of the project at commit 40798eb. The scripts that ran them are not committed. The start row is the signoff run of ``make cells liberty views block signoff`` at commit 40798eb in the working tree on eight cores. Ratios are the kh_lp figure over the kit's, tt / ss; a hold less the kit's is at most 20 ps under the specification's row, and the least race margin less the kit's least at least 0. A trial names only the sizes that differ from the start or from the trial that it names. Every size is in the size table, whose tests cover tt, ss and ff.
 
