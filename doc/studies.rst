@@ -346,7 +346,7 @@ The run prints its counts and cpu_s. The tables below come from the clean-clone 
    "ss", "CLK 1, Q 1", "kh_lp", "1.600", "master 0.000, master_b 1.600", "19.4", "22.37", "22.37"
    "ss", "CLK 1, Q 1", "kit", "1.600", "master 0.000, master_b 1.600", "10.9", "19.57", "19.57"
 
-The planted fault tests/faults/removed_feedback_gate.patch leaves the slave's clocked feedback inverter out of kh_lp__dfxtp_tg_1, in its schematic and its layout, so that ``slave`` holds only as charge while CLK is low. signoff's faults check runs it twice, once against retention_held_dfxtp_tg_1 and once against leakage_held_dfxtp_tg_1, and in the same run both rows read 0 at tt and at ss. In the retention bench the case that stops the clock low with Q at 0 lost its value at both corners, with a stray of 199.3 mV at tt and 177.2 mV at ss against 180 mV and 160 mV allowed. The two corners failed in different ways. A transient of the faulted cell's extracted netlist with the bench's waves, run outside signoff, shows that the slave pass gate left ``slave`` at -0.14 V at tt and -0.17 V at ss when CLK fell, and that the D move pulled it briefly to -0.15 V and -0.18 V. At tt ``slave`` then rose to 0.199 V by the end of the hold. At ss it rose only to 0.137 V, within the limit, and the case failed on the -0.177 V at the D move. The case that stops low with Q at 1 strayed 43.0 mV at tt and 122.7 mV at ss, and the cases that stop high held. In the leakage study the operating point lost all four states with CLK low at tt and three of them at ss, with ``slave`` at 0.591 V or 1.062 V at tt and at 0.327 V or 1.453 V at ss.
+The planted fault tests/faults/removed_feedback_gate.patch leaves the slave's clocked feedback inverter out of kh_lp__dfxtp_tg_1, in its schematic and its layout, so that ``slave`` holds only as charge while CLK is low. signoff's faults check runs it twice, once against retention_held_dfxtp_tg_1 and once against leakage_held_dfxtp_tg_1, and in the same run both rows read 0 at tt and at ss. In the retention bench the case that stops the clock low with Q at 0 lost its value at both corners, with a stray of 199.3 mV at tt and 177.2 mV at ss against 180 mV and 160 mV allowed. The two corners failed in different ways. A transient of the faulted cell's extracted netlist with the bench's waves, run outside signoff, shows that the slave pass gate left ``slave`` at -0.14 V at tt and -0.17 V at ss when CLK fell, and that the D move pulled it briefly to -0.15 V and -0.18 V. At tt ``slave`` then rose to 0.199 V by the end of the hold. At ss it rose only to 0.137 V, within the limit, and the case failed on the -0.177 V at the D move. The case that stops low with Q at 1 strayed 43.0 mV at tt and 122.7 mV at ss, and the cases that stop high held. In the leakage study the operating point lost all four states with CLK low at tt and three of them at ss, with ``slave`` at 0.591 V or 1.062 V at tt and at 0.327 V or 1.453 V at ss. In the signoff run of the timing closure of kh_lp__dfxtp_tg_1 (doc/sizing.rst), where the patch also gives the slave pass gate's PMOS 0.42/0.18 um because the gate no longer ends a jogged pair, the retention entry read 0 at tt only: the case that stops low with Q at 0 strayed 201.0 mV at tt, and 153.8 mV at ss against 160 mV allowed, so at ss it held. The leakage entry still read 0 at both corners, with three states lost at ss. The faults check passes on a row that fails at one corner, so the fault is still caught, but at ss the retention row no longer sees it.
 
 Counterpart nets
 ----------------
