@@ -44,6 +44,7 @@ NWELL = (1305, 2910)
 NSDM = (-190, 1015)
 PSDM = (1355, 2910)
 HVTP = (1250, 2720)
+NPC_BAND = (975, 1345)  # the only band where npc may reach the cell edge, as in the kit's cells
 
 LAYERS = {
     "nwell": (64, 20), "nwell_pin": (64, 16), "nwell_label": (64, 5), "pwell_label": (64, 59),
@@ -818,6 +819,27 @@ PINS = {"CLK": ("INPUT", "CLOCK"), "D": ("INPUT", "SIGNAL"), "RESET_B": ("INPUT"
         "SET_B": ("INPUT", "SIGNAL"), "Q": ("OUTPUT", "SIGNAL")}
 
 
+def npc_rects(poly_licons, width):
+    """npc over every poly licon, and across the full width only in the band where the kit's cells
+    reach their edge with npc, so that a neighbour's band merges with ours and its npc elsewhere
+    stays clear of ours."""
+    grow = rule("licon.npc")
+    hull = (min(r[0] for r in poly_licons) - grow, min(r[1] for r in poly_licons) - grow,
+            max(r[2] for r in poly_licons) + grow, max(r[3] for r in poly_licons) + grow)
+    return [(0, NPC_BAND[0], width, NPC_BAND[1]), hull]
+
+
+def npc_off_band(polygons, width):
+    """The parts of npc (polygons in um) within half of npc.2 of either cell edge, outside the band."""
+    half = rule("npc.2") / 2000
+    top, right = 2 * HEIGHT / 1000, width / 1000
+    low, high = NPC_BAND[0] / 1000, NPC_BAND[1] / 1000
+    strips = [gdstk.rectangle((-1, -1), (half, top)), gdstk.rectangle((right - half, -1), (right + 1, top))]
+    near = gdstk.boolean(polygons, strips, "and", precision=1e-4)
+    band = gdstk.rectangle((-2, low), (right + 2, high))
+    return [p for p in gdstk.boolean(near, band, "not", precision=1e-4) if p.area() > 0]
+
+
 def _merge(rects):
     polygons = [gdstk.rectangle((r[0] / 1000, r[1] / 1000), (r[2] / 1000, r[3] / 1000)) for r in rects]
     return gdstk.boolean(polygons, [], "or", precision=1e-4)
@@ -882,13 +904,14 @@ def _write(cell, width, shapes, pins, labels, devices):
     lib = gdstk.Library(unit=1e-6, precision=1e-9)
     top = lib.new_cell(cell.name)
     poly_licons = [r for r, _ in shapes.get("polylicon", [])]
-    # one full-width npc band over every poly licon, as in the kit's cells, so that neighbours merge
-    grow = rule("licon.npc")
     if poly_licons:
-        low = min(r[1] for r in poly_licons) - grow
-        high = max(r[3] for r in poly_licons) + grow
-        top.add(gdstk.rectangle((0, low / 1000), (width / 1000, high / 1000),
-                                layer=LAYERS["npc"][0], datatype=LAYERS["npc"][1]))
+        npc = _merge(npc_rects(poly_licons, width))
+        off = npc_off_band(npc, width)
+        if off:
+            raise LayoutError(f"npc at {off[0].bounding_box()} lies within half of npc.2 of the cell edge outside the band")
+        for polygon in npc:
+            polygon.layer, polygon.datatype = LAYERS["npc"]
+            top.add(polygon)
 
     for layer in ("nwell", "nsdm", "psdm", "hvtp", "areaid_sc", "boundary", "diff", "poly", "licon", "li1", "mcon", "met1"):
         rects = [r for r, _ in shapes.get(layer, [])]

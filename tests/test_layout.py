@@ -1,5 +1,6 @@
 import dataclasses
 
+import gdstk
 import pytest
 
 from kappa_hold import catalogue, circuits, layout, netlist, sticks
@@ -359,3 +360,39 @@ def test_every_vertex_is_on_the_manufacturing_grid(tg):
     for polygon in tg.library.top_level()[0].polygons:
         for x, y in polygon.points:
             assert abs(x * 200 - round(x * 200)) < 1e-6 and abs(y * 200 - round(y * 200)) < 1e-6, (polygon.layer, x, y)
+
+
+def npc(tg):
+    return [p for p in tg.library.top_level()[0].polygons if (p.layer, p.datatype) == layout.LAYERS["npc"]]
+
+
+def test_npc_reaches_either_edge_only_within_the_band(tg):
+    assert npc(tg)
+    assert layout.npc_off_band(npc(tg), tg.width * 1000) == []
+    # the band itself reaches both edges, so that a neighbour's band merges with it
+    low, high = (y / 1000 for y in layout.NPC_BAND)
+    for x in (0, tg.width):
+        edge = gdstk.rectangle((x - 0.001, low), (x + 0.001, high))
+        assert gdstk.boolean(npc(tg), edge, "and")
+
+
+def test_npc_just_past_the_band_or_inside_half_its_rule_is_found_at_either_edge():
+    width = 4600
+    band = layout.NPC_BAND
+
+    def off(*rects):
+        return layout.npc_off_band([gdstk.rectangle((r[0] / 1000, r[1] / 1000), (r[2] / 1000, r[3] / 1000))
+                                    for r in rects], width)
+
+    assert off((0, band[0], width, band[1]), (135, 745, width - 135, 1930)) == []
+    assert off((0, band[0] - 5, width, band[1]))
+    assert off((0, band[0], width, band[1] + 5))
+    assert off((130, 745, 600, 1930))
+    assert off((width - 600, 745, width - 130, 1930))
+    assert off() == []
+
+
+def test_npc_that_leaves_the_band_stops_the_build(monkeypatch):
+    monkeypatch.setattr(layout, "npc_rects", lambda licons, width: [(0, 745, width, 1930)])
+    with pytest.raises(layout.LayoutError, match="npc at .* outside the band"):
+        layout.build("kh_lp__dfxtp_tg_1")
