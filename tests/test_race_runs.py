@@ -160,8 +160,9 @@ def test_a_hold_difference_of_minus_30_ps_meets_its_row(tmp_path):
     """Each hold row of the configuration, with its bench's as_printed, judged by signoff on a
     deck that prints -30 ps: the earlier hold must pass, not fail on its sign."""
     config = tomllib.loads((ROOT / "signoff" / "kh_lp.toml").read_text())
+    limits = tomllib.loads((ROOT / config["include"]).read_text())
     benches = {b["name"]: b for b in config["bench"]}
-    rows = [r for r in config["spec"] if "_less_kit_ps" in r["figure"] and "max" in r]
+    rows = [r for r in config.get("spec", []) + limits.get("spec", []) if "_less_kit_ps" in r["figure"] and "max" in r]
     assert len(rows) == 6, [r["name"] for r in rows]
     for row in rows:
         bench, figure = row["figure"].split(".")
