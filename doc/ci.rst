@@ -133,6 +133,8 @@ At two corners the projection comes to 50 minutes, within the 60 that CI must ke
 History
 -------
 
+npc was kept to the kit's band at the cell edges at commit 6e188de, and the abutment check gained sky130_fd_sc_hd__conb_1 and sky130_fd_sc_hd__buf_1, which take it from 57 to 81 junctions. The clean-clone run of .ci/run at that commit on eight cores took 627 s and 1800 CPU-seconds. Its characterisation took 117 s and 873 CPU-seconds in ngspice, with 103 to 118 CPU-seconds per cell and corner for the cells without a clear pin and 210 to 214 for kh_lp__dfrtp_tg_1, a mean of 2.42 CPU-minutes. No circuit changed since 1425a32, where the mean was 3.73, so this host ran faster, and its speed was not gauged otherwise. The unit tests took 33 s, the block 84 s, the signoff stage 101 s, within which the abutment check took 28 s, and the tests marked built 223 s. The signoff run ended SIGNOFF OPEN with every check that passed at 1425a32 passing again. One test marked built failed, because it read the hold rows from signoff/kh_lp.toml after the lock had moved them to the limits file, and it was mended in the next commit. The two-core run was not repeated.
+
 kh_lp__dfxtp_tg_1 was sized for its timing rows at commit 64da5c9, and the race study records each race trial's path (98512fc). The clean-clone run of .ci/run at commit 1425a32 on eight cores took 895 s and 2505 CPU-seconds. Its characterisation took 179 s and 1341 CPU-seconds in ngspice, with 151 to 182 CPU-seconds per cell and corner for the cells without a clear pin and 331 to 340 for kh_lp__dfrtp_tg_1, a mean of 3.73 CPU-minutes. kh_lp__dfxtp_c2mos_1, whose circuit did not change, took 179 and 182 CPU-seconds against 176 to 207 at adb8ae2. The block took 95 s, the signoff stage 111 s and the tests marked built 344 s, with 14 passed and 2 listed misses. The two-core run was not repeated.
 
 kh_lp__dfrtp_tg_1 was resized for sleep leakage at commit 834085c, and the characteriser's recovery and removal deck changed with it (98f4dcf). The clean-clone run of .ci/run at commit adb8ae2 on eight cores took 1163 s and 2894 CPU-seconds. Its characterisation took 290 s and 1506 CPU-seconds in ngspice, with 176 to 207 CPU-seconds per cell and corner for the cells without a clear pin and 366 to 373 for kh_lp__dfrtp_tg_1, a mean of 4.18 CPU-minutes. The two cells without a clear pin kept their circuits and their Liberty to the last digit, and took 124 to 141 CPU-seconds at 22bc50c, so the host ran about 40% slower in this run than in that one. Its speed was not gauged otherwise. The block took 155 s, the signoff stage 180 s and the tests marked built 356 s. The two-core run was not repeated.

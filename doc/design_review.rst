@@ -220,3 +220,73 @@ Findings DR25 to DR29 come from Design review of the architecture, section Revie
      - medium
      - The work item names the D-rising case and the data_b NMOS, and asks that the least case have room over the kit's least of at least the study's resolution at that corner.
      - doc/sizing.rst, section Timing closure: the 0.18 um NMOS of data_b and master_pass took the D-rising margin at ss from 127.0 to 173.1 ps. In the signoff run of the timing closure the least case is 23.3 ps over the kit's least at tt and 28.7 ps at ss, against last brackets of 1.0 ps and 1.6 ps in those cases and at most 5.1 ps in any rising-edge case.
+
+Layout model
+------------
+
+Findings DR30 to DR35 come from Design review of the architecture, section Review of the layout model, and DR36 to DR40 from its section Review of the work items for the layout model. The layout model that most of them concern is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR30
+     - Diffusion contacts at licon.11 leave the worst ss state of kh_lp__dfxtp_tg_1 at 0.62 of the kit's, not under the bar, and the draft claimed more.
+     - high
+     - The architecture states the figures at that geometry and names what is sought beyond it.
+     - open, not built: the layout model.
+   * - DR31
+     - The lagging clkb fault lengthens the clkb NMOS, and a model that solves only at the catalogue width leaves the patched cell without a layout.
+     - high
+     - The build solves at the catalogue width and at each next site up to four more.
+     - open, not built: the layout model.
+   * - DR32
+     - CI solves each cell about fifty times, and a conflict limit does not bound an optimisation.
+     - medium
+     - A deterministic-time limit with one worker, and a digest of each cell's inputs that skips an unchanged cell.
+     - open, not built: the layout model.
+   * - DR33
+     - Less diffusion speeds the D path and takes the race room over the kit.
+     - medium
+     - A layout change is closed as a sizing change, with race, hold, setup and leakage rerun.
+     - open, not built: the layout model.
+   * - DR34
+     - INFEASIBLE was read as proof, though the model lacks the kit's finger strap.
+     - low
+     - INFEASIBLE is the model's verdict within its forms, and the model gains a poly strap.
+     - open, not built: the layout model.
+   * - DR35
+     - Every kh_lp cell drew npc across its full width from y = 0.745 to 1.93 um, and sky130_fd_sc_hd__conb_1 to its right keeps npc 0.255 um from its edge, against npc.2's 0.27 um.
+     - high
+     - npc reaches the cell edge only between y = 0.975 and 1.345 um. Elsewhere it covers the poly licons with licon.npc and stops there, 0.36 um or more from the edge in the three drawn cells. The abutment check names conb_1.
+     - signoff abutment with conb_1 among its neighbours, in the whole signoff run of ``make``. tests/test_layout.py holds the npc of each drawn cell to the band within half of npc.2 of either edge, with npc 5 nm past each end of the band and 5 nm inside the half rule failing, and stops a build whose npc leaves the band. A probe run of ``signoff run --only abutment`` on copies of the three cells whose npc was cut back only to 0.135 um from the edge failed npc.2 beside sky130_fd_sc_hd__buf_1 and conb_1, so half of npc.2 alone is not enough beside the kit's cells whose npc reaches the edge outside the band.
+   * - DR36
+     - One work item held the whole layout model, three redrawn cells and a timing closure.
+     - high
+     - The model and the three redrawn cells come first, and each width and the TG cell's ss leakage follow as items of their own.
+     - open, not built: the layout model.
+   * - DR37
+     - Redrawing the clear cell at its present sizes leaves its race room under the study's resolution.
+     - high
+     - Every redrawn cell may take sizes from the size table where its race room needs it, and its room is reported at tt and ss.
+     - open, not built: the layout model.
+   * - DR38
+     - The fault patches name code and figures that the layout model removes or moves.
+     - medium
+     - Each item that changes the layout, the TG sizes or the TG stick regenerates both patches and restates their first lines.
+     - open, not built: the layout model.
+   * - DR39
+     - ``library.abuts`` replaces signoff's three default neighbours, so naming conb_1 alone drops the kit flop that kh_lp replaces.
+     - medium
+     - The list names the three defaults, conb_1, and one cell of each other edge form of the kit, at most nine in all.
+     - doc/kit_edges.rst, written by ``python -m kappa_hold.edges``, gives the forms, their counts and the five neighbours, and the junction count for three and nine cells (81 and 351). tests/test_edges.py holds ``library.abuts`` to the survey's choice and the committed report to the one that the survey writes, and checks the form criteria just past each limit and the choice in both orders. Its junction count agrees with the 81 junctions that signoff printed for the three cells and five neighbours and the 501 it printed for forty neighbours.
+   * - DR40
+     - A build that skips unchanged cells makes the determinism test unable to fail.
+     - medium
+     - The digest covers the source of the layout package, and the determinism test solves into two empty build folders.
+     - open, not built: the layout model.

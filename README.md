@@ -1,14 +1,14 @@
 # kh_lp
 
-kh_lp is a library of static, positive-edge D flip-flops for SKY130 whose aim is low sleep leakage. The cells drop into rows of sky130_fd_sc_hd (2.72 um high on the 0.46 um unithd site, met1 rails, signal pins on li1) and rely on the row's sky130_fd_sc_hd__tapvpwrvgnd_1 tap cells. All PMOS are sky130_fd_pr__pfet_01v8_hvt and all NMOS are sky130_fd_pr__nfet_01v8. The first three cells meet the aim only in part. All three are sized for leakage. In the studies' last run each leaks less than half of its sky130_fd_sc_hd counterpart's worst state at tt (0.445 for kh_lp__dfxtp_tg_1, 0.479 for kh_lp__dfxtp_c2mos_1 and 0.461 for kh_lp__dfrtp_tg_1), within the bar of half, but 0.83, 0.77 and 0.90 times at ss (doc/comparison.rst, signoff/pending). doc/leakage.rst gives the sweep and the first figure, and doc/sizing.rst the sizing of each cell.
+kh_lp is a library of static, positive-edge D flip-flops for SKY130 whose aim is low sleep leakage. The cells drop into rows of sky130_fd_sc_hd (2.72 um high on the 0.46 um unithd site, met1 rails, signal pins on li1) and rely on the row's sky130_fd_sc_hd__tapvpwrvgnd_1 tap cells. All PMOS are sky130_fd_pr__pfet_01v8_hvt and all NMOS are sky130_fd_pr__nfet_01v8. The first three cells meet the aim only in part. All three are sized for leakage. In the signoff run of the clean-clone run of .ci/run at commit 6e188de, each leaks less than half of its sky130_fd_sc_hd counterpart's worst state at tt (0.415 for kh_lp__dfxtp_tg_1, 0.479 for kh_lp__dfxtp_c2mos_1 and 0.461 for kh_lp__dfrtp_tg_1), within the bar of half, but 0.809, 0.769 and 0.899 times at ss (doc/comparison.rst, signoff/pending). doc/leakage.rst gives the sweep and the first figure, and doc/sizing.rst the sizing of each cell.
 
 Both clock phases are made inside each cell. CLK drives an inverter to `clkb`, and `clkb` drives a second inverter to `clkp`. Each cell is a master latch, transparent while CLK is low, followed by a slave latch, transparent while CLK is high. The master holds its value in `master` and `master_b`, the slave in `slave` and `slave_b`, and an output inverter drives Q from `slave_b`. These internal net names are the same in every cell. In kh_lp__dfxtp_tg_1 each latch is a transmission gate into the storage node and an inverter, with the loop closed by a clocked inverter whose clock devices sit next to the storage node; in the clear cell the loop is closed by an inverter or NAND2 and a second transmission gate. In the C2MOS cells each latch is two clocked inverters on one output node, one forward and one feedback, with the clock devices next to the output. The clear cell replaces the master feedback inverter and the slave forward inverter with NAND2 gates on RESET_B, so that both latches are forced towards Q low.
 
 | Cell | Circuit | State |
 |---|---|---|
-| kh_lp__dfxtp_tg_1 | transmission-gate master-slave, x1 | drawn, 18 sites (first bar 17) |
-| kh_lp__dfxtp_c2mos_1 | C2MOS master-slave, x1 | drawn, 19 sites (first bar 17) |
-| kh_lp__dfrtp_tg_1 | transmission gate with asynchronous clear, x1 | drawn, 23 sites (first bar 21) |
+| kh_lp__dfxtp_tg_1 | transmission-gate master-slave, x1 | drawn, 18 sites (first bar 17) in the run at 6e188de |
+| kh_lp__dfxtp_c2mos_1 | C2MOS master-slave, x1 | drawn, 20 sites (first bar 17) in the run at 6e188de |
+| kh_lp__dfrtp_tg_1 | transmission gate with asynchronous clear, x1 | drawn, 24 sites (first bar 21) in the run at 6e188de |
 | kh_lp__dfxtp_c2mos_2 | C2MOS master-slave, x2 | not drawn yet |
 | kh_lp__dfrtp_tg_2 | transmission gate with asynchronous clear, x2 | not drawn yet |
 | kh_lp__dfxtp_tg_2, kh_lp__dfxtp_tg_4 | transmission-gate master-slave | not drawn yet |
@@ -24,7 +24,7 @@ Both clock phases are made inside each cell. CLK drives an inverter to `clkb`, a
 | VPWR, VGND | supply | met1 rails |
 | VPB, VNB | body | n-well and p-substrate, tied by the row's tap cells |
 
-The Python package `kappa_hold` is the generator. Its catalogue is the one list of cells and marks which are drawn. Each cell starts as an Hdl21 netlist whose device sizes come from one table of allowed sizes. Hdl21 7.0.0 and sky130-hdl21 7.0.0 install from the package index into the project's virtual environment and are used as they are. The netlist is written as a SPICE subcircuit, laid out from a stick diagram, and abstracted into LEF and a Verilog model. The stick gives the order of the devices, the diffusion breaks and the poly jogs of the clock pairs. The layout stage places the devices, leaves the node between two series devices without a contact, and joins the NMOS and PMOS contacts of a signal net on li1 where both sit in one column. Where such a contact ends a strip, the join is drawn outward, toward the diffusion break or the cell edge, so that its gate can stand closer; a stick may keep the joins of one break in their columns where the channel needs the room. Each net then gets met1 trunks along the channel rows, which the gate contacts, and a contact on one side only, reach by li1 stubs in their own columns. The trunk rows, the gate contact rows and the pin landings are chosen by a search that tests every wiring against the spacing rules of the kit, takes next the net with the fewest wirings left, and strikes every wiring that clashes with all those left to another net. Before the search, the stage finds the column that the most nets must cross on met1, and a stick that needs more trunks there than the channel has rows stops the build of its cell with those nets named. A stick that has no wiring otherwise stops it with the count of wirings tried. Pins land on the router's track crossings (x = 0.23 + 0.46 k um, y = 0.17 + 0.34 k um). Every stage writes into build/. The committed views in lef/, lib/, spice/ and verilog/ are copies that signoff holds equal to the ones just built.
+The Python package `kappa_hold` is the generator. Its catalogue is the one list of cells and marks which are drawn. Each cell starts as an Hdl21 netlist whose device sizes come from one table of allowed sizes. Hdl21 7.0.0 and sky130-hdl21 7.0.0 install from the package index into the project's virtual environment and are used as they are. The netlist is written as a SPICE subcircuit, laid out from a stick diagram, and abstracted into LEF and a Verilog model. The stick gives the order of the devices, the diffusion breaks and the poly jogs of the clock pairs. The layout stage places the devices, leaves the node between two series devices without a contact, and joins the NMOS and PMOS contacts of a signal net on li1 where both sit in one column. Where such a contact ends a strip, the join is drawn outward, toward the diffusion break or the cell edge, so that its gate can stand closer; a stick may keep the joins of one break in their columns where the channel needs the room. Each net then gets met1 trunks along the channel rows, which the gate contacts, and a contact on one side only, reach by li1 stubs in their own columns. The trunk rows, the gate contact rows and the pin landings are chosen by a search that tests every wiring against the spacing rules of the kit, takes next the net with the fewest wirings left, and strikes every wiring that clashes with all those left to another net. Before the search, the stage finds the column that the most nets must cross on met1, and a stick that needs more trunks there than the channel has rows stops the build of its cell with those nets named. A stick that has no wiring otherwise stops it with the count of wirings tried. Pins land on the router's track crossings (x = 0.23 + 0.46 k um, y = 0.17 + 0.34 k um). npc reaches the cell edge only between y = 0.975 and 1.345 um, the band where the kit's cells have theirs, and elsewhere covers the poly licons and stops there. The abutment check sets each cell beside signoff's three default kit cells and beside one kit cell of each other edge form, which `python -m kappa_hold.edges > doc/kit_edges.rst` finds in the kit's LEF and GDS. Every stage writes into build/. The committed views in lef/, lib/, spice/ and verilog/ are copies that signoff holds equal to the ones just built.
 
 ## Set-up and run
 
