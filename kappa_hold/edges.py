@@ -1,8 +1,4 @@
-"""Command line: python -m kappa_hold.edges > doc/kit_edges.rst
-
-The edge forms of the kit's row cells, and the neighbours that the abutment check sets beside the
-kh_lp cells: signoff's three defaults, sky130_fd_sc_hd__conb_1, and one cell for each other form.
-"""
+"""Command line: python -m kappa_hold.edges > doc/kit_edges.rst"""
 
 import os
 import re
@@ -21,10 +17,8 @@ NAMED = ("sky130_fd_sc_hd__conb_1",)
 MOST_NEIGHBOURS = 9
 ALL_CELLS = len(catalogue.CELLS)
 
-KIT_LAYERS = {
-    "npc": (95, 20), "poly": (66, 20), "licon": (66, 44), "li1": (67, 20),
-    "diff": (65, 20), "tap": (65, 44), "mcon": (67, 44), "met1": (68, 20),
-}
+KIT_LAYERS = {name: layout.LAYERS[name] for name in ("npc", "poly", "licon", "li1", "diff", "mcon", "met1")}
+KIT_LAYERS["tap"] = (65, 44)
 SPACING = {"poly": "poly.2", "licon": "licon.2", "li1": "li.3", "diff": "difftap.3", "tap": "difftap.3",
            "mcon": "ct.2", "met1": "m1.2"}
 # half-heights of the supply rails, over which li1, mcon and met1 run full width
@@ -70,18 +64,12 @@ def row_cells(found):
 
 
 def _rect(x0, y0, x1, y1):
-    return gdstk.rectangle((x0, y0), (x1, y1))
-
-
-def _pieces(polygons, clip, cut=()):
-    near = gdstk.boolean(polygons, clip, "and", precision=1e-3)
-    if cut:
-        near = gdstk.boolean(near, list(cut), "not", precision=1e-3)
-    return [p for p in near if p.area() > 0]
+    return gdstk.rectangle((x0 / 1000, y0 / 1000), (x1 / 1000, y1 / 1000))
 
 
 def forms(shapes, width):
-    """The forms that a cell shows at either edge. shapes maps a layer of KIT_LAYERS to polygons in nm.
+    """The forms that a cell of the given width in nm shows at either edge. shapes maps a layer of
+    KIT_LAYERS to polygons in um.
 
     A shape on a layer other than npc shows a form where it comes within half of its spacing rule of
     the edge, outside the rails, because the kh_lp cells keep half the rule there. npc shows a form
@@ -96,17 +84,14 @@ def forms(shapes, width):
         if not polygons:
             continue
         if layer == "npc":
-            merged = gdstk.boolean(polygons, [], "or", precision=1e-3)
-            half = rule("npc.2") / 2
-            low, high = layout.NPC_BAND
-            for x0, x1 in ((tall[0], half), (width - half, width - tall[0])):
-                if _pieces(merged, [_rect(x0, tall[0], x1, low)]):
-                    found.add(BELOW)
-                if _pieces(merged, [_rect(x0, high, x1, tall[1])]):
-                    found.add(ABOVE)
+            merged = gdstk.boolean(polygons, [], "or", precision=1e-4)
+            middle = sum(layout.NPC_BAND) / 2000
+            for piece in layout.npc_off_band(merged, width):
+                (_, bottom), (_, top) = piece.bounding_box()
+                found.add(BELOW if bottom + top < 2 * middle else ABOVE)
             for polygon in merged:
                 (left, _), (right, _) = polygon.bounding_box()
-                if 0 < left < rule("npc.2") or 0 < width - right < rule("npc.2"):
+                if 0 < round(left * 1000) < rule("npc.2") or 0 < width - round(right * 1000) < rule("npc.2"):
                     found.add(APART)
             continue
         half = rule(SPACING[layer]) / 2
@@ -114,9 +99,12 @@ def forms(shapes, width):
         if layer in RAILS:
             rails = [_rect(-width, -RAILS[layer], 2 * width, RAILS[layer]),
                      _rect(-width, layout.HEIGHT - RAILS[layer], 2 * width, layout.HEIGHT + RAILS[layer])]
-        for x0, x1 in ((-width, half), (width - half, 2 * width)):
-            if _pieces(polygons, [_rect(x0, tall[0], x1, tall[1])], rails):
-                found.add(f"{layer} within half of {SPACING[layer]} of the edge")
+        strips = [_rect(-width, tall[0], half, tall[1]), _rect(width - half, tall[0], 2 * width, tall[1])]
+        near = gdstk.boolean(polygons, strips, "and", precision=1e-4)
+        if rails:
+            near = gdstk.boolean(near, rails, "not", precision=1e-4)
+        if any(piece.area() > 0 for piece in near):
+            found.add(f"{layer} within half of {SPACING[layer]} of the edge")
     return found
 
 
@@ -158,7 +146,7 @@ def survey(lef, gds):
         if not path.is_file():
             raise EdgeError(f"{path} does not exist")
     cells = row_cells(macros(lef.read_text()))
-    library = {cell.name: cell for cell in gdstk.read_gds(str(gds), unit=1e-9).cells}
+    library = {cell.name: cell for cell in gdstk.read_gds(str(gds), unit=1e-6).cells}
     cell_forms, sites = {}, {}
     for macro in cells:
         if macro.name not in library:

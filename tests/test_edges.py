@@ -13,7 +13,7 @@ WIDTH = 1380
 
 
 def rect(x0, y0, x1, y1):
-    return gdstk.rectangle((x0, y0), (x1, y1))
+    return gdstk.rectangle((x0 / 1000, y0 / 1000), (x1 / 1000, y1 / 1000))
 
 
 def shown(layer, *rects, width=WIDTH):
