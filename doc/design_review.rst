@@ -99,7 +99,7 @@ Second review
      - The locked limits file has no rows for the study figures, so the studies would gate nothing.
      - medium
      - The signoff configuration adds rows race_kept (at least 1), race_lag_margin_ps (at least 40) and retention_held (at least 1) at every corner. The bars relative to the kit need the kit benches.
-     - signoff spec. The rows race_kept, race_lag_margin and retention_held stand in signoff/kh_lp.toml for each central cell, run by the hold and race bench and the retention bench at tt and ss. The bars on CLK to Q, setup plus CLK to Q, clock energy and worst-state leakage relative to the kit are rows of the signoff configuration for each drawn central cell, run by the studies. The race margin relative to the kit is a row as well (race_lag_margin_kit), unmet and pending for kh_lp__dfxtp_tg_1 and kh_lp__dfrtp_tg_1.
+     - signoff spec. The rows race_kept, race_lag_margin and retention_held stand in the locked limits file for each central cell, run by the hold and race bench and the retention bench at tt and ss. The bars on CLK to Q, setup plus CLK to Q, clock energy and worst-state leakage relative to the kit are rows of the locked limits file for each drawn central cell, run by the studies. The race margin relative to the kit is a row as well (race_lag_margin_kit), met by all three cells at tt and ss in the signoff run of the clean-clone run at 6e188de.
    * - DR15
      - Pins placed at x = 0.17 + 0.34 k um do not move with the 0.46 um site, so a placed or flipped cell can leave a pin off its track.
      - medium
@@ -174,12 +174,12 @@ Findings DR21 to DR24 come from Design review of the architecture, section Revie
      - ``out_of_reach`` is a key of a ``[[spec]]`` row, and a locked row cannot be changed by the project, so a sizing issue cannot add the records to a locked ratio row.
      - medium
      - The project records three attempts with their runs in its documents and keeps the row pending, and the review adds the records to the locked row. Ratio rows move into the lock only after the study benches have their final names.
-     - open: doc/leakage.rst, section Floor at ss, puts the least ss leakage of kh_lp__dfxtp_tg_1, kh_lp__dfxtp_c2mos_1 and kh_lp__dfrtp_tg_1 within the row template under the bar, at 0.73, 0.70 and 0.68 of it, so no row has been shown out of reach and none carries ``out_of_reach``. The three ss attempts on kh_lp__dfxtp_tg_1 are recorded in doc/leakage.rst, section Attempts at ss, and the trials of the C2MOS and clear cells in doc/sizing.rst, each with its run, for the review. The clear cell's floor lies under the bar, so it has no attempts recorded as out of reach. The study rows are still in signoff/kh_lp.toml.
+     - open: doc/leakage.rst, section Floor at ss, puts the least ss leakage of kh_lp__dfxtp_tg_1, kh_lp__dfxtp_c2mos_1 and kh_lp__dfrtp_tg_1 within the row template under the bar, at 0.73, 0.70 and 0.68 of it, so no row has been shown out of reach and none carries ``out_of_reach``. The three ss attempts on kh_lp__dfxtp_tg_1 are recorded in doc/leakage.rst, section Attempts at ss, and the trials of the C2MOS and clear cells in doc/sizing.rst, each with its run, for the review. The clear cell's floor lies under the bar, so it has no attempts recorded as out of reach. The study rows are now in the locked limits file, and signoff/kh_lp.toml dropped its copies in the commit that took the lock.
    * - DR24
      - A hold 30 ps earlier than the counterpart's prints -30 against a row of at most 20 ps, and signoff fails a figure that meets a lone maximum only by its sign.
      - medium
      - The hold and race bench lists the hold differences in its ``as_printed``.
-     - tests/test_race_runs.py: each hold row of signoff/kh_lp.toml, with its bench's ``as_printed``, meets -30 ps in ``signoff sim`` on a deck that prints it.
+     - tests/test_race_runs.py: each hold row of the configuration and its locked limits file, with its bench's ``as_printed``, meets -30 ps in ``signoff sim`` on a deck that prints it.
 
 TG timing closure
 -----------------
