@@ -3,7 +3,7 @@ import dataclasses
 import gdstk
 import pytest
 
-from kappa_hold import catalogue, circuits, layout, netlist, sticks
+from kappa_hold import catalogue, circuits, edges, layout, netlist, sticks
 
 
 def devices():
@@ -396,3 +396,10 @@ def test_npc_that_leaves_the_band_stops_the_build(monkeypatch):
     monkeypatch.setattr(layout, "npc_rects", lambda licons, width: [(0, 745, width, 1930)])
     with pytest.raises(layout.LayoutError, match="npc at .* outside the band"):
         layout.build("kh_lp__dfxtp_tg_1")
+
+
+def test_cell_shows_no_edge_form_of_the_kit_survey(tg):
+    polygons = tg.library.top_level()[0].polygons
+    shapes = {layer: [p for p in polygons if (p.layer, p.datatype) == number]
+              for layer, number in edges.KIT_LAYERS.items()}
+    assert edges.forms(shapes, round(tg.width * 1000)) == set()
