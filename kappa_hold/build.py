@@ -27,7 +27,8 @@ def cells():
             continue
         lef.write(drawn, BUILD / "lef" / f"{cell.name}.lef")
         sites = round(drawn.width / 0.46)
-        print(f"{cell.name}: {sites} sites ({drawn.width:.2f} um), {drawn.devices} devices, {gds}")
+        how = "solved" if drawn.tried else "drawn from the last solution, whose inputs are unchanged"
+        print(f"{cell.name}: {sites} sites ({drawn.width:.2f} um), {drawn.devices} devices, {gds}, {how}")
     if missing:
         print(f"layout missing for {len(missing)} drawn cell(s): {' '.join(missing)}; see signoff/pending")
 
