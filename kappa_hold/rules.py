@@ -52,4 +52,6 @@ AREA_SCALE = 1000   # li.6 and m1.6 are stored in nm^2 / 1000
 
 
 def rule(name):
+    if name not in RULES:
+        raise KeyError(f"no rule {name} in the rule table")
     return RULES[name]

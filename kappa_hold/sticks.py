@@ -21,7 +21,6 @@ class Gate:
 class Strip:
     gates: tuple
     jogs: tuple = ()     # index of the left gate of each jogged pair
-    unshifted: tuple = ()  # "left" or "right": an end whose join stays in its contact column
 
 
 @dataclass(frozen=True)
@@ -91,15 +90,13 @@ def _clocked_nand(name):
 # inverter and a NAND in place of the slave forward inverter. A NAND ends on its output in one
 # diffusion and on a supply in the other, and the clocked NAND on master_fb_pm in its PMOS, so each
 # ends a strip. The master_b inverter shares a supply contact with the data inverter, and the clkp
-# inverter stands alone between the latches, so that no column is crossed by more nets than the
-# channel has rows. The joins on either side of the last
-# break stay in their columns, which leaves the channel room for the trunks that cross there.
+# inverter stands alone between the latches.
 TG_RESET = Stick(
     strips=(
         Strip((_g("master_b"), _g("data_b"), _g("master_pass", split=True)) + _clocked_nand("master_fb"), jogs=(2,)),
         Strip((_g("clkp"),)),
-        Strip(TG_SLAVE + _nand("slave_b")[::-1], jogs=(0,), unshifted=("right",)),
-        Strip((_g("q"), _g("clkb")), unshifted=("left",)),
+        Strip(TG_SLAVE + _nand("slave_b")[::-1], jogs=(0,)),
+        Strip((_g("q"), _g("clkb"))),
     ),
 )
 

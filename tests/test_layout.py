@@ -1,13 +1,21 @@
 import dataclasses
+import sys
+from pathlib import Path
 
 import gdstk
 import pytest
+from ortools.sat.python import cp_model
 
-from kappa_hold import catalogue, circuits, edges, layout, netlist, sticks
+from kappa_hold import catalogue, circuits, edges, layout, netlist, rules, sticks
+from kappa_hold.netlist import Device
+
+diffusion = sys.modules["kappa_hold.layout.diffusion"]
+place = sys.modules["kappa_hold.layout.place"]
+model = sys.modules["kappa_hold.layout.model"]
 
 
-def devices():
-    return {d.name: d for d in netlist.devices(circuits.module("kh_lp__dfxtp_tg_1"))}
+def devices(name="kh_lp__dfxtp_tg_1"):
+    return {d.name: d for d in netlist.devices(circuits.module(name))}
 
 
 def test_stick_naming_a_missing_device_fails():
@@ -50,11 +58,118 @@ def test_gap_is_euclidean_and_signed():
     assert layout.gap((0, 0, 100, 100), (50, 50, 200, 200)) < 0
 
 
-def test_board_spacing_just_past_the_rule():
-    board = layout.Board()
-    board.add("li1", (0, 0, 170, 170), "a")
-    assert board.fits("li1", (340, 0, 510, 170), "b")
-    assert not board.fits("li1", (335, 0, 505, 170), "b")
+# a chain of two inverters, D to x to Q, on one strip that shares its supply contact
+SMALL = catalogue.Cell("kh_lp__small", "small", 1, ("D",), "none", True, 4)
+SMALL_DEVICES = {d.name: d for d in (
+    Device("a_p", "sky130_fd_pr__pfet_01v8_hvt", "x", "D", "VPWR", "VPB", 0.42, 0.15),
+    Device("a_n", "sky130_fd_pr__nfet_01v8", "x", "D", "VGND", "VNB", 0.42, 0.15),
+    Device("b_p", "sky130_fd_pr__pfet_01v8_hvt", "Q", "x", "VPWR", "VPB", 0.42, 0.15),
+    Device("b_n", "sky130_fd_pr__nfet_01v8", "Q", "x", "VGND", "VNB", 0.42, 0.15))}
+SMALL_STICK = sticks.Stick((sticks.Strip((sticks.Gate("a_p", "a_n"), sticks.Gate("b_p", "b_n"))),))
+
+
+def small(sites, limit=model.DETERMINISTIC_LIMIT):
+    placement = layout.place(SMALL, SMALL_STICK, SMALL_DEVICES)
+    return layout.solve(placement, sites * layout.SITE, catalogue.ports(SMALL), limit)
+
+
+def test_small_stick_routes_and_one_site_narrower_is_infeasible():
+    assert small(4).status == "OPTIMAL"
+    assert small(3).status == "INFEASIBLE"
+
+
+def test_small_stick_joins_x_from_its_contacts_to_the_second_gate():
+    solved = small(4)
+    li1 = [rect for layer, rect, net in solved.shapes if layer == "li1" and net == "x"]
+    assert li1
+    assert set(solved.landings) == {"D", "Q"}
+
+
+def test_limit_too_small_for_a_verdict_stops_the_build():
+    assert small(4, limit=1e-6).status == "UNKNOWN"
+    with pytest.raises(layout.LayoutError, match="UNKNOWN"):
+        layout.solve_cell("kh_lp__dfxtp_tg_1", limit=1e-6)
+
+
+def test_a_rule_missing_from_the_rule_table_fails(monkeypatch):
+    table = dict(rules.RULES)
+    del table["li.3"]
+    monkeypatch.setattr(rules, "RULES", table)
+    with pytest.raises(KeyError, match="li.3"):
+        small(4)
+
+
+def test_contacts_stand_at_licon_11_from_their_gates():
+    cell = catalogue.get("kh_lp__dfxtp_tg_1")
+    placement = layout.place(cell, sticks.TG, devices())
+    least = {(i, j): gap for i, j, gap in placement.gaps}
+    # clkb's 0.18 um PMOS and 0.15 um NMOS: the longer gate sets the contact
+    assert least[(0, 1)] == 90 + rules.rule("licon.11") + 85
+    # the stack node between the master feedback gates keeps poly.2 between them
+    assert least[(7, 8)] + least[(8, 9)] == 90 + rules.rule("poly.2") + 90
+
+
+def pair_allowed(first, second, distance, apart):
+    """Whether two shapes, each a (layer, owner, x0, y0, x1, y1) on a slot of its own, may both be
+    drawn with the second slot apart from the first."""
+    m = model.Model.__new__(model.Model)
+    m.m = cp_model.CpModel()
+    m.right = 3
+    m.x = [m.m.NewConstant(0), m.m.NewConstant(1000 // model.GRID),
+           m.m.NewConstant((1000 + apart) // model.GRID), m.m.NewConstant(10000 // model.GRID)]
+    m.gaps = [(0, 1, 1000), (1, 2, 0), (2, 3, 0)]
+    m._bounds()
+    m.distances, m.owned = {}, {}
+    shapes = []
+    for slot, (layer, owner, x0, y0, x1, y1) in ((1, first), (2, second)):
+        shape = model.Shape(layer, owner, slot, x0, slot, x1, y0, y1)
+        shape.lit = m.m.NewBoolVar("")
+        m.m.Add(shape.lit == 1)
+        shapes.append(shape)
+    m._pair(shapes[0], shapes[1], distance)
+    m._pair(shapes[1], shapes[0], distance)
+    solver = cp_model.CpSolver()
+    solver.parameters.num_workers = 1
+    return solver.StatusName(solver.Solve(m.m)) == "OPTIMAL"
+
+
+@pytest.mark.parametrize("layer,other,name,half", [
+    ("li1", "li1", "li.3", 85),
+    ("met1", "met1", "m1.2", 70),
+    ("mcon", "mcon", "ct.2", 85),
+    ("poly", "poly", "poly.2", 75),
+    ("polylicon", "ndiff", "licon.14", 85),
+    ("licon", "poly", "licon.11", 85),
+])
+def test_two_shapes_just_inside_and_just_past_each_rule_in_both_orders(layer, other, name, half):
+    distance = rules.rule(name)
+    a = (layer, "a", -half, 0, half, 200)
+    b = (other, "b", -half, 0, half, 200)
+    assert model._spacing()[(layer, other)] == distance
+    for first, second in ((a, b), (b, a)):
+        assert pair_allowed(first, second, distance, 2 * half + distance)
+        assert not pair_allowed(first, second, distance, 2 * half + distance - model.GRID)
+
+
+def test_shapes_of_one_owner_that_overlap_merge():
+    a = ("li1", "a", -85, 0, 85, 200)
+    assert pair_allowed(a, ("li1", "a", -85, 0, 85, 200), rules.rule("li.3"), 100)
+
+
+def test_digest_follows_the_netlist_and_the_layout_source(monkeypatch, tmp_path):
+    name = "kh_lp__dfxtp_tg_1"
+    first = layout.digest(name)
+    assert layout.digest(name) == first
+    spice = netlist.spice
+    monkeypatch.setattr(netlist, "spice", lambda cell: spice(cell).replace("w=1 ", "w=0.84 "))
+    assert layout.digest(name) != first
+    monkeypatch.setattr(netlist, "spice", spice)
+    for path in layout.SOURCE.glob("*.py"):
+        (tmp_path / path.name).write_bytes(path.read_bytes())
+    monkeypatch.setattr(layout, "SOURCE", tmp_path)
+    assert layout.digest(name) == first
+    (tmp_path / "draw.py").write_text((tmp_path / "draw.py").read_text() + "\n")
+    assert layout.digest(name) != first
 
 
 DRAWN = [cell.name for cell in catalogue.drawn()]
@@ -63,11 +178,39 @@ DEVICES = {"kh_lp__dfxtp_tg_1": 24, "kh_lp__dfxtp_c2mos_1": 26, "kh_lp__dfrtp_tg
 
 @pytest.fixture(scope="module", params=DRAWN)
 def tg(request):
-    return layout.build(request.param)
+    # the build's own folders, so that make finds these cells solved
+    drawn, _ = layout.write(request.param, "build/gds")
+    return drawn
+
+
+def test_unchanged_digest_is_not_solved_again(tg, monkeypatch, tmp_path):
+    calls = []
+    solved = tg.solved
+
+    def counted(name, sites=None, limit=None):
+        calls.append(name)
+        return solved, [(round(solved.width / layout.SITE), solved, 0.0)]
+    monkeypatch.setattr(layout, "solve_cell", counted)
+    layout.write(tg.name, tmp_path / "gds", reports=tmp_path / "layout")
+    layout.write(tg.name, tmp_path / "gds", reports=tmp_path / "layout")
+    assert calls == [tg.name]
+    spice = netlist.spice
+    monkeypatch.setattr(netlist, "spice", lambda cell: spice(cell) + "* changed\n")
+    layout.write(tg.name, tmp_path / "gds", reports=tmp_path / "layout")
+    assert calls == [tg.name, tg.name]
+
+
+def test_one_cell_solved_into_two_empty_folders_gives_the_same_gds(tmp_path):
+    paths = []
+    for k in (1, 2):
+        _, path = layout.write("kh_lp__dfxtp_tg_1", tmp_path / f"gds{k}", reports=tmp_path / f"layout{k}")
+        paths.append(path)
+    assert paths[0].read_bytes() == paths[1].read_bytes()
 
 
 def test_cell_is_whole_sites_on_the_row_height(tg):
     assert round(tg.width * 1000) % layout.SITE == 0
+    assert round(tg.width * 1000) // layout.SITE == catalogue.get(tg.name).sites
     assert tg.height == 2.72
     assert tg.devices == DEVICES[tg.name]
 
@@ -90,95 +233,18 @@ def test_internal_nets_are_labelled_on_li1(tg):
     assert set(layout.INTERNAL_LABELS) <= texts
 
 
-def test_search_that_runs_out_of_trials_fails(monkeypatch):
-    monkeypatch.setattr(layout, "CHANNEL_TRIALS", 1)
-    with pytest.raises(layout.LayoutError, match="gave up"):
-        layout.build("kh_lp__dfxtp_tg_1")
-
-
-def test_gate_between_wide_diffusions_has_no_contact_row():
-    # a 1.0 um PMOS over a 0.65 um NMOS leaves no room for a poly contact at any row
-    with pytest.raises(layout.LayoutError, match="no contact row"):
-        layout._gate_options(1000, (1, 2, 3), 1000, 650, "")
-    assert layout._gate_options(1000, (2,), 840, 650, "")
-
-
-def test_signal_contacts_keep_room_for_their_join():
-    strip = sticks.TG.strips[0]
-    assert layout._halves(strip, 1, ("VPWR", "VGND"), ("data_b", "data_b")) == (240, 340)
-    assert layout._halves(strip, 2, ("data_b", "data_b"), ("master", "master")) == (340, 360)
-    assert layout._halves(strip, 3, ("master", "master"), ("master_fb", "master_fb")) == (360, 340)
-
-
-def test_join_that_ends_a_strip_is_drawn_outward():
-    strip = sticks.TG.strips[0]
-    last = len(strip.gates) - 1
-    # the shift applies to a signal contact at either end, and only there
-    assert layout._halves(strip, 0, ("clkb", "clkb"), ("VPWR", "VGND"), (65, 110)) == (275, 240)
-    assert layout._halves(strip, last, ("VPWR", "VGND"), ("slave_b", "slave_b"), (65, 110)) == (240, 230)
-    assert layout._halves(strip, 1, ("VPWR", "VGND"), ("data_b", "data_b"), (65, 110)) == (240, 340)
-    # a supply contact at an end has no join to shift
-    assert layout._halves(strip, 0, ("VPWR", "VGND"), ("VPWR", "VGND"), (65, 110)) == (240, 240)
-
-
-def test_end_shifts_at_the_cell_edges_at_breaks_and_where_the_stick_keeps_the_join():
-    assert layout._end_shifts(sticks.TG, 0) == (layout.EDGE_SHIFT, layout.BREAK_SHIFT)
-    assert layout._end_shifts(sticks.TG, 1) == (layout.BREAK_SHIFT, layout.EDGE_SHIFT)
-    assert layout._end_shifts(sticks.TG_RESET, 2) == (layout.BREAK_SHIFT, 0)
-    assert layout._end_shifts(sticks.TG_RESET, 3) == (0, layout.EDGE_SHIFT)
-    # two shifted joins across a break keep li.3 between them
-    assert layout.BREAK - 2 * layout.BREAK_SHIFT - 170 >= layout.rule("li.3")
-    # a shifted join at the cell edge keeps its narrow met1 via half of m1.2 inside the cell
-    margin = layout.rule("difftap.3") // 2 + layout.rule("licon.5c") + 85
-    assert margin - layout.EDGE_SHIFT - 115 >= layout.rule("m1.2") // 2
-
-
-def test_via_onto_a_trunk_is_narrow_only_near_a_cell_edge():
-    channel = layout.Channel(layout.Board(), 4600)
-    half = layout.rule("m1.2") // 2
-
-    def width(x):
-        met1 = [rect for layer, rect in channel._via(x, layout.MID) if layer == "met1"][0]
-        return met1[2] - met1[0]
-    assert width(2300) == 290
-    # just inside and just past the point where the wide via keeps half of m1.2 at either edge
-    assert width(half + 145) == 290 and width(half + 144) == 230
-    assert width(4600 - half - 145) == 290 and width(4600 - half - 144) == 230
-
-
 def test_metal_keeps_half_its_spacing_inside_the_cell_edges(tg):
     width = tg.width
     for layer, space in (("li1", 0.17), ("met1", 0.14)):
         for rect in tg.shapes[layer]:
-            rail = layer == "met1" and (rect[1] < 0 or rect[3] > tg.height) or layer == "li1" and (rect[1] < 0 or rect[3] > tg.height)
-            if rail:
+            if rect[1] < 0 or rect[3] > tg.height:
                 continue
             assert rect[0] >= space / 2 - 1e-9 and rect[2] <= width - space / 2 + 1e-9, (layer, rect)
 
 
-def test_layout_does_not_depend_on_the_hash_seed():
-    import os
-    import subprocess
-    import sys
-    script = ("from kappa_hold import layout; from kappa_hold.views import lef; "
-              "print(lef.text(layout.build('kh_lp__dfxtp_tg_1')))")
-    texts = []
-    for seed in ("1", "2"):
-        env = dict(os.environ, PYTHONHASHSEED=seed)
-        run = subprocess.run([sys.executable, "-c", script], capture_output=True, text=True, env=env,
-                             cwd=os.path.dirname(os.path.dirname(__file__)), timeout=300)
-        assert run.returncode == 0, run.stderr
-        texts.append(run.stdout)
-    assert texts[0] == texts[1]
-
-
-def c2mos_devices():
-    return {d.name: d for d in netlist.devices(circuits.module("kh_lp__dfxtp_c2mos_1"))}
-
-
 def test_stack_nodes_take_no_contact():
     cell = catalogue.get("kh_lp__dfxtp_c2mos_1")
-    stacks = layout._stack_nets(cell, c2mos_devices())
+    stacks = place.stack_nets(cell, devices("kh_lp__dfxtp_c2mos_1"))
     expected = {f"{latch}_{kind}_{side}" for latch in ("master", "slave") for kind in ("pass", "hold")
                 for side in ("pm", "nm")}
     assert stacks == expected
@@ -186,177 +252,39 @@ def test_stack_nodes_take_no_contact():
 
 def test_a_third_terminal_makes_a_node_a_contact():
     cell = catalogue.get("kh_lp__dfxtp_c2mos_1")
-    devices = c2mos_devices()
-    extra = dataclasses.replace(devices["q_n"], name="extra_n", d="master_pass_nm")
-    devices["extra_n"] = extra
-    assert "master_pass_nm" not in layout._stack_nets(cell, devices)
-    assert "master_pass_pm" in layout._stack_nets(cell, devices)
-
-
-def test_stack_gates_keep_room_for_two_poly_contacts():
-    strip = sticks.C2MOS.strips[1]
-    assert layout._halves(strip, 0, ("VPWR", "VGND"), (None, None)) == (240, layout.STACK_HALF)
-    assert layout._halves(strip, 4, ("VPWR", None), ("master_b", "master_b")) == (240, 340)
-    # two wide poly contacts side by side on neighbouring gates keep poly.2
-    assert 2 * layout.STACK_HALF - 2 * 165 >= layout.rule("poly.2")
+    found = devices("kh_lp__dfxtp_c2mos_1")
+    found["extra_n"] = dataclasses.replace(found["q_n"], name="extra_n", d="master_pass_nm")
+    assert "master_pass_nm" not in place.stack_nets(cell, found)
+    assert "master_pass_pm" in place.stack_nets(cell, found)
 
 
 def test_single_device_strip_turns_either_way():
-    chains = layout._chains(c2mos_devices(), ["q_p"], "PMOS")
+    chains = place._chains(devices("kh_lp__dfxtp_c2mos_1"), ["q_p"], "PMOS")
     assert chains == [["VPWR", "Q"], ["Q", "VPWR"]]
 
 
 def test_nand_strips_end_on_a_signal_in_one_diffusion_only():
     cell = catalogue.get("kh_lp__dfrtp_tg_1")
-    devices = {d.name: d for d in netlist.devices(circuits.module(cell.name))}
-    stacks = layout._stack_nets(cell, devices)
+    found = devices(cell.name)
+    stacks = place.stack_nets(cell, found)
     # the clocked NAND's parallel PMOS end on master_fb_pm, and its three NMOS run in series
-    p_nets, n_nets = layout._orient(devices, sticks.TG_RESET.strips[0], stacks)
+    p_nets, n_nets = place.orient(found, sticks.TG_RESET.strips[0], stacks)
     assert p_nets[-4:] == ["master", "master_fb_pm", "VPWR", "master_fb_pm"]
     assert n_nets[-4:] == ["master", None, None, "VGND"]
-    p_nets, n_nets = layout._orient(devices, sticks.TG_RESET.strips[2], stacks)
+    p_nets, n_nets = place.orient(found, sticks.TG_RESET.strips[2], stacks)
     assert p_nets[-3:] == ["VPWR", "slave_b", "VPWR"]
     assert n_nets[-3:] == ["VGND", None, "slave_b"]
 
 
-def clashing(offset):
-    a = layout._spaced([("met1", (0, 0, 1000, 140))])
-    b = layout._spaced([("met1", (0, 140 + offset, 1000, 280 + offset))])
-    return a, b
-
-
-def test_wirings_clash_just_inside_the_spacing_rule_in_either_order():
-    a, b = clashing(139)
-    assert layout._clash(a, b) and layout._clash(b, a)
-    a, b = clashing(140)
-    assert not layout._clash(a, b) and not layout._clash(b, a)
-
-
-def test_poly_contacts_on_two_pieces_need_poly_spacing():
-    near = [("poly@1", (0, 0, 330, 270)), ("poly@2", (535, 0, 865, 270))]
-    apart = [("poly@1", (0, 0, 330, 270)), ("poly@2", (540, 0, 870, 270))]
-    joined = [("poly@1", (0, 0, 330, 270)), ("poly@1", (535, 0, 865, 270))]
-    assert layout._notched(near) and layout._notched(near[::-1])
-    assert not layout._notched(apart)
-    assert not layout._notched(joined)
-
-
-def test_own_met1_keeps_out_of_the_room_for_the_pin_via():
-    keep = ("keep_met1", (0, 0, 290, 290))
-    assert layout._notched([keep, ("met1", (429, 0, 1000, 140))])
-    assert layout._notched([("met1", (429, 0, 1000, 140)), keep])
-    assert not layout._notched([keep, ("met1", (430, 0, 1000, 140))])
-
-
-def test_consistency_drops_wirings_with_no_partner_in_either_order():
-    a, b = clashing(0)
-    far = layout._spaced([("met1", (0, 2000, 1000, 2140))])
-    first = [("x", [("s", None, a)]), ("y", [("s", None, b), ("t", None, far)])]
-    kept = layout._consistent(first)
-    assert [len(options) for _, options in kept] == [1, 1]
-    assert kept[1][1][0][0] == "t"
-    kept = layout._consistent(first[::-1])
-    assert [len(options) for _, options in kept] == [1, 1]
-    assert kept[0][1][0][0] == "t"
-    # a net that clashes with every wiring of another leaves the channel empty
-    both = [("x", [("s", None, a)]), ("y", [("s", None, b)])]
-    assert all(not options for _, options in layout._consistent(both))
-
-
-def two_nets(rows, monkeypatch):
-    # the nets never cross the same column, but their contacts at 2000 and 2100 are too close
-    # for both to reach one row
-    monkeypatch.setattr(layout, "ROWS", rows)
-    terminals = {
-        "a": [layout.Terminal("a", [layout.Option((1000, layout.N_ROW), [])]),
-              layout.Terminal("a", [layout.Option((2000, layout.N_ROW), [])])],
-        "b": [layout.Terminal("b", [layout.Option((2100, layout.P_ROW), [])]),
-              layout.Terminal("b", [layout.Option((3000, layout.P_ROW), [])])],
-    }
-    router = layout.Channel(layout.Board(), 5000)
-    router.route(terminals, set())
-    return router
-
-
-def test_channel_with_one_row_too_few_fails(monkeypatch):
-    assert two_nets((layout.N_ROW, layout.P_ROW), monkeypatch).wires
-    with pytest.raises(layout.LayoutError, match="no channel assignment"):
-        two_nets((layout.N_ROW,), monkeypatch)
-
-
-def contact(net, x):
-    return layout.Terminal(net, [layout.Option((x, layout.N_ROW), [])])
-
-
-def test_peak_counts_the_nets_that_must_cross_a_column():
-    pair = layout.Terminal("c", [layout.Option((1000, layout.N_ROW), []), layout.Option((3000, layout.N_ROW), [])])
-    nets = [("a", [], [contact("a", 1000), contact("a", 3000)]),
-            ("b", [], [contact("b", 2000), contact("b", 4000)]),
-            # a terminal with a choice on either side of x need not cross it
-            ("c", [], [pair, contact("c", 2500)])]
-    assert layout._peak(nets) == (2000, ["a", "b"])
-    assert layout._peak(nets[::-1]) == (2000, ["b", "a"])
-    assert layout._peak(nets[2:]) == (0, [])
-
-
-def test_channel_with_more_crossing_nets_than_rows_fails_at_once(monkeypatch):
-    monkeypatch.setattr(layout, "ROWS", (layout.N_ROW, layout.LOW))
-    terminals = {net: [contact(net, x), contact(net, x + 2000)] for net, x in (("a", 1000), ("b", 1500))}
-    layout.Channel(layout.Board(), 5000).route(terminals, set())
-    terminals["c"] = [contact("c", 1200), contact("c", 3200)]
-    router = layout.Channel(layout.Board(), 5000)
-    with pytest.raises(layout.LayoutError, match="3 nets must cross"):
-        router.route(terminals, set())
-    assert router.tried == 0
-
-
-def _patched(monkeypatch, family, entries):
-    widths = {f: {d: dict(t) for d, t in drives.items()} for f, drives in circuits.WIDTHS.items()}
-    widths[family][1].update(entries)
-    monkeypatch.setattr(circuits, "WIDTHS", widths)
-
-
-def test_series_devices_of_unequal_width_stop_the_build(monkeypatch):
-    # a stack node has no contact at which the diffusion could step
-    _patched(monkeypatch, "c2mos", {"master_pass_in": ((0.64, 0.15), 0.42), "master_pass_clk": (0.42, 0.42)})
-    with pytest.raises(layout.LayoutError, match="stack node"):
-        layout.build("kh_lp__dfxtp_c2mos_1")
-
-
-def test_a_wide_neighbour_across_a_supply_contact_narrows_the_contact_rows(monkeypatch):
-    # the clkp PMOS shares a supply contact with the output inverter, so its diffusion comes within
-    # reach of the output inverter's poly contact: 1.0 um over a 0.65 um NMOS leaves no row, 0.84 um
-    # leaves the middle one
-    _patched(monkeypatch, "tg", {"clkp": ((1.0, 0.18), 0.42), "q": ((0.84, 0.18), 0.65)})
-    with pytest.raises(layout.LayoutError, match="no contact row"):
-        layout.build("kh_lp__dfxtp_tg_1")
-    _patched(monkeypatch, "tg", {"clkp": ((0.84, 0.18), 0.42), "q": ((0.84, 0.18), 0.65)})
-    assert layout.build("kh_lp__dfxtp_tg_1").devices == 24
-
-
-def test_a_wide_neighbour_across_a_signal_contact_stays_out_of_reach():
-    # the data and master_b inverters are 1.0 um PMOS beside the split clock gates, whose PMOS poly
-    # contacts sit in the high row, 0.34 um away across the shared contact
-    devices = {d.name: d for d in netlist.devices(circuits.module("kh_lp__dfxtp_tg_1"))}
-    assert devices["data_b_p"].w == 1.0 and devices["master_pass_p"].w == 0.42
-    assert layout.build("kh_lp__dfxtp_tg_1").devices == 24
-
-
-def test_jog_contact_leaves_the_high_row_to_a_narrow_left_pmos():
-    # the high row at the left gate needs its PMOS no wider than 0.42 um; a wider one keeps the low
-    # contact at the right gate only
-    both = layout._jog_options(1000, 1720, (420, 420), (420, 420), "")
-    assert {o.node for o in both} == {(1000, layout.HIGH), (1720, layout.LOW)}
-    wide = layout._jog_options(1000, 1720, (425, 420), (420, 420), "")
-    assert {o.node for o in wide} == {(1720, layout.LOW)}
-    assert all(o.poly[0][2] - o.poly[0][0] == 330 for o in both + wide)
-    # a right gate whose NMOS leaves no low row, beside a wide left PMOS, leaves the net no contact
-    with pytest.raises(layout.LayoutError, match="no contact row for the jog"):
-        layout._jog_options(1000, 1720, (425, 420), (420, 650), "")
+def test_a_wider_neighbour_keeps_poly_7_past_its_gate_and_poly_4_from_the_next():
+    cell = catalogue.get("kh_lp__dfxtp_tg_1")
+    placement = layout.place(cell, sticks.TG, devices())
+    least = {(i, j): gap for i, j, gap in placement.gaps}
+    # data_b's 1.0 um PMOS (0.25 um long) beside master_pass's 0.42 um PMOS (0.18 um long)
+    assert least[(3, 5)] == 125 + rules.rule("poly.7") + rules.rule("poly.4") + 90
 
 
 def test_every_vertex_is_on_the_manufacturing_grid(tg):
-    # a jog between gates of unequal length has its step halfway, which must stay on the 5 nm grid
     for polygon in tg.library.top_level()[0].polygons:
         for x, y in polygon.points:
             assert abs(x * 200 - round(x * 200)) < 1e-6 and abs(y * 200 - round(y * 200)) < 1e-6, (polygon.layer, x, y)
@@ -392,10 +320,12 @@ def test_npc_just_past_the_band_or_inside_half_its_rule_is_found_at_either_edge(
     assert off() == []
 
 
-def test_npc_that_leaves_the_band_stops_the_build(monkeypatch):
-    monkeypatch.setattr(layout, "npc_rects", lambda licons, width: [(0, 745, width, 1930)])
+def test_npc_that_leaves_the_band_stops_the_drawing(monkeypatch, tg):
+    draw = sys.modules["kappa_hold.layout.draw"]
+    monkeypatch.setattr(draw, "npc_rects", lambda licons, width: [(0, 745, width, 1930)])
+    cell, _, found = layout.inputs(tg.name)
     with pytest.raises(layout.LayoutError, match="npc at .* outside the band"):
-        layout.build("kh_lp__dfxtp_tg_1")
+        draw.draw(cell, found, tg.solved)
 
 
 def test_cell_shows_no_edge_form_of_the_kit_survey(tg):
@@ -403,3 +333,32 @@ def test_cell_shows_no_edge_form_of_the_kit_survey(tg):
     shapes = {layer: [p for p in polygons if (p.layer, p.datatype) == number]
               for layer, number in edges.KIT_LAYERS.items()}
     assert edges.forms(shapes, round(tg.width * 1000)) == set()
+
+
+CASES = Path(__file__).parent / "cases" / "layout"
+
+
+def test_extracted_diffusion_sums_drains_and_sources_by_net_and_kind():
+    found = diffusion.extracted((CASES / "two_devices.spice").read_text())
+    assert found[("x", "pfet")] == pytest.approx((0.2, 1.4))
+    assert found[("x", "nfet")] == pytest.approx((0.1, 1.2))
+    assert found[("VGND", "nfet")] == pytest.approx((0.05 + 0.05, 0.8 + 0.8))
+
+
+def test_garbled_or_empty_netlist_fails():
+    with pytest.raises(diffusion.DiffusionError, match="no number for ad"):
+        diffusion.extracted((CASES / "garbled.spice").read_text())
+    with pytest.raises(diffusion.DiffusionError, match="no device"):
+        diffusion.extracted("* nothing\n")
+    with pytest.raises(diffusion.DiffusionError, match="not a device"):
+        diffusion.extracted("X0 x A VPWR sky130_fd_pr__pfet_01v8_hvt\n")
+
+
+def test_a_node_just_past_the_tolerance_disagrees_in_either_direction():
+    netlist_side = {("x", "nfet"): (0.2, 2.0)}
+    assert diffusion.disagreements({("x", "nfet"): (0.2098, 2.0)}, netlist_side, 0.05) == []
+    for area in (0.2102 * 1.0, 0.2 * 0.9495):
+        assert diffusion.disagreements({("x", "nfet"): (area, 2.0)}, netlist_side, 0.05)
+    for perimeter in (2.102, 1.898):
+        assert diffusion.disagreements({("x", "nfet"): (0.2, perimeter)}, netlist_side, 0.05)
+    assert diffusion.disagreements({("y", "nfet"): (0.2, 2.0)}, netlist_side, 0.05)

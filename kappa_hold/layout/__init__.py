@@ -10,11 +10,11 @@ import ortools
 
 from .. import catalogue, circuits, netlist, sticks
 from ..rules import RULES
-from . import draw as _draw
+from . import diffusion, draw as _draw
 from .draw import npc_off_band, npc_rects
 from .model import DETERMINISTIC_LIMIT, Solved, solve
 from .place import place
-from .template import (ACCESS_X, ACCESS_Y, HEIGHT, INTERNAL_LABELS, LAYERS, NPC_BAND, RAIL_LI, ROWS, SITE,
+from .template import (ACCESS_X, ACCESS_Y, HEIGHT, INTERNAL_LABELS, LAYERS, NPC_BAND, RAIL_LI, RAIL_M1, ROWS, SITE,
                        CellLayout, LayoutError, box, gap)
 
 # sites tried past the catalogue width when the model finds no layout there
@@ -117,8 +117,8 @@ def report(name, tried, key):
                      f"{cpu:.1f} CPU-s, {counts}")
     count, solved, _ = tried[-1]
     if solved.regions:
-        lines.append("  diffusion of each contacted node (net, kind, width nm, length nm):")
-        lines += [f"    {net} {kind} {width} {length}" for net, kind, width, length in solved.regions]
+        lines.append("  drawn diffusion of each contacted node between its gates (net, kind, area um2, perimeter um):")
+        lines += [f"    {net} {kind} {area:.4f} {perimeter:.3f}" for net, kind, area, perimeter in solved.regions]
     return "\n".join(lines) + "\n"
 
 

@@ -5,6 +5,7 @@ candidate shapes that holds only where the placement brings them closer than the
 import math
 from dataclasses import dataclass, field
 
+import gdstk
 from ortools.sat.python import cp_model
 
 from ..rules import rule
@@ -32,6 +33,11 @@ PAD_POLY = {"wide": (LICON + rule("licon.8a"), LICON + rule("licon.8")),
 PAD_LI = {"tall": (LICON, LICON + rule("li.5")), "wide": (LICON + rule("li.5"), LICON)}
 KEEP_M1 = 145
 REACH = 2
+# the wire term: cost per nm of li1 and met1 and per via, and the weight of the clock nets, which
+# switch every cycle
+LI1_COST, MET1_COST, VIA_COST = 2, 1, 600
+CLOCKS = ("CLK", "clkb", "clkp")
+CLOCK_WEIGHT = 4
 # layers whose shapes of one owner can leave a notch between them
 NOTCHED = ("poly", "li1", "met1")
 VIA_BETWEEN = False
@@ -50,6 +56,7 @@ def _spacing():
         ("polywire", "ndiff"): rule("poly.4"),
         ("polywire", "pdiff"): rule("poly.4"),
         ("polylicon", "licon"): rule("licon.2"),
+        ("licon", "poly"): rule("licon.11"),
         ("polylicon", "polylicon"): rule("licon.2"),
         ("keep_met1", "met1"): rule("m1.2"),
         ("keep_mcon", "mcon"): rule("ct.2"),
@@ -85,6 +92,8 @@ class Solved:
     counts: dict = None
     objective: float = None
     regions: list = None
+    junction: int = None
+    wire: int = None
 
 
 class Model:
@@ -96,8 +105,7 @@ class Model:
         self.m = cp_model.CpModel()
         self.shapes = {}
         self.n = len(placement.columns)
-        self.vias = []
-        self.segments = []
+        self.wires = []     # (lit, slot, slot, fixed length in nm, net, per nm, per piece)
         self.landings = {}
 
     # slots: 0 is the left edge, column i is slot 2 i + 1, the slot between columns i and i + 1 is
@@ -326,6 +334,7 @@ class Model:
                 segment = self._and(self._or(below), self._or(above))
                 if segment is False:
                     continue
+                self.wires.append((segment, None, None, upper - lower, net, LI1_COST, 0))
                 self.add_box("li1", f"{net}@{column}", s, -LICON, lower - LICON, LICON, upper + LICON,
                              None if segment is True else segment, net=net)
 
@@ -339,6 +348,8 @@ class Model:
                 hops[(ti, column, other, row)] = hop
                 choices.append(hop)
                 a, b = sorted((self.slot(column), self.half_slot(other)))
+                if a != b:
+                    self.wires.append((hop, a, b, 0, net, LI1_COST, 0))
                 self.add("li1", f"{net}@{column}", a, -VIA_LI[0], b, VIA_LI[0], row - VIA_LI[1], row + VIA_LI[1], hop, net=net)
             m.Add(sum(choices) == lit)
 
@@ -396,7 +407,7 @@ class Model:
                 pad = self.add_box("met1", f"{net}#{row}", s, -VIA_M1[0], row - VIA_M1[1], VIA_M1[0], row + VIA_M1[1], via, net=net)
                 if pad is not None:
                     pad.pad = True
-                self.vias.append(via)
+                self.wires.append((via, None, None, 0, net, 0, VIA_COST))
         for row in ROWS:
             lits = [at[(c, row)] for c in columns]
             used = self._or(lits)
@@ -416,7 +427,7 @@ class Model:
                 segment = self._and(prefix[k], suffix[k + 1])
                 self.add("met1", f"{net}#{row}", self.half_slot(columns[k]), 0, self.half_slot(columns[k + 1]), 0, row - TRUNK, row + TRUNK,
                          segment, net=net)
-                self.segments.append(segment)
+                self.wires.append((segment, self.half_slot(columns[k]), self.half_slot(columns[k + 1]), 0, net, MET1_COST, 0))
 
         # each net is one tree: a flow from its first terminal to each of the others over the
         # attachments, the rows and the li1 joins
@@ -596,27 +607,75 @@ class Model:
         for net, kind, width, i, j, offset in self.placement.regions:
             per_area, per_edge = JUNCTION[kind]
             weight = round(100 * (per_area * width / 1000 + 2 * per_edge))
-            terms.append(weight * GRID * (self.x[self.slot(j)] - self.x[self.slot(i)]))
+            terms.append(weight * (self.x[self.slot(j)] - self.x[self.slot(i)]))
             self.region_terms.append((net, kind, width, self.slot(i), self.slot(j), offset))
-        wires = [lit for lit in self.vias + self.segments if not isinstance(lit, bool)]
-        self.m.Minimize(sum(terms) + sum(wires))
+        self.junction = sum(terms)
+        wire = []
+        for lit, a, b, length, net, per_nm, per_piece in self.wires:
+            if isinstance(lit, bool):
+                continue
+            weight = CLOCK_WEIGHT if net in CLOCKS else 1
+            if a is not None:
+                span = self.m.NewIntVar(0, self.width // GRID, "")
+                self.m.Add(span >= self.x[b] - self.x[a]).OnlyEnforceIf(lit)
+                wire.append(weight * per_nm * GRID * span)
+            if length or per_piece:
+                wire.append(weight * (per_nm * length + per_piece) * lit)
+        self.wire = sum(wire)
+        # the least placement as the first guess
+        for slot in range(1, self.right):
+            self.m.AddHint(self.x[slot], -(-self.lo[0][slot] // GRID))
 
-    def solve(self):
+    def _solver(self, limit, core=True):
         solver = cp_model.CpSolver()
         solver.parameters.num_workers = 1
         solver.parameters.random_seed = SEED
-        solver.parameters.max_deterministic_time = self.limit
-        # the linear relaxation slows each step more than it guides this model
+        solver.parameters.max_deterministic_time = limit
+        # the linear relaxation slows each step more than it guides this model, and the core
+        # search proves the junction term far sooner than the default search improves it
         solver.parameters.linearization_level = 0
-        status = solver.Solve(self.m)
-        name = solver.StatusName(status)
-        response = solver.ResponseProto()
-        result = Solved(name, self.width, deterministic_time=response.deterministic_time,
-                        wall_time=response.wall_time, counts=dict(self.counts))
+        solver.parameters.optimize_with_core = core
+        if not core:
+            solver.parameters.stop_after_first_solution = True
+        return solver
+
+    def _hint(self, response):
+        self.m.ClearHints()
+        for index, value in enumerate(response.solution):
+            self.m.Proto().solution_hint.vars.append(index)
+            self.m.Proto().solution_hint.values.append(value)
+
+    def solve(self):
+        """A first layout by the default search, then the least junction term from it, then with
+        the junction term held, the least wire. Each step has the deterministic limit."""
+        self.m.Minimize(self.junction)
+        first = self._solver(self.limit, core=False)
+        status = first.StatusName(first.Solve(self.m))
+        spent = first.ResponseProto().deterministic_time
+        result = Solved(status, self.width, counts=dict(self.counts))
         result.counts.update(booleans=len(self.m.Proto().variables), constraints=len(self.m.Proto().constraints))
-        if name not in ("OPTIMAL", "FEASIBLE"):
+        if status in ("OPTIMAL", "FEASIBLE"):
+            solver = first
+            self._hint(first.ResponseProto())
+            better = self._solver(self.limit)
+            found = better.StatusName(better.Solve(self.m))
+            spent += better.ResponseProto().deterministic_time
+            if found in ("OPTIMAL", "FEASIBLE"):
+                solver, status = better, found
+        result.status = status
+        result.deterministic_time = spent
+        if status not in ("OPTIMAL", "FEASIBLE"):
             return result
-        result.objective = solver.ObjectiveValue()
+        result.junction = round(solver.ObjectiveValue())
+        self._hint(solver.ResponseProto())
+        self.m.Add(self.junction <= result.junction)
+        self.m.Minimize(self.wire)
+        second = self._solver(self.limit)
+        if second.StatusName(second.Solve(self.m)) in ("OPTIMAL", "FEASIBLE"):
+            solver = second
+        result.deterministic_time += second.ResponseProto().deterministic_time
+        result.wire = round(solver.ObjectiveValue())
+        result.objective = result.junction
         xs = [solver.Value(x) * GRID for x in self.x]
         result.xs = xs
         drawn = []
@@ -632,8 +691,42 @@ class Model:
             for column, row, lit in chosen:
                 if solver.BooleanValue(lit):
                     result.landings[net] = (xs[self.half_slot(column)], row)
-        result.regions = [(net, kind, width, xs[j] - xs[i] - offset) for net, kind, width, i, j, offset in self.region_terms]
+        result.regions = self.nodes(xs, drawn)
         return result
+
+    def nodes(self, xs, drawn):
+        """The drawn diffusion of each contacted node between the gates beside it, as (net, kind,
+        area in um2, perimeter in um with the gate edges), from the solved shapes."""
+        columns = self.placement.columns
+        found = []
+        for column in columns:
+            if column.kind != "contact":
+                continue
+            x = xs[self.slot(column.index)]
+            for side, (net, kind, layer, band) in enumerate(zip(column.nets, ("pfet", "nfet"), ("pdiff", "ndiff"),
+                                                               ((1305, HEIGHT), (0, 1305)))):
+                if net is None or net in SUPPLIES.values():
+                    continue
+                low, high = x - FAR, x + FAR
+                for g, sign in ((column.index - 1, -1), (column.index + 1, 1)):
+                    if 0 <= g < len(columns) and columns[g].kind == "gate" and columns[g].strip == column.strip:
+                        edge = xs[self.slot(g)] - sign * (round(columns[g].devices[side].l * 1000) // 2)
+                        low, high = (edge, high) if sign < 0 else (low, edge)
+                rects = [rect for name, rect, _ in drawn if name == layer]
+                window = gdstk.rectangle((low / 1000, band[0] / 1000), (high / 1000, band[1] / 1000))
+                merged = gdstk.boolean([gdstk.rectangle((r[0] / 1000, r[1] / 1000), (r[2] / 1000, r[3] / 1000))
+                                        for r in rects], [], "or", precision=1e-4)
+                pieces = [p for p in gdstk.boolean(merged, window, "and", precision=1e-4)
+                          if p.contain((x / 1000, (band[0] + band[1]) / 2000)) or _touches(p, x / 1000)]
+                area = sum(p.area() for p in pieces)
+                perimeter = sum(p.perimeter() for p in pieces)
+                found.append((net, kind, round(area, 6), round(perimeter, 6)))
+        return found
+
+
+def _touches(polygon, x):
+    (x0, _), (x1, _) = polygon.bounding_box()
+    return x0 <= x <= x1
 
 
 def distance_offset(h, right_offset, left_offset):
