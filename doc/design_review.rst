@@ -224,7 +224,7 @@ Findings DR25 to DR29 come from Design review of the architecture, section Revie
 Layout model
 ------------
 
-Findings DR30 to DR35 come from Design review of the architecture, section Review of the layout model, and DR36 to DR40 from its section Review of the work items for the layout model. The layout model that most of them concern is not built yet.
+Findings DR30 to DR35 come from Design review of the architecture, section Review of the layout model, and DR36 to DR40 from its section Review of the work items for the layout model. The layout model that most of them concern is kappa_hold/layout, a CP-SAT model solved with one search worker, seed 1 and a deterministic-time limit (README, Generator).
 
 .. list-table::
    :header-rows: 1
@@ -239,27 +239,27 @@ Findings DR30 to DR35 come from Design review of the architecture, section Revie
      - Diffusion contacts at licon.11 leave the worst ss state of kh_lp__dfxtp_tg_1 at 0.62 of the kit's, not under the bar, and the draft claimed more.
      - high
      - The architecture states the figures at that geometry and names what is sought beyond it.
-     - open, not built: the layout model.
+     - The model places each diffusion contact at licon.11 from its gates unless its routing needs more room, and minimises the junction term of the first figure at ss. The three worst ss states are given in signoff/pending and in the closing comparison of doc/ci.rst, History. The ss leakage rows stay pending. Much of each cell's diffusion stays above the licon.11 geometry, because a li1 join between two gates at licon.11 leaves no room for their poly contacts.
    * - DR31
      - The lagging clkb fault lengthens the clkb NMOS, and a model that solves only at the catalogue width leaves the patched cell without a layout.
      - high
      - The build solves at the catalogue width and at each next site up to four more.
-     - open, not built: the layout model.
+     - ``make cells`` and each fault build solve at the catalogue width and at each next site up to four more. In the faults check of ``make``, the lagging clkb copy of kh_lp__dfxtp_tg_1 was INFEASIBLE at 18 and 19 sites and drawn at 20, and the fault was caught. tests/test_layout.py stops a build whose limit is too small for a verdict with an error naming UNKNOWN.
    * - DR32
      - CI solves each cell about fifty times, and a conflict limit does not bound an optimisation.
      - medium
      - A deterministic-time limit with one worker, and a digest of each cell's inputs that skips an unchanged cell.
-     - open, not built: the layout model.
+     - The limit is CP-SAT's deterministic time, 5 for each of the model's three steps, with one worker and seed 1. The digest of each cell's inputs is kept beside its solution in build/layout, and tests/test_layout.py checks that an unchanged digest is not solved again and that a change to the netlist or to the layout source is. The unit tests write the cells into build/, so that ``make cells`` after them solves none. Every solve that CI runs is listed in doc/ci.rst.
    * - DR33
      - Less diffusion speeds the D path and takes the race room over the kit.
      - medium
      - A layout change is closed as a sizing change, with race, hold, setup and leakage rerun.
-     - open, not built: the layout model.
+     - Race, hold, setup, energy, retention and leakage were rerun on the three redrawn cells in the whole signoff run of ``make``. The least race case of each cell keeps more than the study's 5 ps resolution over the kit's least at tt and ss (spec rows race_lag_margin_kit), and no size was changed.
    * - DR34
      - INFEASIBLE was read as proof, though the model lacks the kit's finger strap.
      - low
      - INFEASIBLE is the model's verdict within its forms, and the model gains a poly strap.
-     - open, not built: the layout model.
+     - INFEASIBLE is reported as the model's verdict at a width, by the build and by doc/layout_search.rst, whose text says that it is no proof. The poly strap that joins finger gates is not built, because no drawn cell has fingers. It stays open for the first cell that has them.
    * - DR35
      - Every kh_lp cell drew npc across its full width from y = 0.745 to 1.93 um, and sky130_fd_sc_hd__conb_1 to its right keeps npc 0.255 um from its edge, against npc.2's 0.27 um.
      - high
@@ -269,17 +269,17 @@ Findings DR30 to DR35 come from Design review of the architecture, section Revie
      - One work item held the whole layout model, three redrawn cells and a timing closure.
      - high
      - The model and the three redrawn cells come first, and each width and the TG cell's ss leakage follow as items of their own.
-     - open, not built: the layout model.
+     - This item built the model and redrew the three cells at the least width that the search finds (18, 20 and 23 sites). The width rows, the C2MOS setup row and the ss leakage of the TG cell are the items that follow.
    * - DR37
      - Redrawing the clear cell at its present sizes leaves its race room under the study's resolution.
      - high
      - Every redrawn cell may take sizes from the size table where its race room needs it, and its room is reported at tt and ss.
-     - open, not built: the layout model.
+     - No cell needed a size change. The least race case of the clear cell keeps more than 5 ps over the kit's at tt and ss in the whole signoff run of ``make``.
    * - DR38
      - The fault patches name code and figures that the layout model removes or moves.
      - medium
      - Each item that changes the layout, the TG sizes or the TG stick regenerates both patches and restates their first lines.
-     - open, not built: the layout model.
+     - Both patches were regenerated against kappa_hold/layout and restate their first lines from this item's runs. The removed feedback patch keeps slave_pass at 0.42/0.18 um, because with its healthy 0.84 um PMOS the model found no layout of the patched cell at 18 to 22 sites. The faults check caught all three entries.
    * - DR39
      - ``library.abuts`` replaces signoff's three default neighbours, so naming conb_1 alone drops the kit flop that kh_lp replaces.
      - medium
@@ -289,4 +289,4 @@ Findings DR30 to DR35 come from Design review of the architecture, section Revie
      - A build that skips unchanged cells makes the determinism test unable to fail.
      - medium
      - The digest covers the source of the layout package, and the determinism test solves into two empty build folders.
-     - open, not built: the layout model.
+     - tests/test_layout.py solves kh_lp__dfxtp_tg_1 into two empty build folders and compares the GDS byte for byte. The digest covers every source file of kappa_hold/layout, which a test checks by changing one.

@@ -6,7 +6,6 @@ the search report of doc/layout_search.rst."""
 
 import subprocess
 import sys
-import time
 
 from .. import catalogue, edges
 from . import DETERMINISTIC_LIMIT, LayoutError, SITE, digest, search

@@ -11,7 +11,7 @@ from ortools.sat.python import cp_model
 from ..rules import rule
 from .place import LICON
 from .template import (ACCESS_X, CONTACT_ROWS, HEIGHT, JOG_HIGH, JOG_LOW, N_BOTTOM, PINS, RAIL_LI, RAIL_M1,
-                       ROWS, SITE, SUPPLIES, LayoutError, box)
+                       ROWS, SITE, SUPPLIES, LayoutError)
 
 GRID = 5
 SEED = 1
@@ -21,7 +21,7 @@ FAR = 10 ** 6
 FAR_ENOUGH = 800
 
 # junction leakage per um of a diffusion region at ss, from the fit of the leakage sweep (Leakage,
-# first figure): pfet_01v8_hvt 0.0292 pA per um2 and 1.086 pA per um, nfet_01v8 3.012 pA per um2
+# section First figure): pfet_01v8_hvt 0.0292 pA per um2 and 1.086 pA per um, nfet_01v8 3.012 pA per um2
 # and 0.638 pA per um, with both long edges of a region counted
 JUNCTION = {"pfet": (0.0292, 1.086), "nfet": (3.012, 0.638)}
 
@@ -31,8 +31,12 @@ TRUNK = 70
 PAD_POLY = {"wide": (LICON + rule("licon.8a"), LICON + rule("licon.8")),
             "tall": (LICON + rule("licon.8"), LICON + rule("licon.8a"))}
 PAD_LI = {"tall": (LICON, LICON + rule("li.5")), "wide": (LICON + rule("li.5"), LICON)}
-KEEP_M1 = 145
+# the met1 of the block router's stacked L1M1_PR and M1M2_PR vias onto a pin, in either turn
+KEEP_M1 = (160, 145)
 REACH = 2
+# offsets of the li1 join of a contact column from the column
+JOIN_SHIFTS = (0, -125, 125)
+WALL = 1000
 # the wire term: cost per nm of li1 and met1 and per via, and the weight of the clock nets, which
 # switch every cycle
 LI1_COST, MET1_COST, VIA_COST = 2, 1, 600
@@ -40,12 +44,12 @@ CLOCKS = ("CLK", "clkb", "clkp")
 CLOCK_WEIGHT = 4
 # layers whose shapes of one owner can leave a notch between them
 NOTCHED = ("poly", "li1", "met1")
+# vias stand only over columns; pin landings also between them
 VIA_BETWEEN = False
 
 
 def _spacing():
-    """Spacing between layers of the model, and whether it holds between shapes of one owner that
-    do not overlap."""
+    """Spacing in nm between two layers of the model, under the rule table's names."""
     return {
         ("li1", "li1"): rule("li.3"),
         ("met1", "met1"): rule("m1.2"),
@@ -88,7 +92,6 @@ class Solved:
     shapes: list = None
     landings: dict = None
     deterministic_time: float = 0.0
-    wall_time: float = 0.0
     counts: dict = None
     objective: float = None
     regions: list = None
@@ -203,6 +206,12 @@ class Model:
         for y, net in ((0, "VGND"), (HEIGHT, "VPWR")):
             self.add("li1", net, 0, 0, right, 0, y - RAIL_LI, y + RAIL_LI, net=net)
             self.add("met1", net, 0, 0, right, 0, y - RAIL_M1, y + RAIL_M1, net=net)
+        # walls past the cell edges, which keep li1 and met1 half their spacing inside the cell
+        # between the rails
+        for layer, space, rail in (("li1", rule("li.3"), RAIL_LI), ("met1", rule("m1.2"), RAIL_M1)):
+            low, high = rail + space, HEIGHT - rail - space
+            self.add(layer, "wall", 0, -WALL, 0, -space // 2, low, high)
+            self.add(layer, "wall", right, space // 2, right, WALL, low, high)
 
     def _devices(self):
         p = self.placement
@@ -315,10 +324,16 @@ class Model:
                 by_column.setdefault(t.column, {})[t.side] = ti
         for column, sides in sorted(by_column.items()):
             if len(sides) == 2:
+                # the join may stand off its column, so that a poly contact beside it keeps li.3
                 lit = m.NewBoolVar(f"join_{net}_{column}")
-                joins[column] = (sides["n"], sides["p"], lit)
                 s = self.slot(column)
-                self.add_box("li1", f"{net}@{column}", s, -LICON, CONTACT_ROWS["n"] - LICON, LICON, CONTACT_ROWS["p"] + LICON, lit, net=net)
+                shifted = {}
+                for shift in JOIN_SHIFTS:
+                    shifted[shift] = m.NewBoolVar(f"join_{net}_{column}_{shift}")
+                    self.add_box("li1", f"{net}@{column}", s, shift - LICON, CONTACT_ROWS["n"] - LICON, shift + LICON,
+                                 CONTACT_ROWS["p"] + LICON, shifted[shift], net=net)
+                m.Add(sum(shifted.values()) == lit)
+                joins[column] = (sides["n"], sides["p"], lit, shifted)
         self.joins[net] = joins
 
         # li1 along each terminal's column, between the lowest and highest of its pad and attachments
@@ -445,7 +460,7 @@ class Model:
 
         for (ti, column, row), lits in attach.items():
             edge(("t", ti), ("r", row), self._or(lits))
-        for column, (tn, tp, lit) in joins.items():
+        for column, (tn, tp, lit, _) in joins.items():
             edge(("t", tn), ("t", tp), lit)
         for key in inflow:
             balance = sum(inflow[key]) - sum(outflow[key])
@@ -469,36 +484,39 @@ class Model:
                     reach = PAD_LI[li_form][1] - LICON
                     for row in ROWS:
                         if abs(row - pad.y) <= reach:
-                            options.append((pad.column, row, lit))
+                            options.append((pad.column, row, lit, 0))
             else:
                 join = joins.get(t.column)
                 for row in ROWS:
                     if row == CONTACT_ROWS[t.side]:
-                        options.append((t.column, row, None))
+                        options.append((t.column, row, None, 0))
                     elif join is not None and join[1 if t.side == "p" else 0] == ti:
-                        options.append((t.column, row, join[2]))
+                        for shift, lit in join[3].items():
+                            options.append((t.column, row, lit, shift))
         needs = {}
-        for column, row, need in options:
-            needs.setdefault((column, row), []).append(need)
+        for column, row, need, shift in options:
+            needs.setdefault((column, row, shift), []).append(need)
         chosen = []
-        for (column, row), need in sorted(needs.items()):
+        for (column, row, shift), need in sorted(needs.items()):
             # the landing may also stand over a column within REACH, joined to the pin by li1 on its row
-            for target in self._near(column):
-                lit = m.NewBoolVar(f"land_{net}_{column}_{target}_{row}")
+            targets = self._near(column) if shift == 0 else [2 * column]
+            for target in targets:
+                lit = m.NewBoolVar(f"land_{net}_{column}_{target}_{row}_{shift}")
                 if None not in need:
                     m.AddBoolOr(need).OnlyEnforceIf(lit)
                 s = self.half_slot(target)
                 site = m.NewIntVar(0, self.width // SITE, "")
-                m.Add(self.x[s] * GRID == ACCESS_X[0] + ACCESS_X[1] * site).OnlyEnforceIf(lit)
+                m.Add(self.x[s] * GRID + shift == ACCESS_X[0] + ACCESS_X[1] * site).OnlyEnforceIf(lit)
                 if s != self.slot(column):
                     a, b = sorted((self.slot(column), s))
                     self.add("li1", f"{net}@{column}", a, -LICON, b, LICON, row - LICON, row + LICON, lit, net=net)
-                self.add_box("keep_met1", f"keep{net}", s, -KEEP_M1, row - KEEP_M1, KEEP_M1, row + KEEP_M1, lit)
-                self.add_box("keep_mcon", f"keep{net}", s, -LICON, row - LICON, LICON, row + LICON, lit)
-                chosen.append((target, row, lit))
+                self.add_box("keep_met1", f"keep{net}", s, shift - KEEP_M1[0], row - KEEP_M1[1], shift + KEEP_M1[0],
+                             row + KEEP_M1[1], lit)
+                self.add_box("keep_mcon", f"keep{net}", s, shift - LICON, row - LICON, shift + LICON, row + LICON, lit)
+                chosen.append((target, row, lit, shift))
         if not chosen:
             raise LayoutError(f"pin {net} has no place for the block router's via")
-        m.AddExactlyOne([lit for _, _, lit in chosen])
+        m.AddExactlyOne([lit for _, _, lit, _ in chosen])
         self.landings[net] = chosen
 
     def _literal(self, shape):
@@ -646,9 +664,10 @@ class Model:
             self.m.Proto().solution_hint.values.append(value)
 
     def solve(self):
-        """A first layout by the default search, then the least junction term from it, then with
-        the junction term held, the least wire. Each step has the deterministic limit."""
-        self.m.Minimize(self.junction)
+        """A first layout by the default search, then the least sum of the junction and wire terms
+        from it, then with the placement held, the least wire. Each step has the deterministic
+        limit."""
+        self.m.Minimize(self.junction + self.wire)
         first = self._solver(self.limit, core=False)
         status = first.StatusName(first.Solve(self.m))
         spent = first.ResponseProto().deterministic_time
@@ -666,15 +685,18 @@ class Model:
         result.deterministic_time = spent
         if status not in ("OPTIMAL", "FEASIBLE"):
             return result
-        result.junction = round(solver.ObjectiveValue())
+        result.junction = solver.Value(self.junction)
         self._hint(solver.ResponseProto())
-        self.m.Add(self.junction <= result.junction)
+        # the placement held, which holds the junction term, while the routing is solved again
+        for x in self.x[1:-1]:
+            self.m.Add(x == solver.Value(x))
         self.m.Minimize(self.wire)
         second = self._solver(self.limit)
-        if second.StatusName(second.Solve(self.m)) in ("OPTIMAL", "FEASIBLE"):
+        found = second.StatusName(second.Solve(self.m))
+        if found in ("OPTIMAL", "FEASIBLE"):
             solver = second
         result.deterministic_time += second.ResponseProto().deterministic_time
-        result.wire = round(solver.ObjectiveValue())
+        result.wire = round(solver.Value(self.wire))
         result.objective = result.junction
         xs = [solver.Value(x) * GRID for x in self.x]
         result.xs = xs
@@ -688,9 +710,9 @@ class Model:
         result.shapes = drawn
         result.landings = {}
         for net, chosen in self.landings.items():
-            for column, row, lit in chosen:
+            for column, row, lit, shift in chosen:
                 if solver.BooleanValue(lit):
-                    result.landings[net] = (xs[self.half_slot(column)], row)
+                    result.landings[net] = (xs[self.half_slot(column)] + shift, row)
         result.regions = self.nodes(xs, drawn)
         return result
 
@@ -727,12 +749,6 @@ class Model:
 def _touches(polygon, x):
     (x0, _), (x1, _) = polygon.bounding_box()
     return x0 <= x <= x1
-
-
-def distance_offset(h, right_offset, left_offset):
-    """The least X[right slot] - X[left slot] that keeps h between a shape whose right edge is
-    right_offset past its slot and one whose left edge is left_offset past its own."""
-    return h + right_offset - left_offset
 
 
 def solve(placement, width, pins, limit=DETERMINISTIC_LIMIT):

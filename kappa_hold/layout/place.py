@@ -7,8 +7,7 @@ from dataclasses import dataclass, field
 
 from .. import catalogue
 from ..rules import rule
-from .template import (CONTACT_ROWS, HEIGHT, JOG_HIGH, JOG_LOW, N_BOTTOM, P_TOP, ROWS, SUPPLIES,
-                       LayoutError)
+from .template import JOG_HIGH, JOG_LOW, N_BOTTOM, P_TOP, ROWS, SUPPLIES, LayoutError
 
 LICON = rule("licon.1") // 2
 # diffusion past the centre of the contact that ends a strip
