@@ -702,7 +702,7 @@ class Model:
         result.xs = xs
         drawn = []
         for shape in self.shapes.values():
-            if shape.layer in ("polywire", "keep_met1", "keep_mcon"):
+            if shape.layer in ("polywire", "keep_met1", "keep_mcon") or shape.owner == "wall":
                 continue
             if shape.lit is not None and not solver.BooleanValue(shape.lit):
                 continue
