@@ -14,7 +14,7 @@ Studies
      - Method
      - Figures
    * - setup
-     - CLK slew 0.15 ns, D slew 0.05 ns, 5 fF on Q. D rises, and in another copy falls, ts before the CLK edge (50% to 50%). A trial works when Q crosses half the supply, does not cross back and ends within 10% of the rail, with CLK to Q at most 10% over its value with D 1000 ps early. Each part and sense has a bisection (``kappa_hold.measure.Bisection``) whose first pass tries -64, 192 and 448 ps and the 1000 ps reference, and whose seven further passes each try the midpoint of the bracket, which closes it to 2 ps. Setup is the working end of the bracket. The run fails when the bracket is wider than 2 ps, as it is when setup lies outside the first list. The deck holds one copy of each part for each sense, so the first pass takes four transients and each later pass one, eleven in all at a 20 ps maximum step, and the run prints the count in a note. Every transient places the CLK edge 1.47 ns after the clock-in pulse falls, whatever its trials. At ss, clkb of kh_lp__dfxtp_c2mos_1 is still rising 0.6 ns after that edge, and when each transient set its CLK edge by its earliest D, the setup of the cell came out 6 ps off in each sense (126 ps and 330 ps against 120 ps and 336 ps). Every trial is written to sweep.csv in the run folder, blank where a search did not try that ts or Q was not captured, and ``make plots`` draws the tt sweeps into build/doc.
+     - CLK slew 0.15 ns, D slew 0.05 ns, 5 fF on Q. D rises, and in another copy falls, ts before the CLK edge (50% to 50%). A trial works when Q crosses half the supply, does not cross back and ends within 10% of the rail, with CLK to Q at most 10% over its value with D 1000 ps early. Each part and sense has a bisection (``kappa_hold.measure.Bisection``) whose first pass tries -64, 192 and 448 ps and the 1000 ps reference, and whose nine further passes each try the midpoint of the bracket or, where the first list holds no failing or no working trial, step 512 ps beyond it. Within the first list the bracket closes to 0.5 ps, and one step beyond it to 2 ps. Setup is the working end of the bracket. The run fails when the bracket is wider than 2 ps, as it is when setup lies more than 512 ps outside the first list. The search had eight passes until the layout model redrew the cells, when the falling setup of kh_lp__dfxtp_c2mos_1 at ss came to lie above 448 ps and its bracket stopped at 8 ps. The deck holds one copy of each part for each sense, so the first pass takes four transients and each later pass one, thirteen in all at a 20 ps maximum step, and the run prints the count in a note. Every transient places the CLK edge 1.47 ns after the clock-in pulse falls, whatever its trials. At ss, clkb of kh_lp__dfxtp_c2mos_1 is still rising 0.6 ns after that edge, and when each transient set its CLK edge by its earliest D, the setup of the cell came out 6 ps off in each sense (126 ps and 330 ps against 120 ps and 336 ps). Every trial is written to sweep.csv in the run folder, blank where a search did not try that ts or Q was not captured, and ``make plots`` draws the tt sweeps into build/doc.
      - clk_to_q_rise_ps, clk_to_q_fall_ps, setup_rise_ps, setup_fall_ps, and the ratios of CLK to Q and of setup plus CLK to Q for each edge
    * - energy
      - The clock runs at 250 MHz with a 0.15 ns slew and 5 fF on Q, with D held low in one copy and high in another. After two cycles, the VPWR charge of four cycles plus the charge that the CLK source gives on its rising edges, times the supply, over four; the figure is the mean of the two data levels.

@@ -51,7 +51,7 @@ SETUP_STEP = 20e-12
 SETUP_SENSES = {"rise": 1.0, "fall": 0.0}
 # 256 ps between the first candidates, which seven midpoints halve to 2 ps
 SETUP_LIST = (-64e-12, 192e-12, 448e-12)
-SETUP_PASSES = 8
+SETUP_PASSES = 10
 SETUP_RESOLUTION = 2e-12
 
 # clock energy: 250 MHz, two cycles to settle, then four measured

@@ -111,7 +111,7 @@ class FakeRun:
         pass
 
 
-def test_the_setup_search_reads_each_part_and_sense_to_2_ps(monkeypatch, tmp_path, capsys):
+def test_the_setup_search_reads_each_part_and_sense_to_half_a_ps(monkeypatch, tmp_path, capsys):
     parts = [study.Part(name, ("CLK", "D"), Path("none"), (), {}) for name in ("cell", "kit")]
     boundaries = {("cell", "rise"): 201 * PS, ("cell", "fall"): 333 * PS, ("kit", "rise"): 51 * PS, ("kit", "fall"): 87 * PS}
     runs = []
@@ -124,10 +124,11 @@ def test_the_setup_search_reads_each_part_and_sense_to_2_ps(monkeypatch, tmp_pat
     corner = study.Corner("tt", "tt", VDD, 25.0)
     figures = {(p, name): value for p, name, value in study.setup_sweep(parts, corner, [], [], tmp_path)}
     assert [each.name for each in runs[0].parts] == ["cell", "cell", "kit", "kit"]
-    assert "note: 11 transients of 4 copies" in capsys.readouterr().out
-    expected = {(0, "rise"): 202, (0, "fall"): 334, (1, "rise"): 52, (1, "fall"): 88}
+    assert "note: 13 transients of 4 copies" in capsys.readouterr().out
+    # within the first list ten passes close the bracket to 0.5 ps
+    expected = {(0, "rise"): 201, (0, "fall"): 333, (1, "rise"): 51, (1, "fall"): 87}
     for (p, sense), setup in expected.items():
-        assert figures[(p, f"setup_{sense}_ps")] == pytest.approx(setup, abs=1e-6)
+        assert setup <= figures[(p, f"setup_{sense}_ps")] <= setup + 0.5
         # the corners of the waves lie on a 0.1 ps grid
         assert figures[(p, f"clk_to_q_{sense}_ps")] == pytest.approx(400, abs=0.1)
     lines = (tmp_path / "sweep.csv").read_text().splitlines()
@@ -223,3 +224,25 @@ def test_the_bench_outside_signoff_stops(monkeypatch, capsys):
         monkeypatch.delenv(name, raising=False)
     assert study.main(["setup", "kh_lp__dfxtp_tg_1"]) == 1
     assert "not run by signoff" in capsys.readouterr().err
+
+
+def _setup_search(boundary):
+    search = Bisection(study.SETUP_LIST, study.SETUP_PASSES, True, "setup")
+    while search.done < search.passes:
+        times = search.candidates()
+        search.record(times, [ts >= boundary for ts in times])
+    return search
+
+
+def test_setup_search_closes_within_the_first_list_and_one_step_beyond_it():
+    # the falling setup of kh_lp__dfxtp_c2mos_1 at ss lay near 470 ps, above the first list
+    for boundary in (100e-12, 470e-12, 448e-12 + 511e-12):
+        search = _setup_search(boundary)
+        assert study.setup_of(search) >= boundary
+        assert study.setup_of(search) - boundary <= study.SETUP_RESOLUTION
+
+
+def test_setup_search_fails_more_than_one_step_beyond_the_first_list():
+    for boundary in (448e-12 + 513e-12, -64e-12 - 513e-12):
+        with pytest.raises(study.StudyError, match="wider than"):
+            study.setup_of(_setup_search(boundary))

@@ -41,7 +41,7 @@ WALL = 1000
 # switch every cycle
 LI1_COST, MET1_COST, VIA_COST = 2, 1, 600
 CLOCKS = ("CLK", "clkb", "clkp")
-CLOCK_WEIGHT = 4
+CLOCK_WEIGHT = 10
 # layers whose shapes of one owner can leave a notch between them
 NOTCHED = ("poly", "li1", "met1")
 # vias stand only over columns; pin landings also between them
@@ -498,22 +498,27 @@ class Model:
             needs.setdefault((column, row, shift), []).append(need)
         chosen = []
         for (column, row, shift), need in sorted(needs.items()):
-            # the landing may also stand over a column within REACH, joined to the pin by li1 on its row
-            targets = self._near(column) if shift == 0 else [2 * column]
-            for target in targets:
+            # the landing may stand over the pin's li1, or over a column within REACH or a place
+            # between, joined to the pin's li1 by li1 on its row
+            for target in self._near(column):
+                own = target == 2 * column
+                offset = shift if own else 0
                 lit = m.NewBoolVar(f"land_{net}_{column}_{target}_{row}_{shift}")
                 if None not in need:
                     m.AddBoolOr(need).OnlyEnforceIf(lit)
                 s = self.half_slot(target)
                 site = m.NewIntVar(0, self.width // SITE, "")
-                m.Add(self.x[s] * GRID + shift == ACCESS_X[0] + ACCESS_X[1] * site).OnlyEnforceIf(lit)
-                if s != self.slot(column):
-                    a, b = sorted((self.slot(column), s))
-                    self.add("li1", f"{net}@{column}", a, -LICON, b, LICON, row - LICON, row + LICON, lit, net=net)
-                self.add_box("keep_met1", f"keep{net}", s, shift - KEEP_M1[0], row - KEEP_M1[1], shift + KEEP_M1[0],
+                m.Add(self.x[s] * GRID + offset == ACCESS_X[0] + ACCESS_X[1] * site).OnlyEnforceIf(lit)
+                if not own:
+                    c = self.slot(column)
+                    if s > c:
+                        self.add("li1", f"{net}@{column}", c, shift - LICON, s, LICON, row - LICON, row + LICON, lit, net=net)
+                    else:
+                        self.add("li1", f"{net}@{column}", s, -LICON, c, shift + LICON, row - LICON, row + LICON, lit, net=net)
+                self.add_box("keep_met1", f"keep{net}", s, offset - KEEP_M1[0], row - KEEP_M1[1], offset + KEEP_M1[0],
                              row + KEEP_M1[1], lit)
-                self.add_box("keep_mcon", f"keep{net}", s, shift - LICON, row - LICON, shift + LICON, row + LICON, lit)
-                chosen.append((target, row, lit, shift))
+                self.add_box("keep_mcon", f"keep{net}", s, offset - LICON, row - LICON, offset + LICON, row + LICON, lit)
+                chosen.append((target, row, lit, offset))
         if not chosen:
             raise LayoutError(f"pin {net} has no place for the block router's via")
         m.AddExactlyOne([lit for _, _, lit, _ in chosen])
