@@ -1,4 +1,6 @@
 import dataclasses
+import os
+import subprocess
 import sys
 from pathlib import Path
 
@@ -9,6 +11,7 @@ from ortools.sat.python import cp_model
 from kappa_hold import catalogue, circuits, edges, layout, netlist, rules, sticks
 from kappa_hold.netlist import Device
 
+ROOT = Path(__file__).parent.parent
 diffusion = sys.modules["kappa_hold.layout.diffusion"]
 place = sys.modules["kappa_hold.layout.place"]
 model = sys.modules["kappa_hold.layout.model"]
@@ -201,11 +204,19 @@ def test_unchanged_digest_is_not_solved_again(tg, monkeypatch, tmp_path):
 
 
 def test_one_cell_solved_into_two_empty_folders_gives_the_same_gds(tmp_path):
-    paths = []
-    for k in (1, 2):
-        _, path = layout.write("kh_lp__dfxtp_tg_1", tmp_path / f"gds{k}", reports=tmp_path / f"layout{k}")
-        paths.append(path)
-    assert paths[0].read_bytes() == paths[1].read_bytes()
+    # two processes with different hash seeds, so that no set order can reach the layout
+    script = ("import sys; from kappa_hold import layout; "
+              "layout.write('kh_lp__dfxtp_tg_1', sys.argv[1], reports=sys.argv[2])")
+    runs = []
+    for seed in ("1", "2"):
+        env = dict(os.environ, PYTHONHASHSEED=seed)
+        runs.append(subprocess.Popen([sys.executable, "-c", script, str(tmp_path / f"gds{seed}"), str(tmp_path / f"layout{seed}")],
+                                     env=env, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True))
+    for run in runs:
+        _, err = run.communicate(timeout=600)
+        assert run.returncode == 0, err
+    first, second = (tmp_path / f"gds{seed}" / "kh_lp__dfxtp_tg_1.gds" for seed in ("1", "2"))
+    assert first.read_bytes() == second.read_bytes()
 
 
 def test_cell_is_whole_sites_on_the_row_height(tg):

@@ -38,6 +38,7 @@ def lines(name, first, tried):
     out = []
     for sites, solved, cpu in tried:
         counts = ", ".join(f"{k} {v}" for k, v in sorted(solved.counts.items()) if isinstance(v, int))
+        counts = counts or solved.counts.get("reason", "")
         out.append((sites, solved.status, f"{solved.deterministic_time:.2f}", f"{cpu:.1f}", counts))
     drawn = [sites for sites, solved, _ in tried if solved.status in ("OPTIMAL", "FEASIBLE")]
     return out, (drawn[0] if drawn else None)
