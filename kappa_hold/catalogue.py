@@ -20,7 +20,7 @@ class UnknownCell(KeyError):
 
 CELLS = (
     Cell("kh_lp__dfxtp_tg_1", "tg", 1, ("CLK", "D"), "sky130_fd_sc_hd__dfxtp_1", True, 18),
-    Cell("kh_lp__dfxtp_c2mos_1", "c2mos", 1, ("CLK", "D"), "sky130_fd_sc_hd__dfxtp_1", True, 20),
+    Cell("kh_lp__dfxtp_c2mos_1", "c2mos", 1, ("CLK", "D"), "sky130_fd_sc_hd__dfxtp_1", True, 19),
     Cell("kh_lp__dfrtp_tg_1", "tg_reset", 1, ("CLK", "D", "RESET_B"), "sky130_fd_sc_hd__dfrtp_1", True, 23),
     Cell("kh_lp__dfxtp_tg_2", "tg", 2, ("CLK", "D"), "sky130_fd_sc_hd__dfxtp_2", False),
     Cell("kh_lp__dfxtp_tg_4", "tg", 4, ("CLK", "D"), "sky130_fd_sc_hd__dfxtp_4", False),

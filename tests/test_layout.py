@@ -232,12 +232,12 @@ def test_pins_land_on_router_track_crossings(tg):
         kx = (round(x * 1000) - layout.ACCESS_X[0]) / layout.ACCESS_X[1]
         ky = (round(y * 1000) - layout.ACCESS_Y[0]) / layout.ACCESS_Y[1]
         assert kx == int(kx) and ky == int(ky), (net, x, y)
-        # room for the block router's stacked vias: no met1 of the cell within the met1 of
-        # M1M2_PR (0.32 by 0.26 um) or of L1M1_PR turned (0.23 by 0.29 um) and m1.2
-        pad = (x - 0.16 - 0.14, y - 0.145 - 0.14, x + 0.16 + 0.14, y + 0.145 + 0.14)
+        # room for the block router's stacked vias: no met1 of the cell within m1.2 of the met1
+        # of M1M2_PR (0.32 by 0.26 um) or of L1M1_PR turned (0.23 by 0.29 um), as the kit's decks
+        # measure it, corner to corner
+        pad = layout.box(round(x * 1000), round(y * 1000), 160, 145)
         for rect in tg.shapes["met1"]:
-            overlap = rect[0] < pad[2] and pad[0] < rect[2] and rect[1] < pad[3] and pad[1] < rect[3]
-            assert not overlap, (net, rect)
+            assert layout.gap(pad, tuple(round(v * 1000) for v in rect)) >= 140, (net, rect)
 
 
 def test_internal_nets_are_labelled_on_li1(tg):
