@@ -239,12 +239,12 @@ Findings DR30 to DR35 come from Design review of the architecture, section Revie
      - Diffusion contacts at licon.11 leave the worst ss state of kh_lp__dfxtp_tg_1 at 0.62 of the kit's, not under the bar, and the draft claimed more.
      - high
      - The architecture states the figures at that geometry and names what is sought beyond it.
-     - The model places each diffusion contact at licon.11 from its gates unless its routing needs more room, and minimises the junction term of the first figure at ss. In the run of make cells liberty block signoff at commit 13d13bd the worst ss states came to 0.769, 0.750 and 0.857 of the kit's, against 0.809, 0.769 and 0.899 as the channel router drew them, and the ss leakage rows stay pending. Much of each cell's diffusion stays above the licon.11 geometry, because a li1 join between two gates at licon.11 leaves no room for their poly contacts.
+     - The model places each diffusion contact at licon.11 from its gates unless its routing needs more room, and minimises the junction term of the first figure at ss. In the run of make cells liberty block signoff at commit 57113b3 the worst ss states came to 0.769, 0.755 and 0.857 of the kit's, against 0.809, 0.769 and 0.899 as the channel router drew them, and the ss leakage rows stay pending. Much of each cell's diffusion stays above the licon.11 geometry, because a li1 join between two gates at licon.11 leaves no room for their poly contacts.
    * - DR31
      - The lagging clkb fault lengthens the clkb NMOS, and a model that solves only at the catalogue width leaves the patched cell without a layout.
      - high
      - The build solves at the catalogue width and at each next site up to four more.
-     - ``make cells`` and each fault build solve at the catalogue width and at each next site up to four more. In the faults check of the run at 13d13bd, the lagging clkb copy of kh_lp__dfxtp_tg_1 was drawn at 19 sites after INFEASIBLE at 18, and the fault was caught. tests/test_layout.py stops a build whose limit is too small for a verdict with an error naming UNKNOWN.
+     - ``make cells`` and each fault build solve at the catalogue width and at each next site up to four more. In the faults check of the run at 57113b3, the lagging clkb copy of kh_lp__dfxtp_tg_1 was drawn at 19 sites after INFEASIBLE at 18, and the fault was caught. tests/test_layout.py stops a build whose limit is too small for a verdict with an error naming UNKNOWN.
    * - DR32
      - CI solves each cell about fifty times, and a conflict limit does not bound an optimisation.
      - medium
@@ -254,7 +254,7 @@ Findings DR30 to DR35 come from Design review of the architecture, section Revie
      - Less diffusion speeds the D path and takes the race room over the kit.
      - medium
      - A layout change is closed as a sizing change, with race, hold, setup and leakage rerun.
-     - Race, hold, setup, energy, retention and leakage were rerun on the three redrawn cells in the run at 13d13bd. The least race case of each cell kept more than the study's 5 ps resolution over the kit's least at tt and ss (20.8 and 26.0 ps, 29.0 and 49.7 ps, 20.6 and 19.1 ps in the spec rows race_lag_margin_kit), and no size was changed. Two rows that passed before failed, CLK to Q falling of the C2MOS cell and the clock energy of the clear cell (signoff/pending).
+     - Race, hold, setup, energy, retention and leakage were rerun on the three redrawn cells in the run at 57113b3. The least race case of each cell kept more than the study's 5 ps resolution over the kit's least at tt and ss (20.8 and 26.0 ps, 50.7 and 94.4 ps, 20.6 and 19.1 ps in the spec rows race_lag_margin_kit), and no size was changed. Two rows that passed before failed, setup plus CLK to Q with D rising of the C2MOS cell at tt and the clock energy of the clear cell (signoff/pending).
    * - DR34
      - INFEASIBLE was read as proof, though the model lacks the kit's finger strap.
      - low
@@ -269,17 +269,17 @@ Findings DR30 to DR35 come from Design review of the architecture, section Revie
      - One work item held the whole layout model, three redrawn cells and a timing closure.
      - high
      - The model and the three redrawn cells come first, and each width and the TG cell's ss leakage follow as items of their own.
-     - This item built the model and redrew the three cells at the least width that the search finds (18, 20 and 23 sites). The width rows, the C2MOS setup row and the ss leakage of the TG cell are the items that follow.
+     - This item built the model and redrew the three cells at the least width that the search finds (18, 19 and 23 sites). The width rows, the C2MOS setup row and the ss leakage of the TG cell are the items that follow.
    * - DR37
      - Redrawing the clear cell at its present sizes leaves its race room under the study's resolution.
      - high
      - Every redrawn cell may take sizes from the size table where its race room needs it, and its room is reported at tt and ss.
-     - No cell needed a size change for its race room. The least race case of the clear cell kept 20.6 ps (tt) and 19.1 ps (ss) over the kit's in the run at 13d13bd.
+     - No cell needed a size change for its race room. The least race case of the clear cell kept 20.6 ps (tt) and 19.1 ps (ss) over the kit's in the run at 57113b3.
    * - DR38
      - The fault patches name code and figures that the layout model removes or moves.
      - medium
      - Each item that changes the layout, the TG sizes or the TG stick regenerates both patches and restates their first lines.
-     - Both patches were regenerated against kappa_hold/layout and restate their first lines from this item's runs. The removed feedback patch keeps slave_pass at 0.42/0.18 um, because with its healthy 0.84 um PMOS the model found no layout of the patched cell at 18 to 22 sites. The faults check of the run at 13d13bd caught all three entries.
+     - Both patches were regenerated against kappa_hold/layout and restate their first lines from this item's runs. The removed feedback patch keeps slave_pass at 0.42/0.18 um, because with its healthy 0.84 um PMOS the model found no layout of the patched cell at 18 to 22 sites. The faults check of the run at 57113b3 caught all three entries.
    * - DR39
      - ``library.abuts`` replaces signoff's three default neighbours, so naming conb_1 alone drops the kit flop that kh_lp replaces.
      - medium

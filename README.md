@@ -1,14 +1,14 @@
 # kh_lp
 
-kh_lp is a library of static, positive-edge D flip-flops for SKY130 whose aim is low sleep leakage. The cells drop into rows of sky130_fd_sc_hd (2.72 um high on the 0.46 um unithd site, met1 rails, signal pins on li1) and rely on the row's sky130_fd_sc_hd__tapvpwrvgnd_1 tap cells. All PMOS are sky130_fd_pr__pfet_01v8_hvt and all NMOS are sky130_fd_pr__nfet_01v8. The first three cells meet the aim only in part. All three are sized for leakage. In the run of make cells liberty block signoff in the working tree at commit 13d13bd, after the layout model redrew the cells, each leaks less than half of its sky130_fd_sc_hd counterpart's worst state at tt (0.415 for kh_lp__dfxtp_tg_1, 0.479 for kh_lp__dfxtp_c2mos_1 and 0.461 for kh_lp__dfrtp_tg_1), within the bar of half, but 0.769, 0.750 and 0.857 times at ss, against 0.809, 0.769 and 0.899 as the channel router drew them (doc/comparison.rst, signoff/pending). The redraw lost two rows that the channel router's cells met, CLK to Q with Q falling of kh_lp__dfxtp_c2mos_1 and the clock energy of kh_lp__dfrtp_tg_1, both within 1% of the bar (signoff/pending). doc/leakage.rst gives the sweep and the first figure, and doc/sizing.rst the sizing of each cell.
+kh_lp is a library of static, positive-edge D flip-flops for SKY130 whose aim is low sleep leakage. The cells drop into rows of sky130_fd_sc_hd (2.72 um high on the 0.46 um unithd site, met1 rails, signal pins on li1) and rely on the row's sky130_fd_sc_hd__tapvpwrvgnd_1 tap cells. All PMOS are sky130_fd_pr__pfet_01v8_hvt and all NMOS are sky130_fd_pr__nfet_01v8. The first three cells meet the aim only in part. All three are sized for leakage. In the run of make cells liberty block signoff in the working tree at commit 57113b3, after the layout model redrew the cells, each leaks less than half of its sky130_fd_sc_hd counterpart's worst state at tt (0.415 for kh_lp__dfxtp_tg_1, 0.479 for kh_lp__dfxtp_c2mos_1 and 0.461 for kh_lp__dfrtp_tg_1), within the bar of half, but 0.769, 0.755 and 0.857 times at ss, against 0.809, 0.769 and 0.899 as the channel router drew them (doc/comparison.rst, signoff/pending). The redraw lost two rows that the channel router's cells met, setup plus CLK to Q with D rising of kh_lp__dfxtp_c2mos_1 at tt and the clock energy of kh_lp__dfrtp_tg_1, both within 1% of the bar (signoff/pending). doc/leakage.rst gives the sweep and the first figure, and doc/sizing.rst the sizing of each cell.
 
 Both clock phases are made inside each cell. CLK drives an inverter to `clkb`, and `clkb` drives a second inverter to `clkp`. Each cell is a master latch, transparent while CLK is low, followed by a slave latch, transparent while CLK is high. The master holds its value in `master` and `master_b`, the slave in `slave` and `slave_b`, and an output inverter drives Q from `slave_b`. These internal net names are the same in every cell. In kh_lp__dfxtp_tg_1 each latch is a transmission gate into the storage node and an inverter, with the loop closed by a clocked inverter whose clock devices sit next to the storage node; in the clear cell the loop is closed by an inverter or NAND2 and a second transmission gate. In the C2MOS cells each latch is two clocked inverters on one output node, one forward and one feedback, with the clock devices next to the output. The clear cell replaces the master feedback inverter and the slave forward inverter with NAND2 gates on RESET_B, so that both latches are forced towards Q low.
 
 | Cell | Circuit | State |
 |---|---|---|
-| kh_lp__dfxtp_tg_1 | transmission-gate master-slave, x1 | drawn, 18 sites (first bar 17) in the run at 13d13bd |
-| kh_lp__dfxtp_c2mos_1 | C2MOS master-slave, x1 | drawn, 20 sites (first bar 17) in the run at 13d13bd |
-| kh_lp__dfrtp_tg_1 | transmission gate with asynchronous clear, x1 | drawn, 23 sites (first bar 21) in the run at 13d13bd |
+| kh_lp__dfxtp_tg_1 | transmission-gate master-slave, x1 | drawn, 18 sites (first bar 17) in the run at 57113b3 |
+| kh_lp__dfxtp_c2mos_1 | C2MOS master-slave, x1 | drawn, 19 sites (first bar 17) in the run at 57113b3 |
+| kh_lp__dfrtp_tg_1 | transmission gate with asynchronous clear, x1 | drawn, 23 sites (first bar 21) in the run at 57113b3 |
 | kh_lp__dfxtp_c2mos_2 | C2MOS master-slave, x2 | not drawn yet |
 | kh_lp__dfrtp_tg_2 | transmission gate with asynchronous clear, x2 | not drawn yet |
 | kh_lp__dfxtp_tg_2, kh_lp__dfxtp_tg_4 | transmission-gate master-slave | not drawn yet |
