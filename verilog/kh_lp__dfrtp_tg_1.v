@@ -43,20 +43,20 @@ module kh_lp__dfrtp_tg_1 (
 
     specify
         // cell_rise and cell_fall of Q from CLK at CLK slew 0.0531329 ns, load 0.0034346 pF
-        (posedge CLK => (Q +: D)) = (0.379, 0.383);
+        (posedge CLK => (Q +: D)) = (0.386, 0.385);
         // rise_constraint of setup_rising and hold_rising of D at CLK slew 0.01 ns and D slew 0.01 ns
-        $setuphold(posedge CLK, posedge D, 0.106, -0.050);
+        $setuphold(posedge CLK, posedge D, 0.107, -0.050);
         // fall_constraint of setup_rising and hold_rising of D at CLK slew 0.01 ns and D slew 0.01 ns
-        $setuphold(posedge CLK, negedge D, 0.159, -0.075);
+        $setuphold(posedge CLK, negedge D, 0.148, -0.067);
         // rise_constraint and fall_constraint of min_pulse_width of CLK at CLK slew 0.01 ns
         $width(posedge CLK, 0.163);
-        $width(negedge CLK, 0.250);
+        $width(negedge CLK, 0.254);
         // cell_fall of Q from RESET_B at RESET_B slew 0.0531329 ns, load 0.0034346 pF; both places take cell_fall, since clear only makes Q fall
-        (negedge RESET_B => (Q +: RESET_B)) = (0.169, 0.169);
+        (negedge RESET_B => (Q +: RESET_B)) = (0.168, 0.168);
         // rise_constraint of recovery_rising and removal_rising of RESET_B at CLK slew 0.01 ns and RESET_B slew 0.01 ns
-        $recrem(posedge RESET_B, posedge CLK, -0.197, 0.297);
+        $recrem(posedge RESET_B, posedge CLK, -0.191, 0.280);
         // fall_constraint of min_pulse_width of RESET_B at RESET_B slew 0.01 ns
-        $width(negedge RESET_B, 0.267);
+        $width(negedge RESET_B, 0.271);
     endspecify
 
 endmodule

@@ -38,14 +38,14 @@ module kh_lp__dfxtp_c2mos_1 (
 
     specify
         // cell_rise and cell_fall of Q from CLK at CLK slew 0.0531329 ns, load 0.0034346 pF
-        (posedge CLK => (Q +: D)) = (0.343, 0.366);
+        (posedge CLK => (Q +: D)) = (0.345, 0.369);
         // rise_constraint of setup_rising and hold_rising of D at CLK slew 0.01 ns and D slew 0.01 ns
-        $setuphold(posedge CLK, posedge D, 0.084, -0.062);
+        $setuphold(posedge CLK, posedge D, 0.091, -0.071);
         // fall_constraint of setup_rising and hold_rising of D at CLK slew 0.01 ns and D slew 0.01 ns
-        $setuphold(posedge CLK, negedge D, 0.259, -0.200);
+        $setuphold(posedge CLK, negedge D, 0.286, -0.225);
         // rise_constraint and fall_constraint of min_pulse_width of CLK at CLK slew 0.01 ns
-        $width(posedge CLK, 0.146);
-        $width(negedge CLK, 0.417);
+        $width(posedge CLK, 0.150);
+        $width(negedge CLK, 0.446);
     endspecify
 
 endmodule

@@ -38,14 +38,14 @@ module kh_lp__dfxtp_tg_1 (
 
     specify
         // cell_rise and cell_fall of Q from CLK at CLK slew 0.0531329 ns, load 0.0034346 pF
-        (posedge CLK => (Q +: D)) = (0.322, 0.343);
+        (posedge CLK => (Q +: D)) = (0.324, 0.346);
         // rise_constraint of setup_rising and hold_rising of D at CLK slew 0.01 ns and D slew 0.01 ns
-        $setuphold(posedge CLK, posedge D, 0.087, -0.046);
+        $setuphold(posedge CLK, posedge D, 0.084, -0.046);
         // fall_constraint of setup_rising and hold_rising of D at CLK slew 0.01 ns and D slew 0.01 ns
-        $setuphold(posedge CLK, negedge D, 0.134, -0.079);
+        $setuphold(posedge CLK, negedge D, 0.129, -0.075);
         // rise_constraint and fall_constraint of min_pulse_width of CLK at CLK slew 0.01 ns
-        $width(posedge CLK, 0.150);
-        $width(negedge CLK, 0.212);
+        $width(posedge CLK, 0.146);
+        $width(negedge CLK, 0.217);
     endspecify
 
 endmodule
