@@ -397,7 +397,7 @@ Setup. In the signoff run at commit f197501, before kh_lp__dfxtp_c2mos_1 was res
 
 Clock energy. These figures come from the run of ``signoff run signoff/kh_lp.toml --only spec`` at commit 2a4ef65, before kh_lp__dfxtp_tg_1 was resized. For kh_lp__dfxtp_tg_1 at tt, the extracted netlist has 6.02 fF of wiring on CLK, ``clkb`` and ``clkp`` together, and twelve gates of 0.42 um by 0.15 um on them. The Liberty's CLK capacitance (1.642 fF) less the 0.48 fF of wiring on CLK leaves 0.58 fF for each of the two gates that CLK drives, so the twelve gates hold about 7.0 fF. The 13.0 fF, switched once per cycle, take C V squared = 13.0 fF x 1.8 V x 1.8 V = 42.1 fJ, 9% under the study's 46.1 fJ. The rest was not estimated, and includes the drain junctions of the two clock inverters and their crossing current. Without the CLK source the study gives 40.81 fJ, so the pin's share is 5.33 fJ per cycle, against 1.642 fF x 1.8 V x 1.8 V = 5.32 fJ for the Liberty's pin capacitance.
 
-Hold. In the signoff run of the timing closure of kh_lp__dfxtp_tg_1 (the run of the tables above) the study gives that cell at tt a hold of -29.7 ps with D rising and -53.1 ps with D falling. tests/test_race_runs.py runs both in a plain ``ngspice -b`` deck at a 1 ps step: a D change 2 ps after each hold keeps Q, and one 5 ps before it loses Q. A second test reads the Liberty's hold table between its points at 0.01 and 0.5 ns for CLK slew 0.15 ns and D slew 0.05 ns and holds each sense within 12 ps of the study, the bound that the coarse grid allowed when the test was written (-29.4 and -22.4 ps against -21.9 and -14.1 ps in the run at commit f197501). With the sizes of the timing closure the table gives -37.7 ps with D rising, within the bound, and -67.1 ps with D falling, 13.9 ps from the study: the case with D falling stays in as a listed miss, marked to fail. The table's hold with D falling runs from -79.2 ps at the 0.01 ns D slew to -316.7 ps at 0.5 ns with CLK at 0.01 ns, and from -79.2 to +31.3 ps over the CLK slews, so the straight line between the points is a poor guide at 0.05 ns.
+Hold. In the signoff run of the timing closure of kh_lp__dfxtp_tg_1 (the run of the tables above) the study gives that cell at tt a hold of -29.7 ps with D rising and -53.1 ps with D falling. tests/test_race_runs.py runs both in a plain ``ngspice -b`` deck at a 1 ps step: a D change 2 ps after each hold keeps Q, and one 5 ps before it loses Q. A second test reads the Liberty's hold table between its points at 0.01 and 0.5 ns for CLK slew 0.15 ns and D slew 0.05 ns and holds each sense within 12 ps of the study, the bound that the coarse grid allowed when the test was written (-29.4 and -22.4 ps against -21.9 and -14.1 ps in the run at commit f197501). With the sizes of the timing closure the table gives -37.7 ps with D rising, within the bound, and -67.1 ps with D falling, 13.9 ps from the study: the case with D falling stayed in as a listed miss, marked to fail, until the cells were redrawn by the layout model, after which it passed in the clean-clone run of .ci/run at commit 6541931 and lost its mark. In that run the plain deck of the race test at ss kept Q at the clkb lag of the first lost rising-edge trial with D rising (within 41 mV of 0), where the study's shared transient lost it, and that test stays in as a listed miss, marked to fail. The table's hold with D falling runs from -79.2 ps at the 0.01 ns D slew to -316.7 ps at 0.5 ns with CLK at 0.01 ns, and from -79.2 to +31.3 ps over the CLK slews, so the straight line between the points is a poor guide at 0.05 ns.
 
 Race margin. In the same run the least case of kh_lp__dfxtp_tg_1 at tt is the rising edge with D rising, 73.6 ps. tests/test_race_runs.py loads ``clkb`` in a plain deck with the capacitance that the study's trials give for the margin less and plus 5 ps of lag, found on the line between the trials around each, reads each lag against an unloaded copy in the same deck within 2 ps, and finds Q kept at the first and lost at the second. The section Which path sets the margin gives the second simulation of the race path at ss.
 

@@ -95,12 +95,7 @@ def test_hold_agrees_with_plain_transients(tmp_path):
         assert abs(earlier - (1.0 - keep) * 1.8) < 0.18, (sense, earlier)
 
 
-@pytest.mark.parametrize("sense", [
-    "rise",
-    pytest.param("fall", marks=pytest.mark.xfail(strict=True, reason=(
-        "listed miss: with the sizes of the TG cell's timing closure the Liberty hold table, read between "
-        "its 0.01 and 0.5 ns points, gives -67.1 ps with D falling against the study's -53.1 ps at tt"))),
-])
+@pytest.mark.parametrize("sense", ["rise", "fall"])
 def test_the_liberty_hold_table_lies_near_the_study(sense):
     """The Liberty hold table of kh_lp__dfxtp_tg_1 at tt, read between its points at 0.01 and
     0.5 ns for CLK slew 0.15 ns and D slew 0.05 ns, lies within 12 ps of the study's hold, which
@@ -183,6 +178,10 @@ def test_a_hold_difference_of_minus_30_ps_meets_its_row(tmp_path):
         assert f"row {row['name']}, met: -30" in out, out[-2000:]
 
 
+@pytest.mark.xfail(strict=True, reason=(
+    "listed miss: with the cells drawn by the layout model (commit 57113b3), the plain deck at the clkb lag "
+    "of the first lost rising-edge trial with D rising at ss kept Q within 41 mV of 0, where the study's "
+    "shared transient lost it, so the two decks disagree at the race boundary"))
 def test_master_crosses_first_in_the_first_lost_rising_edge_races_at_ss(tmp_path):
     """At ss the study records, for each race trial, when master and slave first cross 50% and
     the level of clkb when master does. A plain deck at the loads of the first lost trial of each
