@@ -24,7 +24,7 @@ Both clock phases are made inside each cell. CLK drives an inverter to `clkb`, a
 | VPWR, VGND | supply | met1 rails |
 | VPB, VNB | body | n-well and p-substrate, tied by the row's tap cells |
 
-The Python package `kappa_hold` is the generator. Its catalogue is the one list of cells and marks which are drawn. Each cell starts as an Hdl21 netlist whose device sizes come from one table of allowed sizes. Hdl21 7.0.0 and sky130-hdl21 7.0.0 install from the package index into the project's virtual environment and are used as they are. The netlist is written as a SPICE subcircuit, laid out from a stick diagram, and abstracted into LEF and a Verilog model. The stick gives the order of the devices, the diffusion breaks and the poly jogs of the clock pairs. The layout stage is solved, not drawn from fixed spacings. From the stick and the netlist, a constraint model places every gate and diffusion contact on the 5 nm grid, each contact at licon.11 from its gates unless the model pays for more, chooses a pad position for every piece of poly, and routes every net on li1 and met1 with mcon: li1 along the columns and, within two columns, along the rows, a li1 join of a contact column that may stand 0.125 um off it, met1 trunks along six tracks, and each net one tree. Every rule of the rule table is an exclusion between two candidate shapes that holds only where the placement brings them closer than the rule. OR-Tools' CP-SAT (9.9.3963, pinned in requirements.txt) solves the model with one search worker, seed 1 and a deterministic-time limit. The least width comes first. At that width the model takes the least sum of the junction leakage of the contacted nodes at ss and a wire term in which the clock nets count four times, and then, with the placement held, the least wire. `make cells` solves each cell at the width that the catalogue records and, where the model's verdict is INFEASIBLE, at each next site up to four more; UNKNOWN stops the build. A digest of each cell's inputs (its catalogue entry, netlist and stick, the rule table, the source of kappa_hold/layout and the OR-Tools version) is kept beside its solution in build/layout, and a cell whose digest is unchanged is drawn from that solution without solving again. `python -m kappa_hold.layout report > doc/layout_search.rst` solves each drawn cell from its kit counterpart's width upward. Pins land on the router's track crossings (x = 0.23 + 0.46 k um, y = 0.17 + 0.34 k um). npc reaches the cell edge only between y = 0.975 and 1.345 um, the band where the kit's cells have theirs, and elsewhere covers the poly licons and stops there. The abutment check sets each cell beside signoff's three default kit cells and beside one kit cell of each other edge form, which `python -m kappa_hold.edges > doc/kit_edges.rst` finds in the kit's LEF and GDS. Every stage writes into build/. The committed views in lef/, lib/, spice/ and verilog/ are copies that signoff holds equal to the ones just built.
+The Python package `kappa_hold` is the generator. Its catalogue is the one list of cells and marks which are drawn. Each cell starts as an Hdl21 netlist whose device sizes come from one table of allowed sizes. Hdl21 7.0.0 and sky130-hdl21 7.0.0 install from the package index into the project's virtual environment and are used as they are. The netlist is written as a SPICE subcircuit, laid out from a stick diagram, and abstracted into LEF and a Verilog model. The stick gives the order of the devices, the diffusion breaks and the poly jogs of the clock pairs. The layout stage is solved, not drawn from fixed spacings. From the stick and the netlist, a constraint model places every gate and diffusion contact on the 5 nm grid, each contact at licon.11 from its gates unless the model pays for more, chooses a pad position for every piece of poly, and routes every net on li1 and met1 with mcon: li1 along the columns and, within two columns, along the rows, a li1 join of a contact column that may stand 0.125 um off it, met1 trunks along six tracks, and each net one tree. Every rule of the rule table is an exclusion between two candidate shapes that holds only where the placement brings them closer than the rule. OR-Tools' CP-SAT (9.9.3963, pinned in requirements.txt) solves the model with one search worker, seed 1 and a deterministic-time limit. The least width comes first. At that width the model takes the least sum of the junction leakage of the contacted nodes at ss and a wire term in which the clock nets count ten times, and then, with the placement held, the least wire. The two terms are weighted rather than taken one after the other, because with the junction term first the clock nets of kh_lp__dfxtp_tg_1 and kh_lp__dfxtp_c2mos_1 were drawn long enough to fail their clock energy rows in a local run at commit 9f1e47c. `make cells` solves each cell at the width that the catalogue records and, where the model's verdict is INFEASIBLE, at each next site up to four more; UNKNOWN stops the build. A digest of each cell's inputs (its catalogue entry, netlist and stick, the rule table, the source of kappa_hold/layout and the OR-Tools version) is kept beside its solution in build/layout, and a cell whose digest is unchanged is drawn from that solution without solving again. `python -m kappa_hold.layout report > doc/layout_search.rst` solves each drawn cell from its kit counterpart's width upward. Pins land on the router's track crossings (x = 0.23 + 0.46 k um, y = 0.17 + 0.34 k um). npc reaches the cell edge only between y = 0.975 and 1.345 um, the band where the kit's cells have theirs, and elsewhere covers the poly licons and stops there. The abutment check sets each cell beside signoff's three default kit cells and beside one kit cell of each other edge form, which `python -m kappa_hold.edges > doc/kit_edges.rst` finds in the kit's LEF and GDS. Every stage writes into build/. The committed views in lef/, lib/, spice/ and verilog/ are copies that signoff holds equal to the ones just built.
 
 ## Set-up and run
 
