@@ -97,7 +97,7 @@ def _saved(solved):
             "shapes": [[layer, list(rect), net] for layer, rect, net in solved.shapes],
             "landings": {net: list(point) for net, point in solved.landings.items()},
             "deterministic_time": solved.deterministic_time, "counts": solved.counts,
-            "objective": solved.objective, "regions": [list(r) for r in solved.regions]}
+            "regions": [list(r) for r in solved.regions]}
 
 
 def _loaded(data):
@@ -105,7 +105,7 @@ def _loaded(data):
                     shapes=[(layer, tuple(rect), net) for layer, rect, net in data["shapes"]],
                     landings={net: tuple(point) for net, point in data["landings"].items()},
                     deterministic_time=data["deterministic_time"], counts=data["counts"],
-                    objective=data["objective"], regions=[tuple(r) for r in data["regions"]])
+                    regions=[tuple(r) for r in data["regions"]])
     return solved
 
 

@@ -10,7 +10,7 @@ from ortools.sat.python import cp_model
 
 from ..rules import rule
 from .place import LICON
-from .template import (ACCESS_X, CONTACT_ROWS, HEIGHT, JOG_HIGH, JOG_LOW, N_BOTTOM, PINS, RAIL_LI, RAIL_M1,
+from .template import (ACCESS_X, CONTACT_ROWS, HEIGHT, JOG_HIGH, JOG_LOW, N_BOTTOM, P_TOP, PINS, RAIL_LI, RAIL_M1,
                        ROWS, SITE, SUPPLIES, LayoutError)
 
 GRID = 5
@@ -93,7 +93,6 @@ class Solved:
     landings: dict = None
     deterministic_time: float = 0.0
     counts: dict = None
-    objective: float = None
     regions: list = None
     junction: int = None
     wire: int = None
@@ -233,8 +232,7 @@ class Model:
             for side, net in zip("pn", column.nets):
                 if net is None:
                     continue
-                device_widths = [w for w in self._widths(column.index, side)]
-                licon_y = self._licon(side, min(device_widths))
+                licon_y = self._licon(side, min(self._widths(column.index, side)))
                 self.add_box("licon", f"licon{s}{side}", s, -LICON, licon_y, LICON, licon_y + 2 * LICON)
                 low, high = licon_y - rule("li.5"), licon_y + 2 * LICON + rule("li.5")
                 row = CONTACT_ROWS[side]
@@ -258,7 +256,7 @@ class Model:
                 raise LayoutError(f"NMOS diffusion of {device_width} nm takes no contact")
             return y
         y = 2205
-        if y - rule("licon.5a") < 2485 - device_width:
+        if y - rule("licon.5a") < P_TOP - device_width:
             raise LayoutError(f"PMOS diffusion of {device_width} nm takes no contact")
         return y
 
@@ -277,7 +275,6 @@ class Model:
 
     def _net(self, net, terminals):
         m = self.m
-        nodes = []          # (terminal, column, lits of attachment by row)
         elements = {}       # (terminal index, column) -> list of (y, lit): base heights and attachments
         attach = {}         # (terminal index, column, row) -> lit
         routed = len(terminals) > 1
@@ -320,7 +317,7 @@ class Model:
         joins = {}
         by_column = {}
         for ti, t in enumerate(terminals):
-            if t.side in "pn" and t.side != "poly":
+            if t.side in ("p", "n"):
                 by_column.setdefault(t.column, {})[t.side] = ti
         for column, sides in sorted(by_column.items()):
             if len(sides) == 2:
@@ -411,11 +408,13 @@ class Model:
         for (ti, column, other, row), lit in hops.items():
             attach.setdefault((ti, column, row), []).append(lit)
         columns = sorted({other for _, _, other, _ in hops})
+        landing = {}
+        for (ti, column, other, row), lit in hops.items():
+            landing.setdefault((other, row), []).append(lit)
         at = {}
         for column in columns:
             for row in ROWS:
-                lits = [lit for (ti, c, o, r), lit in hops.items() if o == column and r == row]
-                via = self._or(lits)
+                via = self._or(landing.get((column, row), []))
                 at[(column, row)] = via
                 s = self.half_slot(column)
                 self.add_box("mcon", f"mcon{s}_{row}", s, -LICON, row - LICON, LICON, row + LICON, via, net=net)
@@ -626,12 +625,10 @@ class Model:
 
     def _objective(self):
         terms = []
-        self.region_terms = []
         for net, kind, width, i, j, offset in self.placement.regions:
             per_area, per_edge = JUNCTION[kind]
             weight = round(100 * (per_area * width / 1000 + 2 * per_edge))
             terms.append(weight * (self.x[self.slot(j)] - self.x[self.slot(i)]))
-            self.region_terms.append((net, kind, width, self.slot(i), self.slot(j), offset))
         self.junction = sum(terms)
         wire = []
         for lit, a, b, length, net, per_nm, per_piece in self.wires:
@@ -702,7 +699,6 @@ class Model:
             solver = second
         result.deterministic_time += second.ResponseProto().deterministic_time
         result.wire = round(solver.Value(self.wire))
-        result.objective = result.junction
         xs = [solver.Value(x) * GRID for x in self.x]
         result.xs = xs
         drawn = []
@@ -725,6 +721,9 @@ class Model:
         """The drawn diffusion of each contacted node between the gates beside it, as (net, kind,
         area in um2, perimeter in um with the gate edges), from the solved shapes."""
         columns = self.placement.columns
+        merged = {layer: gdstk.boolean([gdstk.rectangle((r[0] / 1000, r[1] / 1000), (r[2] / 1000, r[3] / 1000))
+                                        for name, r, _ in drawn if name == layer], [], "or", precision=1e-4)
+                  for layer in ("pdiff", "ndiff")}
         found = []
         for column in columns:
             if column.kind != "contact":
@@ -739,12 +738,8 @@ class Model:
                     if 0 <= g < len(columns) and columns[g].kind == "gate" and columns[g].strip == column.strip:
                         edge = xs[self.slot(g)] - sign * (round(columns[g].devices[side].l * 1000) // 2)
                         low, high = (edge, high) if sign < 0 else (low, edge)
-                rects = [rect for name, rect, _ in drawn if name == layer]
                 window = gdstk.rectangle((low / 1000, band[0] / 1000), (high / 1000, band[1] / 1000))
-                merged = gdstk.boolean([gdstk.rectangle((r[0] / 1000, r[1] / 1000), (r[2] / 1000, r[3] / 1000))
-                                        for r in rects], [], "or", precision=1e-4)
-                pieces = [p for p in gdstk.boolean(merged, window, "and", precision=1e-4)
-                          if p.contain((x / 1000, (band[0] + band[1]) / 2000)) or _touches(p, x / 1000)]
+                pieces = [p for p in gdstk.boolean(merged[layer], window, "and", precision=1e-4) if _touches(p, x / 1000)]
                 area = sum(p.area() for p in pieces)
                 perimeter = sum(p.perimeter() for p in pieces)
                 found.append((net, kind, round(area, 6), round(perimeter, 6)))
