@@ -17,6 +17,11 @@ FAILURE = re.compile(r"^\s*(Error|error:|Fatal|.*simulation\(s\) aborted|.*Times
 
 PRINTED = re.compile(r"^(\S+) = (\S+)\s*$", re.MULTILINE)
 
+# the kit's compatibility mode, as the kit's spinit and signoff set it before every sky130 deck;
+# without it the models of devices longer than 0.15 um evaluate differently
+STARTUP = "set ngbehavior=hsa\n"
+MODE = re.compile(r"^Note: Compatibility modes selected: hs a\s*$", re.MULTILINE)
+
 
 class NgspiceError(RuntimeError):
     pass
@@ -67,6 +72,21 @@ def corner_models(process, library=None):
     if inside:
         raise NgspiceError(f"{library}: the section {process} has no .endl")
     raise NgspiceError(f"{library}: no section {process}")
+
+
+def startup(folder):
+    """Writes the start-up file .spiceinit into a run folder. ngspice started in that folder
+    without -n reads it before the deck, and reads no other user start-up file."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(STARTUP)
+
+
+def require_mode(output, name):
+    """Fails unless ngspice reported, as it loaded the deck, that it runs in the kit's mode."""
+    if not MODE.search(output):
+        raise NgspiceError(f"{name}: ngspice did not report the kit's compatibility mode (ngbehavior=hsa), "
+                           "so the deck was read without the start-up file")
 
 
 def settings(limits=LIMITS):

@@ -17,9 +17,9 @@ from kappa_hold.characterise import leakage
 from kappa_hold.characterise import run as characterise_run
 from kappa_hold.characterise.leakage import table_leakage
 from kappa_hold.characterise.run import NS, Copy, Run, Wave, corners
-from kappa_hold.grid import CONSTRAINT_LOAD, LOADS, SLEWS
-from kappa_hold.measure import crossing
-from kappa_hold.ngspice import Ngspice, NgspiceError, models, settings
+from kappa_hold.grid import CONSTRAINT_LOAD, CONSTRAINT_SLEWS, LOADS, SLEWS
+from kappa_hold.measure import captured, crosses, crossing, settled
+from kappa_hold.ngspice import Ngspice, NgspiceError, models, read_vectors, settings
 from plain import run_plain
 
 pytestmark = pytest.mark.built
@@ -33,8 +33,8 @@ def typical():
     return next(c for c in corners() if c.name == "tt")
 
 
-def built_liberty():
-    path = BUILD / "lib" / "kh_lp__tt_025C_1v80.lib"
+def built_liberty(name="kh_lp__tt_025C_1v80.lib"):
+    path = BUILD / "lib" / name
     assert path.is_file(), f"no {path}; run make first"
     library = parse_liberty(path.read_text())
     return next(c for c in library.get_groups("cell") if c.args[0] == CELL.name)
@@ -306,3 +306,53 @@ def test_the_kit_section_as_include_lines_gives_what_lib_gives(tmp_path):
             run.close()
     for vector in ("time", "v(q0)", "i(vvpwr0)"):
         assert np.array_equal(found["lib"][vector], found["section"][vector]), vector
+
+
+def hold_allowance(group, hold):
+    """How far signoff's arcs check lets a constraint entry lie on the failing side: the larger
+    of 5% of the entry, 2 ps and 3% of the cell's slowest delay at the first point of its tables."""
+    delays = [float(table.get_array("values")[0][0]) * NS
+              for pin_group in group.get_groups("pin") for timing in pin_group.get_groups("timing")
+              for kind in ("cell_rise", "cell_fall") for table in timing.get_groups(kind)]
+    assert delays, "the cell has no delay table"
+    return max(0.05 * abs(hold), 2e-12, 0.03 * max(delays))
+
+
+def test_liberty_hold_of_d_rising_at_ss_keeps_q_in_a_plain_deck(tmp_path):
+    """kh_lp__dfxtp_tg_1 at ss with CLK and D slews of 1.5 ns, in a plain deck in the kit's mode.
+    Q is clocked high, then low by the measured edge. D rising at the Liberty's hold entry plus
+    the arcs check's allowance must leave Q low. D rising 0.5 ns before the entry must be
+    captured, so that Q stays high."""
+    options, _, corners = settings()
+    corner = corners["ss"]
+    assert (corner["vdd"], corner["temp"]) == (1.6, 100)
+    vdd = corner["vdd"]
+    group = built_liberty("kh_lp__ss_100C_1v60.lib")
+    timing = next(t for t in pin(group, "D").get_groups("timing") if t["timing_type"] == "hold_rising")
+    # rows are CLK slew, columns D slew
+    last = CONSTRAINT_SLEWS.index(1.5)
+    hold = float(timing.get_groups("rise_constraint")[0].get_array("values")[last][last]) * NS
+    late = hold + hold_allowance(group, hold)
+    early = hold - 0.5 * NS
+
+    r, fast = 1.5 * NS / 0.6, 0.05 * NS / 0.6
+    edge, stop = 5.0 * NS, 10.5 * NS
+    clock = f"pwl(0 0 {0.2e-9 - fast / 2} 0 {0.2e-9 + fast / 2} {vdd} {0.8e-9 - fast / 2} {vdd} {0.8e-9 + fast / 2} 0 " \
+            f"{edge - r / 2} 0 {edge + r / 2} {vdd})"
+    netlist = (BUILD / "extracted" / f"{CELL.name}.spice").resolve()
+    lines = [f"plain hold of {CELL.name} at ss", f".lib {models()} ss", f".include {netlist}",
+             f".option {options}", f".temp {corner['temp']:g}", f"vc c 0 {clock}"]
+    for k, th in enumerate((late, early)):
+        at = edge + th
+        lines += [f"vp{k} p{k} 0 {vdd}",
+                  f"vd{k} d{k} 0 pwl(0 {vdd} {1.4e-9 - fast / 2} {vdd} {1.4e-9 + fast / 2} 0 {at - r / 2} 0 {at + r / 2} {vdd})",
+                  f"x{k} c d{k} 0 0 p{k} p{k} q{k} {CELL.name}", f"cq{k} q{k} 0 {LOADS[1][CONSTRAINT_LOAD] * 1e-12:.6g}"]
+    lines += [".control", "set num_threads=1", f"tran 1p {stop:.6g} 0 5p",
+              "set wr_singlescale", "set wr_vecnames", "wrdata q.txt v(q0) v(q1)", "quit", ".endc", ".end"]
+    run_plain(tmp_path, lines)
+    data = read_vectors(tmp_path / "q.txt", ["v(q0)", "v(q1)"])
+    t, start = data["time"], edge - r / 2
+    assert settled(t, data["v(q0)"], vdd, start, True) and settled(t, data["v(q1)"], vdd, start, True), "Q was not clocked high"
+    assert captured(t, data["v(q0)"], vdd, 0.0, start, stop), f"D rising at {late / 1e-12:.1f} ps (hold {hold / 1e-12:.1f} ps) lost Q"
+    assert not crosses(t, data["v(q1)"], 0.5 * vdd, False, start, stop) and settled(t, data["v(q1)"], vdd, stop, True), \
+        f"D rising at {early / 1e-12:.1f} ps was not captured"
