@@ -1,4 +1,4 @@
-"""ngspice -p on one deck, in its own run folder."""
+"""ngspice -p on one deck, in its own run folder, in the kit's compatibility mode."""
 
 import os
 import re
@@ -142,14 +142,20 @@ class Ngspice:
         self._files = 0
         self.load_cpu = None
         self._log = open(self.folder / "ngspice.log", "w")
+        startup(self.folder)
         self._process = subprocess.Popen(
-            ["ngspice", "-p", "-n", str(self.deck.resolve())], cwd=self.folder,
+            ["ngspice", "-p", str(self.deck.resolve())], cwd=self.folder,
             stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
             text=True, bufsize=1)
         loaded = self.command("echo loaded")
         if FAILURE.search(loaded):
             self.close()
             raise NgspiceError(f"{self.deck}: ngspice could not load the deck:\n{_failures(loaded)}")
+        try:
+            require_mode(loaded, self.deck)
+        except NgspiceError:
+            self.close()
+            raise
         for line in init:
             self.command(line)
         self.load_cpu = self.cpu_now()

@@ -7,7 +7,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from .ngspice import NgspiceError, models, settings
+from .ngspice import NgspiceError, models, require_mode, settings, startup
 from .sizes import MODELS
 
 BUILD = Path("build")
@@ -108,12 +108,14 @@ def run():
         folder = BUILD / "sweep" / corner
         folder.mkdir(parents=True, exist_ok=True)
         (folder / "sweep.sp").write_text(deck(corner, entries, options))
+        startup(folder)
         done = subprocess.run(["ngspice", "-b", "sweep.sp"], cwd=folder, capture_output=True, text=True,
                               stdin=subprocess.DEVNULL)
         log = done.stdout + done.stderr
         (folder / "ngspice.out").write_text(log)
         if done.returncode:
             raise SweepError(f"ngspice exited with {done.returncode} at {corner}")
+        require_mode(log, folder / "sweep.sp")
         for (kind, w, l, mode), value in zip(entries, currents(log, len(entries))):
             out.setdefault(f"{kind} {w:g} {l:g}", {}).setdefault(corner, {})[mode] = value
     RESULTS.parent.mkdir(parents=True, exist_ok=True)

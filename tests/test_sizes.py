@@ -8,6 +8,7 @@ from pathlib import Path
 import pytest
 
 from kappa_hold import sizes
+from kappa_hold.ngspice import require_mode, startup
 
 CASES = Path(__file__).parent / "cases"
 
@@ -73,6 +74,7 @@ def currents(log, count):
 def simulate(folder, corner, entries):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "sizes.sp").write_text(deck(corner, entries))
+    startup(folder)
 
     # a hang guard only; ngspice at one corner loads the models in about 9 s
     run = subprocess.run(
@@ -82,6 +84,7 @@ def simulate(folder, corner, entries):
     log = run.stdout + run.stderr
     (folder / "sizes.log").write_text(log)
     assert run.returncode == 0, f"ngspice exited with {run.returncode}"
+    require_mode(log, folder / "sizes.sp")
     return log
 
 
