@@ -8,6 +8,8 @@ Netlists and simulator
 
 Every figure is simulated on the netlist that ``signoff extract signoff/kh_lp.toml CELL`` writes to build/extracted/CELL.spice, with the kit's models of ``$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`` at the corner's process. Each deck carries the lines of that process's section of the library (``kappa_hold.ngspice.corner_models``): its parameters and its ``.include`` lines, made absolute, which are the model files that ``.lib`` would load and the ones that signoff's own header lists. ``.lib`` makes ngspice read the whole library, which took about 5 CPU-seconds a load on the build machine (a deck of one resistor in ``ngspice -p``: 5.4 CPU-seconds with ``.lib``, 0.3 with the section's lines, on 2026-12-20). A test marked built runs one CLK to Q transient of kh_lp__dfxtp_tg_1 at tt with each preamble and finds the same time points, Q and supply current to the last printed digit, and tests/test_ngspice.py fails a section that is missing, empty, open or holds a line other than ``.param`` and ``.include``, and an include that is missing. The options and init lines (``gmin=1e-15``, ``set num_threads=1``) and the corners (tt at 1.80 V and 25 C, ss at 1.60 V and 100 C) are read from the locked limits file, the one that signoff uses for its own runs.
 
+ngspice runs in the kit's compatibility mode (``set ngbehavior=hsa``), which the kit's own ``libs.tech/ngspice/spinit`` and signoff set before every sky130 deck. Every ngspice process of the project, in the characteriser, the studies, the leakage sweep and the second simulations of the tests, starts in a run folder that holds a start-up file .spiceinit with that line (``kappa_hold.ngspice.startup``). ngspice reads it before the deck and reads no other user start-up file, and a run stops with an error unless ngspice reports the mode (``Compatibility modes selected: hs a``) as it loads the deck. The mode changes how the kit's models evaluate devices longer than 0.15 um. An nfet_01v8 0.42/0.18 um at ss and 100 C draws 90.6 uA at Vgs = Vds = 1.6 V in the mode and 84.5 uA without it, and tests/test_ngspice.py holds both figures within 1%.
+
 The characteriser is the package ``kappa_hold.characterise``, one module for each kind of table and for the run machinery: ``run`` (input waves, decks of copies and the ngspice process of a task), ``delay`` (CLK to Q and RESET_B to Q), ``constraint`` (setup, hold, recovery and removal), ``pulse`` (pulse widths), ``inputs`` (input power and pin capacitance), ``leakage``, ``plan`` (the tasks of a cell and their counts against the budget) and ``pool`` (the run of every task on a pool of workers). The index grid of the tables (slews, loads, constraint slews) is ``kappa_hold.grid``, which the Liberty writer imports too, and no module of the Liberty writer imports the characteriser.
 
 Each task, one or more tables of one cell at one corner, is one ngspice process in pipe mode in its own folder, build/characterise/runs/CORNER/CELL/TASK. The tasks are CLK to Q, setup, hold with the pulse widths, input power, leakage, and for the clear cell recovery with removal, and the clear arc. A task loads the deck, and with it the models, once, and then runs its tables as a loop of ``alter`` (each source's piecewise-linear wave and each load capacitor) and ``tran``; the leakage task adds ``alterparam``, ``reset`` and ``op``. The deck holds several copies of the cell, each with its own sources, its own VPWR source and its own load on Q, so that one transient measures a whole row of a table or a whole pass of a search. Each transient's waveforms come back through ``wrdata``, and the measurements (threshold crossings, slews, charges) are made in ``kappa_hold.measure``. A crossing that is not found, a level that has not settled before the next input moves, an ngspice error line or a quit stops the run with an error that names the cell, corner, table and point. Tasks run in a pool of ``NPROC`` workers, by default the number of cores.
@@ -73,6 +75,7 @@ Each kind of figure that signoff does not re-simulate to the project's own defin
 - setup of D rising at CLK and D slew 0.01 ns against the 10% point of a sweep of CLK to Q over D-to-CLK times 2 ps apart;
 - CLK rise and fall power at the 0.0531 ns slew against the supply charge of each half period of a plain ``ngspice -b`` transient whose ``.meas`` integrates it, within 8%;
 - D rise and fall power at the same slew, under ``when`` ``!CLK`` and ``CLK``, against the same kind of plain transient with CLK held low and high: the sum of the two edges within 8%, and each edge within 8% or 0.2 fJ;
+- hold of D rising of kh_lp__dfxtp_tg_1 at ss, CLK and D slews 1.5 ns, in a plain ``ngspice -b`` deck: D rising at the Liberty's entry plus the allowance of signoff's arcs check (the larger of 5% of the entry, 2 ps and 3% of the cell's slowest delay at the first point of its tables) leaves Q at the value clocked in, and D rising 0.5 ns earlier is captured;
 - a netlist with a device of a model that the kit lacks stops the run.
 
 tests/test_liberty.py compares each figure of each committed Verilog model's ``specify`` block with the entry of the committed tt Liberty that its comment names, found by the index values that the comment gives.
@@ -80,7 +83,7 @@ tests/test_liberty.py compares each figure of each committed Verilog model's ``s
 Results
 -------
 
-The figures below come from the run of ``python -m kappa_hold.characterise`` at commit 73f423e on 2026-12-20, with two workers pinned to two cores of the build machine (``NPROC=2 taskset -c 0,1``), on the netlists that ``signoff extract`` wrote in the same working tree. Its Liberty and Verilog were the ones committed in lib/ and verilog/ at that commit, and equal byte for byte those of the run at commit 500ecef. Delays are at the CLK slew 0.0531 ns and load 3.4 fF, constraints and CLK pulse widths at CLK and D slew 0.01 ns; leakage is ``cell_leakage_power``, the mean of the states; CLK energy is rise plus fall power at the 0.0531 ns slew. kh_lp__dfxtp_c2mos_1 and kh_lp__dfrtp_tg_1 were resized after this run (doc/sizing.rst), and the CLK to Q and the recovery and removal decks changed (section Figures that signoff checks), so the committed Liberty now differs from these rows.
+The figures below come from the characteriser in the run of ``make liberty block signoff`` at commit 5264531 on 2026-12-21, with eight workers on eight cores, on the netlists that ``signoff extract`` wrote in the same run. Its Liberty files are the ones in lib/. Delays are at the CLK slew 0.0531 ns and load 3.4 fF, and constraints and CLK pulse widths at CLK and D slew 0.01 ns. Leakage is ``cell_leakage_power``, the mean of the states, the CLK pin is the pin's ``capacitance``, and CLK energy is rise plus fall power at the 0.0531 ns slew. In the same run signoff's logic, liberty and arcs checks passed on these files (13, 41 and 127 items).
 
 .. list-table::
    :header-rows: 1
@@ -97,58 +100,58 @@ The figures below come from the run of ``python -m kappa_hold.characterise`` at 
      - CLK energy (fJ)
    * - kh_lp__dfxtp_tg_1
      - tt
-     - 364 / 352
-     - 64 / 78
-     - -37 / -37
-     - 187 / 183
-     - 6.9
-     - 2.30
-     - 46.7
+     - 324 / 346
+     - 84 / 129
+     - -46 / -75
+     - 146 / 217
+     - 6.7
+     - 2.27
+     - 47.3
    * - kh_lp__dfxtp_c2mos_1
      - tt
-     - 366 / 473
-     - 79 / 210
-     - -54 / -167
-     - 162 / 400
-     - 13.9
-     - 1.69
-     - 41.1
+     - 345 / 369
+     - 91 / 286
+     - -71 / -225
+     - 150 / 446
+     - 7.4
+     - 2.08
+     - 47.6
    * - kh_lp__dfrtp_tg_1
      - tt
-     - 400 / 445
-     - 176 / 129
-     - -46 / -79
-     - 171 / 288
-     - 27.1
-     - 1.64
-     - 41.2
+     - 386 / 385
+     - 107 / 148
+     - -50 / -67
+     - 162 / 254
+     - 6.9
+     - 2.10
+     - 50.3
    * - kh_lp__dfxtp_tg_1
      - ss
-     - 629 / 583
-     - 116 / 167
-     - -75 / -67
-     - 342 / 321
-     - 23.7
-     - 2.24
-     - 37.4
+     - 529 / 568
+     - 152 / 249
+     - -83 / -133
+     - 250 / 375
+     - 22.2
+     - 2.20
+     - 37.7
    * - kh_lp__dfxtp_c2mos_1
      - ss
-     - 627 / 829
-     - 158 / 385
-     - -108 / -300
-     - 296 / 717
-     - 23.6
-     - 1.65
-     - 32.8
+     - 553 / 613
+     - 178 / 532
+     - -133 / -400
+     - 250 / 792
+     - 21.8
+     - 2.02
+     - 38.1
    * - kh_lp__dfrtp_tg_1
      - ss
-     - 691 / 759
-     - 297 / 257
-     - -92 / -142
-     - 308 / 504
-     - 32.6
-     - 1.60
-     - 32.8
+     - 643 / 636
+     - 190 / 273
+     - -96 / -104
+     - 279 / 421
+     - 25.5
+     - 2.04
+     - 40.1
 
 These are the kh_lp cells alone. Their comparison with the kit's counterparts, extracted and simulated in the same run, belongs to the studies (doc/studies.rst and doc/comparison.rst), and no kit figure is given here.
 
@@ -241,7 +244,7 @@ The figures of the searches moved with the second pass's CLK edge: 125 setup and
 Counts and times
 ----------------
 
-The run at commit 73f423e whose figures are in the section Results, on two workers pinned to two cores, took 530 s of wall time and 1040 CPU-seconds in ngspice for the three cells at two corners. By the job that gauges the host, it ran about 1.5 times slower at the end of this run than earlier that day.
+The characteriser in the run of ``make liberty block signoff`` at commit 5264531 (section Results), on eight workers, took 71 s of wall time and 515 CPU-seconds in ngspice for the 34 tasks of the three cells at two corners. The table gives the counts and CPU times that it printed for each cell and corner.
 
 .. list-table::
    :header-rows: 1
@@ -259,45 +262,45 @@ The run at commit 73f423e whose figures are in the section Results, on two worke
      - 77
      - 0
      - 5
-     - 130
-     - 10
+     - 68
+     - 3
    * - kh_lp__dfxtp_tg_1
      - ss
      - 77
      - 0
      - 5
-     - 141
-     - 11
+     - 70
+     - 3
    * - kh_lp__dfxtp_c2mos_1
      - tt
      - 77
      - 0
      - 5
-     - 127
-     - 10
+     - 69
+     - 3
    * - kh_lp__dfxtp_c2mos_1
      - ss
      - 79
      - 0
      - 5
-     - 140
-     - 10
+     - 72
+     - 2
    * - kh_lp__dfrtp_tg_1
      - tt
      - 77
      - 37
      - 7
-     - 247
-     - 20
+     - 116
+     - 5
    * - kh_lp__dfrtp_tg_1
      - ss
      - 77
      - 37
      - 7
-     - 255
-     - 19
+     - 120
+     - 4
 
-Every cell keeps to the transient and model-load budget. In this run the cells without a clear pin took 2.1 to 2.4 CPU-minutes per cell and corner, and the clear cell 4.1 to 4.3, against the architecture's 2.0; the run at commit 500ecef, on the same two cores ten minutes earlier while the host ran faster and before the pulse widths moved into the hold task, took 1.8 to 2.1 and 3.6 to 3.8. The CPU time of .ci/run on eight and on two cores, and the line that stands in signoff/pending, are in doc/ci.rst.
+Every cell keeps to the transient and model-load budget. In this run the cells without a clear pin took 1.1 to 1.2 CPU-minutes per cell and corner, and the clear cell 1.9 to 2.0, against the architecture's 2.0. The CPU time of .ci/run on eight and on two cores, and the line that stands in signoff/pending, are in doc/ci.rst.
 
 CI on a clean clone
 -------------------
@@ -324,11 +327,11 @@ Both ended with SIGNOFF OPEN, logic, liberty, arcs and rebuilt passing, and the 
 Figures that signoff checks
 ---------------------------
 
-signoff's logic, liberty and arcs checks passed on these files in ``signoff run signoff/kh_lp.toml --only logic,liberty,arcs`` in the same working tree (41, 13 and 127 items). A first run had failed one arc: the low CLK pulse of kh_lp__dfxtp_c2mos_1 at tt, searched then with D rising only, was 270.8 ps, and signoff found the cell still failing at 284.4 ps when D falls. The pulse searches now take the worse of D rising and falling.
+signoff's logic, liberty and arcs checks passed on the Liberty files committed at 8b0d876, in ``signoff run signoff/kh_lp.toml --only logic,liberty,arcs`` in the working tree where they were characterised (41, 13 and 127 items). A first run had failed one arc: the low CLK pulse of kh_lp__dfxtp_c2mos_1 at tt, searched then with D rising only, was 270.8 ps, and signoff found the cell still failing at 284.4 ps when D falls. The pulse searches now take the worse of D rising and falling.
 
 The transient hold that stands beside the leakage operating point ran first for 40 us, as the architecture names: the state ``!CLK&D&!Q`` of kh_lp__dfxtp_tg_1 at tt still drew 19.7 pA there against 17.4 pA at the operating point, and 18.8, 18.2, 17.9 and 17.7 pA after 80, 120, 160 and 199 us. The test held for 120 us until kh_lp__dfxtp_tg_1 was resized for leakage (doc/sizing.rst). The resized cell's state drew 10.3, 5.83, 5.03, 4.85 and 4.81 pA after 40, 120, 200, 300 and 400 us against 4.79 pA at the operating point (a run of the test's deck on 2026-12-20 in the working tree), because its clocked-inverter stack nodes settle through off currents of a few pA, so the test holds for 400 us. The 120 us case stays in tests/test_characterise_runs.py as a listed miss, marked to fail, so that a pass would stop the run.
 
-The second D edge of the CLK to Q transient first came while CLK was high, and CLK fell 0.3 ns after it, so the master had only about 0.8 ns before the measured edge to settle after it opened. The resized kh_lp__dfxtp_c2mos_1, whose master takes a D fall through two 0.42 um PMOS in series, then gave a CLK to Q fall at ss of 616.9 ps at the 0.0531 ns slew and 0.5 fF, where signoff's arcs check simulated 575.9 ps from a settled state. With a CLK low phase of 2.4 ns a transient of the same cell gave 572.8 ps, and the table now gives 573.3 ps. tests/test_characterise.py holds each measured edge of the deck 1 ns after its D edge, with the CLK fall that opens the master before D moves.
+The second D edge of the CLK to Q transient first came while CLK was high, and CLK fell 0.3 ns after it, so the master had only about 0.8 ns before the measured edge to settle after it opened. The resized kh_lp__dfxtp_c2mos_1, whose master takes a D fall through two 0.42 um PMOS in series, then gave a CLK to Q fall at ss of 616.9 ps at the 0.0531 ns slew and 0.5 fF, where signoff's arcs check simulated 575.9 ps from a settled state. With a CLK low phase of 2.4 ns a transient of the same cell gave 572.8 ps, and the table of that run gave 573.3 ps. tests/test_characterise.py holds each measured edge of the deck 1 ns after its D edge, with the CLK fall that opens the master before D moves.
 
 The recovery and removal transient first set its CLK edge from the recovery candidates alone and its stop from the removal candidates alone. The resized kh_lp__dfrtp_tg_1 at ss moved a removal search at the 1.5 ns RESET_B slew to releases so far before the edge that a release's ramp began before the transient did, and the characteriser stopped on the overlapping edge. The edge now leaves room for the earliest release of either search and the stop waits for the latest. tests/test_characterise.py holds a removal candidate 3 ns before the edge and a recovery candidate 2 ns after it, and fails on the old times. The two cells without a clear pin have no such table, and their Liberty did not change.
 

@@ -21,7 +21,7 @@ Findings DR1 to DR12 come from Design review of the architecture.
      - With a forward NAND in both latches, clear forces Q high through the master and low through the slave. Releasing RESET_B while CLK is high then moves Q without a clock edge, and a slave NAND on SET_B drives Q low.
      - high
      - Each forcing gate drives the node that must go high. Clear uses the master feedback gate and the slave forward gate, preset the mirror, and set-plus-reset uses three-input gates with preset winning.
-     - signoff logic at tt and ss on the extracted kh_lp__dfrtp_tg_1, through every vector and state, and signoff arcs at the recovery and removal points, in the whole signoff run of ``make`` (see Characterisation for the run). tests/test_netlist.py checks that the pull-up devices of the two clear NANDs drive ``master_fb_pm`` and ``slave_b``, and the series paths of the master's clocked NAND and the slave's clocked inverter. The probe deck tests/cases/probe/dfrtp_clear_release_ss.sp was run at ss on the cell extracted by signoff extract, first on the cell with its first sizes and again on the resized cell (``ngspice -b tests/cases/probe/dfrtp_clear_release_ss.sp`` on 2026-12-21, on the netlist of ``make liberty`` in the working tree of the commit that resized it). Both times Q stayed low after RESET_B was released with CLK low and with CLK high (5 mV at 14.9 ns on the resized cell), and rose at the next rising edge with D high. A trial sizing of the resized cell with 0.42 um PMOS in the clocked NAND failed it (Q at 1.31 V at 14.9 ns), and the NAND's RESET_B PMOS is 1.0 um for that reason (doc/sizing.rst).
+     - signoff logic at tt and ss on the extracted kh_lp__dfrtp_tg_1, through every vector and state, and signoff arcs at the recovery and removal points, in the whole signoff run of ``make`` (see Characterisation for the run). tests/test_netlist.py checks that the pull-up devices of the two clear NANDs drive ``master_fb_pm`` and ``slave_b``, and the series paths of the master's clocked NAND and the slave's clocked inverter. The probe deck tests/cases/probe/dfrtp_clear_release_ss.sp was run at ss on the cell extracted by signoff extract, first on the cell with its first sizes and again on the resized cell (``ngspice -b tests/cases/probe/dfrtp_clear_release_ss.sp`` on 2026-12-21, on the netlist of ``make liberty`` in the working tree of the commit that resized it). Both times Q stayed low after RESET_B was released with CLK low and with CLK high (5 mV at 14.9 ns on the resized cell), and rose at the next rising edge with D high. It was run again in the kit's compatibility mode on the netlist of ``make liberty`` at commit 5264531 (``ngspice -b`` from the project root, whose start-up file .spiceinit sets the mode), and Q stayed low (6 mV at 14.9 ns) and rose at the next rising edge. A trial sizing of the resized cell with 0.42 um PMOS in the clocked NAND failed it (Q at 1.31 V at 14.9 ns), and the NAND's RESET_B PMOS is 1.0 um for that reason (doc/sizing.rst).
    * - DR2
      - At the default gmin of 1e-12 S each reverse-biased junction shunts about 1.8 pA, which is more than the cell leaks.
      - high
@@ -239,7 +239,7 @@ Findings DR30 to DR35 come from Design review of the architecture, section Revie
      - Diffusion contacts at licon.11 leave the worst ss state of kh_lp__dfxtp_tg_1 at 0.62 of the kit's, not under the bar, and the draft claimed more.
      - high
      - The architecture states the figures at that geometry and names what is sought beyond it.
-     - The model places each diffusion contact at licon.11 from its gates unless its routing needs more room, and minimises the junction term of the first figure at ss. In the run of make cells liberty block signoff at commit 57113b3 the worst ss states came to 0.769, 0.755 and 0.857 of the kit's, against 0.809, 0.769 and 0.899 as the channel router drew them, and the ss leakage rows stay pending. Much of each cell's diffusion stays above the licon.11 geometry, because a li1 join between two gates at licon.11 leaves no room for their poly contacts.
+     - The model places each diffusion contact at licon.11 from its gates unless its routing needs more room, and minimises the junction term of the first figure at ss. In the run of make liberty block signoff at commit 5264531 the worst ss states came to 0.768, 0.752 and 0.855 of the kit's, and the ss leakage rows stay pending. Much of each cell's diffusion stays above the licon.11 geometry, because a li1 join between two gates at licon.11 leaves no room for their poly contacts.
    * - DR31
      - The lagging clkb fault lengthens the clkb NMOS, and a model that solves only at the catalogue width leaves the patched cell without a layout.
      - high
@@ -254,7 +254,7 @@ Findings DR30 to DR35 come from Design review of the architecture, section Revie
      - Less diffusion speeds the D path and takes the race room over the kit.
      - medium
      - A layout change is closed as a sizing change, with race, hold, setup and leakage rerun.
-     - Race, hold, setup, energy, retention and leakage were rerun on the three redrawn cells in the run at 57113b3. The least race case of each cell kept more than the study's 5 ps resolution over the kit's least at tt and ss (20.8 and 26.0 ps, 50.7 and 94.4 ps, 20.6 and 19.1 ps in the spec rows race_lag_margin_kit), and no size was changed. Two rows that passed before failed, setup plus CLK to Q with D rising of the C2MOS cell at tt and the clock energy of the clear cell (signoff/pending).
+     - Race, hold, setup, energy, retention and leakage were rerun on the three redrawn cells, last in the run of make liberty block signoff at commit 5264531. There the least race case of each cell kept more than the study's 5 ps resolution over the kit's least at tt and ss (20.8 and 17.4 ps, 50.7 and 94.4 ps, 20.6 and 15.9 ps in the spec rows race_lag_margin_kit), and no size was changed. The redraw lost two rows that the channel router's cells met, setup plus CLK to Q with D rising of the C2MOS cell at tt and the clock energy of the clear cell (signoff/pending).
    * - DR34
      - INFEASIBLE was read as proof, though the model lacks the kit's finger strap.
      - low
@@ -274,7 +274,7 @@ Findings DR30 to DR35 come from Design review of the architecture, section Revie
      - Redrawing the clear cell at its present sizes leaves its race room under the study's resolution.
      - high
      - Every redrawn cell may take sizes from the size table where its race room needs it, and its room is reported at tt and ss.
-     - No cell needed a size change for its race room. The least race case of the clear cell kept 20.6 ps (tt) and 19.1 ps (ss) over the kit's in the run at 57113b3.
+     - No cell needed a size change for its race room. The least race case of the clear cell kept 20.6 ps (tt) and 15.9 ps (ss) over the kit's in the run of make liberty block signoff at commit 5264531.
    * - DR38
      - The fault patches name code and figures that the layout model removes or moves.
      - medium
@@ -290,3 +290,21 @@ Findings DR30 to DR35 come from Design review of the architecture, section Revie
      - medium
      - The digest covers the source of the layout package, and the determinism test solves into two empty build folders.
      - tests/test_layout.py solves kh_lp__dfxtp_tg_1 into two empty build folders and compares the GDS byte for byte. The digest covers every source file of kappa_hold/layout, which a test checks by changing one.
+
+Simulation
+----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR41
+     - The project's ngspice runs lacked the kit's compatibility mode, so the ss hold of D rising lay up to 56 ps optimistic.
+     - high
+     - Each run folder's start-up file sets ``ngbehavior=hsa``, and a run without the mode fails.
+     - tests/test_ngspice.py, tests/test_characterise_runs.py

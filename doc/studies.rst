@@ -74,7 +74,7 @@ Each race trial also records when ``master`` and ``slave`` first cross 50% after
 
 Each part has six copies in the deck, one for each hold sense and each race case, which run the later passes in one transient. The first pass runs in five rounds of the same deck. A run writes trials.csv into its folder with every trial, its verdict, its lag and, for a race trial, the two crossings and the phase's level.
 
-The tables below come from the signoff run of 2026-12-21 in the working tree of the commit that closed the timing rows of kh_lp__dfxtp_tg_1 (doc/sizing.rst, section Timing closure of the TG cell), on eight cores. The falling-edge margins are lower bounds in every cell and counterpart at both corners: Q kept its value at every lag that let ``clkp`` settle in the 3 ns before F0, so the rising edge sets each race lag margin. With ideal clocks, Latches and Flip-Flops in Transistors finds a hold of about -35 ps (section Where Setup, Hold and Clock-to-Q Come From) and a race at 100 ps of ``clkb`` lag (section Clock Overlap and the C2MOS Latch). Those figures are context only.
+The tables below come from the studies in the run of ``make liberty block signoff`` at commit 5264531 on 2026-12-21, on eight cores. The falling-edge margins are lower bounds in every cell and counterpart at both corners, because Q kept its value at every lag that let ``clkp`` settle in the 3 ns before F0. The rising edge therefore sets each race lag margin. With ideal clocks, Latches and Flip-Flops in Transistors finds a hold of about -35 ps (section Where Setup, Hold and Clock-to-Q Come From) and a race at 100 ps of ``clkb`` lag (section Clock Overlap and the C2MOS Latch). Those figures are context only.
 
 .. list-table:: kh_lp__dfxtp_tg_1 beside sky130_fd_sc_hd__dfxtp_1 (ps)
    :header-rows: 1
@@ -86,44 +86,44 @@ The tables below come from the signoff run of 2026-12-21 in the working tree of 
      - ss kh_lp
      - ss kit
    * - hold, D rising after the edge
-     - -29.7
+     - -28.9
      - -17.2
-     - -66.4
+     - -53.9
      - -48.4
    * - hold, D falling after the edge
-     - -53.1
+     - -51.6
      - -49.2
-     - -101.6
+     - -93.8
      - -93.8
    * - race margin, rising edge, D falling
-     - 90.5
+     - 86.9
      - 78.7
-     - 155.2
-     - 128.3
+     - 149.1
+     - 128.4
    * - race margin, rising edge, D rising
-     - 73.6
+     - 71.0
      - 50.3
-     - 173.1
+     - 143.9
      - 126.4
    * - race margin, falling edge, D falling
-     - 696.6
+     - 699.1
      - 453.3
-     - 818.3
+     - 819.2
      - 505.7
    * - race margin, falling edge, D rising
-     - 701.6
+     - 703.7
      - 456.9
-     - 827.5
+     - 829.8
      - 517.1
    * - race lag margin, least of the four
-     - 73.6
+     - 71.0
      - 50.3
-     - 155.2
+     - 143.9
      - 126.4
    * - CLK to clkb
-     - 95.7
+     - 98.7
      - 86.7
-     - 136.6
+     - 140.1
      - 124.5
 
 .. list-table:: kh_lp__dfxtp_c2mos_1 beside sky130_fd_sc_hd__dfxtp_1 (ps)
@@ -136,44 +136,44 @@ The tables below come from the signoff run of 2026-12-21 in the working tree of 
      - ss kh_lp
      - ss kit
    * - hold, D rising after the edge
-     - -43.8
+     - -54.7
      - -17.2
-     - -89.1
+     - -103.9
      - -48.4
    * - hold, D falling after the edge
-     - -156.2
+     - -175.0
      - -49.2
-     - -306.2
-     - -93.0
+     - -350.0
+     - -94.5
    * - race margin, rising edge, D falling
-     - 134.4
+     - 152.9
      - 78.7
-     - 245.0
+     - 269.9
      - 128.0
    * - race margin, rising edge, D rising
-     - 88.9
+     - 100.0
      - 49.3
-     - 193.1
+     - 220.7
      - 126.3
    * - race margin, falling edge, D falling
-     - 660.6
+     - 661.2
      - 453.3
-     - 713.8
+     - 712.7
      - 505.7
    * - race margin, falling edge, D rising
-     - 662.7
+     - 663.5
      - 456.9
-     - 713.5
+     - 712.4
      - 517.1
    * - race lag margin, least of the four
-     - 88.9
+     - 100.0
      - 49.3
-     - 193.1
+     - 220.7
      - 126.3
    * - CLK to clkb
-     - 94.6
+     - 92.3
      - 86.7
-     - 135.2
+     - 131.7
      - 124.5
 
 .. list-table:: kh_lp__dfrtp_tg_1 beside sky130_fd_sc_hd__dfrtp_1 (ps)
@@ -188,48 +188,48 @@ The tables below come from the signoff run of 2026-12-21 in the working tree of 
    * - hold, D rising after the edge
      - -32.0
      - -22.7
-     - -68.8
+     - -64.8
      - -57.8
    * - hold, D falling after the edge
-     - -45.3
+     - -38.3
      - -32.8
-     - -79.7
-     - -67.2
+     - -64.8
+     - -66.4
    * - race margin, rising edge, D falling
-     - 94.1
+     - 88.9
      - 79.3
-     - 155.6
+     - 145.1
      - 129.2
    * - race margin, rising edge, D rising
-     - 76.1
+     - 77.5
      - 56.9
-     - 173.5
-     - 147.6
+     - 165.1
+     - 147.7
    * - race margin, falling edge, D falling
-     - 659.1
+     - 660.3
      - 449.5
-     - 710.6
+     - 710.1
      - 505.1
    * - race margin, falling edge, D rising
-     - 667.2
+     - 663.7
      - 455.7
-     - 720.6
+     - 711.4
      - 513.9
    * - race lag margin, least of the four
-     - 76.1
+     - 77.5
      - 56.9
-     - 155.6
+     - 145.1
      - 129.2
    * - CLK to clkb
-     - 97.8
+     - 101.5
      - 87.0
-     - 139.1
+     - 143.5
      - 125.4
 
 Which path sets the margin
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-In the same run, the notes of the study at ss give, for the first lost trial of each rising-edge case of kh_lp__dfxtp_tg_1, the node that crossed 50% first, read from trials.csv:
+In the run of ``make liberty block signoff`` at commit 5264531, the notes of the study at ss give, for the first lost trial of each rising-edge case of kh_lp__dfxtp_tg_1, the node that crossed 50% first, read from trials.csv:
 
 .. list-table:: First lost rising-edge race trials at ss (times after the 50% point of R1)
    :header-rows: 1
@@ -242,31 +242,31 @@ In the same run, the notes of the study at ss give, for the first lost trial of 
      - ``slave`` crosses 50% (ps)
      - lag (ps)
    * - kh_lp__dfxtp_tg_1, D falling
-     - 17.625
-     - 332.8
-     - 0.666
-     - 884.9
-     - 156.8
+     - 16.875
+     - 331.3
+     - 0.661
+     - 833.4
+     - 150.7
    * - kh_lp__dfxtp_tg_1, D rising
-     - 20.8125
-     - 179.8
-     - 1.215
-     - 884.4
-     - 178.2
+     - 17.0625
+     - 165.8
+     - 1.209
+     - 1028.3
+     - 145.4
    * - sky130_fd_sc_hd__dfxtp_1, D falling
      - 14.625
      - 355.6
      - 0.417
-     - 944.5
+     - 943.1
      - 129.9
    * - sky130_fd_sc_hd__dfxtp_1, D rising
      - 14.8125
      - 139.9
      - 1.271
-     - 934.0
-     - 128.1
+     - 935.3
+     - 128.2
 
-In both cases ``master`` moves first and ``slave``, already open, follows some 550 to 800 ps later, so the race is lost in the master: the late D reaches ``master`` through the master pass gate before the gate closes, and the master keeps the new value. With D falling, ``master`` rises through the pass gate's PMOS half: it crosses 50% while ``clkb`` is at 0.67 V and ``clkp``, which turns that half off, has not yet risen. With D rising, ``master`` falls through the NMOS half, and crosses while ``clkb`` is still at 1.2 V. The D-falling margin is therefore set by the PMOS of the D input inverter and of the master pass gate against the rise of ``clkp``, and the D-rising margin by their NMOS against the fall of ``clkb``; the x2, x4 and preset cells, which keep this D path, can size it from that. The kit's cell shows the same order, with ``clkb`` at 0.42 V and 1.27 V. At tt the same notes give ``clkb`` at 0.661 V (D falling) and 1.323 V (D rising) for kh_lp__dfxtp_tg_1.
+In both cases ``master`` moves first and ``slave``, already open, follows some 500 to 860 ps later, so the race is lost in the master: the late D reaches ``master`` through the master pass gate before the gate closes, and the master keeps the new value. With D falling, ``master`` rises through the pass gate's PMOS half: it crosses 50% while ``clkb`` is at 0.66 V and ``clkp``, which turns that half off, has not yet risen. With D rising, ``master`` falls through the NMOS half, and crosses while ``clkb`` is still at 1.2 V. The D-falling margin is therefore set by the PMOS of the D input inverter and of the master pass gate against the rise of ``clkp``, and the D-rising margin by their NMOS against the fall of ``clkb``; the x2, x4 and preset cells, which keep this D path, can size it from that. The kit's cell shows the same order, with ``clkb`` at 0.42 V and 1.27 V. At tt the same notes give ``clkb`` at 0.646 V (D falling) and 1.336 V (D rising) for kh_lp__dfxtp_tg_1.
 
 tests/test_race_runs.py repeats the reading at one point for each case, in a plain ``ngspice -b`` deck of the extracted cell at ss with the load of the first lost trial. It holds the time at which ``master`` crosses within 10 ps of the study's and the level of ``clkb`` then within 0.1 V, and finds ``slave`` crossing after ``master`` and Q lost, while a copy without the load keeps Q. The two ``clkb`` levels lie 0.55 V apart, so a swapped edge or D sense would fall outside the bound.
 
@@ -281,72 +281,72 @@ Q and both nodes of the opaque latch (``slave`` and ``slave_b`` with CLK low, ``
 
 retention_CASE_current_pa is the mean supply current over the last 100 us of the hold. After the transient the run sets the storage nodes of each copy by ``.nodeset`` to their levels at the end, holds the inputs at their final levels, and prints the supply current of the DC operating point as retention_CASE_op_pa, as the leakage study reads the state with the same CLK and Q and the other D.
 
-The run prints its counts and cpu_s. The tables below come from the clean-clone run of .ci/run at commit 3e32ad3 on eight cores, before kh_lp__dfxtp_c2mos_1 and kh_lp__dfrtp_tg_1 were resized. Every case of every cell and counterpart held at both corners. The stray is the greatest distance of a judged node from its rail over the hold, and the two currents are the mean over the last 100 us of the hold and the operating point of the same state.
+The run prints its counts and cpu_s. The tables below come from the run of ``make liberty block signoff`` at commit 5264531 on eight cores. Every case of every cell and counterpart held at both corners. The stray is the greatest distance of a judged node from its rail over the hold, and the two currents are the mean over the last 100 us of the hold and the operating point of the same state.
 
 .. csv-table:: kh_lp__dfxtp_tg_1 beside sky130_fd_sc_hd__dfxtp_1
    :header: "Corner", "Case", "Cell", "Q (V)", "opaque latch (V)", "stray (mV)", "current (pA)", "operating point (pA)"
    :widths: 8 12 8 8 26 10 12 16
 
-   "tt", "CLK 0, Q 0", "kh_lp", "0.000", "slave 0.000, slave_b 1.800", "8.2", "4.80", "4.79"
-   "tt", "CLK 0, Q 0", "kit", "0.000", "slave 0.000, slave_b 1.800", "5.6", "10.10", "10.09"
-   "tt", "CLK 0, Q 1", "kh_lp", "1.800", "slave 1.800, slave_b 0.000", "15.2", "2.99", "2.97"
-   "tt", "CLK 0, Q 1", "kit", "1.800", "slave 1.800, slave_b 0.000", "11.4", "6.93", "6.91"
-   "tt", "CLK 1, Q 0", "kh_lp", "0.000", "master 1.800, master_b 0.000", "14.6", "5.06", "5.06"
+   "tt", "CLK 0, Q 0", "kh_lp", "0.000", "slave 0.000, slave_b 1.800", "9.5", "4.57", "4.56"
+   "tt", "CLK 0, Q 0", "kit", "0.000", "slave 0.000, slave_b 1.800", "5.5", "10.10", "10.09"
+   "tt", "CLK 0, Q 1", "kh_lp", "1.800", "slave 1.800, slave_b 0.000", "14.6", "3.03", "3.02"
+   "tt", "CLK 0, Q 1", "kit", "1.800", "slave 1.800, slave_b 0.000", "10.9", "6.93", "6.91"
+   "tt", "CLK 1, Q 0", "kh_lp", "0.000", "master 1.800, master_b 0.000", "21.0", "4.74", "4.72"
    "tt", "CLK 1, Q 0", "kit", "0.000", "master 1.800, master_b 0.000", "14.5", "11.39", "11.38"
-   "tt", "CLK 1, Q 1", "kh_lp", "1.800", "master 0.000, master_b 1.800", "7.2", "2.71", "2.69"
-   "tt", "CLK 1, Q 1", "kit", "1.800", "master 0.000, master_b 1.800", "7.0", "5.64", "5.63"
-   "ss", "CLK 0, Q 0", "kh_lp", "0.000", "slave 0.000, slave_b 1.600", "6.0", "14.68", "14.68"
-   "ss", "CLK 0, Q 0", "kit", "0.000", "slave 0.000, slave_b 1.600", "4.8", "18.91", "18.91"
-   "ss", "CLK 0, Q 1", "kh_lp", "1.600", "slave 1.600, slave_b 0.000", "11.1", "15.05", "15.05"
-   "ss", "CLK 0, Q 1", "kit", "1.600", "slave 1.600, slave_b 0.000", "9.5", "16.64", "16.64"
-   "ss", "CLK 1, Q 0", "kh_lp", "0.000", "master 1.600, master_b 0.000", "14.8", "15.71", "15.71"
-   "ss", "CLK 1, Q 0", "kit", "0.000", "master 1.600, master_b 0.000", "15.0", "16.80", "16.80"
-   "ss", "CLK 1, Q 1", "kh_lp", "1.600", "master 0.000, master_b 1.600", "7.8", "14.01", "14.01"
-   "ss", "CLK 1, Q 1", "kit", "1.600", "master 0.000, master_b 1.600", "7.7", "18.67", "18.67"
+   "tt", "CLK 1, Q 1", "kh_lp", "1.800", "master 0.000, master_b 1.800", "9.1", "2.65", "2.64"
+   "tt", "CLK 1, Q 1", "kit", "1.800", "master 0.000, master_b 1.800", "7.1", "5.64", "5.63"
+   "ss", "CLK 0, Q 0", "kh_lp", "0.000", "slave 0.000, slave_b 1.600", "8.3", "14.34", "14.34"
+   "ss", "CLK 0, Q 0", "kit", "0.000", "slave 0.000, slave_b 1.600", "5.1", "18.89", "18.89"
+   "ss", "CLK 0, Q 1", "kh_lp", "1.600", "slave 1.600, slave_b 0.000", "12.6", "13.90", "13.90"
+   "ss", "CLK 0, Q 1", "kit", "1.600", "slave 1.600, slave_b 0.000", "8.8", "16.63", "16.63"
+   "ss", "CLK 1, Q 0", "kh_lp", "0.000", "master 1.600, master_b 0.000", "19.7", "14.55", "14.55"
+   "ss", "CLK 1, Q 0", "kit", "0.000", "master 1.600, master_b 0.000", "15.2", "16.79", "16.79"
+   "ss", "CLK 1, Q 1", "kh_lp", "1.600", "master 0.000, master_b 1.600", "9.1", "13.06", "13.06"
+   "ss", "CLK 1, Q 1", "kit", "1.600", "master 0.000, master_b 1.600", "7.8", "18.65", "18.65"
 
 .. csv-table:: kh_lp__dfxtp_c2mos_1 beside sky130_fd_sc_hd__dfxtp_1
    :header: "Corner", "Case", "Cell", "Q (V)", "opaque latch (V)", "stray (mV)", "current (pA)", "operating point (pA)"
    :widths: 8 12 8 8 26 10 12 16
 
-   "tt", "CLK 0, Q 0", "kh_lp", "0.000", "slave 0.000, slave_b 1.800", "19.9", "8.51", "8.50"
-   "tt", "CLK 0, Q 0", "kit", "0.000", "slave 0.000, slave_b 1.800", "5.5", "10.10", "10.09"
-   "tt", "CLK 0, Q 1", "kh_lp", "1.800", "slave 1.800, slave_b 0.000", "11.7", "7.03", "7.00"
+   "tt", "CLK 0, Q 0", "kh_lp", "0.000", "slave 0.000, slave_b 1.800", "10.1", "4.57", "4.57"
+   "tt", "CLK 0, Q 0", "kit", "0.000", "slave 0.000, slave_b 1.800", "5.6", "10.10", "10.09"
+   "tt", "CLK 0, Q 1", "kh_lp", "1.800", "slave 1.800, slave_b 0.000", "8.0", "2.67", "2.66"
    "tt", "CLK 0, Q 1", "kit", "1.800", "slave 1.800, slave_b 0.000", "11.8", "6.93", "6.91"
-   "tt", "CLK 1, Q 0", "kh_lp", "0.000", "master 1.800, master_b 0.000", "4.6", "8.45", "8.44"
+   "tt", "CLK 1, Q 0", "kh_lp", "0.000", "master 1.800, master_b 0.000", "1.9", "5.45", "5.45"
    "tt", "CLK 1, Q 0", "kit", "0.000", "master 1.800, master_b 0.000", "14.5", "11.39", "11.38"
-   "tt", "CLK 1, Q 1", "kh_lp", "1.800", "master 0.000, master_b 1.800", "2.2", "7.08", "7.06"
+   "tt", "CLK 1, Q 1", "kh_lp", "1.800", "master 0.000, master_b 1.800", "1.3", "3.77", "3.74"
    "tt", "CLK 1, Q 1", "kit", "1.800", "master 0.000, master_b 1.800", "7.1", "5.64", "5.63"
-   "ss", "CLK 0, Q 0", "kh_lp", "0.000", "slave 0.000, slave_b 1.600", "17.1", "13.36", "13.36"
-   "ss", "CLK 0, Q 0", "kit", "0.000", "slave 0.000, slave_b 1.600", "4.6", "18.91", "18.91"
-   "ss", "CLK 0, Q 1", "kh_lp", "1.600", "slave 1.600, slave_b 0.000", "9.2", "16.12", "16.12"
-   "ss", "CLK 0, Q 1", "kit", "1.600", "slave 1.600, slave_b 0.000", "9.5", "16.64", "16.64"
-   "ss", "CLK 1, Q 0", "kh_lp", "0.000", "master 1.600, master_b 0.000", "4.4", "13.78", "13.78"
-   "ss", "CLK 1, Q 0", "kit", "0.000", "master 1.600, master_b 0.000", "15.1", "16.80", "16.80"
-   "ss", "CLK 1, Q 1", "kh_lp", "1.600", "master 0.000, master_b 1.600", "3.4", "15.69", "15.69"
-   "ss", "CLK 1, Q 1", "kit", "1.600", "master 0.000, master_b 1.600", "7.8", "18.67", "18.67"
+   "ss", "CLK 0, Q 0", "kh_lp", "0.000", "slave 0.000, slave_b 1.600", "8.5", "13.35", "13.35"
+   "ss", "CLK 0, Q 0", "kit", "0.000", "slave 0.000, slave_b 1.600", "4.6", "18.89", "18.89"
+   "ss", "CLK 0, Q 1", "kh_lp", "1.600", "slave 1.600, slave_b 0.000", "6.3", "14.24", "14.24"
+   "ss", "CLK 0, Q 1", "kit", "1.600", "slave 1.600, slave_b 0.000", "9.5", "16.63", "16.63"
+   "ss", "CLK 1, Q 0", "kh_lp", "0.000", "master 1.600, master_b 0.000", "1.9", "13.49", "13.49"
+   "ss", "CLK 1, Q 0", "kit", "0.000", "master 1.600, master_b 0.000", "15.2", "16.79", "16.79"
+   "ss", "CLK 1, Q 1", "kh_lp", "1.600", "master 0.000, master_b 1.600", "1.8", "13.44", "13.44"
+   "ss", "CLK 1, Q 1", "kit", "1.600", "master 0.000, master_b 1.600", "7.8", "18.65", "18.65"
 
 .. csv-table:: kh_lp__dfrtp_tg_1 beside sky130_fd_sc_hd__dfrtp_1
    :header: "Corner", "Case", "Cell", "Q (V)", "opaque latch (V)", "stray (mV)", "current (pA)", "operating point (pA)"
    :widths: 8 12 8 8 26 10 12 16
 
-   "tt", "CLK 0, Q 0", "kh_lp", "0.000", "slave 0.000, slave_b 1.800", "7.6", "19.63", "19.63"
-   "tt", "CLK 0, Q 0", "kit", "0.000", "slave 0.000, slave_b 1.800", "7.1", "10.03", "10.01"
-   "tt", "CLK 0, Q 1", "kh_lp", "1.800", "slave 1.800, slave_b 0.000", "16.3", "11.56", "11.56"
-   "tt", "CLK 0, Q 1", "kit", "1.800", "slave 1.800, slave_b 0.000", "15.4", "9.95", "9.93"
-   "tt", "CLK 1, Q 0", "kh_lp", "0.000", "master 1.800, master_b 0.000", "17.3", "17.38", "17.38"
-   "tt", "CLK 1, Q 0", "kit", "0.000", "master 1.800, master_b 0.000", "16.6", "11.32", "11.31"
-   "tt", "CLK 1, Q 1", "kh_lp", "1.800", "master 0.000, master_b 1.800", "14.9", "13.81", "13.81"
-   "tt", "CLK 1, Q 1", "kit", "1.800", "master 0.000, master_b 1.800", "10.2", "8.70", "8.69"
-   "ss", "CLK 0, Q 0", "kh_lp", "0.000", "slave 0.000, slave_b 1.600", "7.9", "21.02", "21.02"
-   "ss", "CLK 0, Q 0", "kit", "0.000", "slave 0.000, slave_b 1.600", "5.6", "15.66", "15.66"
-   "ss", "CLK 0, Q 1", "kh_lp", "1.600", "slave 1.600, slave_b 0.000", "13.3", "21.13", "21.13"
-   "ss", "CLK 0, Q 1", "kit", "1.600", "slave 1.600, slave_b 0.000", "12.6", "16.14", "16.14"
-   "ss", "CLK 1, Q 0", "kh_lp", "0.000", "master 1.600, master_b 0.000", "22.7", "19.77", "19.77"
-   "ss", "CLK 1, Q 0", "kit", "0.000", "master 1.600, master_b 0.000", "17.5", "14.81", "14.81"
-   "ss", "CLK 1, Q 1", "kh_lp", "1.600", "master 0.000, master_b 1.600", "19.4", "22.37", "22.37"
-   "ss", "CLK 1, Q 1", "kit", "1.600", "master 0.000, master_b 1.600", "10.9", "19.57", "19.57"
+   "tt", "CLK 0, Q 0", "kh_lp", "0.000", "slave 0.000, slave_b 1.800", "7.3", "3.51", "3.50"
+   "tt", "CLK 0, Q 0", "kit", "0.000", "slave 0.000, slave_b 1.800", "6.4", "10.03", "10.01"
+   "tt", "CLK 0, Q 1", "kh_lp", "1.800", "slave 1.800, slave_b 0.000", "13.3", "2.96", "2.94"
+   "tt", "CLK 0, Q 1", "kit", "1.800", "slave 1.800, slave_b 0.000", "14.8", "9.95", "9.93"
+   "tt", "CLK 1, Q 0", "kh_lp", "0.000", "master 1.800, master_b 0.000", "13.7", "5.25", "5.25"
+   "tt", "CLK 1, Q 0", "kit", "0.000", "master 1.800, master_b 0.000", "16.8", "11.32", "11.31"
+   "tt", "CLK 1, Q 1", "kh_lp", "1.800", "master 0.000, master_b 1.800", "12.8", "4.17", "4.15"
+   "tt", "CLK 1, Q 1", "kit", "1.800", "master 0.000, master_b 1.800", "9.9", "8.70", "8.69"
+   "ss", "CLK 0, Q 0", "kh_lp", "0.000", "slave 0.000, slave_b 1.600", "5.8", "15.29", "15.29"
+   "ss", "CLK 0, Q 0", "kit", "0.000", "slave 0.000, slave_b 1.600", "6.5", "15.65", "15.65"
+   "ss", "CLK 0, Q 1", "kh_lp", "1.600", "slave 1.600, slave_b 0.000", "11.1", "15.37", "15.37"
+   "ss", "CLK 0, Q 1", "kit", "1.600", "slave 1.600, slave_b 0.000", "12.1", "16.14", "16.14"
+   "ss", "CLK 1, Q 0", "kh_lp", "0.000", "master 1.600, master_b 0.000", "18.6", "17.22", "17.22"
+   "ss", "CLK 1, Q 0", "kit", "0.000", "master 1.600, master_b 0.000", "18.3", "14.79", "14.79"
+   "ss", "CLK 1, Q 1", "kh_lp", "1.600", "master 0.000, master_b 1.600", "11.8", "15.64", "15.64"
+   "ss", "CLK 1, Q 1", "kit", "1.600", "master 0.000, master_b 1.600", "10.5", "19.57", "19.57"
 
-The planted fault tests/faults/removed_feedback_gate.patch leaves the slave's clocked feedback inverter out of kh_lp__dfxtp_tg_1, in its schematic and its layout, so that ``slave`` holds only as charge while CLK is low. signoff's faults check runs it twice, once against retention_held_dfxtp_tg_1 and once against leakage_held_dfxtp_tg_1, and in the same run both rows read 0 at tt and at ss. In the retention bench the case that stops the clock low with Q at 0 lost its value at both corners, with a stray of 199.3 mV at tt and 177.2 mV at ss against 180 mV and 160 mV allowed. The two corners failed in different ways. A transient of the faulted cell's extracted netlist with the bench's waves, run outside signoff, shows that the slave pass gate left ``slave`` at -0.14 V at tt and -0.17 V at ss when CLK fell, and that the D move pulled it briefly to -0.15 V and -0.18 V. At tt ``slave`` then rose to 0.199 V by the end of the hold. At ss it rose only to 0.137 V, within the limit, and the case failed on the -0.177 V at the D move. The case that stops low with Q at 1 strayed 43.0 mV at tt and 122.7 mV at ss, and the cases that stop high held. In the leakage study the operating point lost all four states with CLK low at tt and three of them at ss, with ``slave`` at 0.591 V or 1.062 V at tt and at 0.327 V or 1.453 V at ss. In the signoff run of the timing closure of kh_lp__dfxtp_tg_1 (doc/sizing.rst), where the patch also gives the slave pass gate's PMOS 0.42/0.18 um because the gate no longer ends a jogged pair, the retention entry read 0 at tt only: the case that stops low with Q at 0 strayed 201.0 mV at tt, and 153.8 mV at ss against 160 mV allowed, so at ss it held. The leakage entry still read 0 at both corners, with three states lost at ss. The faults check passes on a row that fails at one corner, so the fault is still caught, but at ss the retention row no longer sees it.
+The planted fault tests/faults/removed_feedback_gate.patch leaves the slave's clocked feedback inverter out of kh_lp__dfxtp_tg_1, in its schematic and its layout, so that ``slave`` holds only as charge while CLK is low. signoff's faults check runs it twice, once against retention_held_dfxtp_tg_1 and once against leakage_held_dfxtp_tg_1, and in the clean-clone run of .ci/run at commit 3e32ad3 both rows read 0 at tt and at ss. In the retention bench the case that stops the clock low with Q at 0 lost its value at both corners, with a stray of 199.3 mV at tt and 177.2 mV at ss against 180 mV and 160 mV allowed. The two corners failed in different ways. A transient of the faulted cell's extracted netlist with the bench's waves, run outside signoff, shows that the slave pass gate left ``slave`` at -0.14 V at tt and -0.17 V at ss when CLK fell, and that the D move pulled it briefly to -0.15 V and -0.18 V. At tt ``slave`` then rose to 0.199 V by the end of the hold. At ss it rose only to 0.137 V, within the limit, and the case failed on the -0.177 V at the D move. The case that stops low with Q at 1 strayed 43.0 mV at tt and 122.7 mV at ss, and the cases that stop high held. In the leakage study the operating point lost all four states with CLK low at tt and three of them at ss, with ``slave`` at 0.591 V or 1.062 V at tt and at 0.327 V or 1.453 V at ss. In the signoff run of the timing closure of kh_lp__dfxtp_tg_1 (doc/sizing.rst), where the patch also gives the slave pass gate's PMOS 0.42/0.18 um because the gate no longer ends a jogged pair, the retention entry read 0 at tt only: the case that stops low with Q at 0 strayed 201.0 mV at tt, and 153.8 mV at ss against 160 mV allowed, so at ss it held. The leakage entry still read 0 at both corners, with three states lost at ss. In the run of ``make liberty block signoff`` at commit 5264531 the retention entry again read 0 at tt only, with a stray of 200.8 mV at tt and 158.3 mV at ss in the case that stops low with Q at 0, and the leakage entry read 0 at both corners, with three states lost at ss. The faults check passes on a row that fails at one corner, so the fault is still caught, but at ss the retention row no longer sees it.
 
 Counterpart nets
 ----------------
@@ -397,7 +397,7 @@ Setup. In the signoff run at commit f197501, before kh_lp__dfxtp_c2mos_1 was res
 
 Clock energy. These figures come from the run of ``signoff run signoff/kh_lp.toml --only spec`` at commit 2a4ef65, before kh_lp__dfxtp_tg_1 was resized. For kh_lp__dfxtp_tg_1 at tt, the extracted netlist has 6.02 fF of wiring on CLK, ``clkb`` and ``clkp`` together, and twelve gates of 0.42 um by 0.15 um on them. The Liberty's CLK capacitance (1.642 fF) less the 0.48 fF of wiring on CLK leaves 0.58 fF for each of the two gates that CLK drives, so the twelve gates hold about 7.0 fF. The 13.0 fF, switched once per cycle, take C V squared = 13.0 fF x 1.8 V x 1.8 V = 42.1 fJ, 9% under the study's 46.1 fJ. The rest was not estimated, and includes the drain junctions of the two clock inverters and their crossing current. Without the CLK source the study gives 40.81 fJ, so the pin's share is 5.33 fJ per cycle, against 1.642 fF x 1.8 V x 1.8 V = 5.32 fJ for the Liberty's pin capacitance.
 
-Hold. In the signoff run of the timing closure of kh_lp__dfxtp_tg_1 (the run of the tables above) the study gives that cell at tt a hold of -29.7 ps with D rising and -53.1 ps with D falling. tests/test_race_runs.py runs both in a plain ``ngspice -b`` deck at a 1 ps step: a D change 2 ps after each hold keeps Q, and one 5 ps before it loses Q. A second test reads the Liberty's hold table between its points at 0.01 and 0.5 ns for CLK slew 0.15 ns and D slew 0.05 ns and holds each sense within 12 ps of the study, the bound that the coarse grid allowed when the test was written (-29.4 and -22.4 ps against -21.9 and -14.1 ps in the run at commit f197501). With the sizes of the timing closure the table gives -37.7 ps with D rising, within the bound, and -67.1 ps with D falling, 13.9 ps from the study: the case with D falling stayed in as a listed miss, marked to fail, until the cells were redrawn by the layout model, after which it passed in the clean-clone run of .ci/run at commit 6541931 and lost its mark. In that run the plain deck of the race test at ss kept Q at the clkb lag of the first lost rising-edge trial with D rising (within 41 mV of 0), where the study's shared transient lost it, and that test stays in as a listed miss, marked to fail. The table's hold with D falling runs from -79.2 ps at the 0.01 ns D slew to -316.7 ps at 0.5 ns with CLK at 0.01 ns, and from -79.2 to +31.3 ps over the CLK slews, so the straight line between the points is a poor guide at 0.05 ns.
+Hold. In the signoff run of the timing closure of kh_lp__dfxtp_tg_1 the study gives that cell at tt a hold of -29.7 ps with D rising and -53.1 ps with D falling. tests/test_race_runs.py runs both in a plain ``ngspice -b`` deck at a 1 ps step: a D change 2 ps after each hold keeps Q, and one 5 ps before it loses Q. A second test reads the Liberty's hold table between its points at 0.01 and 0.5 ns for CLK slew 0.15 ns and D slew 0.05 ns and holds each sense within 12 ps of the study, the bound that the coarse grid allowed when the test was written (-29.4 and -22.4 ps against -21.9 and -14.1 ps in the run at commit f197501). With the sizes of the timing closure the table gives -37.7 ps with D rising, within the bound, and -67.1 ps with D falling, 13.9 ps from the study: the case with D falling stayed in as a listed miss, marked to fail, until the cells were redrawn by the layout model, after which it passed in the clean-clone run of .ci/run at commit 6541931 and lost its mark. In that run the plain deck of the race test at ss kept Q at the clkb lag of the first lost rising-edge trial with D rising (within 41 mV of 0), where the study's shared transient lost it, and that test stays in as a listed miss, marked to fail. In the run of make liberty block signoff at commit 5264531 the same deck kept Q within 1 mV of 0. The table's hold with D falling runs from -79.2 ps at the 0.01 ns D slew to -316.7 ps at 0.5 ns with CLK at 0.01 ns, and from -79.2 to +31.3 ps over the CLK slews, so the straight line between the points is a poor guide at 0.05 ns.
 
 Race margin. In the same run the least case of kh_lp__dfxtp_tg_1 at tt is the rising edge with D rising, 73.6 ps. tests/test_race_runs.py loads ``clkb`` in a plain deck with the capacitance that the study's trials give for the margin less and plus 5 ps of lag, found on the line between the trials around each, reads each lag against an unloaded copy in the same deck within 2 ps, and finds Q kept at the first and lost at the second. The section Which path sets the margin gives the second simulation of the race path at ss.
 

@@ -180,8 +180,9 @@ def test_a_hold_difference_of_minus_30_ps_meets_its_row(tmp_path):
 
 @pytest.mark.xfail(strict=True, reason=(
     "listed miss: with the cells drawn by the layout model (commit 57113b3), the plain deck at the clkb lag "
-    "of the first lost rising-edge trial with D rising at ss kept Q within 41 mV of 0, where the study's "
-    "shared transient lost it, so the two decks disagree at the race boundary"))
+    "of the first lost rising-edge trial with D rising at ss kept Q within 41 mV of 0 (within 1 mV in the "
+    "run at 5264531, in the kit's compatibility mode), where the study's shared transient lost it, so the "
+    "two decks disagree at the race boundary"))
 def test_master_crosses_first_in_the_first_lost_rising_edge_races_at_ss(tmp_path):
     """At ss the study records, for each race trial, when master and slave first cross 50% and
     the level of clkb when master does. A plain deck at the loads of the first lost trial of each

@@ -1,6 +1,6 @@
 # kh_lp
 
-kh_lp is a library of static, positive-edge D flip-flops for SKY130 whose aim is low sleep leakage. The cells drop into rows of sky130_fd_sc_hd (2.72 um high on the 0.46 um unithd site, met1 rails, signal pins on li1) and rely on the row's sky130_fd_sc_hd__tapvpwrvgnd_1 tap cells. All PMOS are sky130_fd_pr__pfet_01v8_hvt and all NMOS are sky130_fd_pr__nfet_01v8. The first three cells meet the aim only in part. All three are sized for leakage. In the run of make cells liberty block signoff in the working tree at commit 57113b3, after the layout model redrew the cells, each leaks less than half of its sky130_fd_sc_hd counterpart's worst state at tt (0.415 for kh_lp__dfxtp_tg_1, 0.479 for kh_lp__dfxtp_c2mos_1 and 0.461 for kh_lp__dfrtp_tg_1), within the bar of half, but 0.769, 0.755 and 0.857 times at ss, against 0.809, 0.769 and 0.899 as the channel router drew them (doc/comparison.rst, signoff/pending). The redraw lost two rows that the channel router's cells met, setup plus CLK to Q with D rising of kh_lp__dfxtp_c2mos_1 at tt and the clock energy of kh_lp__dfrtp_tg_1, both within 1% of the bar (signoff/pending). doc/leakage.rst gives the sweep and the first figure, and doc/sizing.rst the sizing of each cell.
+kh_lp is a library of static, positive-edge D flip-flops for SKY130 whose aim is low sleep leakage. The cells drop into rows of sky130_fd_sc_hd (2.72 um high on the 0.46 um unithd site, met1 rails, signal pins on li1) and rely on the row's sky130_fd_sc_hd__tapvpwrvgnd_1 tap cells. All PMOS are sky130_fd_pr__pfet_01v8_hvt and all NMOS are sky130_fd_pr__nfet_01v8. The first three cells meet the aim only in part. All three are sized for leakage. In the run of make liberty block signoff at commit 5264531, each leaks less than half of its sky130_fd_sc_hd counterpart's worst state at tt (0.415 for kh_lp__dfxtp_tg_1, 0.479 for kh_lp__dfxtp_c2mos_1 and 0.461 for kh_lp__dfrtp_tg_1), within the bar of half, but 0.768, 0.752 and 0.855 times at ss (doc/comparison.rst, signoff/pending). In the same run three timing and energy rows miss their bar by less than 0.4%: setup plus CLK to Q with D rising of kh_lp__dfxtp_c2mos_1 at tt (1.152), CLK to Q with Q falling of the same cell at ss (1.150), and the clock energy of kh_lp__dfrtp_tg_1 (1.154 at tt and ss), and setup plus CLK to Q with D falling of kh_lp__dfxtp_c2mos_1 misses by a third (signoff/pending). doc/leakage.rst gives the sweep and the first figure, and doc/sizing.rst the sizing of each cell.
 
 Both clock phases are made inside each cell. CLK drives an inverter to `clkb`, and `clkb` drives a second inverter to `clkp`. Each cell is a master latch, transparent while CLK is low, followed by a slave latch, transparent while CLK is high. The master holds its value in `master` and `master_b`, the slave in `slave` and `slave_b`, and an output inverter drives Q from `slave_b`. These internal net names are the same in every cell. In kh_lp__dfxtp_tg_1 each latch is a transmission gate into the storage node and an inverter, with the loop closed by a clocked inverter whose clock devices sit next to the storage node; in the clear cell the loop is closed by an inverter or NAND2 and a second transmission gate. In the C2MOS cells each latch is two clocked inverters on one output node, one forward and one feedback, with the clock devices next to the output. The clear cell replaces the master feedback inverter and the slave forward inverter with NAND2 gates on RESET_B, so that both latches are forced towards Q low.
 
@@ -28,7 +28,7 @@ The Python package `kappa_hold` is the generator. Its catalogue is the one list 
 
 ## Set-up and run
 
-The machine must provide Python 3.11, make, GNU time, ngspice, Magic, Netgen, KLayout, OpenROAD, Yosys and Icarus Verilog on PATH, OpenROAD-flow-scripts under `$FLOW_HOME`, the sky130A PDK under `$PDK_ROOT`, and the `signoff` tool on PATH.
+The machine must provide Python 3.11, make, GNU time, ngspice, Magic, Netgen, KLayout, OpenROAD, Yosys and Icarus Verilog on PATH, OpenROAD-flow-scripts under `$FLOW_HOME`, the sky130A PDK under `$PDK_ROOT`, and the `signoff` tool on PATH. Every ngspice run of the project is in the kit's compatibility mode (`set ngbehavior=hsa`), as the kit's own spinit and signoff set it. Each run folder holds a start-up file .spiceinit with that line, and so does the project root, for the probe decks of tests/cases that are run from there with `ngspice -b`.
 
 ```
 make
