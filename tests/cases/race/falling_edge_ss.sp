@@ -1,5 +1,6 @@
 * falling-edge race probe at ss: CLK falls with D opposite to Q, and a load on clkp delays it
 * cell.spice is build/extracted/kh_lp__dfxtp_tg_1.spice with 'Cextra clkp VGND {cx}' and 'Cextrb clkb VGND {cb}' before .ends
+* run it with ngspice -b in a folder that holds cell.spice and a start-up file .spiceinit with 'set ngbehavior=hsa', the kit's compatibility mode
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ss
 .include cell.spice
 .param cx=0 cb=0
