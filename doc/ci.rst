@@ -133,6 +133,8 @@ At two corners the projection comes to 50 minutes, within the 60 that CI must ke
 History
 -------
 
+Every ngspice run of the project was put in the kit's compatibility mode at commit 5264531 (doc/characterisation.rst, section Netlists and simulator). The clean-clone run of .ci/run at commit 68cd204 on eight cores took 427 s. The unit tests took 78 s and 102 CPU-seconds, against 154 s and 202 CPU-seconds at 6541931 for the same work and about a second more, so this host ran about twice as fast. Characterisation took 72 s and 535 CPU-seconds in ngspice, with 69 to 72 CPU-seconds per cell and corner for the cells without a clear pin and 124 to 127 for kh_lp__dfrtp_tg_1, a mean of 1.49 CPU-minutes, and the same transient and model-load counts as the plan. The block took 44 s, the signoff run 52 s and 223 CPU-seconds, and the tests marked built 131 s. No two-core run was made, and the projection above was not redone.
+
 The cells were redrawn by the layout model at commits 13d13bd and 57113b3 (README, Generator). The clean-clone run of .ci/run at commit 6541931 on eight cores took 968 s. The unit tests took 154 s and 202 CPU-seconds, against 44 s and 67 CPU-seconds at c717329, because they solve the three cells into build/ and kh_lp__dfxtp_tg_1 twice more, in two processes, for the determinism test. The cells stage then drew the three cells from their solutions in 2 s. In the run of doc/layout_search.rst each cell took 28.5 to 32.6 CPU-seconds to solve at its drawn width, and the search of all three from the kit's widths 140.5 CPU-seconds. The CI run solves each cell once and, in the faults check, the patched kh_lp__dfxtp_tg_1 of each of the three entries once more, at 18 sites and then 19 for lagging_clkb. Characterisation took 183 s and 1316 CPU-seconds in ngspice, 142 to 172 CPU-seconds per cell and corner for the cells without a clear pin and 326 to 344 for kh_lp__dfrtp_tg_1, 3.66 CPU-minutes per cell and corner for the three against 2.42 at 6e188de, with the same transients and model loads. The block took 111 s, the signoff run 147 s and 745 CPU-seconds with the faults check at 67 s, and the tests marked built 278 s. The run ended with SIGNOFF OPEN, rebuilt 11 of 11, arcs 127 of 127 and faults 3 of 3, but the tests marked built failed twice: the listed miss of the Liberty hold table with D falling passed and so failed its strict mark, and the race test at ss kept Q where the study lost it. The first lost its mark and the second became a listed miss (doc/studies.rst). The clean-clone run of .ci/run at commit 191bc63 on eight cores then ended with exit status 0 in 1121 s, with SIGNOFF OPEN and the same checks passing, and the tests marked built 15 passed and 2 listed misses. There the unit tests took 171 s and 226 CPU-seconds, characterisation 205 s and 1453 CPU-seconds in ngspice, the signoff run 158 s and the tests marked built 355 s. Both runs drew the same cells, and their characterisation and block stages took 12% and 22% longer in the second.
 
 npc was kept to the kit's band at the cell edges at commit 6e188de, and the abutment check gained sky130_fd_sc_hd__conb_1 and sky130_fd_sc_hd__buf_1, which take it from 57 to 81 junctions. The clean-clone run of .ci/run at that commit on eight cores took 627 s and 1800 CPU-seconds. Its characterisation took 117 s and 873 CPU-seconds in ngspice, with 103 to 118 CPU-seconds per cell and corner for the cells without a clear pin and 210 to 214 for kh_lp__dfrtp_tg_1, a mean of 2.42 CPU-minutes. No circuit changed since 1425a32, where the mean was 3.73, so this host ran faster, and its speed was not gauged otherwise. The unit tests took 33 s, the block 84 s, the signoff stage 101 s, within which the abutment check took 28 s, and the tests marked built 223 s. The signoff run ended SIGNOFF OPEN with every check that passed at 1425a32 passing again. One test marked built failed, because it read the hold rows from signoff/kh_lp.toml after the lock had moved them to the limits file, and it was mended in the next commit. The two-core run was not repeated.
