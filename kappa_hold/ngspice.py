@@ -77,9 +77,7 @@ def corner_models(process, library=None):
 def startup(folder):
     """Writes the start-up file .spiceinit into a run folder. ngspice started in that folder
     without -n reads it before the deck, and reads no other user start-up file."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(STARTUP)
+    (Path(folder) / ".spiceinit").write_text(STARTUP)
 
 
 def require_mode(output, name):
